@@ -1,0 +1,98 @@
+* bias tree testbench
+.option method=gear reltol=1e-4
+
+* power the tree alone, the loads from their own supply
+vcc vcc 0 {vdd}
+vccl vccl 0 {vdd}
+iref vccl iref 100u
+
+xbias vcc 0 iref ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ibin ibout vbb vbin vbo bias_tree
+
+* load each output with a block's mirror input and an ammeter
+vm0 ib0 d0 0
+xd0 d0 d0 0 0 sg13_hv_nmos w=10u l=0.45u ng=2
+vm1 ib1 d1 0
+xd1 d1 d1 0 0 sg13_hv_nmos w=10u l=0.45u ng=2
+vm2 ib2 d2 0
+xd2 d2 d2 0 0 sg13_hv_nmos w=10u l=0.45u ng=2
+vm3 ib3 d3 0
+xd3 d3 d3 0 0 sg13_hv_nmos w=10u l=0.45u ng=2
+vm4 ib4 d4 0
+xd4 d4 d4 0 0 sg13_hv_nmos w=10u l=0.45u ng=2
+vm5 ib5 d5 0
+xd5 d5 d5 0 0 sg13_hv_nmos w=10u l=0.45u ng=2
+vm6 ib6 d6 0
+xd6 d6 d6 0 0 sg13_hv_nmos w=10u l=0.45u ng=2
+vm7 ib7 d7 0
+xd7 d7 d7 0 0 sg13_hv_nmos w=10u l=0.45u ng=2
+vmin ibin din 0
+xdin din din 0 0 sg13_hv_nmos w=10u l=0.45u ng=2
+vmout ibout dout 0
+xdout dout dout 0 0 sg13_hv_nmos w=20u l=0.45u ng=4
+
+* load VBB with one tap device at 1.56 mA and copy its base current 15 more times
+vcline cline 0 {vdd-0.3}
+vmbb vbb bbb 0
+xqbb cline bbb ebb 0 npn13G2 Nx=8
+iebb ebb 0 1.56m
+fbb vbb 0 vmbb 15
+
+* load VBIN with the input follower base through RT and RB
+rin vbin bin 80
+xqin vccl bin ein 0 npn13G2 Nx=8
+iein ein 0 6m
+
+* load VBO with the output pair bases through their 2 kohm
+rbo1 vbo bo1 2k
+xqo1 vccl bo1 eo1 0 npn13G2 Nx=8
+ieo1 eo1 0 3m
+rbo2 vbo bo2 2k
+xqo2 vccl bo2 eo2 0 npn13G2 Nx=8
+ieo2 eo2 0 3m
+
+* drive VBB with a test current
+izbb 0 vbb dc 0 ac 1
+
+.control
+set num_threads=1
+save i(vcc) i(vm0) i(vm1) i(vm2) i(vm3) i(vm4) i(vm5) i(vm6) i(vm7) i(vmin) i(vmout) i(vmbb)
+save v(vcc) v(vbb) v(vbin) v(vbo) v(ebb) v(iref)
+echo "bias_tree: operating point"
+op
+
+* read the mirror outputs
+let ib_tap0_ua = 1e6*i(vm0)
+let ib_tap1_ua = 1e6*i(vm1)
+let ib_tap2_ua = 1e6*i(vm2)
+let ib_tap3_ua = 1e6*i(vm3)
+let ib_tap4_ua = 1e6*i(vm4)
+let ib_tap5_ua = 1e6*i(vm5)
+let ib_tap6_ua = 1e6*i(vm6)
+let ib_tap7_ua = 1e6*i(vm7)
+let ib_in_ua = 1e6*i(vmin)
+let ib_out_ua = 1e6*i(vmout)
+print ib_tap0_ua ib_tap1_ua ib_tap2_ua ib_tap3_ua ib_tap4_ua ib_tap5_ua ib_tap6_ua ib_tap7_ua ib_in_ua ib_out_ua
+
+* read the generated voltages
+let vbb_v = v(vbb)
+let vbb_load_ua = 16e6*i(vmbb)
+let vtap_emitter_v = v(ebb)
+let vbin_drop_v = v(vcc) - v(vbin)
+let vbo_drop_v = v(vcc) - v(vbo)
+let viref_v = v(iref)
+print vbb_v vbb_load_ua vtap_emitter_v vbin_drop_v vbo_drop_v viref_v
+
+* read the tree supply
+let i_vcc_ma = -1000*i(vcc)
+let power_mw = -1000*i(vcc)*v(vcc)
+print i_vcc_ma power_mw
+
+echo "bias_tree: ac sweep"
+ac dec 50 1e6 20e9
+
+* measure the VBB source impedance
+let zbb = real(v(vbb))
+meas ac vbb_rout_1meg_ohm find zbb at=1e6
+meas ac vbb_rout_min_ohm min zbb from=1e6 to=20e9
+.endc
+.end

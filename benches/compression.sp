@@ -1,0 +1,88 @@
+compression: Range A input 1 dB compression at 3 GHz
+
+.include $ROOT/spice/inductor.spice
+.include $ROOT/spice/ddl_core.spice
+.include $ROOT/spice/ddl.spice
+.include $ROOT/benches/harness.spice
+.include $ROOT/benches/weights_range_a.spice
+
+* Range A codes
+xcodes vdig 0 sign0 sign1 sign2 sign3 sign4 sign5 sign6 sign7
++ mag0 mag1 mag2 mag3 mag4 mag5 mag6 mag7 mag8 mag9 mag10 mag11 mag12 mag13 mag14 mag15 mag16 mag17 mag18 mag19 mag20 mag21 mag22 mag23 mag24 mag25 mag26 mag27 mag28 mag29 mag30 mag31 weights_range_a
+
+* 3 GHz tone stepped every 4 ns through eight available powers (dBm): -30 -25 -21 -18 -15 -12 -9 -6
+bsource emf 0 v = sin(2*pi*3g*time) * (
++ (time >= 0n && time < 4n) * 0.020000 +
++ (time >= 4n && time < 8n) * 0.035566 +
++ (time >= 8n && time < 12n) * 0.056368 +
++ (time >= 12n && time < 16n) * 0.079621 +
++ (time >= 16n && time < 20n) * 0.112468 +
++ (time >= 20n && time < 24n) * 0.158866 +
++ (time >= 24n && time < 28n) * 0.224404 +
++ (time >= 28n && time < 32n) * 0.316979)
+
+* 30 ps edges, then 50 ohm
+rslew emf slewed 1k
+cslew slewed 0 13.6f
+ebuffer drive 0 slewed 0 1
+rsource drive src 50
+rload load 0 50
+
+* amplitudes to 0.05 dB need no tighter reltol than the default
+.option method=gear reltol=1e-3
+.save v(slewed) v(load)
+
+.control
+set num_threads=1
+tran 4p 32n 0 4p
+linearize v(load)
+let levels = vector(8)
+let levels[0] = -30
+let levels[1] = -25
+let levels[2] = -21
+let levels[3] = -18
+let levels[4] = -15
+let levels[5] = -12
+let levels[6] = -9
+let levels[7] = -6
+let gains = vector(8)
+
+* output amplitude over the last 2 ns of each step
+let step = 0
+while step < 8
+  let window = (time ge (step*4e-9 + 2e-9)) * (time lt (step*4e-9 + 4e-9))
+  let inphase = mean(v(load)*cos(2*pi*3e9*time)*window)/mean(window)
+  let quadrature = mean(v(load)*sin(2*pi*3e9*time)*window)/mean(window)
+  let amplitude = 2*sqrt(inphase^2 + quadrature^2)
+  let power = 10*log10(amplitude^2/(2*50)*1000)
+  let gains[step] = power - levels[step]
+  let step = step + 1
+end
+print gains
+
+* first step whose gain is 1 dB below the smallest level's
+let drop = gains[0] - gains
+let p1db = 0
+let found = 0
+let step = 1
+while step < 8
+  if found = 0
+    if drop[step] ge 1
+      let fraction = (1 - drop[step-1])/(drop[step] - drop[step-1])
+      let p1db = levels[step-1] + fraction*(levels[step] - levels[step-1])
+      let found = 1
+    end
+  end
+  let step = step + 1
+end
+let small_signal = gains[0]
+echo "small_signal_gain_db = $&small_signal"
+if found = 1
+  echo "input_p1db_dbm = $&p1db"
+else
+  echo "no 1 dB compression up to the largest level"
+end
+echo "compression bench run time:"
+rusage time
+.endc
+.end

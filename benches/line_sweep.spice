@@ -1,0 +1,93 @@
+* S-parameter sweep shared by the line benches
+
+* 50 ohm ports
+vport1 src 0 dc 0 ac 1 portnum 1 z0 50
+vport2 load 0 dc 0 ac 0 portnum 2 z0 50
+
+.control
+set num_threads=1
+
+* operating point
+op
+echo "npn13G2 Vcb at the operating point (V):"
+let vcb = v(vcc) - v(xdut.xin.base)
+echo "vcb of input follower q1: $&vcb V"
+let vcb = v(xdut.xcore.p0) - v(xdut.xcore.b0)
+echo "vcb of tap 0 qpb: $&vcb V"
+let vcb = v(xdut.xcore.n0) - v(xdut.vbb)
+echo "vcb of tap 0 qpv: $&vcb V"
+let vcb = v(xdut.xcore.n0) - v(xdut.xcore.b0)
+echo "vcb of tap 0 qnb: $&vcb V"
+let vcb = v(xdut.xcore.p0) - v(xdut.vbb)
+echo "vcb of tap 0 qnv: $&vcb V"
+let vcb = v(xdut.xcore.p2) - v(xdut.xcore.b2)
+echo "vcb of tap 1 qpb: $&vcb V"
+let vcb = v(xdut.xcore.n2) - v(xdut.vbb)
+echo "vcb of tap 1 qpv: $&vcb V"
+let vcb = v(xdut.xcore.n2) - v(xdut.xcore.b2)
+echo "vcb of tap 1 qnb: $&vcb V"
+let vcb = v(xdut.xcore.p2) - v(xdut.vbb)
+echo "vcb of tap 1 qnv: $&vcb V"
+let vcb = v(xdut.xcore.p4) - v(xdut.xcore.b4)
+echo "vcb of tap 2 qpb: $&vcb V"
+let vcb = v(xdut.xcore.n4) - v(xdut.vbb)
+echo "vcb of tap 2 qpv: $&vcb V"
+let vcb = v(xdut.xcore.n4) - v(xdut.xcore.b4)
+echo "vcb of tap 2 qnb: $&vcb V"
+let vcb = v(xdut.xcore.p4) - v(xdut.vbb)
+echo "vcb of tap 2 qnv: $&vcb V"
+let vcb = v(xdut.xcore.p6) - v(xdut.xcore.b6)
+echo "vcb of tap 3 qpb: $&vcb V"
+let vcb = v(xdut.xcore.n6) - v(xdut.vbb)
+echo "vcb of tap 3 qpv: $&vcb V"
+let vcb = v(xdut.xcore.n6) - v(xdut.xcore.b6)
+echo "vcb of tap 3 qnb: $&vcb V"
+let vcb = v(xdut.xcore.p6) - v(xdut.vbb)
+echo "vcb of tap 3 qnv: $&vcb V"
+let vcb = v(xdut.xcore.p8) - v(xdut.xcore.b8)
+echo "vcb of tap 4 qpb: $&vcb V"
+let vcb = v(xdut.xcore.n8) - v(xdut.vbb)
+echo "vcb of tap 4 qpv: $&vcb V"
+let vcb = v(xdut.xcore.n8) - v(xdut.xcore.b8)
+echo "vcb of tap 4 qnb: $&vcb V"
+let vcb = v(xdut.xcore.p8) - v(xdut.vbb)
+echo "vcb of tap 4 qnv: $&vcb V"
+let vcb = v(xdut.xcore.p10) - v(xdut.xcore.b10)
+echo "vcb of tap 5 qpb: $&vcb V"
+let vcb = v(xdut.xcore.n10) - v(xdut.vbb)
+echo "vcb of tap 5 qpv: $&vcb V"
+let vcb = v(xdut.xcore.n10) - v(xdut.xcore.b10)
+echo "vcb of tap 5 qnb: $&vcb V"
+let vcb = v(xdut.xcore.p10) - v(xdut.vbb)
+echo "vcb of tap 5 qnv: $&vcb V"
+let vcb = v(xdut.xcore.p12) - v(xdut.xcore.b12)
+echo "vcb of tap 6 qpb: $&vcb V"
+let vcb = v(xdut.xcore.n12) - v(xdut.vbb)
+echo "vcb of tap 6 qpv: $&vcb V"
+let vcb = v(xdut.xcore.n12) - v(xdut.xcore.b12)
+echo "vcb of tap 6 qnb: $&vcb V"
+let vcb = v(xdut.xcore.p12) - v(xdut.vbb)
+echo "vcb of tap 6 qnv: $&vcb V"
+let vcb = v(xdut.xcore.p14) - v(xdut.xcore.b14)
+echo "vcb of tap 7 qpb: $&vcb V"
+let vcb = v(xdut.xcore.n14) - v(xdut.vbb)
+echo "vcb of tap 7 qpv: $&vcb V"
+let vcb = v(xdut.xcore.n14) - v(xdut.xcore.b14)
+echo "vcb of tap 7 qnb: $&vcb V"
+let vcb = v(xdut.xcore.p14) - v(xdut.vbb)
+echo "vcb of tap 7 qnv: $&vcb V"
+let vcb = v(xdut.xout.cp) - v(xdut.xout.bp)
+echo "vcb of output pair q1: $&vcb V"
+let vcb = v(xdut.xout.cn) - v(xdut.xout.bn)
+echo "vcb of output pair q2: $&vcb V"
+let vcb = v(vcc) - v(xdut.xout.b3)
+echo "vcb of output follower q3: $&vcb V"
+let vcb = v(xdut.vbb) - v(xdut.xbias.dbb)
+echo "vcb of bias vbb q: $&vcb V"
+* sweep 1.3 to 4.8 GHz in 10 MHz steps
+sp lin 351 1.3e9 4.8e9 0
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata sparams.dat S_1_1 S_2_1 S_1_2 S_2_2
+.endc

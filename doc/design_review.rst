@@ -1,0 +1,83 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by reviewers who had no part in it and who were given only the
+requirements and the plan. They worked concrete cases through it by reading and by arithmetic on the kit's device
+cards, and reported only faults they could show with a failing case. A second reading of the plan and the
+specification added the cases C1 and C2. The table keeps each finding with its fix and the test or run that covers
+it. No limit of the specification was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Nx = 1 quad devices (RE 28.5 ohm, IKF 2.25 mA) give a full-scale tap of 0.45 instead of 1.45 and S21 near
+       -12 dB at typical. The code map bends away from MAG.
+     - Blocks S21
+     - Quad and input follower at Nx = 8 (RE 3.6 ohm, IKF 18 mA). Output buffer gain 3. The synthesis reads the
+       tap's simulated gain against code.
+     - ``tap_gain`` bench over all 32 codes at typical, slow and fast; ``line_a`` S21 at every corner.
+   * - R2
+     - A far-end mismatch returns Gamma x sum(w) after 32 sections for every tap, so a set with a large sum(w) gets
+       45 to 67 ps rms of ripple at the slow corner.
+     - Blocks ripple
+     - The synthesis holds sum(w) = 0 with a heavily weighted row and chooses sets with echoes of Gamma = +/-0.1
+       added. Terminations are sized for the mid-band image impedance.
+     - Weights test that rejects a set with abs(sum(w))/abs(H) above 0.2; ``weights`` bench with the echo;
+       ``line_a`` and ``line_b`` at every corner.
+   * - R3
+     - Fitted slope x 3 GHz and tau(4.5 GHz) - tau(1.5 GHz) differ by 87 ps for one set, because band-edge ripple
+       dominates an endpoint reading.
+     - Risks both variation rows
+     - The variation is the least-squares slope from 1.5 to 4.5 GHz times 3.0 GHz, computed by one procedure that
+       the benches and the synthesis share.
+     - Known-answer test: 400 ps of linear variation with 30 ps of sinusoidal ripple reads 400 +/- 1 ps.
+   * - R4
+     - A 5 pF input coupling cap takes 25 ps off the variation, and with cap_cmim at -10% Range B reads 157 ps.
+     - Blocks Range B at fast
+     - 20 pF coupling cap, bench DC blocks of 1 nF, coupling networks and the code table inside the fit, set chosen
+       at delay scales 0.949, 1 and 1.049, typical slope near 405 ps.
+     - ``weights`` bench slope at the three delay scales; ``line_a`` and ``line_b`` at slow and fast.
+   * - R5
+     - Fitting exp(-j phi) with tau = -d phi/d omega gives a falling delay and a negative burst arrival difference.
+     - Inverts every figure
+     - phi(f) is 2 pi times the integral of tau(f) df, so d phi/d omega = tau with a positive slope.
+     - Fit tests: tap 3's own response returns 15 on tap 3 alone, and a rising chirp gives a positive slope.
+   * - R6
+     - An output pair whose bases sit on the collector line and whose load gives gain 3 has Vcb of 0.05 V at 1.9 V
+       and -40 C before any swing.
+     - Blocks the gain fix
+     - The pair is AC-coupled from the collector line through cap_cmim and biased from its own VBO = VCC - 0.6 V.
+     - ``codes`` bench (every Vce at 2.1 V, both temperature ends); Vcb of every npn13G2 printed in the ``line_a``
+       log at every corner.
+   * - R7
+     - At MAG = 15 the split-unit DAC leaves the other pair at zero current, where npn13G2 self-heating stalls in
+       ngspice and the emitter node floats.
+     - Convergence at every code bench
+     - A keep-alive bleed of 2% of full scale in each pair, equal in both, so it cancels at the output.
+     - ``codes`` bench through MAG = 15 with both signs, at every corner.
+   * - R8
+     - The compression bench needs about 43 ns of transient per run, four minutes rather than one.
+     - CPU budget only
+     - Bench table and CI estimate corrected to about 40 CPU-minutes.
+     - Run time printed in the ``compression`` bench log.
+   * - C1
+     - The weight-bank reset codes and the bench codes are written separately, so a reset set packed in reverse tap
+       order, or with the banks swapped, ships while every line bench passes on its own codes.
+     - Would invert the slope
+     - RANGE = 0 selects Range A. The line benches are to take SIGN and MAG from the weight bank's simulated outputs
+       after reset, at each RANGE level.
+     - Not built yet: listed on the pending list with the weight-bank logic.
+   * - C2
+     - The drawn tap cell has no configuration of kind analog, so a layout with a spacing error or a miswired DAC
+       unit would pass every row of a configuration of kind models.
+     - Layout escapes DRC and LVS
+     - A tap_cell configuration of kind analog with DRC, LVS and extraction, and every row marked extracted run on
+       the netlist that it extracts.
+     - Not built yet: listed on the pending list with the drawn tap cell.

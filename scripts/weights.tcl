@@ -1,0 +1,935 @@
+# Tap weight synthesis
+
+package require math::linearalgebra
+
+namespace eval weights {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable pi [expr {acos(-1.0)}]
+
+    # Line section, the same on the base line and on the collector line
+    variable inductance 1.1e-9
+    variable resistance 2.07
+    variable capacitance 450e-15
+    variable tap_sections 4
+    variable echo_sections 32
+
+    # Coupling networks common to every tap
+    variable input_cap 20e-12
+    variable input_load 60.0
+    variable output_cap 2e-12
+    variable output_load 1000.0
+
+    # Sweep of 1.3 to 4.8 GHz in 10 MHz steps, fitted on every fourth point
+    variable first_step 130
+    variable last_step 480
+    variable step 10e6
+    variable fit_stride 4
+    variable centre_freq 3.0e9
+
+    # Delay scales of the cap_cmim corners and far-end reflections
+    variable scales {0.949 1.0 1.049}
+    variable gammas {0.0 0.1 -0.1}
+
+    # Targets and windows in ps of variation over 1.5 to 4.5 GHz
+    variable ranges {
+        a {target 400.0 centre 405.0 low 340.0 high 460.0}
+        b {target 200.0 centre 202.5 low 160.0 high 240.0}
+    }
+    variable slope_tolerance 0.05
+    variable ripple_limit 25.0
+    variable sum_limit 0.2
+
+    # Weight of the sum(w) = 0 row against the mean diagonal of the normal matrix
+    variable sum_weight 1e4
+
+    # Scan of tau0 in ps and of the fitted slope against the range centre
+    variable delay_first 200.0
+    variable delay_last 550.0
+    variable delay_step 5.0
+    variable slope_factors {0.92 0.94 0.96 0.98 1.00 1.02 1.04 1.06 1.08}
+    variable delays_kept 8
+    variable finalists 32
+
+    variable gain_file [file join $root data tap_gain.tsv]
+    variable provisional_file [file join $root build tap_gain_provisional.tsv]
+    variable weights_file [file join $root data weights.tsv]
+}
+
+source [file join $weights::root scripts group_delay.tcl]
+
+# Path relative to the project root where it lies inside
+proc weights::relative {path} {
+    variable root
+    set path [file normalize $path]
+    if {[string first $root/ $path] == 0} {
+        return [string range $path [string length $root/] end]
+    }
+    return $path
+}
+
+# Frequencies of the evaluation grid
+proc weights::frequencies {} {
+    variable first_step
+    variable last_step
+    variable step
+    variable freq_cache
+    if {![info exists freq_cache]} {
+        set freq_cache {}
+        for {set i $first_step} {$i <= $last_step} {incr i} {
+            lappend freq_cache [expr {$i * $step}]
+        }
+    }
+    return $freq_cache
+}
+
+# Tap columns and echo column of one delay scale
+#
+# Every capacitor of the model is cap_cmim, so a delay scale s multiplies each
+# of them by s squared. Column k is the tap's propagation through 4k sections
+# times both coupling networks, and the echo column is the same for 32
+# sections. The per-section propagation is the exact image constant of the
+# lossy section, cosh(gamma) = 1 + ZY/2.
+proc weights::columns {scale} {
+    variable pi
+    variable inductance
+    variable resistance
+    variable capacitance
+    variable tap_sections
+    variable echo_sections
+    variable input_cap
+    variable input_load
+    variable output_cap
+    variable output_load
+
+    set cap [expr {$capacitance * $scale * $scale}]
+    set input_tau [expr {$input_cap * $scale * $scale * $input_load}]
+    set output_tau [expr {$output_cap * $scale * $scale * $output_load}]
+    for {set k 0} {$k <= 8} {incr k} {
+        set re($k) {}
+        set im($k) {}
+    }
+
+    foreach f [frequencies] {
+        set omega [expr {2 * $pi * $f}]
+
+        # Take gamma = 2 asinh(sqrt(ZY) / 2)
+        set zy_re [expr {-$omega * $omega * $inductance * $cap}]
+        set zy_im [expr {$omega * $resistance * $cap}]
+        set radius [expr {sqrt(hypot($zy_re, $zy_im)) / 2}]
+        set angle [expr {atan2($zy_im, $zy_re) / 2}]
+        set u_re [expr {$radius * cos($angle)}]
+        set u_im [expr {$radius * sin($angle)}]
+        set w_re [expr {$u_re * $u_re - $u_im * $u_im + 1}]
+        set w_im [expr {2 * $u_re * $u_im}]
+        set radius [expr {sqrt(hypot($w_re, $w_im))}]
+        set angle [expr {atan2($w_im, $w_re) / 2}]
+        set v_re [expr {$u_re + $radius * cos($angle)}]
+        set v_im [expr {$u_im + $radius * sin($angle)}]
+        set alpha [expr {2 * log(hypot($v_re, $v_im))}]
+        set beta [expr {2 * atan2($v_im, $v_re)}]
+
+        # Take both high-pass coupling networks, x^2 + jx over 1 + x^2
+        set x [expr {$omega * $input_tau}]
+        set y [expr {$omega * $output_tau}]
+        set a_re [expr {$x * $x / (1 + $x * $x)}]
+        set a_im [expr {$x / (1 + $x * $x)}]
+        set b_re [expr {$y * $y / (1 + $y * $y)}]
+        set b_im [expr {$y / (1 + $y * $y)}]
+        set c_re [expr {$a_re * $b_re - $a_im * $b_im}]
+        set c_im [expr {$a_re * $b_im + $a_im * $b_re}]
+
+        for {set k 0} {$k <= 8} {incr k} {
+            set n [expr {$k < 8 ? $tap_sections * $k : $echo_sections}]
+            set loss [expr {exp(-$n * $alpha)}]
+            set p_re [expr {$loss * cos($n * $beta)}]
+            set p_im [expr {-$loss * sin($n * $beta)}]
+            lappend re($k) [expr {$p_re * $c_re - $p_im * $c_im}]
+            lappend im($k) [expr {$p_re * $c_im + $p_im * $c_re}]
+        }
+    }
+
+    set result {}
+    for {set k 0} {$k <= 8} {incr k} {
+        lappend result [list $re($k) $im($k)]
+    }
+    return $result
+}
+
+# Cached columns of a delay scale, the taps by frequency and the echo
+proc weights::cached_columns {scale} {
+    variable cache
+    if {![info exists cache($scale)]} {
+        set cache($scale) [columns $scale]
+    }
+    return $cache($scale)
+}
+
+proc weights::cached_rows {scale} {
+    variable row_cache
+    if {![info exists row_cache($scale)]} {
+        set columns [lrange [cached_columns $scale] 0 7]
+        set rows {}
+        set count [llength [lindex $columns 0 0]]
+        for {set i 0} {$i < $count} {incr i} {
+            set row {}
+            foreach column $columns {
+                lappend row [lindex $column 0 $i] [lindex $column 1 $i]
+            }
+            lappend rows $row
+        }
+        set row_cache($scale) $rows
+    }
+    return $row_cache($scale)
+}
+
+# Provisional gain against code from the pair transconductance formula
+proc weights::provisional_table {} {
+    set table {}
+    foreach sign {0 1} {
+        set s [expr {$sign ? -1 : 1}]
+        for {set mag 0} {$mag < 16} {incr mag} {
+            set positive [expr {0.06e-3 + 0.1e-3 * (15 + $s * $mag)}]
+            set negative [expr {0.06e-3 + 0.1e-3 * (15 - $s * $mag)}]
+            set g_positive [expr {1.0 / (0.026 / $positive + 3.6 + 1.4)}]
+            set g_negative [expr {1.0 / (0.026 / $negative + 3.6 + 1.4)}]
+            dict set table $sign,$mag [list [expr {25.0 * ($g_positive - $g_negative)}] 0.0]
+        }
+    }
+    return $table
+}
+
+# Write the provisional table in the form of the simulated one
+proc weights::write_provisional {path} {
+    set table [provisional_table]
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts $handle "# Provisional tap gain table written by scripts/weights.tcl, not simulated."
+    puts $handle "# Gain is 25 ohm x (G(I_P) - G(I_N)) with G = 1/(1/gm + 3.6 + 1.4 ohm) per pair."
+    puts $handle "sign\tmag\tgain_re\tgain_im"
+    dict for {code gain} $table {
+        lassign [split $code ,] sign mag
+        puts $handle [format "%d\t%d\t%.6f\t%.6f" $sign $mag {*}$gain]
+    }
+    close $handle
+}
+
+# Rows of a tab table after its comments and its header line, each as row number and fields
+proc weights::table_rows {path what header} {
+    if {![file isfile $path]} {
+        error "no $what [relative $path]"
+    }
+    set handle [open $path]
+    set lines [split [read $handle] \n]
+    close $handle
+
+    set rows {}
+    set seen_header 0
+    set row 0
+    foreach line $lines {
+        incr row
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0 || [string index [lindex $fields 0] 0] eq "#"} {
+            continue
+        }
+        if {!$seen_header} {
+            if {$fields ne $header} {
+                error "$what [relative $path] line $row is not the header \"$header\""
+            }
+            set seen_header 1
+            continue
+        }
+        lappend rows $row $fields
+    }
+    return $rows
+}
+
+# Read a tap gain table, one complex gain at 3 GHz for each sign and magnitude
+proc weights::read_table {path} {
+    set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+    set table {}
+    foreach {row fields} [table_rows $path "tap gain table" {sign mag gain_re gain_im}] {
+        lassign $fields sign mag gain_re gain_im
+        if {[llength $fields] != 4 || $sign ni {0 1} || ![string is digit -strict $mag] || $mag > 15
+                || ![regexp $number $gain_re] || ![regexp $number $gain_im]} {
+            error "tap gain table [relative $path] line $row is garbled"
+        }
+        set key $sign,[scan $mag %d]
+        if {[dict exists $table $key]} {
+            error "tap gain table [relative $path] has sign $sign magnitude $mag twice"
+        }
+        dict set table $key [list [expr {double($gain_re)}] [expr {double($gain_im)}]]
+    }
+    if {[dict size $table] != 32} {
+        error "tap gain table [relative $path] has [dict size $table] codes, expected 32"
+    }
+    return $table
+}
+
+# Gain of one weight unit, a fifteenth of the mean full-scale gain
+proc weights::unit_gain {table} {
+    lassign [dict get $table 0,15] p_re p_im
+    lassign [dict get $table 1,15] n_re n_im
+    set unit [list [expr {($p_re - $n_re) / 30}] [expr {($p_im - $n_im) / 30}]]
+    if {hypot([lindex $unit 0], [lindex $unit 1]) == 0.0} {
+        error "tap gain table has no full-scale gain"
+    }
+    return $unit
+}
+
+# Normal matrix of the fit and its inverse
+#
+# The columns are the nominal tap responses on the fit grid, scaled by the
+# unit gain. With a sum row, a heavily weighted row holds sum(w) = 0.
+proc weights::fit_setup {table use_sum} {
+    variable fit_stride
+    variable sum_weight
+
+    lassign [unit_gain $table] g_re g_im
+    set columns {}
+    foreach column [lrange [cached_columns 1.0] 0 7] {
+        lassign $column re im
+        set fit_re {}
+        set fit_im {}
+        for {set i 0} {$i < [llength $re]} {incr i $fit_stride} {
+            set h_re [lindex $re $i]
+            set h_im [lindex $im $i]
+            lappend fit_re [expr {$g_re * $h_re - $g_im * $h_im}]
+            lappend fit_im [expr {$g_re * $h_im + $g_im * $h_re}]
+        }
+        lappend columns [list $fit_re $fit_im]
+    }
+
+    set normal {}
+    for {set j 0} {$j < 8} {incr j} {
+        lassign [lindex $columns $j] j_re j_im
+        set row {}
+        for {set k 0} {$k < 8} {incr k} {
+            lassign [lindex $columns $k] k_re k_im
+            set total 0.0
+            foreach a $j_re b $j_im c $k_re d $k_im {
+                set total [expr {$total + $a * $c + $b * $d}]
+            }
+            lappend row $total
+        }
+        lappend normal $row
+    }
+    if {$use_sum} {
+        set diagonal 0.0
+        for {set k 0} {$k < 8} {incr k} {
+            set diagonal [expr {$diagonal + [lindex $normal $k $k] / 8}]
+        }
+        set lambda2 [expr {$sum_weight * $diagonal}]
+        for {set j 0} {$j < 8} {incr j} {
+            for {set k 0} {$k < 8} {incr k} {
+                lset normal $j $k [expr {[lindex $normal $j $k] + $lambda2}]
+            }
+        }
+    }
+    set inverse [math::linearalgebra::solvePGauss $normal [math::linearalgebra::mkIdentity 8]]
+    return [dict create columns $columns inverse $inverse]
+}
+
+# Correlation of each column with a target on the fit grid
+proc weights::correlate {setup target} {
+    lassign $target t_re t_im
+    set p {}
+    set q {}
+    foreach column [dict get $setup columns] {
+        lassign $column h_re h_im
+        set real 0.0
+        set imag 0.0
+        foreach a $h_re b $h_im c $t_re d $t_im {
+            set real [expr {$real + $a * $c + $b * $d}]
+            set imag [expr {$imag + $a * $d - $b * $c}]
+        }
+        lappend p $real
+        lappend q $imag
+    }
+    return [list $p $q]
+}
+
+# Real least-squares weights for a complex target on the fit grid
+proc weights::fit {setup target} {
+    lassign [correlate $setup $target] p
+    return [math::linearalgebra::matmul [dict get $setup inverse] $p]
+}
+
+# Chirp target exp(-j phi) on the fit grid or the evaluation grid
+#
+# phi is 2 pi times the integral of tau(f) = tau0 + slope (f - 3 GHz) / 3 GHz,
+# so that the group delay d phi / d omega rises with frequency.
+proc weights::target {tau0_ps slope_ps {stride 1}} {
+    variable pi
+    variable centre_freq
+    set tau0 [expr {$tau0_ps * 1e-12}]
+    set sigma [expr {$slope_ps * 1e-12 / 3.0e9}]
+    set all [frequencies]
+    set t_re {}
+    set t_im {}
+    for {set i 0} {$i < [llength $all]} {incr i $stride} {
+        set x [expr {[lindex $all $i] - $centre_freq}]
+        set phi [expr {2 * $pi * ($tau0 * $x + $sigma * $x * $x / 2)}]
+        lappend t_re [expr {cos($phi)}]
+        lappend t_im [expr {-sin($phi)}]
+    }
+    return [list $t_re $t_im]
+}
+
+# Scale weights to a largest magnitude of 15 and pick the nearest codes
+proc weights::quantize {weights table} {
+    set largest 0.0
+    foreach w $weights {
+        set largest [expr {max($largest, abs($w))}]
+    }
+    if {$largest == 0.0} {
+        error "all weights are zero"
+    }
+    lassign [unit_gain $table] u_re u_im
+    set codes {}
+    foreach w $weights {
+        set scaled [expr {15.0 * $w / $largest}]
+        set want_re [expr {$scaled * $u_re}]
+        set want_im [expr {$scaled * $u_im}]
+        set best {}
+        set best_error Inf
+        foreach sign {0 1} {
+            for {set mag 0} {$mag < 16} {incr mag} {
+                lassign [dict get $table $sign,$mag] g_re g_im
+                set error [expr {hypot($g_re - $want_re, $g_im - $want_im)}]
+                if {$error < $best_error} {
+                    set best_error $error
+                    set best [list $sign $mag]
+                }
+            }
+        }
+        lappend codes $best
+    }
+    return $codes
+}
+
+# Signed code of a sign and magnitude pair
+proc weights::signed {code} {
+    lassign $code sign mag
+    return [expr {$sign ? "-$mag" : $mag}]
+}
+
+# Response of a code set at one delay scale, without the echo
+proc weights::response {codes table scale} {
+    set gains {}
+    foreach code $codes {
+        lappend gains {*}[dict get $table [join $code ,]]
+    }
+    set result {}
+    foreach row [cached_rows $scale] {
+        set re 0.0
+        set im 0.0
+        foreach {a b} $row {g_re g_im} $gains {
+            set re [expr {$re + $g_re * $a - $g_im * $b}]
+            set im [expr {$im + $g_re * $b + $g_im * $a}]
+        }
+        lappend result [list $re $im]
+    }
+    return $result
+}
+
+# Add the far-end echo to a response
+#
+# Both far ends are given the same Gamma, since their rppd terminations move
+# together over corners, so the echo is 2 Gamma sum(w g) through 32 sections.
+proc weights::add_echo {response codes table scale gamma} {
+    set sum_re 0.0
+    set sum_im 0.0
+    foreach code $codes {
+        lassign [dict get $table [join $code ,]] g_re g_im
+        set sum_re [expr {$sum_re + $g_re}]
+        set sum_im [expr {$sum_im + $g_im}]
+    }
+    set echo_re [expr {2 * $gamma * $sum_re}]
+    set echo_im [expr {2 * $gamma * $sum_im}]
+    lassign [lindex [cached_columns $scale] 8] e_re e_im
+    return [lmap point $response a $e_re b $e_im {
+        lassign $point re im
+        list [expr {$re + $echo_re * $a - $echo_im * $b}] [expr {$im + $echo_re * $b + $echo_im * $a}]
+    }]
+}
+
+# Group-delay variation and ripple of a response
+proc weights::measure {response} {
+    set result [group_delay::variation [frequencies] $response]
+    return [list [dict get $result gd_var_ps] [dict get $result gd_ripple_ps]]
+}
+
+# Echo sum against the response at 3 GHz, both without coupling networks
+proc weights::sum_ratio {codes table} {
+    variable centre_freq
+    variable step
+    variable first_step
+    set index [expr {round($centre_freq / $step) - $first_step}]
+    set columns [cached_columns 1.0]
+    set sum_re 0.0
+    set sum_im 0.0
+    set h_re 0.0
+    set h_im 0.0
+    lassign [lindex $columns 0] re im
+    set c0_re [lindex $re $index]
+    set c0_im [lindex $im $index]
+    set c0_mag2 [expr {$c0_re * $c0_re + $c0_im * $c0_im}]
+    foreach code $codes column [lrange $columns 0 7] {
+        lassign [dict get $table [join $code ,]] g_re g_im
+        lassign $column re im
+
+        # Divide out the coupling networks, which column 0 holds alone
+        set a [lindex $re $index]
+        set b [lindex $im $index]
+        set p_re [expr {($a * $c0_re + $b * $c0_im) / $c0_mag2}]
+        set p_im [expr {($b * $c0_re - $a * $c0_im) / $c0_mag2}]
+        set sum_re [expr {$sum_re + $g_re}]
+        set sum_im [expr {$sum_im + $g_im}]
+        set h_re [expr {$h_re + $g_re * $p_re - $g_im * $p_im}]
+        set h_im [expr {$h_im + $g_re * $p_im + $g_im * $p_re}]
+    }
+    set response [expr {hypot($h_re, $h_im)}]
+    if {$response == 0.0} {
+        error "code set has no response at 3 GHz"
+    }
+    return [expr {hypot($sum_re, $sum_im) / $response}]
+}
+
+# Reject a set whose far-end echo would not cancel
+proc weights::check_sum {codes table} {
+    variable sum_limit
+    set ratio [sum_ratio $codes $table]
+    if {$ratio > $sum_limit} {
+        error [format "sum(w g) is %.3f of the response at 3 GHz, above %.2f, so the far-end echo will not cancel" \
+            $ratio $sum_limit]
+    }
+    return $ratio
+}
+
+# All figures of a code set against its range
+proc weights::assess {codes table range} {
+    variable ranges
+    variable scales
+    variable gammas
+    variable slope_tolerance
+    variable ripple_limit
+
+    set limits [dict get $ranges $range]
+    dict with limits {}
+    set middle [expr {($low + $high) / 2}]
+    set half [expr {($high - $low) / 2}]
+
+    set figures [dict create sum_ratio [sum_ratio $codes $table]]
+    set window 0.0
+    set ripple_worst 0.0
+    set echo_worst 0.0
+    foreach scale $scales {
+        set plain [response $codes $table $scale]
+        foreach gamma $gammas {
+            set echoed [expr {$gamma == 0.0 ? $plain : [add_echo $plain $codes $table $scale $gamma]}]
+            lassign [measure $echoed] slope ripple
+            set window [expr {max($window, abs($slope - $middle) / $half)}]
+            set ripple_worst [expr {max($ripple_worst, $ripple)}]
+            if {$gamma == 0.0} {
+                dict set figures slope_[format %04d [expr {round($scale * 1000)}]] $slope
+                if {$scale == 1.0} {
+                    dict set figures slope $slope
+                    dict set figures ripple $ripple
+                }
+            } else {
+                set echo_worst [expr {max($echo_worst, $ripple)}]
+            }
+        }
+    }
+    set slope [dict get $figures slope]
+    dict set figures slope_error_pct [expr {100.0 * abs($slope - $target) / $target}]
+    dict set figures ripple_echo $echo_worst
+
+    # Score the worst of centring, window and ripple, each 1 at its limit
+    set centring [expr {abs($slope - $centre) / ($slope_tolerance * $target)}]
+    set spread [expr {$ripple_worst / $ripple_limit}]
+    dict set figures cost [expr {max($centring, $window, $spread)}]
+    dict set figures cost_sum [expr {$centring + $window + $spread}]
+    return $figures
+}
+
+# Fit, quantize and select the code set of one range
+proc weights::synthesize {range table {verbose 0}} {
+    variable ranges
+    variable delay_first
+    variable delay_last
+    variable delay_step
+    variable slope_factors
+    variable delays_kept
+    variable finalists
+    variable fit_stride
+    variable slope_tolerance
+    variable ripple_limit
+    variable pi
+
+    set limits [dict get $ranges $range]
+    set centre [dict get $limits centre]
+    set target_slope [dict get $limits target]
+    set setup [fit_setup $table 1]
+    set inverse [dict get $setup inverse]
+
+    # Scan tau0 for each fitted slope, with the best constant phase offset
+    #
+    # The weights are real, so a constant phase offset theta of the target
+    # changes the fit. The power that the fit explains, with p and q the real
+    # and imaginary correlations and K the inverse normal matrix, is
+    # p'Kp cos^2 + 2 p'Kq sin cos + q'Kq sin^2, so its best theta is found in
+    # closed form, and theta + pi gives the negated set.
+    set candidates {}
+    foreach factor $slope_factors {
+        set slope [expr {$centre * $factor}]
+        set found {}
+        for {set tau0 $delay_first} {$tau0 <= $delay_last + 1e-9} {set tau0 [expr {$tau0 + $delay_step}]} {
+            lassign [correlate $setup [target $tau0 $slope $fit_stride]] p q
+            set kp [math::linearalgebra::matmul $inverse $p]
+            set kq [math::linearalgebra::matmul $inverse $q]
+            set pp [math::linearalgebra::dotproduct $p $kp]
+            set rr [math::linearalgebra::dotproduct $q $kq]
+            set pq [math::linearalgebra::dotproduct $p $kq]
+            set theta [expr {atan2($pq, ($pp - $rr) / 2) / 2}]
+            set quality [expr {($pp + $rr) / 2 + hypot(($pp - $rr) / 2, $pq)}]
+            lappend found [list $quality $tau0 $slope $theta $kp $kq]
+        }
+        foreach entry [lrange [lsort -real -decreasing -index 0 $found] 0 $delays_kept-1] {
+            lappend candidates $entry
+        }
+    }
+
+    # Quantize both signs of each and measure at the nominal delay scale
+    set seen {}
+    set ranked {}
+    foreach entry $candidates {
+        lassign $entry quality tau0 slope theta kp kq
+        foreach offset [list $theta [expr {$theta + $pi}]] {
+            set weights [lmap a $kp b $kq {expr {cos($offset) * $a + sin($offset) * $b}}]
+            set codes [canonical [quantize $weights $table]]
+            if {[dict exists $seen $codes]} {
+                continue
+            }
+            dict set seen $codes 1
+            if {[catch {measure [response $codes $table 1.0]} measured]} {
+                continue
+            }
+            lassign $measured measured_slope ripple
+            set score [expr {max(abs($measured_slope - $centre) / ($slope_tolerance * $target_slope),
+                $ripple / $ripple_limit)}]
+            lappend ranked [list $score $codes $tau0 $slope $offset]
+        }
+    }
+    if {$verbose} {
+        puts "weights: range $range, [llength $candidates] fits, [llength $ranked] code sets"
+    }
+
+    # Assess the best of them at every delay scale and echo
+    set best {}
+    foreach entry [lrange [lsort -real -index 0 $ranked] 0 $finalists-1] {
+        lassign $entry score codes tau0 slope offset
+        if {[catch {check_sum $codes $table}] || [catch {assess $codes $table $range} figures]} {
+            continue
+        }
+        dict set figures tau0 $tau0
+        dict set figures fitted_slope $slope
+        dict set figures theta [expr {fmod($offset + 4 * $pi, 2 * $pi)}]
+        set key [list [dict get $figures cost] [dict get $figures cost_sum]]
+        if {$best eq "" || [lindex $key 0] < [lindex $best 0 0]
+                || ([lindex $key 0] == [lindex $best 0 0] && [lindex $key 1] < [lindex $best 0 1])} {
+            set best [list $key $codes $figures]
+        }
+    }
+    if {$best eq ""} {
+        error "range $range: no code set passes the sum check and can be assessed"
+    }
+    return [lrange $best 1 2]
+}
+
+# Pick one of a set and its negation, which have the same group delay
+#
+# The largest code, the first of equals, is made negative. Without this a
+# near tie between the two could flip the committed codes from one run to
+# the next.
+proc weights::canonical {codes} {
+    set largest 0
+    set sign 0
+    foreach code $codes {
+        lassign $code code_sign mag
+        if {$mag > $largest} {
+            set largest $mag
+            set sign $code_sign
+        }
+    }
+    if {$sign} {
+        return $codes
+    }
+    return [lmap code $codes {
+        lassign $code code_sign mag
+        list [expr {$mag > 0 ? 1 - $code_sign : $code_sign}] $mag
+    }]
+}
+
+# Codes as a 40-bit word, tap k in bits 5k+4 (sign) to 5k (magnitude)
+proc weights::word {codes} {
+    set word 0
+    set k 0
+    foreach code $codes {
+        lassign $code sign mag
+        set word [expr {$word | ((($sign << 4) | $mag) << (5 * $k))}]
+        incr k
+    }
+    return [format %010llX $word]
+}
+
+# First line of every generated file
+proc weights::banner {prefix gain_path} {
+    return "$prefix Generated by scripts/weights.tcl from [relative $gain_path]. Do not edit."
+}
+
+# Write a file through a temporary copy, so a failed run leaves the old one
+proc weights::write_file {path text} {
+    file mkdir [file dirname $path]
+    set handle [open $path.tmp w]
+    puts -nonewline $handle $text
+    close $handle
+    file rename -force $path.tmp $path
+}
+
+# Figures of a set in the order they are written and printed
+proc weights::figure_names {} {
+    return {
+        slope slope_ps
+        slope_error_pct slope_error_pct
+        ripple ripple_ps
+        slope_0949 slope_scale_0949_ps
+        slope_1000 slope_scale_1000_ps
+        slope_1049 slope_scale_1049_ps
+        ripple_echo ripple_echo_ps
+        sum_ratio sum_ratio
+    }
+}
+
+# Write the bench parameters, the RTL defaults and the weight table
+proc weights::write_outputs {results gain_path} {
+    variable root
+    variable weights_file
+    variable ranges
+
+    foreach range {a b} {
+        lassign [dict get $results $range] codes figures
+        set text "[banner * $gain_path]\n"
+        append text "* Range [string toupper $range] signed codes, tap 0 to 7: [lmap code $codes {signed $code}]\n"
+        append text "* Each code pin is tied to VDIG or VSS through 1 kohm.\n"
+        set pins [lmap k {0 1 2 3 4 5 6 7} {string cat SIGN $k}]
+        for {set bit 0} {$bit < 32} {incr bit} {
+            lappend pins MAG$bit
+        }
+        append text ".subckt weights_range_$range VDIG VSS [join [lrange $pins 0 7]]\n+ [join [lrange $pins 8 end]]\n"
+        set k 0
+        foreach code $codes {
+            lassign $code sign mag
+            append text [format "rsign%d SIGN%d %s 1k\n" $k $k [expr {$sign ? "VDIG" : "VSS"}]]
+            for {set bit 0} {$bit < 4} {incr bit} {
+                set pin [expr {4 * $k + $bit}]
+                append text [format "rmag%d MAG%d %s 1k\n" $pin $pin [expr {($mag >> $bit) & 1 ? "VDIG" : "VSS"}]]
+            }
+            incr k
+        }
+        append text ".ends weights_range_$range\n"
+        write_file [file join $root benches weights_range_$range.spice] $text
+    }
+
+    set text "[banner // $gain_path]\n"
+    foreach range {a b} {
+        set codes [lindex [dict get $results $range] 0]
+        append text "// Range [string toupper $range] signed codes, tap 0 to 7: [lmap code $codes {signed $code}]\n"
+    }
+    foreach range {a b} {
+        set codes [lindex [dict get $results $range] 0]
+        append text "localparam logic \[39:0\] WEIGHT_RANGE_[string toupper $range] = 40'h[word $codes];\n"
+    }
+    write_file [file join $root rtl weight_defaults.svh] $text
+
+    set text "[banner # $gain_path]\n"
+    foreach range {a b} {
+        set figures [lindex [dict get $results $range] 1]
+        set line "# range $range target_ps [dict get $ranges $range target]"
+        foreach {key name} [figure_names] {
+            append line [format " %s %.4f" $name [dict get $figures $key]]
+        }
+        append line [format " tau0_ps %.1f fitted_slope_ps %.2f theta_rad %.4f" \
+            [dict get $figures tau0] [dict get $figures fitted_slope] [dict get $figures theta]]
+        append text $line\n
+    }
+    append text "range\ttap\tsign\tmag\tcode\n"
+    foreach range {a b} {
+        set k 0
+        foreach code [lindex [dict get $results $range] 0] {
+            append text "$range\t$k\t[join $code \t]\t[signed $code]\n"
+            incr k
+        }
+    }
+    write_file $weights_file $text
+}
+
+# Read the committed codes of both ranges
+proc weights::read_weights {path} {
+    set found {}
+    foreach {row fields} [table_rows $path "weight table" {range tap sign mag code}] {
+        lassign $fields range tap sign mag code
+        if {[llength $fields] != 5 || $range ni {a b} || $tap ni {0 1 2 3 4 5 6 7} || $sign ni {0 1}
+                || ![string is digit -strict $mag] || $mag > 15 || $code ne [signed [list $sign [scan $mag %d]]]} {
+            error "weight table [relative $path] line $row is garbled"
+        }
+        if {[dict exists $found $range,$tap]} {
+            error "weight table [relative $path] has range $range tap $tap twice"
+        }
+        dict set found $range,$tap [list $sign [scan $mag %d]]
+    }
+
+    set result {}
+    foreach range {a b} {
+        set codes {}
+        for {set k 0} {$k < 8} {incr k} {
+            if {![dict exists $found $range,$k]} {
+                error "weight table [relative $path] has no range $range tap $k"
+            }
+            lappend codes [dict get $found $range,$k]
+        }
+        dict set result $range $codes
+    }
+    return $result
+}
+
+# Check a synthesized set against its own requirement
+proc weights::check_set {range figures} {
+    variable slope_tolerance
+    variable ripple_limit
+    set problems {}
+    if {[dict get $figures slope_error_pct] > 100 * $slope_tolerance} {
+        lappend problems [format "slope error %.2f%%" [dict get $figures slope_error_pct]]
+    }
+    if {[dict get $figures ripple] >= $ripple_limit} {
+        lappend problems [format "ripple %.2f ps" [dict get $figures ripple]]
+    }
+    if {[llength $problems]} {
+        error "range $range misses its requirement: [join $problems {, }]"
+    }
+}
+
+# Synthesize both ranges and write every generated file
+proc weights::write {gain_path} {
+    set table [read_table $gain_path]
+    puts "weights: tap gain table [relative $gain_path]"
+    set results {}
+    foreach range {a b} {
+        lassign [synthesize $range $table 1] codes figures
+        puts [format "weights: range %s codes %s, slope %.1f ps, ripple %.1f ps, sum ratio %.3f" \
+            $range [lmap code $codes {signed $code}] [dict get $figures slope] \
+            [dict get $figures ripple] [dict get $figures sum_ratio]]
+        check_set $range $figures
+        dict set results $range [list $codes $figures]
+    }
+    write_outputs $results $gain_path
+    puts "weights: wrote benches/weights_range_a.spice, benches/weights_range_b.spice, rtl/weight_defaults.svh, data/weights.tsv"
+}
+
+# Re-evaluate the committed codes and check that they are current
+proc weights::report {gain_path} {
+    variable weights_file
+    variable sum_limit
+
+    set table [read_table $gain_path]
+    set committed [read_weights $weights_file]
+    set problems {}
+    foreach range {a b} {
+        set codes [dict get $committed $range]
+        puts "weights: range $range committed codes [lmap code $codes {signed $code}]"
+        set figures($range) [assess $codes $table $range]
+        if {[dict get $figures($range) sum_ratio] > $sum_limit} {
+            lappend problems [format "range %s sum ratio %.3f is above %.2f" \
+                $range [dict get $figures($range) sum_ratio] $sum_limit]
+        }
+        lassign [synthesize $range $table] fresh
+        if {$fresh ne $codes} {
+            lappend problems "range $range is stale, [relative $gain_path] gives [lmap code $fresh {signed $code}]"
+        }
+    }
+
+    if {[llength $problems]} {
+        error [join $problems "; "]
+    }
+
+    foreach {key name} {slope_error_pct slope_error ripple ripple} {
+        foreach range {a b} {
+            set unit [expr {$key eq "ripple" ? "ps" : "pct"}]
+            puts [format "%s_%s_%s = %.4f" $name $range $unit [dict get $figures($range) $key]]
+        }
+    }
+    foreach range {a b} {
+        puts [format "sum_ratio_%s = %.4f" $range [dict get $figures($range) sum_ratio]]
+    }
+    foreach range {a b} {
+        foreach scale {0949 1000 1049} {
+            puts [format "slope_%s_scale_%s_ps = %.4f" $range $scale [dict get $figures($range) slope_$scale]]
+        }
+    }
+    foreach range {a b} {
+        puts [format "ripple_echo_%s_ps = %.4f" $range [dict get $figures($range) ripple_echo]]
+    }
+}
+
+# Command line
+proc weights::main {arguments} {
+    variable gain_file
+    variable provisional_file
+
+    set mode {}
+    set gain_path $gain_file
+    while {[llength $arguments]} {
+        set arguments [lassign $arguments option]
+        switch -- $option {
+            --write - --report - --provisional {
+                if {$mode ne ""} {
+                    error "choose one of --write, --report and --provisional"
+                }
+                set mode $option
+            }
+            --gain {
+                if {![llength $arguments]} {
+                    error "--gain needs a file"
+                }
+                set arguments [lassign $arguments gain_path]
+                set gain_path [file normalize $gain_path]
+            }
+            default {
+                error "usage: tclsh scripts/weights.tcl --write | --report | --provisional \[--gain FILE\]"
+            }
+        }
+    }
+
+    switch -- $mode {
+        --write {
+            write $gain_path
+        }
+        --report {
+            report $gain_path
+        }
+        --provisional {
+            write_provisional $provisional_file
+            puts "weights: wrote [relative $provisional_file]"
+        }
+        default {
+            error "usage: tclsh scripts/weights.tcl --write | --report | --provisional \[--gain FILE\]"
+        }
+    }
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {weights::main $::argv} message]} {
+        puts stderr "weights: $message"
+        exit 1
+    }
+}

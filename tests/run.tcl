@@ -1,0 +1,374 @@
+# Script tests
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set cases [file join $root tests cases]
+set tclsh [info nameofexecutable]
+set group_delay_script [file join $root scripts group_delay.tcl]
+set weights_script [file join $root scripts weights.tcl]
+source $weights_script
+
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] nuthatch-tests-[pid]]
+file mkdir $scratch
+set passed 0
+set failed 0
+set pi [expr {acos(-1.0)}]
+
+# Run one test, which raises an error to fail
+proc test {name body} {
+    global passed failed
+    if {[catch {uplevel #0 $body} message]} {
+        incr failed
+        puts "FAIL $name: $message"
+    } else {
+        incr passed
+        puts "pass $name"
+    }
+}
+
+proc expect {condition message} {
+    if {![uplevel 1 [list expr $condition]]} {
+        error $message
+    }
+}
+
+proc near {value expected tolerance} {
+    return [expr {abs($value - $expected) <= $tolerance}]
+}
+
+# Run a script and collect its exit status, output and messages
+proc run {args} {
+    global tclsh scratch
+    set messages [file join $scratch stderr.txt]
+    set status [catch {exec $tclsh {*}$args 2> $messages} output options]
+    if {$status} {
+        set code [dict get $options -errorcode]
+        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : -1}]
+        regsub {\n?child process exited abnormally$} $output {} output
+    }
+    set handle [open $messages]
+    set errors [read $handle]
+    close $handle
+    return [dict create status $status output $output errors $errors]
+}
+
+# Figures printed as name = number
+proc figures {output} {
+    set result {}
+    foreach {- name value} [regexp -all -line -inline {^(\w+) = (\S+)$} $output] {
+        dict set result $name $value
+    }
+    return $result
+}
+
+# Expect a run to fail with a message that matches a pattern
+proc expect_failure {result pattern} {
+    expect {[dict get $result status] != 0} "exited with status 0"
+    expect {[dict get $result errors] ne ""} "printed no message"
+    expect {[regexp -nocase -- $pattern [dict get $result errors]]} \
+        "message \"[string trim [dict get $result errors]]\" does not match \"$pattern\""
+    expect {[dict size [figures [dict get $result output]]] == 0} "printed figures"
+}
+
+# Frequencies from first to last in steps, all in 10 MHz units
+proc sweep_frequencies {first last {step 1}} {
+    set result {}
+    for {set i $first} {$i <= $last} {incr i $step} {
+        lappend result [expr {$i * 1e7}]
+    }
+    return $result
+}
+
+# S21 of a delay tau(f) = tau0 + slope (f - 3 GHz) / 3 GHz + ripple cos(2 pi (f - 3 GHz) / period)
+proc chirp {freqs tau0 slope {ripple 0.0} {period 0.5e9} {magnitude 0.8}} {
+    global pi
+    lmap f $freqs {
+        set x [expr {$f - 3e9}]
+        set integral [expr {$tau0 * $x + $slope / 3e9 * $x * $x / 2
+            + $ripple * $period / (2 * $pi) * sin(2 * $pi * $x / $period)}]
+        set phase [expr {-2 * $pi * $integral}]
+        list [expr {$magnitude * cos($phase)}] [expr {$magnitude * sin($phase)}]
+    }
+}
+
+# Constant reflection on every point
+proc flat {freqs magnitude} {
+    lmap f $freqs {list $magnitude 0.0}
+}
+
+# Write a sweep in the ngspice wrdata form, S12 equal to S21
+proc write_sweep {path freqs s21 {s11 {}} {s22 {}}} {
+    if {$s11 eq ""} {
+        set s11 [flat $freqs 0.05]
+    }
+    if {$s22 eq ""} {
+        set s22 [flat $freqs 0.05]
+    }
+    set handle [open $path w]
+    puts $handle [format "%-16s" " frequency"][join [lmap name {S_1_1 S_1_1 S_2_1 S_2_1 S_1_2 S_1_2 S_2_2 S_2_2} {
+        format "%-16s" $name}] ""]
+    foreach f $freqs a $s11 b $s21 d $s22 {
+        set row [format " %.8e" $f]
+        foreach value [list {*}$a {*}$b {*}$b {*}$d] {
+            append row [format "  %.8e" $value]
+        }
+        puts $handle "$row "
+    }
+    close $handle
+    return $path
+}
+
+# Replace one line of a file
+proc replace_line {source target index text} {
+    set handle [open $source]
+    set lines [split [string trimright [read $handle]] \n]
+    close $handle
+    lset lines $index $text
+    set handle [open $target w]
+    puts $handle [join $lines \n]
+    close $handle
+    return $target
+}
+
+set band_freqs [sweep_frequencies 130 480]
+
+puts "group delay extraction"
+
+test ideal_100ps_line {
+    set path [write_sweep $scratch/ideal.dat $band_freqs [chirp $band_freqs 100e-12 0.0]]
+    set sweep [group_delay::read_sweep $path]
+    set delay [group_delay::variation [dict get $sweep freq] [dict get $sweep s21]]
+    foreach i [group_delay::band_indices [dict get $sweep freq]] {
+        set tau [expr {[lindex [dict get $delay delay] $i] * 1e12}]
+        expect {[near $tau 100.0 1.0]} "group delay reads $tau ps at point $i"
+    }
+    set result [run $group_delay_script $path]
+    expect {[dict get $result status] == 0} "exit status [dict get $result status]: [dict get $result errors]"
+    set figures [figures [dict get $result output]]
+    expect {[dict size $figures] == 6} "printed [dict size $figures] figures"
+    expect {[near [dict get $figures gd_var_ps] 0.0 0.5]} "gd_var_ps reads [dict get $figures gd_var_ps]"
+    expect {[dict get $figures gd_ripple_ps] < 0.5} "gd_ripple_ps reads [dict get $figures gd_ripple_ps]"
+}
+
+test chirp_400ps_with_30ps_ripple {
+    set delay [group_delay::variation $band_freqs [chirp $band_freqs 500e-12 400e-12 30e-12]]
+    set variation [dict get $delay gd_var_ps]
+    set ripple [dict get $delay gd_ripple_ps]
+    expect {[near $variation 400.0 1.0]} "gd_var_ps reads $variation"
+
+    # A 30 ps cosine has 21.2 ps rms, less 0.3% from the central difference
+    expect {[near $ripple 21.16 0.3]} "gd_ripple_ps reads $ripple"
+}
+
+test chirp_slope_doubled_is_caught {
+    set variation [dict get [group_delay::variation $band_freqs [chirp $band_freqs 500e-12 800e-12 30e-12]] gd_var_ps]
+    expect {![near $variation 400.0 1.0]} "doubled slope still reads $variation"
+    expect {[near $variation 800.0 1.0]} "doubled slope reads $variation"
+}
+
+test chirp_slope_swapped_is_caught {
+    set variation [dict get [group_delay::variation $band_freqs [chirp $band_freqs 500e-12 -400e-12 30e-12]] gd_var_ps]
+    expect {![near $variation 400.0 1.0]} "swapped slope still reads $variation"
+    expect {[near $variation -400.0 1.0]} "swapped slope reads $variation"
+}
+
+test conjugated_sweep_is_flagged {
+    set s21 [lmap point [chirp $band_freqs 300e-12 400e-12] {list [lindex $point 0] [expr {-[lindex $point 1]}]}]
+    set path [write_sweep $scratch/conjugated.dat $band_freqs $s21]
+    expect_failure [run $group_delay_script $path] {negative.*sign flip}
+}
+
+test phase_step_is_flagged {
+    set s21 [chirp $band_freqs 100e-12 0.0]
+    set i [lsearch -exact -real $band_freqs 3e9]
+    lset s21 $i [lmap value [lindex $s21 $i] {expr {-$value}}]
+    set path [write_sweep $scratch/flipped.dat $band_freqs $s21]
+    expect_failure [run $group_delay_script $path] {steps by .* rad at 3 GHz \(sign flip\)}
+}
+
+test truncated_sweep_fails {
+    set freqs [sweep_frequencies 130 440]
+    set path [write_sweep $scratch/truncated.dat $freqs [chirp $freqs 100e-12 0.0]]
+    expect_failure [run $group_delay_script $path] {truncated}
+}
+
+test sweep_cut_in_a_row_fails {
+    set full [write_sweep $scratch/full.dat $band_freqs [chirp $band_freqs 100e-12 0.0]]
+    set handle [open $full]
+    set text [read $handle]
+    close $handle
+    set handle [open $scratch/cut.dat w]
+    puts -nonewline $handle [string range $text 0 end-60]
+    close $handle
+    expect_failure [run $group_delay_script $scratch/cut.dat] {line 352 has \d fields, expected 9}
+}
+
+test garbled_line_fails {
+    set full [write_sweep $scratch/full.dat $band_freqs [chirp $band_freqs 100e-12 0.0]]
+    set path [replace_line $full $scratch/garbled.dat 100 \
+        " 2.28000000e+09  4.9e-02  0.0e+00  7.1e-01 -3.6e-O1  7.1e-01 -3.6e-01  4.9e-02  0.0e+00"]
+    expect_failure [run $group_delay_script $path] {line 101 has a bad number "-3.6e-O1"}
+}
+
+test not_a_number_fails {
+    set full [write_sweep $scratch/full.dat $band_freqs [chirp $band_freqs 100e-12 0.0]]
+    set path [replace_line $full $scratch/nan.dat 200 \
+        " 3.28000000e+09  4.9e-02  0.0e+00  nan -3.6e-01  7.1e-01 -3.6e-01  4.9e-02  0.0e+00"]
+    expect_failure [run $group_delay_script $path] {line 201 has a bad number "nan"}
+}
+
+test empty_file_fails {
+    expect_failure [run $group_delay_script [file join $cases empty.dat]] {is empty}
+}
+
+test missing_file_fails {
+    expect_failure [run $group_delay_script $scratch/none.dat] {no sweep file}
+}
+
+test bad_header_fails {
+    expect_failure [run $group_delay_script [file join $cases bad_header.dat]] {has header .*expected}
+}
+
+test falling_frequency_fails {
+    set freqs [sweep_frequencies 130 480]
+    lset freqs 150 [lindex $freqs 148]
+    set path [write_sweep $scratch/falling.dat $freqs [chirp $freqs 100e-12 0.0]]
+    expect_failure [run $group_delay_script $path] {frequency is not rising}
+}
+
+test too_few_points_fail {
+    set freqs [sweep_frequencies 130 480 25]
+    set path [write_sweep $scratch/coarse.dat $freqs [chirp $freqs 100e-12 0.0]]
+    expect_failure [run $group_delay_script $path] {points in the band}
+}
+
+test bench_mode_reads_signoff_dir {
+    file mkdir $scratch/bench
+    write_sweep $scratch/bench/sparams.dat $band_freqs [chirp $band_freqs 300e-12 400e-12]
+    set env(SIGNOFF_DIR) $scratch/bench
+    set result [run $group_delay_script --bench]
+    unset env(SIGNOFF_DIR)
+    expect {[dict get $result status] == 0} "exit status [dict get $result status]: [dict get $result errors]"
+    set variation [dict get [figures [dict get $result output]] gd_var_ps]
+    expect {[near $variation 400.0 1.0]} "gd_var_ps reads $variation"
+}
+
+test bench_mode_without_signoff_dir_fails {
+    if {[info exists env(SIGNOFF_DIR)]} {
+        unset env(SIGNOFF_DIR)
+    }
+    expect_failure [run $group_delay_script --bench] {SIGNOFF_DIR}
+}
+
+# Worst levels with the worst point early and late, and a worse point outside the band
+foreach order {early late} {
+    test levels_worst_$order {
+        set early [lsearch -exact -real $band_freqs 1.7e9]
+        set late [lsearch -exact -real $band_freqs 4.3e9]
+        set outside [lsearch -exact -real $band_freqs 1.4e9]
+        lassign [expr {"$order" eq "early" ? [list $early $late] : [list $late $early]}] worst other
+        set s21 [chirp $band_freqs 300e-12 400e-12 0.0 0.5e9 0.8]
+        set s11 [flat $band_freqs 0.1]
+        set s22 [flat $band_freqs 0.1]
+        lset s21 $worst [lmap value [lindex $s21 $worst] {expr {$value * 0.5 / 0.8}}]
+        lset s21 $other [lmap value [lindex $s21 $other] {expr {$value * 0.9 / 0.8}}]
+        lset s21 $outside [lmap value [lindex $s21 $outside] {expr {$value * 0.1 / 0.8}}]
+        lset s11 $worst {0.3 0.0}
+        lset s11 $other {0.2 0.0}
+        lset s11 $outside {0.9 0.0}
+        lset s22 $worst {0.0 -0.25}
+        lset s22 $other {0.0 0.15}
+        lset s22 $outside {0.9 0.0}
+        set path [write_sweep $scratch/levels.dat $band_freqs $s21 $s11 $s22]
+        set result [run $group_delay_script $path]
+        expect {[dict get $result status] == 0} "exit status [dict get $result status]: [dict get $result errors]"
+        set figures [figures [dict get $result output]]
+        foreach {name expected} [list \
+                s21_min_db [expr {20 * log10(0.5)}] \
+                s21_spread_db [expr {20 * log10(0.9 / 0.5)}] \
+                s11_max_db [expr {20 * log10(0.3)}] \
+                s22_max_db [expr {20 * log10(0.25)}]] {
+            expect {[near [dict get $figures $name] $expected 0.001]} \
+                "$name reads [dict get $figures $name], expected [format %.4f $expected]"
+        }
+    }
+}
+
+puts "weight synthesis"
+
+set table [weights::provisional_table]
+
+test tap_3_target_gives_15_on_tap_3 {
+    set setup [weights::fit_setup $table 0]
+    lassign [lindex [dict get $setup columns] 3] target_re target_im
+    set codes [weights::quantize [weights::fit $setup [list $target_re $target_im]] $table]
+    set signed [lmap code $codes {weights::signed $code}]
+    expect {$signed eq {0 0 0 15 0 0 0 0}} "codes $signed"
+}
+
+test target_chirp_rises {
+    set target [weights::target 300.0 400.0]
+    set s21 [lmap re [lindex $target 0] im [lindex $target 1] {list $re $im}]
+    set variation [dict get [group_delay::variation [weights::frequencies] $s21] gd_var_ps]
+    expect {[near $variation 400.0 1.0]} "target chirp reads $variation ps"
+}
+
+test rising_chirp_gives_positive_slope {
+    lassign [weights::synthesize a $table] codes figures
+    set slope [dict get $figures slope]
+    expect {$slope > 0} "range a slope reads $slope ps"
+    expect {[dict get $figures slope_error_pct] <= 5.0} "range a slope reads $slope ps"
+    expect {[dict get $figures ripple] < 25.0} "range a ripple reads [dict get $figures ripple] ps"
+}
+
+test sum_zero_set_is_accepted {
+    set codes {{0 1} {0 2} {0 7} {0 4} {1 3} {1 15} {0 10} {1 6}}
+    set ratio [weights::check_sum $codes $table]
+    expect {$ratio < 0.05} "sum ratio reads $ratio"
+}
+
+test large_sum_is_rejected {
+    foreach codes {
+        {{0 15} {0 15} {0 15} {0 15} {0 15} {0 15} {0 15} {0 15}}
+        {{0 0} {0 0} {0 0} {0 15} {0 0} {0 0} {0 0} {0 0}}
+        {{0 1} {0 2} {0 7} {0 4} {1 3} {1 15} {0 10} {0 6}}
+    } {
+        set ratio [weights::sum_ratio $codes $table]
+        expect {$ratio > 0.2} "sum ratio of [lmap code $codes {weights::signed $code}] reads $ratio"
+        expect {[catch {weights::check_sum $codes $table} message]} "set [lmap code $codes {weights::signed $code}] passed"
+        expect {[string match *echo* $message]} "message \"$message\""
+    }
+}
+
+test word_packs_tap_0_low {
+    set codes {{1 1} {0 0} {0 0} {0 0} {0 0} {0 0} {0 0} {0 15}}
+    set word [weights::word $codes]
+    expect {$word eq "7800000011"} "word reads $word"
+    set word [weights::word {{0 1} {0 2} {0 7} {0 4} {1 3} {1 15} {0 10} {1 6}}]
+    expect {$word eq "B2BF321C41"} "word reads $word"
+}
+
+test short_gain_table_fails {
+    expect {[catch {weights::read_table [file join $cases short_gain.tsv]} message]} "table was accepted"
+    expect {[string match "*31 codes, expected 32*" $message]} "message \"$message\""
+}
+
+test stale_codes_fail_the_report {
+    set handle [open $scratch/compressed_gain.tsv w]
+    puts $handle "sign\tmag\tgain_re\tgain_im"
+    foreach sign {0 1} {
+        for {set mag 0} {$mag < 16} {incr mag} {
+            set gain [expr {($sign ? -1 : 1) * sqrt($mag / 15.0)}]
+            puts $handle "$sign\t$mag\t$gain\t0.0"
+        }
+    }
+    close $handle
+    expect_failure [run $weights_script --report --gain $scratch/compressed_gain.tsv] {stale}
+}
+
+test report_without_table_fails {
+    expect_failure [run $weights_script --report --gain $scratch/none.tsv] {no tap gain table}
+}
+
+file delete -force $scratch
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]

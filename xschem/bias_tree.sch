@@ -1,0 +1,178 @@
+v {xschem version=3.4.8RC file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Bias tree} -400 -400 0 0 0.3 0.3 {}
+T {Cw capacitors are estimated wire loads, not devices.} -400 -360 0 0 0.3 0.3 {}
+T {The sg13_hv MOS subcircuits compute junction areas and perimeters themselves when as=0 (pre_layout=1).} -400 -320 0 0 0.3 0.3 {}
+T {VBB is a level-shifted diode: QBB sinks what the taps do not take, so VBB holds Vbe + I(RBB) x RBB.} -400 -280 0 0 0.3 0.3 {}
+C {iopin.sym} -300 0 0 0 {name=p1 lab=VCC}
+C {iopin.sym} -300 40 0 0 {name=p2 lab=VSS}
+C {iopin.sym} -300 80 0 0 {name=p3 lab=IREF}
+C {iopin.sym} -300 120 0 0 {name=p4 lab=IB_TAP0}
+C {iopin.sym} -300 160 0 0 {name=p5 lab=IB_TAP1}
+C {iopin.sym} -300 200 0 0 {name=p6 lab=IB_TAP2}
+C {iopin.sym} -300 240 0 0 {name=p7 lab=IB_TAP3}
+C {iopin.sym} -300 280 0 0 {name=p8 lab=IB_TAP4}
+C {iopin.sym} -300 320 0 0 {name=p9 lab=IB_TAP5}
+C {iopin.sym} -300 360 0 0 {name=p10 lab=IB_TAP6}
+C {iopin.sym} -300 400 0 0 {name=p11 lab=IB_TAP7}
+C {iopin.sym} -300 440 0 0 {name=p12 lab=IB_IN}
+C {iopin.sym} -300 480 0 0 {name=p13 lab=IB_OUT}
+C {iopin.sym} -300 520 0 0 {name=p14 lab=VBB}
+C {iopin.sym} -300 560 0 0 {name=p15 lab=VBIN}
+C {iopin.sym} -300 600 0 0 {name=p16 lab=VBO}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 100 0 0 {name=MNREF l=1u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 70 0 1 {name=l1 lab=IREF}
+C {lab_pin.sym} 80 100 0 0 {name=l2 lab=IREF}
+C {lab_pin.sym} 120 130 0 1 {name=l3 lab=VSS}
+C {lab_pin.sym} 120 100 0 1 {name=l4 lab=VSS}
+T {reference input, 100 uA from IREF} 60 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 100 0 0 {name=MNP l=1u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 70 0 1 {name=l5 lab=PG}
+C {lab_pin.sym} 780 100 0 0 {name=l6 lab=IREF}
+C {lab_pin.sym} 820 130 0 1 {name=l7 lab=VSS}
+C {lab_pin.sym} 820 100 0 1 {name=l8 lab=VSS}
+T {100 uA into the PMOS reference} 760 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 100 0 0 {name=MPREF l=1u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 70 0 1 {name=l9 lab=VCC}
+C {lab_pin.sym} 1480 100 0 0 {name=l10 lab=PG}
+C {lab_pin.sym} 1520 130 0 1 {name=l11 lab=PG}
+C {lab_pin.sym} 1520 100 0 1 {name=l12 lab=VCC}
+T {PMOS reference, 100 uA} 1460 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2200 100 0 0 {name=MP0 l=1u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2220 70 0 1 {name=l13 lab=VCC}
+C {lab_pin.sym} 2180 100 0 0 {name=l14 lab=PG}
+C {lab_pin.sym} 2220 130 0 1 {name=l15 lab=IB_TAP0}
+C {lab_pin.sym} 2220 100 0 1 {name=l16 lab=VCC}
+T {IB_TAP0: 100 uA, own instance for its own mismatch} 2160 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2900 100 0 0 {name=MP1 l=1u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2920 70 0 1 {name=l17 lab=VCC}
+C {lab_pin.sym} 2880 100 0 0 {name=l18 lab=PG}
+C {lab_pin.sym} 2920 130 0 1 {name=l19 lab=IB_TAP1}
+C {lab_pin.sym} 2920 100 0 1 {name=l20 lab=VCC}
+T {IB_TAP1: 100 uA, own instance for its own mismatch} 2860 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3600 100 0 0 {name=MP2 l=1u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3620 70 0 1 {name=l21 lab=VCC}
+C {lab_pin.sym} 3580 100 0 0 {name=l22 lab=PG}
+C {lab_pin.sym} 3620 130 0 1 {name=l23 lab=IB_TAP2}
+C {lab_pin.sym} 3620 100 0 1 {name=l24 lab=VCC}
+T {IB_TAP2: 100 uA, own instance for its own mismatch} 3560 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 420 0 0 {name=MP3 l=1u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 390 0 1 {name=l25 lab=VCC}
+C {lab_pin.sym} 80 420 0 0 {name=l26 lab=PG}
+C {lab_pin.sym} 120 450 0 1 {name=l27 lab=IB_TAP3}
+C {lab_pin.sym} 120 420 0 1 {name=l28 lab=VCC}
+T {IB_TAP3: 100 uA, own instance for its own mismatch} 60 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 420 0 0 {name=MP4 l=1u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 390 0 1 {name=l29 lab=VCC}
+C {lab_pin.sym} 780 420 0 0 {name=l30 lab=PG}
+C {lab_pin.sym} 820 450 0 1 {name=l31 lab=IB_TAP4}
+C {lab_pin.sym} 820 420 0 1 {name=l32 lab=VCC}
+T {IB_TAP4: 100 uA, own instance for its own mismatch} 760 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 420 0 0 {name=MP5 l=1u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 390 0 1 {name=l33 lab=VCC}
+C {lab_pin.sym} 1480 420 0 0 {name=l34 lab=PG}
+C {lab_pin.sym} 1520 450 0 1 {name=l35 lab=IB_TAP5}
+C {lab_pin.sym} 1520 420 0 1 {name=l36 lab=VCC}
+T {IB_TAP5: 100 uA, own instance for its own mismatch} 1460 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2200 420 0 0 {name=MP6 l=1u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2220 390 0 1 {name=l37 lab=VCC}
+C {lab_pin.sym} 2180 420 0 0 {name=l38 lab=PG}
+C {lab_pin.sym} 2220 450 0 1 {name=l39 lab=IB_TAP6}
+C {lab_pin.sym} 2220 420 0 1 {name=l40 lab=VCC}
+T {IB_TAP6: 100 uA, own instance for its own mismatch} 2160 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2900 420 0 0 {name=MP7 l=1u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2920 390 0 1 {name=l41 lab=VCC}
+C {lab_pin.sym} 2880 420 0 0 {name=l42 lab=PG}
+C {lab_pin.sym} 2920 450 0 1 {name=l43 lab=IB_TAP7}
+C {lab_pin.sym} 2920 420 0 1 {name=l44 lab=VCC}
+T {IB_TAP7: 100 uA, own instance for its own mismatch} 2860 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3600 420 0 0 {name=MP8 l=1u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3620 390 0 1 {name=l45 lab=VCC}
+C {lab_pin.sym} 3580 420 0 0 {name=l46 lab=PG}
+C {lab_pin.sym} 3620 450 0 1 {name=l47 lab=IB_IN}
+C {lab_pin.sym} 3620 420 0 1 {name=l48 lab=VCC}
+T {IB_IN: 100 uA, own instance for its own mismatch} 3560 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 740 0 0 {name=MP9 l=1u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 710 0 1 {name=l49 lab=VCC}
+C {lab_pin.sym} 80 740 0 0 {name=l50 lab=PG}
+C {lab_pin.sym} 120 770 0 1 {name=l51 lab=IB_OUT}
+C {lab_pin.sym} 120 740 0 1 {name=l52 lab=VCC}
+T {IB_OUT: 100 uA, own instance for its own mismatch} 60 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 740 0 0 {name=MPBB l=1u w=20u ng=2 m=3 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 710 0 1 {name=l53 lab=VCC}
+C {lab_pin.sym} 780 740 0 0 {name=l54 lab=PG}
+C {lab_pin.sym} 820 770 0 1 {name=l55 lab=VBB}
+C {lab_pin.sym} 820 740 0 1 {name=l56 lab=VCC}
+T {300 uA into VBB: shunt plus level shift plus tap base currents} 760 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1500 740 0 0 {name=QBB model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1520 710 0 1 {name=l57 lab=VBB}
+C {lab_pin.sym} 1480 740 0 0 {name=l58 lab=DBB}
+C {lab_pin.sym} 1520 770 0 1 {name=l59 lab=VSS}
+C {lab_pin.sym} 1520 740 0 1 {name=l60 lab=VSS}
+T {Nx=1 near 195 uA: the tap current density (1.56 mA at Nx=8)} 1460 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2200 740 0 0 {name=RBB w=1e-6 l=13.27e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2200 710 0 1 {name=l61 lab=VBB}
+C {lab_pin.sym} 2200 770 0 1 {name=l62 lab=DBB}
+T {3.5 kohm at 100 uA: the 0.35 V of the tap emitter node} 2160 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2900 740 0 0 {name=MNBB l=1u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2920 710 0 1 {name=l63 lab=DBB}
+C {lab_pin.sym} 2880 740 0 0 {name=l64 lab=IREF}
+C {lab_pin.sym} 2920 770 0 1 {name=l65 lab=VSS}
+C {lab_pin.sym} 2920 740 0 1 {name=l66 lab=VSS}
+T {100 uA through RBB} 2860 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3600 740 0 0 {name=CBB model=cap_cmim w=72e-6 l=72e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3600 710 0 1 {name=l67 lab=VBB}
+C {lab_pin.sym} 3600 770 0 1 {name=l68 lab=VSS}
+T {7.8 pF: holds VBB at RF, damps the QBB shunt} 3560 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 100 1060 0 0 {name=RBIN w=2e-6 l=9.37e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 1030 0 1 {name=l69 lab=VCC}
+C {lab_pin.sym} 100 1090 0 1 {name=l70 lab=VBIN}
+T {1.25 kohm at 400 uA: VCC - 0.5 V, 0.2 mA/um} 60 1110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 1060 0 0 {name=MNBIN l=1u w=10u ng=2 m=4 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 1030 0 1 {name=l71 lab=VBIN}
+C {lab_pin.sym} 780 1060 0 0 {name=l72 lab=IREF}
+C {lab_pin.sym} 820 1090 0 1 {name=l73 lab=VSS}
+C {lab_pin.sym} 820 1060 0 1 {name=l74 lab=VSS}
+T {m=4: 400 uA, 12 mV per 10 uA of load} 760 1110 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1500 1060 0 0 {name=CBIN model=cap_cmim w=72e-6 l=72e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1500 1030 0 1 {name=l75 lab=VBIN}
+C {lab_pin.sym} 1500 1090 0 1 {name=l76 lab=VSS}
+T {7.8 pF decoupling} 1460 1110 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2200 1060 0 0 {name=RBO w=2e-6 l=11.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2200 1030 0 1 {name=l77 lab=VCC}
+C {lab_pin.sym} 2200 1090 0 1 {name=l78 lab=VBO}
+T {1.5 kohm at 400 uA: VCC - 0.6 V, 0.2 mA/um} 2160 1110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2900 1060 0 0 {name=MNBO l=1u w=10u ng=2 m=4 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2920 1030 0 1 {name=l79 lab=VBO}
+C {lab_pin.sym} 2880 1060 0 0 {name=l80 lab=IREF}
+C {lab_pin.sym} 2920 1090 0 1 {name=l81 lab=VSS}
+C {lab_pin.sym} 2920 1060 0 1 {name=l82 lab=VSS}
+T {m=4: 400 uA} 2860 1110 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3600 1060 0 0 {name=CBO model=cap_cmim w=72e-6 l=72e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3600 1030 0 1 {name=l83 lab=VBO}
+C {lab_pin.sym} 3600 1090 0 1 {name=l84 lab=VSS}
+T {7.8 pF decoupling} 3560 1110 0 0 0.2 0.2 {}
+C {capa.sym} 100 1380 0 0 {name=CwIREF m=1 value=20f}
+C {lab_pin.sym} 100 1350 0 1 {name=l85 lab=IREF}
+C {lab_pin.sym} 100 1410 0 1 {name=l86 lab=VSS}
+T {wire estimate} 60 1430 0 0 0.2 0.2 {}
+C {capa.sym} 800 1380 0 0 {name=CwPG m=1 value=20f}
+C {lab_pin.sym} 800 1350 0 1 {name=l87 lab=PG}
+C {lab_pin.sym} 800 1410 0 1 {name=l88 lab=VCC}
+T {wire estimate, gate line} 760 1430 0 0 0.2 0.2 {}
+C {capa.sym} 1500 1380 0 0 {name=CwVBB m=1 value=20f}
+C {lab_pin.sym} 1500 1350 0 1 {name=l89 lab=VBB}
+C {lab_pin.sym} 1500 1410 0 1 {name=l90 lab=VSS}
+T {wire estimate} 1460 1430 0 0 0.2 0.2 {}
+C {capa.sym} 2200 1380 0 0 {name=CwVBIN m=1 value=10f}
+C {lab_pin.sym} 2200 1350 0 1 {name=l91 lab=VBIN}
+C {lab_pin.sym} 2200 1410 0 1 {name=l92 lab=VSS}
+T {wire estimate} 2160 1430 0 0 0.2 0.2 {}
+C {capa.sym} 2900 1380 0 0 {name=CwVBO m=1 value=10f}
+C {lab_pin.sym} 2900 1350 0 1 {name=l93 lab=VBO}
+C {lab_pin.sym} 2900 1410 0 1 {name=l94 lab=VSS}
+T {wire estimate} 2860 1430 0 0 0.2 0.2 {}

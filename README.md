@@ -1,0 +1,117 @@
+# nuthatch-taps
+
+nuthatch-taps is a programmable analog dispersive delay line on IHP SG13G2 for the radar and spectral front end of a
+sensor chip. It gives 400 ps of linear group-delay variation from 1.5 to 4.5 GHz (Range A), or half that slope
+(Range B), selected by the weight codes.
+
+The line is a backward-wave transversal filter. An npn13G2 emitter follower drives a lumped 50 ohm base line, eight
+tap cells with signed 4-bit weights inject current into a differential 50 ohm collector line, and the output is taken
+at the backward port of the collector line, so tap k arrives k x 89 ps after tap 0. Each tap is an npn13G2 quad
+steered by a split-unit tail DAC. The weights are synthesized in Tcl by complex least squares against a linear-chirp
+group-delay target, using the lumped sections' own phase and the tap's simulated gain against code.
+
+```
+ RFIN --[input_buffer]--||-- base line: L/2, 16 x (L, C), L/2 ---------------- [line_termination] -- VBB
+                                |node 0      |node 2  ...   |node 14
+                              [tap 0]      [tap 1]   ...  [tap 7]
+                                |  |         |  |           |  |
+ RFOUT --[output_buffer]== collector lines P and N: L/2, 16 x (L, C), L/2 == [line_termination] -- VCC
+ IREF --[bias_tree]-- IB_TAP[7:0], IB_IN, IB_OUT, VBB, VBIN, VBO
+```
+
+Each tap interval is two LC sections per line, L = 1.1 nH and C = 450 fF (22.25 ps, 49.4 ohm, cut-off 14.3 GHz).
+The inductors are lumped models with a Q of 10 at 3 GHz, outside the drawn core. Capacitors are cap_cmim and
+resistors rppd.
+
+## Results
+
+Every figure below is from the sign-off run `signoff run signoff/ddl.toml` of 2026-12-20, the same run that CI
+makes, on the schematic view of every block (kit models, estimated wire loads, lumped inductor models). No figure is
+extracted or from a model yet, because the drawn tap cell and the Verilog-A model are not built (see
+`signoff/pending`). Slow is ss, 1.9 V, -40 C with worst-case passives and bipolars, and fast is ff, 2.1 V, 105 C with
+best-case ones. All figures are untrimmed.
+
+| Figure | Limit | Typical | Slow | Fast | Unit |
+|---|---|---|---|---|---|
+| Range A group-delay variation, 1.5 to 4.5 GHz | 340 to 460 | 414.9 | 446.8 | 376.5 | ps |
+| Range B group-delay variation, 1.5 to 4.5 GHz | 160 to 240 | 196.5 | 206.8 | 197.1 | ps |
+| Range A burst arrival difference, 4.0 minus 2.0 GHz | 210 min | 276.9 | 291.7 | 255.4 | ps |
+| Range A group-delay ripple, rms | 40 max | 11.1 | 10.6 | 24.5 | ps |
+| Range A S21 minimum | -6 min | -1.58 | -1.13 | -2.67 | dB |
+| Range A S21 spread | 6 max | 2.71 | 3.17 | 2.23 | dB |
+| S11 maximum, Range A and B | -8 max | -26.3 | -23.7 | -23.4 | dB |
+| S22 maximum, Range A and B | -8 max | -36.1 | -30.4 | -25.3 | dB |
+| Largest Vce at 2.1 V, -40 and 105 C, all codes | 1.6 max | 1.496 | 1.486 | 1.524 | V |
+| Smallest mu up to 20 GHz | 1 min | 5.98 | 6.07 | 5.64 | |
+| Ring-down 4 ns after a 20 ps kick (project row) | -6 max | -23.3 | -20.5 | -23.3 | dB |
+| Input 1 dB compression at 3 GHz (stretch) | -12 min | -12.8 | -13.6 | -11.7 | dBm |
+
+The supply power at typical is 94.7 mW at the worst of the 32 codes, against 130 mW. Over 20 fixed-seed mismatch
+samples at typical the Range A variation lies between 389.5 and 447.1 ps and the ripple stays below 26.9 ps. The
+synthesized codes (Range A 1 2 7 5 -3 -15 10 -7, Range B 0 1 3 6 2 -15 5 -2 for taps 0 to 7) land 2.56 % and
+0.20 % from their target slopes with 13.4 and 7.1 ps of rms ripple in the synthesis model of the line.
+
+The stretch row for input compression is missed at typical and slow, and the Range A ripple stretch row (25 ps on
+the extracted line) reads 24.5 ps at fast on the schematic.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| VCC | supply | 1.9 to 2.1 V |
+| VDIG | supply | 1.08 to 1.32 V, level of the code pins |
+| VSS | supply | ground |
+| RFIN | input | DC-coupled 50 ohm input; put a DC block of 1 nF or more in front of it |
+| RFOUT | output | DC-coupled 50 ohm output; put a DC block of 1 nF or more behind it |
+| IREF | input | 100 uA sourced into the pin |
+| SIGN[7:0] | input | sign of tap k, 1 is negative |
+| MAG[31:0] | input | magnitude of tap k on MAG[4k+3:4k] |
+
+In SPICE the buses are flattened to SIGN0 to SIGN7 and MAG0 to MAG31. The synthesized codes are in
+`data/weights.tsv`, and as the 40-bit words WEIGHT_RANGE_A and WEIGHT_RANGE_B in `rtl/weight_defaults.svh`
+(bit 5k+4 is the sign of tap k and bits 5k+3 to 5k its magnitude).
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| `xschem/` | leaf cells: `input_buffer`, `tap_cell`, `line_termination`, `output_buffer`, `bias_tree` |
+| `spice/` | hand-written levels above them: `inductor.spice`, `ddl_core.spice`, `ddl.spice` |
+| `benches/` | ngspice testbenches, one for each figure of the specification and one for each block |
+| `scripts/` | netlisting, weight synthesis (`weights.tcl`), group-delay measurement (`group_delay.tcl`), tap gain table |
+| `data/` | generated tap gain table and weight codes |
+| `rtl/` | generated reset codes of the weight bank |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `tests/` | tests of the scripts, their inputs, and the planted faults |
+| `doc/` | design review and design notes |
+
+## Tools
+
+The project needs the chip tools of its machine: ngspice 45, xschem, tclsh 8.6 with tcllib, make, and the IHP SG13G2
+kit under `$PDK_ROOT`. It also needs `signoff`, the sign-off command, which judges the benches' figures against the
+specification's limits at the typical, slow and fast corners and with fixed-seed mismatch. Only a last line of
+SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in
+`signoff/pending`, which CI prints.
+
+## Use
+
+```
+make sim     # the whole line at typical: group-delay variation, ripple and S-parameters of both ranges
+make test    # the script tests, then signoff run on signoff/ddl.toml
+```
+
+Other targets are `make netlists` (schematic netlists into `build/netlists/`), `make tap-table` (simulates the tap
+cell over all 32 codes at typical and writes `data/tap_gain.tsv`) and `make weights` (synthesizes both ranges from
+that table and writes the bench codes, `data/weights.tsv` and `rtl/weight_defaults.svh`). The generated files are
+committed, and CI fails if a rebuild changes them.
+
+A single bench can be run at one corner while you work on it:
+
+```
+signoff sim signoff/ddl.toml line_a --corner typical
+```
+
+## Documents
+
+`doc/design_review.rst` keeps the findings of the review of the plan and the test or run that covers each.
+`doc/design_notes.rst` keeps the failures met while designing, with their causes and fixes.
