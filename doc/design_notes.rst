@@ -1,8 +1,9 @@
 Design notes
 ============
 
-Each entry is a failure met while designing, with its cause and the fix. Figures are from the schematic view
-(kit models, estimated wire loads) at the corner named.
+Each entry is a failure met while designing, with its cause and the fix. Figures are from single-bench
+``signoff sim`` runs made while designing, on the schematic view (kit models, estimated wire loads) at the corner
+named.
 
 Tap cell
 --------
