@@ -17,30 +17,30 @@ C {iopin.sym} -400 360 0 0 {name=p10 lab=MAG0}
 C {iopin.sym} -400 400 0 0 {name=p11 lab=VDIG}
 C {iopin.sym} -400 440 0 0 {name=p12 lab=VSS}
 T {Tap quad} 0 -260 0 0 0.40 0.40 {}
-C {sg13g2_pr/npn13G2.sym} 0 -160 0 0 {name=QPB model=npn13G2 spiceprefix=X Nx=8}
+C {sg13g2_pr/npn13G2.sym} 0 -160 0 0 {name=QPB[7:0] model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 -190 0 1 {name=l1 lab=OUTP}
 C {lab_pin.sym} -20 -160 0 0 {name=l2 lab=BASE}
 C {lab_pin.sym} 20 -130 0 1 {name=l3 lab=EP}
 C {lab_pin.sym} 20 -160 0 1 {name=l4 lab=VSS}
-T {Nx=8: RE 3.6 ohm, IKF 18 mA, 1.5 mA at full scale} 40 -225 0 0 0.20 0.20 {}
-C {sg13g2_pr/npn13G2.sym} 400 -160 0 0 {name=QPV model=npn13G2 spiceprefix=X Nx=8}
+T {8 x Nx=1: RE 3.6 ohm and IKF 18 mA in parallel, 1.5 mA at full scale; separate instances average the kit's per-instance area mismatch} 40 -225 0 0 0.20 0.20 {}
+C {sg13g2_pr/npn13G2.sym} 400 -160 0 0 {name=QPV[7:0] model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 420 -190 0 1 {name=l5 lab=OUTN}
 C {lab_pin.sym} 380 -160 0 0 {name=l6 lab=VBB}
 C {lab_pin.sym} 420 -130 0 1 {name=l7 lab=EP}
 C {lab_pin.sym} 420 -160 0 1 {name=l8 lab=VSS}
-T {Nx=8: RE 3.6 ohm, IKF 18 mA, 1.5 mA at full scale} 440 -225 0 0 0.20 0.20 {}
-C {sg13g2_pr/npn13G2.sym} 800 -160 0 0 {name=QNB model=npn13G2 spiceprefix=X Nx=8}
+T {8 x Nx=1: RE 3.6 ohm and IKF 18 mA in parallel, 1.5 mA at full scale; separate instances average the kit's per-instance area mismatch} 440 -225 0 0 0.20 0.20 {}
+C {sg13g2_pr/npn13G2.sym} 800 -160 0 0 {name=QNB[7:0] model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 820 -190 0 1 {name=l9 lab=OUTN}
 C {lab_pin.sym} 780 -160 0 0 {name=l10 lab=BASE}
 C {lab_pin.sym} 820 -130 0 1 {name=l11 lab=EN}
 C {lab_pin.sym} 820 -160 0 1 {name=l12 lab=VSS}
-T {Nx=8: RE 3.6 ohm, IKF 18 mA, 1.5 mA at full scale} 840 -225 0 0 0.20 0.20 {}
-C {sg13g2_pr/npn13G2.sym} 1200 -160 0 0 {name=QNV model=npn13G2 spiceprefix=X Nx=8}
+T {8 x Nx=1: RE 3.6 ohm and IKF 18 mA in parallel, 1.5 mA at full scale; separate instances average the kit's per-instance area mismatch} 840 -225 0 0 0.20 0.20 {}
+C {sg13g2_pr/npn13G2.sym} 1200 -160 0 0 {name=QNV[7:0] model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1220 -190 0 1 {name=l13 lab=OUTP}
 C {lab_pin.sym} 1180 -160 0 0 {name=l14 lab=VBB}
 C {lab_pin.sym} 1220 -130 0 1 {name=l15 lab=EN}
 C {lab_pin.sym} 1220 -160 0 1 {name=l16 lab=VSS}
-T {Nx=8: RE 3.6 ohm, IKF 18 mA, 1.5 mA at full scale} 1240 -225 0 0 0.20 0.20 {}
+T {8 x Nx=1: RE 3.6 ohm and IKF 18 mA in parallel, 1.5 mA at full scale; separate instances average the kit's per-instance area mismatch} 1240 -225 0 0 0.20 0.20 {}
 T {Tail DAC and local mirror} 0 40 0 0 0.40 0.40 {}
 T {The steering switches are sg13_lv_nmos. An sg13_hv_nmos switch at VDIG 1.08 V and -40 C passes only 6 uA per 10 um with its source at 0.25 V.} 0 70 0 0 0.25 0.25 {}
 T {Every switch sees at most VDIG on its gate and less than 0.5 V on drain and source.} 0 95 0 0 0.25 0.25 {}
@@ -68,7 +68,7 @@ C {lab_pin.sym} 20 410 0 1 {name=l29 lab=SINK_A0}
 C {lab_pin.sym} -20 440 0 0 {name=l30 lab=IBIAS}
 C {lab_pin.sym} 20 470 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 20 440 0 1 {name=l32 lab=VSS}
-T {W 54u: 0.1 mA, 54 um per 0.1 mA because Vds 0.3 V gives 7% less than the diode} 40 375 0 0 0.20 0.20 {}
+T {one unit, W 54u: 0.1 mA, 54 um per 0.1 mA because Vds 0.3 V gives 7% less than the diode} 40 375 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 380 0 0 {name=MSWA0P l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 350 0 1 {name=l33 lab=EP}
 C {lab_pin.sym} 680 380 0 0 {name=l34 lab=A0_TO_P}
@@ -86,7 +86,7 @@ C {lab_pin.sym} 20 610 0 1 {name=l41 lab=SINK_B0}
 C {lab_pin.sym} -20 640 0 0 {name=l42 lab=IBIAS}
 C {lab_pin.sym} 20 670 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 20 640 0 1 {name=l44 lab=VSS}
-T {W 54u: 0.1 mA, 54 um per 0.1 mA because Vds 0.3 V gives 7% less than the diode} 40 575 0 0 0.20 0.20 {}
+T {one unit, W 54u: 0.1 mA, 54 um per 0.1 mA because Vds 0.3 V gives 7% less than the diode} 40 575 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 580 0 0 {name=MSWB0P l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 550 0 1 {name=l45 lab=EP}
 C {lab_pin.sym} 680 580 0 0 {name=l46 lab=B0_TO_P}
@@ -99,12 +99,12 @@ C {lab_pin.sym} 1180 580 0 0 {name=l50 lab=B0_TO_N}
 C {lab_pin.sym} 1220 610 0 1 {name=l51 lab=SINK_B0}
 C {lab_pin.sym} 1220 580 0 1 {name=l52 lab=VSS}
 T {W 4u: 70 mV drop at 0.1 mA at slow, 4 um per 0.1 mA} 1240 515 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 840 0 0 {name=MSINKA1 l=1u w=108u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 840 0 0 {name=MSINKA1[1:0] l=1u w=54u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 810 0 1 {name=l53 lab=SINK_A1}
 C {lab_pin.sym} -20 840 0 0 {name=l54 lab=IBIAS}
 C {lab_pin.sym} 20 870 0 1 {name=l55 lab=VSS}
 C {lab_pin.sym} 20 840 0 1 {name=l56 lab=VSS}
-T {W 108u: 0.2 mA, 54 um per 0.1 mA because Vds 0.3 V gives 7% less than the diode} 40 775 0 0 0.20 0.20 {}
+T {2 units of W 54u: 0.2 mA; separate unit instances so that the halves of a clear bit match} 40 775 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 780 0 0 {name=MSWA1P l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 750 0 1 {name=l57 lab=EP}
 C {lab_pin.sym} 680 780 0 0 {name=l58 lab=A1_TO_P}
@@ -117,12 +117,12 @@ C {lab_pin.sym} 1180 780 0 0 {name=l62 lab=A1_TO_N}
 C {lab_pin.sym} 1220 810 0 1 {name=l63 lab=SINK_A1}
 C {lab_pin.sym} 1220 780 0 1 {name=l64 lab=VSS}
 T {W 8u: 70 mV drop at 0.2 mA at slow, 4 um per 0.1 mA} 1240 715 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1040 0 0 {name=MSINKB1 l=1u w=108u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1040 0 0 {name=MSINKB1[1:0] l=1u w=54u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1010 0 1 {name=l65 lab=SINK_B1}
 C {lab_pin.sym} -20 1040 0 0 {name=l66 lab=IBIAS}
 C {lab_pin.sym} 20 1070 0 1 {name=l67 lab=VSS}
 C {lab_pin.sym} 20 1040 0 1 {name=l68 lab=VSS}
-T {W 108u: 0.2 mA, 54 um per 0.1 mA because Vds 0.3 V gives 7% less than the diode} 40 975 0 0 0.20 0.20 {}
+T {2 units of W 54u: 0.2 mA; separate unit instances so that the halves of a clear bit match} 40 975 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 980 0 0 {name=MSWB1P l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 950 0 1 {name=l69 lab=EP}
 C {lab_pin.sym} 680 980 0 0 {name=l70 lab=B1_TO_P}
@@ -135,12 +135,12 @@ C {lab_pin.sym} 1180 980 0 0 {name=l74 lab=B1_TO_N}
 C {lab_pin.sym} 1220 1010 0 1 {name=l75 lab=SINK_B1}
 C {lab_pin.sym} 1220 980 0 1 {name=l76 lab=VSS}
 T {W 8u: 70 mV drop at 0.2 mA at slow, 4 um per 0.1 mA} 1240 915 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1240 0 0 {name=MSINKA2 l=1u w=216u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1240 0 0 {name=MSINKA2[3:0] l=1u w=54u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1210 0 1 {name=l77 lab=SINK_A2}
 C {lab_pin.sym} -20 1240 0 0 {name=l78 lab=IBIAS}
 C {lab_pin.sym} 20 1270 0 1 {name=l79 lab=VSS}
 C {lab_pin.sym} 20 1240 0 1 {name=l80 lab=VSS}
-T {W 216u: 0.4 mA, 54 um per 0.1 mA because Vds 0.3 V gives 7% less than the diode} 40 1175 0 0 0.20 0.20 {}
+T {4 units of W 54u: 0.4 mA; separate unit instances so that the halves of a clear bit match} 40 1175 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 1180 0 0 {name=MSWA2P l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 1150 0 1 {name=l81 lab=EP}
 C {lab_pin.sym} 680 1180 0 0 {name=l82 lab=A2_TO_P}
@@ -153,12 +153,12 @@ C {lab_pin.sym} 1180 1180 0 0 {name=l86 lab=A2_TO_N}
 C {lab_pin.sym} 1220 1210 0 1 {name=l87 lab=SINK_A2}
 C {lab_pin.sym} 1220 1180 0 1 {name=l88 lab=VSS}
 T {W 16u: 70 mV drop at 0.4 mA at slow, 4 um per 0.1 mA} 1240 1115 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1440 0 0 {name=MSINKB2 l=1u w=216u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1440 0 0 {name=MSINKB2[3:0] l=1u w=54u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1410 0 1 {name=l89 lab=SINK_B2}
 C {lab_pin.sym} -20 1440 0 0 {name=l90 lab=IBIAS}
 C {lab_pin.sym} 20 1470 0 1 {name=l91 lab=VSS}
 C {lab_pin.sym} 20 1440 0 1 {name=l92 lab=VSS}
-T {W 216u: 0.4 mA, 54 um per 0.1 mA because Vds 0.3 V gives 7% less than the diode} 40 1375 0 0 0.20 0.20 {}
+T {4 units of W 54u: 0.4 mA; separate unit instances so that the halves of a clear bit match} 40 1375 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 1380 0 0 {name=MSWB2P l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 1350 0 1 {name=l93 lab=EP}
 C {lab_pin.sym} 680 1380 0 0 {name=l94 lab=B2_TO_P}
@@ -171,12 +171,12 @@ C {lab_pin.sym} 1180 1380 0 0 {name=l98 lab=B2_TO_N}
 C {lab_pin.sym} 1220 1410 0 1 {name=l99 lab=SINK_B2}
 C {lab_pin.sym} 1220 1380 0 1 {name=l100 lab=VSS}
 T {W 16u: 70 mV drop at 0.4 mA at slow, 4 um per 0.1 mA} 1240 1315 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1640 0 0 {name=MSINKA3 l=1u w=432u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1640 0 0 {name=MSINKA3[7:0] l=1u w=54u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1610 0 1 {name=l101 lab=SINK_A3}
 C {lab_pin.sym} -20 1640 0 0 {name=l102 lab=IBIAS}
 C {lab_pin.sym} 20 1670 0 1 {name=l103 lab=VSS}
 C {lab_pin.sym} 20 1640 0 1 {name=l104 lab=VSS}
-T {W 432u: 0.8 mA, 54 um per 0.1 mA because Vds 0.3 V gives 7% less than the diode} 40 1575 0 0 0.20 0.20 {}
+T {8 units of W 54u: 0.8 mA; separate unit instances so that the halves of a clear bit match} 40 1575 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 1580 0 0 {name=MSWA3P l=0.13u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 1550 0 1 {name=l105 lab=EP}
 C {lab_pin.sym} 680 1580 0 0 {name=l106 lab=A3_TO_P}
@@ -189,12 +189,12 @@ C {lab_pin.sym} 1180 1580 0 0 {name=l110 lab=A3_TO_N}
 C {lab_pin.sym} 1220 1610 0 1 {name=l111 lab=SINK_A3}
 C {lab_pin.sym} 1220 1580 0 1 {name=l112 lab=VSS}
 T {W 32u: 70 mV drop at 0.8 mA at slow, 4 um per 0.1 mA} 1240 1515 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1840 0 0 {name=MSINKB3 l=1u w=432u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1840 0 0 {name=MSINKB3[7:0] l=1u w=54u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1810 0 1 {name=l113 lab=SINK_B3}
 C {lab_pin.sym} -20 1840 0 0 {name=l114 lab=IBIAS}
 C {lab_pin.sym} 20 1870 0 1 {name=l115 lab=VSS}
 C {lab_pin.sym} 20 1840 0 1 {name=l116 lab=VSS}
-T {W 432u: 0.8 mA, 54 um per 0.1 mA because Vds 0.3 V gives 7% less than the diode} 40 1775 0 0 0.20 0.20 {}
+T {8 units of W 54u: 0.8 mA; separate unit instances so that the halves of a clear bit match} 40 1775 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 1780 0 0 {name=MSWB3P l=0.13u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 1750 0 1 {name=l117 lab=EP}
 C {lab_pin.sym} 680 1780 0 0 {name=l118 lab=B3_TO_P}
