@@ -23,12 +23,14 @@ ebuffer drive 0 slewed 0 1
 rsource drive src 50
 rload load 0 50
 
-.option method=gear reltol=1e-4
+.option method=trap reltol=1e-4
 .save v(slewed) v(load)
 
 .control
 set num_threads=1
-tran 1p 12n 0 1p
+
+* 3 ps trapezoidal steps read arrival_diff_ps within 0.5 ps of 1 ps gear steps at typical, three times faster
+tran 3p 12n 0 3p
 linearize v(slewed) v(load)
 
 * energy centroids, first window 0 to 5.5 ns, second 5.5 to 12 ns

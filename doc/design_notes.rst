@@ -126,5 +126,12 @@ Weight set and its negation
 Slow code bench
    The ``codes`` bench at reltol 1e-4 took about 250 steps per ns, because the edges of the code pins ring the
    lines, and 32 codes ran for over 15 minutes. It reads DC levels only, so it runs at the default reltol of 1e-3
-   with 1 ns per code, in under a minute. The compression bench likewise runs at reltol 1e-3 with a 4 ps step
-   (220 s at typical against 1100 s).
+   with 1 ns per code, in under a minute. The compression bench likewise runs at reltol 1e-3.
+
+Burst and compression steps
+   With the quad split into 32 instances a tap, the burst bench took 498 s at typical with 1 ps gear steps. Gear's
+   phase error at 4 GHz grows fast with the step (arrival_diff_ps read 278.2, 279.4, 287.4 and 287.8 ps at 1, 2, 5
+   and 8 ps), while trapezoidal steps read 278.2, 278.7, 279.4 and 280.3 ps at 2, 3, 4 and 5 ps. The bench takes
+   3 ps trapezoidal steps, 0.5 ps from the 1 ps figure in 165 s. The compression bench takes 8 ps trapezoidal steps,
+   which read input_p1db_dbm 0.05 dB from 4 ps gear steps (-12.83 against -12.78 dBm) in 221 s against 413 s. All
+   of these are ``signoff sim`` runs at typical on the schematic, before the input stage was changed.

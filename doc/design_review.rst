@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before any circuit was designed, by reviewers who had no part in it and who were given only the
 requirements and the plan. They worked concrete cases through it by reading and by arithmetic on the kit's device
 cards, and reported only faults they could show with a failing case. A second reading of the plan and the
-specification added the cases C1 and C2. The table keeps each finding with its fix and the test or run that covers
+specification added the cases C1 and C2. The first circuit was then read as at a design review (netlists, benches,
+sweeps at each corner, 20-sample mismatch runs at slow and fast, and runs that set one corner parameter back to
+typical), which added the cases D1 to D5. The table keeps each finding with its fix and the test or run that covers
 it. No limit of the specification was eased.
 
 .. list-table::
@@ -81,3 +83,41 @@ it. No limit of the specification was eased.
      - A tap_cell configuration of kind analog with DRC, LVS and extraction, and every row marked extracted run on
        the netlist that it extracts.
      - Not built yet: listed on the pending list with the drawn tap cell.
+   * - D1
+     - Twenty fixed-seed samples give Range A 427.8 to 480.6 ps at slow (sigma 13.9 ps) and ripple up to 31.3 ps
+       at fast, and Range B 182.6 to 246.1 ps at slow. The kit draws one area factor for each npn13G2 instance
+       whatever its Nx, so the Nx = 8 quad devices carried sigma 10.9 ps of Range A alone, mostly through the
+       clear bits, whose half units cancel only as well as the two pairs match.
+     - Fails both variation rows under mismatch at slow
+     - Each quad device is eight separate Nx = 1 instances of the common-centroid array, and each DAC bit is made of
+       separate unit sinks.
+     - Mismatch rows at typical in CI; 20 samples of ``line_a`` and ``line_b`` at slow and at fast, run outside CI
+       with ``signoff sim signoff/ddl.toml line_a line_b --corner slow --samples 20`` (and ``--corner fast``).
+   * - D2
+     - Range A reads 414.9, 446.8 and 376.5 ps at typical, slow and fast. The spread is the cap_cmim corner, and
+       typical sits 10 ps above the middle, so slow keeps 13 ps before any drawn wiring is added.
+     - Risks Range A at slow once extracted
+     - Typical is centred between slow and fast, the drawn cell's padding caps are trimmed so that it presents
+       450 fF after extraction, and about 20 ps is kept for mismatch at each end.
+     - ``line_a`` and ``line_b`` at every corner on the extracted tap cell; the tap cell's port capacitance row.
+   * - D3
+     - At fast the far-end rppd of the base line reflects about 7 % and the emitter-follower near end sends it back,
+       so every tap sees a copy of the input 712 ps later, which sum(w) = 0 does not cancel. Range A ripple reads
+       24.5 ps at fast, 31.3 ps with mismatch.
+     - Risks the ripple stretch row and ripple under mismatch
+     - The backward wave is absorbed at the near end of the base line, the gain is made up within the power row, and
+       the set is chosen by its worst ripple over the three corners' gain tables and delay scales.
+     - ``line_a`` ripple at every corner and under mismatch; the printed stretch row.
+   * - D4
+     - CI compared the rebuilt generated files with the committed ones by hand, which repeats the sign-off
+       ``rebuilt`` check.
+     - Duplicated check
+     - Generated files are built into ``build/`` and each pair is named in a ``[[rebuilt]]`` entry.
+     - The ``rebuilt`` check of ``signoff run``.
+   * - D5
+     - The burst bench took 3.5 minutes a corner at a 1 ps step, compression 4 minutes, and CI 9 min 42 s on 8 cores
+       before the extracted line was added.
+     - CPU budget only
+     - The burst bench takes the largest step at which arrival_diff_ps moves by less than 1 ps at typical. CI is kept
+       under 20 minutes on 8 cores.
+     - Run times in the CI log.
