@@ -8,7 +8,7 @@ NETLISTS := $(patsubst %,build/netlists/%.spice,$(CELLS))
 CONFIG := signoff/ddl.toml
 TAP_RUN := build/signoff/ddl.sim.tap_gain/spec/tap_gain/typical/run.log
 
-.PHONY: all netlists weights tap-table sim test unit signoff clean
+.PHONY: all netlists weights tap-table sim crossed test unit signoff clean
 
 all: netlists weights
 
@@ -30,6 +30,10 @@ weights:
 sim: netlists
 	signoff sim $(CONFIG) line_a --corner typical
 	signoff sim $(CONFIG) line_b --corner typical
+
+# block and line benches at crossed corners, outside CI (BENCHES picks some)
+crossed: netlists
+	tclsh scripts/crossed.tcl $(BENCHES)
 
 unit:
 	tclsh tests/run.tcl

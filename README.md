@@ -103,7 +103,9 @@ make test    # the script tests, then signoff run on signoff/ddl.toml
 Other targets are `make netlists` (schematic netlists into `build/netlists/`), `make tap-table` (simulates the tap
 cell over all 32 codes at typical and writes `data/tap_gain.tsv`) and `make weights` (synthesizes both ranges from
 that table and writes the bench codes, `data/weights.tsv` and `rtl/weight_defaults.svh`). The generated files are
-committed, and CI fails if a rebuild changes them.
+committed, and CI fails if a rebuild changes them. `make crossed` runs the block benches and the line benches at
+seven crossings of process, supply, temperature and passives that CI does not run, as described under "Crossed
+corners" in the design notes. It takes about an hour on two cores.
 
 A single bench can be run at one corner while you work on it:
 
