@@ -334,8 +334,8 @@ corner's own temperature, and S11 and S22 are the same in both ranges. At 2.1 V 
      - -36.1
      - 1.493
      - 101.2
-     - -
-     - -
+     - 5.98
+     - -23.6
    * - ``slow``
      - 448.1
      - 207.9
@@ -347,8 +347,8 @@ corner's own temperature, and S11 and S22 are the same in both ranges. At 2.1 V 
      - -30.4
      - 1.486
      - 97.3
-     - -
-     - -
+     - 6.07
+     - -20.8
    * - ``fast``
      - 379.4
      - 198.5
@@ -360,8 +360,8 @@ corner's own temperature, and S11 and S22 are the same in both ranges. At 2.1 V 
      - -25.3
      - 1.514
      - 104.9
-     - -
-     - -
+     - 5.64
+     - -23.9
 
 The block benches load each block with its next stage and print its bias and gain. The ``tap_gain`` bench sets its
 own VBB for a 0.35 V emitter and reads Vce at the corner's own supply, while the ``bias_tree`` bench reads the tap
@@ -690,13 +690,16 @@ Proposed fixes
 No row is missed, so these are proposals for margin and were not made.
 
 Output buffer gain when hot
-   The output buffer is the cheapest place to win back S21 at ``ss_hot_low``. A confirming run of the
-   ``output_buffer`` deck with RDEG halved to 2 ohm (w = 100 um) gave 1.88 dB at ``ss_hot_low`` (0.45 dB more) and
-   3.41 dB at typical, with the same tail current, Vcb and S22 (-25.8 dB at ``ss_hot_low``). It costs linearity in
-   the pair, so the ``compression`` bench must be rerun with it before it is taken.
+   The output buffer is the cheapest place to win back S21 at ``ss_hot_low``. Confirming runs were made on a
+   copy of the project in which only RDEG was halved to 2 ohm (w = 100 um). The buffer gain rose to 1.88 dB at
+   ``ss_hot_low`` (0.45 dB more) and to 3.41 dB at typical, with the same tail current, Vcb and S22. A
+   ``make crossed BENCHES=line_a`` run put Range A S21 at ``ss_hot_low`` at -5.31 dB, with every other ``line_a``
+   figure within 0.6 dB or 0.3 ps of the table above. The ``compression`` bench at typical then read -13.06 dBm
+   against -12.78 dBm before, so the lighter degeneration costs 0.28 dB of the input compression stretch row, which
+   is already missed. The change was not made for that reason.
 
 Tap tail against temperature
-   The tap carries most of the loss when hot (2.3 dB at full scale). A tail current that rises with absolute
+   The tap carries most of the loss at ``ss_hot_low`` (2.3 dB at full scale). A tail current that rises with absolute
    temperature would hold its gm. Against a flat 3.0 mA it needs about 26 % more at 105 C, so about 6 mA more for
    the line at 2.1 V, while the power at typical, which is the specified figure, stays as it is. IREF is a fixed
    100 uA, so the change belongs in the bias tree, which feeds IB_TAP.
