@@ -203,13 +203,13 @@ power at 2.1 V. A whole run takes about an hour on two cores, most of it in ``st
 
 The two mixed crossings run at typical supply and temperature, and again at the temperature end that hurts them
 most. Slow passives with fast transistors run hot as well, where the npn13G2 gain is lowest. Fast passives with slow
-transistors run cold as well, where the bias tree sets the lowest tap emitter level and the ss MOS sinks have the
-least overdrive. The ``burst`` and ``compression`` benches and the mismatch samples are not part of the target.
+transistors run cold as well, where the ss MOS sinks have the least overdrive. The ``burst`` and ``compression``
+benches and the mismatch samples are not part of the target.
 
 Every figure in this section is from the ``make crossed`` run of 2026-12-20 on the schematic view of every block
-(kit models, estimated wire loads, lumped inductor models), on the circuits of commit 10b7784, unless it is named as
-a confirming run. A confirming run is one ngspice run of the named deck on the same schematic netlists. Rerun the
-target after any change to a block.
+(kit models, estimated wire loads, lumped inductor models), on the circuits of commit 10b7784, unless the text names
+another run. A confirming run is one ngspice run of the named deck on the same schematic netlists, changed only as
+the text says. Rerun the target after any change to a block.
 
 The whole line meets every row at every crossing. The rows ``typical``, ``slow`` and ``fast`` are the locked corners,
 from ``signoff sim`` runs of the same circuits, for comparison. The ``codes`` figures are at 2.1 V and at the
