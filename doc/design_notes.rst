@@ -136,8 +136,9 @@ The three locked corners pair the low supply with the cold end and the high supp
 matching process corners. The specification's ranges (VCC 1.9 to 2.1 V, VDIG 1.08 to 1.32 V, -40 to 105 C) also
 allow the crossings below, which CI does not run. You run them with ``make crossed``. The target writes a
 configuration of its own, ``build/crossed/crossed.toml``, with these corners and the benches but no specification
-row, calls ``signoff sim`` on it once for each bench with ``-j 2 --samples 0``, and gathers every figure that the
-benches print into ``build/crossed/figures.txt``. ``make crossed BENCHES="line_a codes"`` runs some of the benches.
+row, calls ``signoff sim`` on it once for each bench with ``-j 2 --samples 0``, and keeps the figure lines that
+``signoff sim`` prints in ``build/crossed/figures.txt``. Every run's deck and full log are under
+``build/crossed/BENCH/spec/``. ``make crossed BENCHES="line_a codes"`` runs some of the benches.
 The ``codes`` bench always runs at 2.1 V (``--at vdd=2.1``), where its Vce figure is specified, so its power is the
 power at 2.1 V. A whole run takes about an hour on two cores, most of it in ``stability``.
 

@@ -63,60 +63,33 @@ close $handle
 puts "crossed: wrote $config"
 exec signoff validate $config >@ stdout 2>@ stderr
 
-# Read the figures of one run folder, as the range where a name repeats
-proc figures_of {folder} {
-    set found {}
-    foreach log [glob -nocomplain -directory $folder run.log post.log] {
-        set handle [open $log]
-        foreach line [split [read $handle] \n] {
-            if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)(\s|$)} $line -> key value]
-                    && [string is double -strict $value]} {
-                dict lappend found $key [format %.5g $value]
-            }
-        }
-        close $handle
-    }
-    set text {}
-    dict for {key values} $found {
-        set values [lsort -real -unique $values]
-        if {[llength $values] > 1} {
-            lappend text "$key=[lindex $values 0]..[lindex $values end]"
-        } else {
-            lappend text "$key=$values"
-        }
-    }
-    return [join $text {, }]
-}
-
 # Run each bench at every crossing
 set failed {}
 foreach name $chosen {
     set command [list signoff sim $config $name -j 2 --samples 0 --out $out/$name]
-    set suffix {}
     if {[dict exists $benches $name at]} {
-        set at [dict get $benches $name at]
-        lappend command --at $at
-        set suffix _[string map {= _} $at]
+        lappend command --at [dict get $benches $name at]
     }
     puts "crossed: [join $command]"
+    set lines {}
     set pipe [open "|$command 2>@1"]
     while {[gets $pipe line] >= 0} {
         puts $line
         flush stdout
+        if {[regexp "^$name \[a-z_\]+\[ :\]" $line]} {
+            lappend lines $line
+        }
     }
     if {[catch {close $pipe} message]} {
         puts "crossed: $name failed: $message"
         lappend failed $name
     }
-    set lines {}
     foreach crossing $crossings {
         set corner [lindex $crossing 0]
-        set found [figures_of $out/$name/spec/$name/$corner$suffix]
-        if {$found eq ""} {
+        if {[lsearch -regexp $lines "^$name $corner\[ :\]"] < 0} {
             puts "crossed: $name printed no figure at $corner"
             lappend failed $name
         }
-        lappend lines "$name $corner: $found"
     }
     file mkdir $out/$name
     set handle [open $out/$name/figures.txt w]
@@ -124,7 +97,7 @@ foreach name $chosen {
     close $handle
 }
 
-# Gather the figures of every bench run so far
+# Gather the figure lines of every bench run so far
 set figures {}
 foreach bench [dict keys $benches] {
     if {[file exists $out/$bench/figures.txt]} {
