@@ -78,7 +78,7 @@ In SPICE the buses are flattened to SIGN0 to SIGN7 and MAG0 to MAG31. The synthe
 | `xschem/` | leaf cells: `input_buffer`, `tap_cell`, `line_termination`, `output_buffer`, `bias_tree` |
 | `spice/` | hand-written levels above them: `inductor.spice`, `ddl_core.spice`, `ddl.spice` |
 | `benches/` | ngspice testbenches, one for each figure of the specification and one for each block |
-| `scripts/` | netlisting, weight synthesis (`weights.tcl`), group-delay measurement (`group_delay.tcl`), tap gain table |
+| `scripts/` | netlisting, weight synthesis (`weights.tcl`), group-delay measurement (`group_delay.tcl`), tap gain table, crossed-corner runs (`crossed.tcl`) |
 | `data/` | generated tap gain table and weight codes |
 | `rtl/` | generated reset codes of the weight bank |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
@@ -103,7 +103,9 @@ make test    # the script tests, then signoff run on signoff/ddl.toml
 Other targets are `make netlists` (schematic netlists into `build/netlists/`), `make tap-table` (simulates the tap
 cell over all 32 codes at typical and writes `data/tap_gain.tsv`) and `make weights` (synthesizes both ranges from
 that table and writes the bench codes, `data/weights.tsv` and `rtl/weight_defaults.svh`). The generated files are
-committed, and CI fails if a rebuild changes them.
+committed, and CI fails if a rebuild changes them. `make crossed` runs the block benches and the line benches at
+seven crossings of process, supply, temperature and passives that CI does not run, as described under "Crossed
+corners" in the design notes. It takes about an hour on two cores.
 
 A single bench can be run at one corner while you work on it:
 
