@@ -8,7 +8,7 @@ NETLISTS := $(patsubst %,build/netlists/%.spice,$(CELLS))
 CONFIG := signoff/ddl.toml
 TAP_RUN := build/signoff/ddl.sim.tap_gain/spec/tap_gain/typical/run.log
 
-.PHONY: all netlists weights tap-table sim test unit signoff clean
+.PHONY: all netlists weights tap-table sim test unit signoff layout clean
 
 all: netlists weights
 
@@ -16,6 +16,14 @@ netlists: $(NETLISTS)
 
 build/netlists/%.spice: xschem/%.sch xschem/xschemrc scripts/netlist.tcl
 	tclsh scripts/netlist.tcl $*
+
+# drawn tap cell; Magic writes rppd without EXTBlock, so it is added here
+layout: build/gds/tap_cell.gds
+
+build/gds/tap_cell.gds: scripts/tap_cell_layout.tcl scripts/add_extblock.py
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+		scripts/tap_cell_layout.tcl </dev/null
+	$(PYTHON_EXE) scripts/add_extblock.py $@
 
 # simulated tap gain against code, typical corner
 tap-table: netlists

@@ -511,10 +511,10 @@ C {lab_pin.sym} 2620 1870 0 1 {name=l323 lab=VSS}
 C {lab_pin.sym} 2620 1840 0 1 {name=l324 lab=VSS}
 T {Static gate, minimum length} 2640 1775 0 0 0.20 0.20 {}
 T {VBB decoupling and node padding} 3300 -260 0 0 0.40 0.40 {}
-C {sg13g2_pr/cap_cmim.sym} 3300 -160 0 0 {name=CVBB model=cap_cmim w=58e-6 l=58e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3300 -160 0 0 {name=CVBB[3:0] model=cap_cmim w=29e-6 l=29e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3300 -190 0 0 {name=l325 lab=VBB}
 C {lab_pin.sym} 3300 -130 0 0 {name=l326 lab=VSS}
-T {5.0 pF: 11 ohm at 3 GHz, 32 ohm at 1 GHz} 3340 -225 0 0 0.20 0.20 {}
+T {4 x 29 um squares, the kit limit being 30 um a side: 5.0 pF, 11 ohm at 3 GHz, 32 ohm at 1 GHz} 3340 -225 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cmim.sym} 3300 60 0 0 {name=CPADBASE model=cap_cmim w=15.755e-6 l=15.755e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3300 30 0 0 {name=l327 lab=BASE}
 C {lab_pin.sym} 3300 90 0 0 {name=l328 lab=VSS}
@@ -527,26 +527,6 @@ C {sg13g2_pr/cap_cmim.sym} 4700 60 0 0 {name=CPADOUTN model=cap_cmim w=16.115e-6
 C {lab_pin.sym} 4700 30 0 0 {name=l331 lab=PADN}
 C {lab_pin.sym} 4700 90 0 0 {name=l332 lab=VSS}
 T {392 fF: OUTN carries 43 fF of devices and 15 fF of wire} 4740 -5 0 0 0.20 0.20 {}
-C {capa.sym} 3300 300 0 0 {name=CwBASE value=15f m=1}
-C {lab_pin.sym} 3300 270 0 0 {name=l333 lab=BASE}
-C {lab_pin.sym} 3300 330 0 0 {name=l334 lab=VSS}
-T {Estimated wire load, 15f} 3340 235 0 0 0.20 0.20 {}
-C {capa.sym} 3700 300 0 0 {name=CwOUTP value=15f m=1}
-C {lab_pin.sym} 3700 270 0 0 {name=l335 lab=OUTP}
-C {lab_pin.sym} 3700 330 0 0 {name=l336 lab=VSS}
-T {Estimated wire load, 15f} 3740 235 0 0 0.20 0.20 {}
-C {capa.sym} 4100 300 0 0 {name=CwOUTN value=15f m=1}
-C {lab_pin.sym} 4100 270 0 0 {name=l337 lab=OUTN}
-C {lab_pin.sym} 4100 330 0 0 {name=l338 lab=VSS}
-T {Estimated wire load, 15f} 4140 235 0 0 0.20 0.20 {}
-C {capa.sym} 4500 300 0 0 {name=CwEP value=20f m=1}
-C {lab_pin.sym} 4500 270 0 0 {name=l339 lab=EP}
-C {lab_pin.sym} 4500 330 0 0 {name=l340 lab=VSS}
-T {Estimated wire load, 20f} 4540 235 0 0 0.20 0.20 {}
-C {capa.sym} 4900 300 0 0 {name=CwEN value=20f m=1}
-C {lab_pin.sym} 4900 270 0 0 {name=l341 lab=EN}
-C {lab_pin.sym} 4900 330 0 0 {name=l342 lab=VSS}
-T {Estimated wire load, 20f} 4940 235 0 0 0.20 0.20 {}
 C {sg13g2_pr/rppd.sym} 4000 -60 0 0 {name=RPADP w=20e-6 l=0.885e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 4000 -90 0 0 {name=lpadP1 lab=OUTP}
 C {lab_pin.sym} 4000 -30 0 0 {name=lpadP2 lab=PADP}

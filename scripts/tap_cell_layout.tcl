@@ -1,0 +1,426 @@
+# Tap cell layout
+
+set root [file normalize [file dirname [info script]]/..]
+set out [file join $root build gds]
+file mkdir $out
+
+# Keep the kit's npn13G2 as drawn, since Magic's own npn generator fails the DRC deck
+gds readonly true
+gds rescale false
+gds read $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
+load tap_cell
+snap internal
+
+proc r {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [r [expr {min($x1, $x2)}]] [r [expr {min($y1, $y2)}]] [r [expr {max($x1, $x2)}]] [r [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc via {layer x y {size 0.29}} {
+    set half [expr {$size / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Place a kit MOS with its origin at x y: gate contacts on top (or bottom when flipped), metal1 only
+proc mos {type name x y w l nf {gates 1} {flip 0}} {
+    box values 0 0 0 0
+    magic::gencell sg13g2::$type $name w $w l $l nf $nf m 1 guard 0 topc 1 botc 0 \
+        viasrc 0 viadrn 0 viagate 0 conn_gates $gates
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    set width [expr {$x2 - $x1}]
+    set height [expr {$y2 - $y1}]
+    set top [expr {$w / 2.0 + 0.275}]
+    if {$flip} {
+        move to [r [expr {$x - $width / 2.0}]] [r [expr {$y - $top}]]
+        upsidedown
+    } else {
+        move to [r [expr {$x - $width / 2.0}]] [r [expr {$y - $height + $top}]]
+    }
+    select clear
+}
+
+# Channels: each net of a channel has a metal3 track; metal2 drops reach it from devices
+set track_pitch 0.6
+proc channel {name y direction nets} {
+    global track tracks track_pitch
+    set index 0
+    foreach net $nets {
+        set offset [expr {0.6 + $index * $track_pitch}]
+        if {$direction eq "down"} {
+            set track($name,$net) [r [expr {$y - $offset}]]
+        } else {
+            set track($name,$net) [r [expr {$y + $offset}]]
+        }
+        lappend tracks($name) $net
+        incr index
+    }
+}
+
+proc extent {key x} {
+    global span
+    if {![info exists span($key)]} {
+        set span($key) [list $x $x]
+    } else {
+        lassign $span($key) low high
+        set span($key) [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+    }
+}
+
+# Drop from a metal1 pad at x y to the track of net in channel
+proc drop {channel net x y {pad via1}} {
+    global track
+    set target $track($channel,$net)
+    if {$pad ne ""} {
+        via $pad $x $y
+    }
+    if {$y != $target} {
+        rect metal2 [expr {$x - 0.1}] [expr {min($y, $target)}] [expr {$x + 0.1}] [expr {max($y, $target)}]
+    }
+    via via2 $x $target
+    extent $channel,$net $x
+}
+
+# Terminals of a placed MOS: one gate net or one for each finger, and a net for each strip ("" for none)
+proc mos_pins {x y w l nf gate_channel gate_nets sd_channel sd_nets {flip 0}} {
+    set pitch [expr {$l + 0.38}]
+    set side [expr {$flip ? -1 : 1}]
+    set gate_y [expr {$y + $side * ($w / 2.0 + 0.19)}]
+    set pad_y [expr {$y - $side * ($w / 2.0 - 0.12)}]
+    foreach net $gate_nets finger [expr {[llength $gate_nets] == 1 ? 0 : [lsearch -all $gate_nets *]}] {
+        set gate_x [expr {$x + ($finger - $nf / 2.0 + 0.5) * $pitch}]
+        rect metal1 [expr {$gate_x - 0.145}] [expr {$gate_y - $side * 0.145}] [expr {$gate_x + 0.145}] [expr {$gate_y + $side * 0.25}]
+        drop $gate_channel $net $gate_x $gate_y
+    }
+    for {set i 0} {$i <= $nf} {incr i} {
+        set net [lindex $sd_nets [expr {$i % [llength $sd_nets]}]]
+        if {$net eq ""} continue
+        drop $sd_channel $net [expr {$x + ($i - $nf / 2.0) * $pitch}] $pad_y
+    }
+}
+
+# Substrate or well tie strip, dropped to a track at its left end
+proc tie {type x1 x2 y channel net} {
+    set implant [expr {$type eq "psc" ? "psd" : "nsd"}]
+    rect $implant [expr {$x1 - 0.2}] [expr {$y - 0.35}] [expr {$x2 + 0.2}] [expr {$y + 0.35}]
+    rect $type $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
+    drop $channel $net [expr {$x1 + 0.3}] $y
+}
+
+# Tracks to their spines, spines joined, each with its own x
+proc finish {} {
+    global tracks track span spine
+    foreach channel [array names tracks] {
+        foreach net $tracks($channel) {
+            if {![info exists span($channel,$net)]} continue
+            lassign $span($channel,$net) low high
+            set y $track($channel,$net)
+            if {[info exists spine($net)]} {
+                set low [expr {min($low, $spine($net))}]
+                set high [expr {max($high, $spine($net))}]
+                via via3 $spine($net) $y 0.4
+                extent spine,$net $y
+            }
+            rect metal3 [expr {$low - 0.15}] [expr {$y - 0.15}] [expr {$high + 0.15}] [expr {$y + 0.15}]
+        }
+    }
+    foreach net [array names spine] {
+        if {![info exists span(spine,$net)]} continue
+        lassign $span(spine,$net) low high
+        set x $spine($net)
+        rect metal4 [expr {$x - 0.25}] [expr {$low - 0.25}] [expr {$x + 0.25}] [expr {$high + 0.25}]
+    }
+}
+
+# Spines in the west field, one metal4 column for each net that joins channels
+set index 0
+foreach net {BASE OUTP OUTN VSS VBB EP EN IBIAS VDIG SIGN SIGN_N MAG0 MAG1 MAG2 MAG3
+        SINK_A0 SINK_B0 SINK_A1 SINK_B1 SINK_A2 SINK_B2 SINK_A3 SINK_B3
+        A0_TO_P A0_TO_N B0_TO_P B0_TO_N A1_TO_P A1_TO_N B1_TO_P B1_TO_N
+        A2_TO_P A2_TO_N B2_TO_P B2_TO_N A3_TO_P A3_TO_N B3_TO_P B3_TO_N} {
+    set spine($net) [r [expr {2.0 + $index * 0.9}]]
+    incr index
+}
+set x0 40.0
+
+# Steering logic: NAND pairs and inverters, nMOS row below, flipped pMOS row above
+set y_n 13.5
+set y_p [expr {$y_n + 10.7}]
+set slices {}
+foreach bit {0 1 2 3} {
+    lappend slices [list A$bit MAG$bit SIGN A${bit}_TO_P A${bit}_TO_N]
+    lappend slices [list B$bit MAG$bit SIGN_N B${bit}_TO_N B${bit}_TO_P]
+}
+set nand_nets {}
+set inverter_nets {}
+foreach slice $slices {
+    lappend nand_nets [lindex $slice 3]
+    lappend inverter_nets [lindex $slice 4]
+}
+channel L0 [expr {$y_n - 1.8}] down [concat VSS SIGN_N $nand_nets $inverter_nets]
+channel LG [expr {$y_n + 1.0}] up [concat SIGN SIGN_N MAG0 MAG1 MAG2 MAG3 $nand_nets]
+channel LP [expr {$y_p + 2.2}] up [concat VDIG SIGN_N $nand_nets $inverter_nets]
+
+set x [expr {$x0 + 2.0}]
+mos sg13_lv_nmos MNSIGN $x $y_n 0.5 0.13 1
+mos_pins $x $y_n 0.5 0.13 1 LG SIGN L0 {SIGN_N VSS}
+mos sg13_lv_pmos MPSIGN $x $y_p 1 0.13 1 1 1
+mos_pins $x $y_p 1 0.13 1 LG SIGN LP {SIGN_N VDIG} 1
+foreach slice $slices {
+    lassign $slice name magnitude sign nand inverter
+    set x [expr {$x + 2.2}]
+    mos sg13_lv_nmos MN${name}AB $x $y_n 1 0.13 2 0
+    mos_pins $x $y_n 1 0.13 2 LG [list $magnitude $sign] L0 [list $nand "" VSS]
+    mos sg13_lv_pmos MP${name}AB $x $y_p 1 0.13 2 0 1
+    mos_pins $x $y_p 1 0.13 2 LG [list $magnitude $sign] LP [list VDIG $nand VDIG] 1
+    set x [expr {$x + 2.2}]
+    mos sg13_lv_nmos MN$name $x $y_n 0.5 0.13 1
+    mos_pins $x $y_n 0.5 0.13 1 LG $nand L0 [list $inverter VSS]
+    mos sg13_lv_pmos MP$name $x $y_p 1 0.13 1 1 1
+    mos_pins $x $y_p 1 0.13 1 LG $nand LP [list $inverter VDIG] 1
+}
+set logic_end [expr {$x + 1.5}]
+tie psc $x0 $logic_end [expr {$y_n - 1.4}] L0 VSS
+rect nwell [expr {$x0 - 0.5}] [expr {$y_p - 1.0}] [expr {$logic_end + 0.5}] [expr {$y_p + 2.0}]
+tie nsc [expr {$x0 + 0.4}] [expr {$logic_end - 0.4}] [expr {$y_p + 1.4}] LP VDIG
+
+# Steering switches, 4 um fingers, both halves of each bit side by side
+set y_s [expr {$y_p + 24.5}]
+channel S0 [expr {$y_s - 3.4}] down {VSS EP EN SINK_A0 SINK_B0 SINK_A1 SINK_B1 SINK_A2 SINK_B2 SINK_A3 SINK_B3}
+channel S1 [expr {$y_s + 2.5}] up [concat $nand_nets $inverter_nets]
+set x $x0
+foreach bit {0 1 2 3} {
+    set fingers [expr {1 << $bit}]
+    set width [expr {$fingers * 0.51 + 0.3}]
+    foreach half {A B} {
+        foreach {side emitter} {P EP N EN} {
+            set x [expr {$x + 0.8 + $width / 2.0}]
+            mos sg13_lv_nmos MSW$half$bit$side $x $y_s 4 0.13 $fingers
+            mos_pins $x $y_s 4 0.13 $fingers S1 $half${bit}_TO_$side S0 [list $emitter SINK_$half$bit]
+            set x [expr {$x + $width / 2.0}]
+        }
+    }
+}
+tie psc $x0 [expr {$x + 0.8}] [expr {$y_s - 3.0}] S0 VSS
+
+# Tail DAC: bleeds, dummies at the ends, unit pairs mirrored about the mirror diode
+set y_t [expr {$y_s + 54.6}]
+channel D0 [expr {$y_t - 34.0}] down {SINK_A0 SINK_B0 SINK_A1 SINK_B1 SINK_A2 SINK_B2 SINK_A3 SINK_B3 VSS IBIAS EP EN}
+channel D1 [expr {$y_t + 1.1}] up {IBIAS VSS}
+set order {A3 B3 A2 B2 A3 B3 A1 B1 A3 B3 A2 B2 A3 B3}
+set left {}
+set right {}
+foreach half $order {
+    set left [linsert $left 0 $half]
+    lappend right $half
+}
+set row [concat BLEEDP DUMMY $left A0 REF B0 $right DUMMY BLEEDN]
+set x [expr {$x0 + 1.0}]
+array set count {}
+foreach slot $row {
+    switch $slot {
+        BLEEDP - BLEEDN {
+            set w 32; set nf 1; set gate IBIAS
+            set strips [list [expr {$slot eq "BLEEDP" ? "EP" : "EN"}] VSS]
+            set name M$slot
+        }
+        DUMMY {
+            set w 27; set nf 2; set gate VSS; set strips {VSS VSS}
+            set name MDUMMY[incr count(DUMMY)]
+        }
+        REF {
+            set w 25; set nf 2; set gate IBIAS; set strips {IBIAS VSS}
+            set name MREF
+        }
+        default {
+            set w 27; set nf 2; set gate IBIAS; set strips [list SINK_$slot VSS]
+            set name MSINK$slot\[[expr {[incr count($slot)] - 1}]\]
+        }
+    }
+    set x [expr {$x + 1.8}]
+    set y [expr {$y_t - $w / 2.0 - 0.275}]
+    mos sg13_hv_nmos $name $x $y $w 1 $nf
+    mos_pins $x $y $w 1 $nf D1 $gate D0 $strips
+    set x [expr {$x + 1.8}]
+}
+set dac_end [expr {$x + 1.0}]
+tie psc $x0 $dac_end [expr {$y_t - 33.6}] D0 VSS
+tie psc $x0 $dac_end [expr {$y_t + 0.7}] D1 VSS
+
+# Quad: line-side devices on one diagonal of each 2x2 group, every device point-symmetric about the centre
+set y3 [expr {$y_t + 8.4}]
+set xq [expr {$x0 + 4.0}]
+set pattern {
+    {QPB QPV QNB QNV QPB QPV QNB QNV}
+    {QNV QNB QPV QPB QNV QNB QPV QPB}
+    {QPB QPV QNB QNV QPB QPV QNB QNV}
+    {QNV QNB QPV QPB QNV QNB QPV QPB}
+}
+array set pins {
+    QPB {OUTP BASE EP} QPV {OUTN VBB EP} QNB {OUTN BASE EN} QNV {OUTP VBB EN}
+}
+foreach {name y} [list QC0 [expr {$y3 + 28.3}] QB01 [expr {$y3 + 20.0}] QC12 [expr {$y3 + 12.0}] \
+        QB23 [expr {$y3 + 4.0}] QC3 [expr {$y3 - 4.3}]] {
+    set nets [expr {[string index $name 1] eq "C" ? {OUTP OUTN} : {BASE VBB}}]
+    set track($name,[lindex $nets 0]) [expr {$y + 0.5}]
+    set track($name,[lindex $nets 1]) [expr {$y - 0.5}]
+    set tracks($name) $nets
+}
+for {set row 0} {$row < 4} {incr row} {
+    set yc [expr {$y3 + (3 - $row) * 8.0}]
+    set flip [expr {$row % 2}]
+    set side [expr {$flip ? -1 : 1}]
+    set collector_channel [lindex {QC0 QC12 QC12 QC3} $row]
+    set base_channel [lindex {QB01 QB01 QB23 QB23} $row]
+    set track(E$row,EP) [expr {$yc + 0.35}]
+    set track(E$row,EN) [expr {$yc - 0.4}]
+    set tracks(E$row) {EP EN}
+    for {set column 0} {$column < 8} {incr column} {
+        set device [lindex $pattern $row $column]
+        lassign $pins($device) collector base emitter
+        set xc [expr {$xq + $column * 7.2}]
+        set lly [expr {$flip ? $yc - 3.71 : $yc - 3.26}]
+        box values [r [expr {$xc - 3.28}]] [r $lly] [r [expr {$xc - 3.28}]] [r $lly]
+        getcell npn13G2
+        if {$flip} {upsidedown}
+        identify ${device}_[incr count($device)]
+        select clear
+        set xv [expr {$xc - 0.5 * $side}]
+        drop $collector_channel $collector $xv [expr {$yc + 1.13 * $side}]
+        drop $base_channel $base $xv [expr {$yc - 1.14 * $side}]
+        drop E$row $emitter $xc $track(E$row,$emitter) ""
+    }
+}
+set quad_end [expr {$xq + 7 * 7.2 + 3.35}]
+
+# Stack from metal2 up to top metal 1 at x y, stopping at the named layer
+proc stack {x y from to} {
+    set layers {via2 via3 via4 via5}
+    set sizes {0.29 0.4 0.5 1.0}
+    set start [lsearch {metal2 metal3 metal4 metal5} $from]
+    set stop [lsearch {metal3 metal4 metal5 metal6} $to]
+    for {set i $start} {$i <= $stop} {incr i} {
+        via [lindex $layers $i] $x $y [lindex $sizes $i]
+    }
+}
+
+# Padding and damping: rppd between each collector node and its padding capacitor
+proc rppd {name x y} {
+    box values 0 0 0 0
+    magic::gencell sg13g2::rppd $name w 20 l 0.885 bar 0 guard 0
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    move to [r [expr {$x - ($x2 - $x1) / 2.0}]] [r [expr {$y - ($y2 - $y1) / 2.0}]]
+    select clear
+}
+
+proc cmim {name x y size} {
+    box values 0 0 0 0
+    magic::gencell sg13g2::cap_cmim $name w $size l $size
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    move to [r [expr {$x - ($x2 - $x1) / 2.0}]] [r [expr {$y - ($y2 - $y1) / 2.0}]]
+    select clear
+}
+
+# Top plate strap in top metal 1 from the plate centre to a landing at x y
+proc top_strap {xc yc x y} {
+    rect metal6 [expr {min($xc, $x) - 0.82}] [expr {$y - 0.82}] [expr {max($xc, $x) + 0.82}] [expr {$y + 0.82}]
+    rect metal6 [expr {$xc - 0.82}] [expr {min($yc, $y) - 0.82}] [expr {$xc + 0.82}] [expr {max($yc, $y) + 0.82}]
+}
+
+set pad_base 15.755
+set pad_out 16.115
+set quad_top [expr {$y3 + 29.1}]
+set y_rp [expr {$quad_top + 3.0}]
+set y_rn [expr {$y_rp + 4.0}]
+set x_rp [expr {$xq + 10.0}]
+set x_rn [expr {$xq + 36.0}]
+rppd RPADP $x_rp $y_rp
+rppd RPADN $x_rn $y_rn
+foreach {net x y} [list OUTP $x_rp $y_rp OUTN $x_rn $y_rn] {
+    set bar [expr {$y - 0.685}]
+    stack $x $bar metal2 metal4
+    via via4 $x $bar 0.5
+    rect metal5 [expr {$spine($net) - 0.25}] [expr {$bar - 0.25}] [expr {$x + 0.25}] [expr {$bar + 0.25}]
+    via via4 $spine($net) $bar 0.5
+}
+
+set y_cap [expr {$y_rn + 6.0 + $pad_out / 2.0}]
+set x_cb [expr {$xq + 2.0}]
+set x_cp [expr {$x_cb + 20.0}]
+set x_cn [expr {$x_cp + 20.0}]
+cmim CPADBASE $x_cb $y_cap $pad_base
+cmim CPADOUTP $x_cp $y_cap $pad_out
+cmim CPADOUTN $x_cn $y_cap $pad_out
+foreach {x y} [list $x_rp [expr {$y_rp + 0.685}] $x_rn [expr {$y_rn + 0.685}]] xc [list $x_cp $x_cn] {
+    stack $x $y metal2 metal6
+    top_strap $xc $y_cap $x $y
+}
+set x_base_landing $spine(BASE)
+stack $x_base_landing $y_cap metal4 metal6
+top_strap $x_cb $y_cap $x_base_landing $y_cap
+extent spine,BASE $y_cap
+
+# Join the padding capacitors' bottom plates and take them to VSS
+set y_bus [expr {$y_cap - $pad_out / 2.0 - 1.6}]
+rect metal5 [expr {$spine(VSS) - 0.25}] [expr {$y_bus - 0.5}] [expr {$x_cn + $pad_out / 2.0}] [expr {$y_bus + 0.5}]
+foreach xc [list $x_cb $x_cp $x_cn] size [list $pad_base $pad_out $pad_out] {
+    rect metal5 [expr {$xc - 2.0}] $y_bus [expr {$xc - 1.0}] [expr {$y_cap - $size / 2.0}]
+}
+via via4 $spine(VSS) $y_bus 0.5
+extent spine,VSS $y_bus
+
+# VBB decoupling east of the quad: top plate to the quad's VBB track, bottom plate to the DAC's VSS track
+# Kit limits a cap_cmim to 30 um a side, so the decoupling is four 29 um squares
+set vbb_size 29
+set x_vbb [expr {$quad_end + 5.0 + $vbb_size}]
+set y_vbb [expr {$y_t + 6.0 + $vbb_size}]
+set x_landing [expr {$quad_end + 1.5}]
+stack $x_landing $track(QB01,VBB) metal3 metal6
+extent QB01,VBB $x_landing
+set index 0
+foreach dx {-0.5 0.5} {
+    foreach dy {-0.5 0.5} {
+        set xc [expr {$x_vbb + $dx * ($vbb_size + 2.0)}]
+        set yc [expr {$y_vbb + $dy * ($vbb_size + 2.0)}]
+        cmim CVBB\[$index\] $xc $yc $vbb_size
+        top_strap $xc $yc $x_landing $track(QB01,VBB)
+        incr index
+    }
+}
+rect metal5 [expr {$x_vbb - 1.0}] [expr {$y_vbb - $vbb_size}] [expr {$x_vbb + 1.0}] [expr {$y_vbb + $vbb_size}]
+rect metal5 [expr {$x_vbb - $vbb_size}] [expr {$y_vbb - 1.0}] [expr {$x_vbb + $vbb_size}] [expr {$y_vbb + 1.0}]
+set x_tab [expr {$x_vbb - 10.0}]
+rect metal5 [expr {$x_tab - 0.5}] $track(D1,VSS) [expr {$x_tab + 0.5}] [expr {$y_vbb - $vbb_size}]
+stack $x_tab $track(D1,VSS) metal3 metal5
+extent D1,VSS $x_tab
+
+# Take OUTP and OUTN up to the north edge
+set north [expr {$y_cap + $pad_out / 2.0 + 1.0}]
+extent spine,OUTP [expr {$north - 0.25}]
+extent spine,OUTN [expr {$north - 0.25}]
+
+finish
+
+# Ports: BASE on the west edge, OUTP and OUTN on the north edge, the rest on their spines
+proc pin {net x1 y1 x2 y2} {
+    box values [r $x1] [r $y1] [r $x2] [r $y2]
+    label $net c metal4
+    port make
+}
+pin OUTP [expr {$spine(OUTP) - 0.25}] [expr {$north - 0.5}] [expr {$spine(OUTP) + 0.25}] $north
+pin OUTN [expr {$spine(OUTN) - 0.25}] [expr {$north - 0.5}] [expr {$spine(OUTN) + 0.25}] $north
+foreach net {BASE VBB IBIAS SIGN MAG3 MAG2 MAG1 MAG0 VDIG VSS} {
+    lassign $span(spine,$net) low high
+    pin $net [expr {$spine($net) - 0.25}] $low [expr {$spine($net) + 0.25}] [expr {$low + 0.5}]
+}
+
+select top cell
+gds write $out/tap_cell.gds
+puts "layout: wrote $out/tap_cell.gds"
+quit -noprompt
