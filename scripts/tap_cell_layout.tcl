@@ -136,16 +136,19 @@ proc finish {} {
     }
 }
 
-# Spines in the west field, one metal4 column for each net that joins channels
+# Spines in the west field, one metal4 column for each net that joins channels; VSS keeps OUTP and OUTN apart
+foreach net {BASE OUTP VSS OUTN} x {2.0 4.0 6.0 8.0} {
+    set spine($net) $x
+}
 set index 0
-foreach net {BASE OUTP OUTN VSS VBB EP EN IBIAS VDIG SIGN SIGN_N MAG0 MAG1 MAG2 MAG3
+foreach net {VBB EP EN IBIAS VDIG SIGN SIGN_N MAG0 MAG1 MAG2 MAG3
         SINK_A0 SINK_B0 SINK_A1 SINK_B1 SINK_A2 SINK_B2 SINK_A3 SINK_B3
         A0_TO_P A0_TO_N B0_TO_P B0_TO_N A1_TO_P A1_TO_N B1_TO_P B1_TO_N
         A2_TO_P A2_TO_N B2_TO_P B2_TO_N A3_TO_P A3_TO_N B3_TO_P B3_TO_N} {
-    set spine($net) [r [expr {2.0 + $index * 0.9}]]
+    set spine($net) [r [expr {10.0 + $index * 0.9}]]
     incr index
 }
-set x0 40.0
+set x0 44.0
 
 # Steering logic: NAND pairs and inverters, nMOS row below, flipped pMOS row above
 set y_n 13.5
@@ -252,7 +255,7 @@ tie psc $x0 $dac_end [expr {$y_t - 33.6}] D0 VSS
 tie psc $x0 $dac_end [expr {$y_t + 0.7}] D1 VSS
 
 # Quad: line-side devices on one diagonal of each 2x2 group, every device point-symmetric about the centre
-set y3 [expr {$y_t + 8.4}]
+set y3 [expr {$y_t + 8.9}]
 set xq [expr {$x0 + 4.0}]
 set pattern {
     {QPB QPV QNB QNV QPB QPV QNB QNV}
@@ -263,11 +266,18 @@ set pattern {
 array set pins {
     QPB {OUTP BASE EP} QPV {OUTN VBB EP} QNB {OUTN BASE EN} QNV {OUTP VBB EN}
 }
+# Collector tracks sit 1.4 um apart to keep the OUTP to OUTN coupling low
 foreach {name y} [list QC0 [expr {$y3 + 28.3}] QB01 [expr {$y3 + 20.0}] QC12 [expr {$y3 + 12.0}] \
         QB23 [expr {$y3 + 4.0}] QC3 [expr {$y3 - 4.3}]] {
-    set nets [expr {[string index $name 1] eq "C" ? {OUTP OUTN} : {BASE VBB}}]
-    set track($name,[lindex $nets 0]) [expr {$y + 0.5}]
-    set track($name,[lindex $nets 1]) [expr {$y - 0.5}]
+    if {[string index $name 1] eq "C"} {
+        set nets {OUTP OUTN}
+        set offset 1.0
+    } else {
+        set nets {BASE VBB}
+        set offset 0.5
+    }
+    set track($name,[lindex $nets 0]) [expr {$y + $offset}]
+    set track($name,[lindex $nets 1]) [expr {$y - $offset}]
     set tracks($name) $nets
 }
 for {set row 0} {$row < 4} {incr row} {
@@ -333,9 +343,12 @@ proc top_strap {xc yc x y} {
     rect metal6 [expr {$xc - 0.82}] [expr {min($yc, $y) - 0.82}] [expr {$xc + 0.82}] [expr {max($yc, $y) + 0.82}]
 }
 
-set pad_base 15.755
-set pad_out 16.115
-set quad_top [expr {$y3 + 29.1}]
+# Padding sizes trimmed on the extracted cell for 450 fF at each port
+set pad_base 15.25
+set pad_outp 15.28
+set pad_outn 15.32
+set pad_out [expr {max($pad_outp, $pad_outn)}]
+set quad_top [expr {$y3 + 29.6}]
 set y_rp [expr {$quad_top + 3.0}]
 set y_rn [expr {$y_rp + 4.0}]
 set x_rp [expr {$xq + 10.0}]
@@ -355,8 +368,8 @@ set x_cb [expr {$xq + 2.0}]
 set x_cp [expr {$x_cb + 20.0}]
 set x_cn [expr {$x_cp + 20.0}]
 cmim CPADBASE $x_cb $y_cap $pad_base
-cmim CPADOUTP $x_cp $y_cap $pad_out
-cmim CPADOUTN $x_cn $y_cap $pad_out
+cmim CPADOUTP $x_cp $y_cap $pad_outp
+cmim CPADOUTN $x_cn $y_cap $pad_outn
 foreach {x y} [list $x_rp [expr {$y_rp + 0.685}] $x_rn [expr {$y_rn + 0.685}]] xc [list $x_cp $x_cn] {
     stack $x $y metal2 metal6
     top_strap $xc $y_cap $x $y
@@ -369,7 +382,7 @@ extent spine,BASE $y_cap
 # Join the padding capacitors' bottom plates and take them to VSS
 set y_bus [expr {$y_cap - $pad_out / 2.0 - 1.6}]
 rect metal5 [expr {$spine(VSS) - 0.25}] [expr {$y_bus - 0.5}] [expr {$x_cn + $pad_out / 2.0}] [expr {$y_bus + 0.5}]
-foreach xc [list $x_cb $x_cp $x_cn] size [list $pad_base $pad_out $pad_out] {
+foreach xc [list $x_cb $x_cp $x_cn] size [list $pad_base $pad_outp $pad_outn] {
     rect metal5 [expr {$xc - 2.0}] $y_bus [expr {$xc - 1.0}] [expr {$y_cap - $size / 2.0}]
 }
 via via4 $spine(VSS) $y_bus 0.5
