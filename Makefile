@@ -2,13 +2,15 @@
 SHELL := /bin/bash
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
+PYTHON_EXE ?= python3
 
 CELLS := input_buffer tap_cell line_termination output_buffer bias_tree
 NETLISTS := $(patsubst %,build/netlists/%.spice,$(CELLS))
 CONFIG := signoff/ddl.toml
+TAP_CONFIG := signoff/tap_cell.toml
 TAP_RUN := build/signoff/ddl.sim.tap_gain/spec/tap_gain/typical/run.log
 
-.PHONY: all netlists weights tap-table sim test unit signoff layout clean
+.PHONY: all netlists weights tap-table sim test unit signoff layout layout-png clean
 
 all: netlists weights
 
@@ -25,8 +27,12 @@ build/gds/tap_cell.gds: scripts/tap_cell_layout.tcl scripts/add_extblock.py
 		scripts/tap_cell_layout.tcl </dev/null
 	$(PYTHON_EXE) scripts/add_extblock.py $@
 
+# picture of the built layout, committed as doc/tap_cell_layout.png
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py build/gds/tap_cell.gds doc/tap_cell_layout.png
+
 # simulated tap gain against code, typical corner
-tap-table: netlists
+tap-table: netlists layout
 	signoff sim $(CONFIG) tap_gain --corner typical
 	tclsh scripts/tap_table.tcl $(TAP_RUN) data/tap_gain.tsv
 
@@ -35,14 +41,16 @@ weights:
 	tclsh scripts/weights.tcl --write
 
 # whole line at typical, both ranges
-sim: netlists
+sim: netlists layout
 	signoff sim $(CONFIG) line_a --corner typical
 	signoff sim $(CONFIG) line_b --corner typical
 
 unit:
 	tclsh tests/run.tcl
 
-signoff: netlists
+# the drawn tap cell alone, then the line on its extracted netlist
+signoff: netlists layout
+	signoff run $(TAP_CONFIG)
 	signoff run $(CONFIG)
 
 test: unit signoff

@@ -128,3 +128,48 @@ Slow code bench
    lines, and 32 codes ran for over 15 minutes. It reads DC levels only, so it runs at the default reltol of 1e-3
    with 1 ns per code, in under a minute. The compression bench likewise runs at reltol 1e-3 with a 4 ps step
    (220 s at typical against 1100 s).
+
+Layout
+------
+
+The tap cell is drawn by ``scripts/tap_cell_layout.tcl`` (``make layout``). These entries come from
+``signoff run signoff/tap_cell.toml`` with ``--only drc`` or ``--only lvs``, and from ``signoff sim
+signoff/tap_cell.toml tap_cell --corner typical`` on the extracted cell.
+
+Decoupling capacitor over the generator's limit
+   Magic's cap_cmim generator refuses a side over 30 um, so the 58 um VBB capacitor was not drawn. It is four
+   29 um squares in parallel (``CVBB[3:0]`` in the schematic), with their plates joined in Metal5 and TopMetal1.
+
+Substrate ties against thick oxide and gates
+   The first DRC run found TGO.b where the tie strip under the DAC row sat 0.2 um from the thick-oxide edge of the
+   32 um bleeds, and pSD.j where the tie under the steering switches sat 0.1 um from their gates. The strips were
+   moved 0.6 um and 0.4 um further out.
+
+Small gate landings
+   Metal1 under a via landing on the gate contact of a 0.13 um device measured 0.084 um2, under M1.d (0.09 um2).
+   Every gate landing now carries a 0.29 by 0.395 um Metal1 pad.
+
+Tie strip ends and implants
+   The strip ties failed Cnt.c and Cnt.g2 at their ends, where the implant that Magic grows did not reach far
+   enough past the last contact, and the widened n implant then broke NW.e. The tie implant is drawn 0.2 um
+   beyond the strip and the NWell 0.5 um beyond the logic row.
+
+Channels too close
+   The top track of the pMOS channel and the bottom track of the switch channel were 0.2 um apart (M3.b). The
+   switch row was raised by 1.4 um.
+
+Collector ports left open
+   The first LVS found every quad collector on two nets that did not reach OUTP and OUTN. The collector spines
+   ended at the top of the quad and the port stubs began 2 um higher. The spines now run to the north edge.
+
+Port capacitance high and collector coupling
+   With the padding sizes of the schematic (15.755 and 16.115 um) the extracted cell read 477.3 fF on BASE,
+   505.6 fF on OUTP and 504.3 fF on OUTN (12.3 %). Of the excess, 24 fF was OUTP to OUTN coupling between
+   collector tracks 0.4 um apart, which a differential signal sees twice. The collector tracks are now 1.4 um
+   apart with the VSS spine between the OUTP and OUTN spines, which gave 473.8, 488.3 and 486.8 fF. The padding
+   capacitors were then trimmed to 15.25, 15.28 and 15.32 um, for 449.85, 449.65 and 449.94 fF (0.08 %). The
+   wiring adds about 40 fF to each port, which replaces the 15 fF estimated loads of the schematic.
+
+EXTBlock missing on rppd
+   Magic writes the rppd without EXTBlock (111/0). ``scripts/add_extblock.py`` adds it over each resistor's poly,
+   0.18 um wide, after Magic has written the GDS.

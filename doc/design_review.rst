@@ -80,4 +80,6 @@ it. No limit of the specification was eased.
      - Layout escapes DRC and LVS
      - A tap_cell configuration of kind analog with DRC, LVS and extraction, and every row marked extracted run on
        the netlist that it extracts.
-     - Not built yet: listed on the pending list with the drawn tap cell.
+     - ``signoff run signoff/tap_cell.toml``: DRC, LVS, extraction and the port capacitance row on the drawn cell,
+       with the planted fault ``dac_pair_wrong_bit`` (one pair of DAC units drawn on the wrong bit), which LVS
+       refuses. The line benches place the extracted cell.

@@ -26,9 +26,10 @@ resistors rppd.
 ## Results
 
 Every figure below is from the sign-off run `signoff run signoff/ddl.toml` of 2026-12-20, the same run that CI
-makes, on the schematic view of every block (kit models, estimated wire loads, lumped inductor models). No figure is
-extracted or from a model yet, because the drawn tap cell and the Verilog-A model are not built (see
-`signoff/pending`). Slow is ss, 1.9 V, -40 C with worst-case passives and bipolars, and fast is ff, 2.1 V, 105 C with
+makes, on the schematic view of every block (kit models, estimated wire loads, lumped inductor models), before the
+tap cell was drawn. The line benches now place the extracted tap cell, and its first figures are under "Tap cell
+layout" below until a new sign-off run renews this table. No figure is from a model yet, because the Verilog-A model
+is not built (see `signoff/pending`). Slow is ss, 1.9 V, -40 C with worst-case passives and bipolars, and fast is ff, 2.1 V, 105 C with
 best-case ones. All figures are untrimmed.
 
 | Figure | Limit | Typical | Slow | Fast | Unit |
@@ -48,11 +49,48 @@ best-case ones. All figures are untrimmed.
 
 The supply power at typical is 94.7 mW at the worst of the 32 codes, against 130 mW. Over 20 fixed-seed mismatch
 samples at typical the Range A variation lies between 389.5 and 447.1 ps and the ripple stays below 26.9 ps. The
-synthesized codes (Range A 1 2 7 5 -3 -15 10 -7, Range B 0 1 3 6 2 -15 5 -2 for taps 0 to 7) land 2.56 % and
-0.20 % from their target slopes with 13.4 and 7.1 ps of rms ripple in the synthesis model of the line.
+synthesized codes (Range A 1 2 7 5 -3 -15 10 -7, Range B 0 1 3 6 2 -15 5 -2 for taps 0 to 7) land 2.54 % and
+0.22 % from their target slopes with 13.4 and 7.1 ps of rms ripple in the synthesis model of the line, with the gain
+table of the extracted tap cell.
 
 The stretch row for input compression is missed at typical and slow, and the Range A ripple stretch row (25 ps on
 the extracted line) reads 24.5 ps at fast on the schematic.
+
+## Tap cell layout
+
+![tap cell layout](doc/tap_cell_layout.png)
+
+The tap cell is drawn by a Magic script from the kit's own devices (`make layout` writes `build/gds/tap_cell.gds`,
+and `make layout-png` draws the picture above from it). The 32 npn13G2 units of the quad form a 4 by 8 common-centroid
+array in which QPB and QNB, whose bases are on BASE, sit on one diagonal of every 2 by 2 group and each device's eight
+units are point-symmetric about the centre. The 30 DAC units lie in one row, mirrored in pairs about the mirror diode
+and closed by a dummy at each end. BASE leaves the cell on the west edge and OUTP and OUTN on the north edge. The
+padding capacitors were trimmed on the extracted cell, whose wiring adds about 40 fF to each port.
+
+`signoff run signoff/tap_cell.toml` judges the cell alone. The figures below are from the run of 2026-12-20
+(extracted, typical).
+
+| Check | Result |
+|---|---|
+| DRC, kit KLayout deck | 0 errors |
+| LVS | match |
+| BASE, OUTP, OUTN at 3 GHz | 449.85, 449.65, 449.94 fF (0.08 % from 450 fF, limit 3 %) |
+| Planted fault (a DAC pair on the wrong bit) | refused by LVS |
+
+The line on the extracted tap cells, from single-bench runs (`signoff sim signoff/ddl.toml line_a --corner CORNER
+--samples 0`), gives these figures.
+
+| Figure | Typical | Slow | Fast | Typical, schematic view | Unit |
+|---|---|---|---|---|---|
+| Range A group-delay variation | 417.4 | 446.3 | 388.3 | 396.2 | ps |
+| Range A group-delay ripple, rms | 11.7 | 11.7 | 24.7 | 13.5 | ps |
+| Range A S21 minimum | -0.95 | -0.49 | -2.16 | -0.86 | dB |
+| Range A S21 spread | 2.10 | 2.63 | 1.93 | 2.27 | dB |
+| Range B group-delay variation | 197.7 | 208.2 | 205.3 | 194.9 | ps |
+| Range B group-delay ripple, rms | 14.6 | 17.6 | 19.4 | 11.4 | ps |
+
+The schematic view no longer carries the estimated wire loads, so it presents about 410 fF at each tap node and
+reads a lower slope.
 
 ## Pins
 
@@ -75,10 +113,10 @@ In SPICE the buses are flattened to SIGN0 to SIGN7 and MAG0 to MAG31. The synthe
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf cells: `input_buffer`, `tap_cell`, `line_termination`, `output_buffer`, `bias_tree` |
+| `xschem/` | leaf cells: `input_buffer`, `tap_cell`, `line_termination`, `output_buffer`, `bias_tree` (`tap_cell` is also drawn) |
 | `spice/` | hand-written levels above them: `inductor.spice`, `ddl_core.spice`, `ddl.spice` |
 | `benches/` | ngspice testbenches, one for each figure of the specification and one for each block |
-| `scripts/` | netlisting, weight synthesis (`weights.tcl`), group-delay measurement (`group_delay.tcl`), tap gain table |
+| `scripts/` | netlisting, weight synthesis (`weights.tcl`), group-delay measurement (`group_delay.tcl`), tap gain table, the tap cell layout (`tap_cell_layout.tcl`) and its picture |
 | `data/` | generated tap gain table and weight codes |
 | `rtl/` | generated reset codes of the weight bank |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
@@ -87,8 +125,8 @@ In SPICE the buses are flattened to SIGN0 to SIGN7 and MAG0 to MAG31. The synthe
 
 ## Tools
 
-The project needs the chip tools of its machine: ngspice 45, xschem, tclsh 8.6 with tcllib, make, and the IHP SG13G2
-kit under `$PDK_ROOT`. It also needs `signoff`, the sign-off command, which judges the benches' figures against the
+The project needs the chip tools of its machine: ngspice 45, xschem, Magic, KLayout with its Python module (found
+through `$PYTHON_EXE`), tclsh 8.6 with tcllib, make, and the IHP SG13G2 kit under `$PDK_ROOT`. It also needs `signoff`, the sign-off command, which judges the benches' figures against the
 specification's limits at the typical, slow and fast corners and with fixed-seed mismatch. Only a last line of
 SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`, which CI prints.
@@ -97,10 +135,11 @@ SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everythin
 
 ```
 make sim     # the whole line at typical: group-delay variation, ripple and S-parameters of both ranges
-make test    # the script tests, then signoff run on signoff/ddl.toml
+make test    # the script tests, then signoff run on signoff/tap_cell.toml and signoff/ddl.toml
 ```
 
-Other targets are `make netlists` (schematic netlists into `build/netlists/`), `make tap-table` (simulates the tap
+Other targets are `make netlists` (schematic netlists into `build/netlists/`), `make layout` (the tap cell's GDS
+into `build/gds/`), `make layout-png` (`doc/tap_cell_layout.png` from that GDS), `make tap-table` (simulates the tap
 cell over all 32 codes at typical and writes `data/tap_gain.tsv`) and `make weights` (synthesizes both ranges from
 that table and writes the bench codes, `data/weights.tsv` and `rtl/weight_defaults.svh`). The generated files are
 committed, and CI fails if a rebuild changes them.
