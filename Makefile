@@ -23,6 +23,7 @@ build/netlists/%.spice: xschem/%.sch xschem/xschemrc scripts/netlist.tcl
 layout: build/gds/tap_cell.gds
 
 build/gds/tap_cell.gds: scripts/tap_cell_layout.tcl scripts/add_extblock.py
+	rm -f $@
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
 		scripts/tap_cell_layout.tcl </dev/null
 	$(PYTHON_EXE) scripts/add_extblock.py $@

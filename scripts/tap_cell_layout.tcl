@@ -44,20 +44,27 @@ proc mos {type name x y w l nf {gates 1} {flip 0}} {
     select clear
 }
 
-# Channels: each net of a channel has a metal3 track; metal2 drops reach it from devices
-set track_pitch 0.6
+# Channels: each net of a channel has a metal3 track; metal2 drops reach it from devices.
+# The nets that carry the tail or collector current get 1 um tracks and 1.5 um spines, for electromigration.
+array set net_width {EP 1.0 EN 1.0 VSS 1.0 OUTP 1.0 OUTN 1.0}
+proc track_width {net} {
+    global net_width
+    return [expr {[info exists net_width($net)] ? $net_width($net) : 0.3}]
+}
+
 proc channel {name y direction nets} {
-    global track tracks track_pitch
-    set index 0
+    global track tracks track_w
+    set edge 0.45
     foreach net $nets {
-        set offset [expr {0.6 + $index * $track_pitch}]
+        set track_w($name,$net) [track_width $net]
+        set offset [expr {$edge + $track_w($name,$net) / 2.0}]
+        set edge [expr {$edge + $track_w($name,$net) + 0.3}]
         if {$direction eq "down"} {
             set track($name,$net) [r [expr {$y - $offset}]]
         } else {
             set track($name,$net) [r [expr {$y + $offset}]]
         }
         lappend tracks($name) $net
-        incr index
     }
 }
 
@@ -113,45 +120,48 @@ proc tie {type x1 x2 y channel net} {
 
 # Tracks to their spines, spines joined, each with its own x
 proc finish {} {
-    global tracks track span spine
+    global tracks track span spine track_w
     foreach channel [array names tracks] {
         foreach net $tracks($channel) {
             if {![info exists span($channel,$net)]} continue
             lassign $span($channel,$net) low high
             set y $track($channel,$net)
+            set half [expr {$track_w($channel,$net) / 2.0}]
             if {[info exists spine($net)]} {
                 set low [expr {min($low, $spine($net))}]
                 set high [expr {max($high, $spine($net))}]
-                via via3 $spine($net) $y 0.4
+                set spine_half [expr {max(0.2, [track_width $net] * 0.75)}]
+                set via_half [expr {max(0.2, $half)}]
+                rect via3 [expr {$spine($net) - $spine_half}] [expr {$y - $via_half}] \
+                    [expr {$spine($net) + $spine_half}] [expr {$y + $via_half}]
                 extent spine,$net $y
             }
-            rect metal3 [expr {$low - 0.15}] [expr {$y - 0.15}] [expr {$high + 0.15}] [expr {$y + 0.15}]
+            rect metal3 [expr {$low - 0.15}] [expr {$y - $half}] [expr {$high + 0.15}] [expr {$y + $half}]
         }
     }
     foreach net [array names spine] {
         if {![info exists span(spine,$net)]} continue
         lassign $span(spine,$net) low high
         set x $spine($net)
-        rect metal4 [expr {$x - 0.25}] [expr {$low - 0.25}] [expr {$x + 0.25}] [expr {$high + 0.25}]
+        set half [expr {max(0.25, [track_width $net] * 0.75)}]
+        rect metal4 [expr {$x - $half}] [expr {$low - 0.5}] [expr {$x + $half}] [expr {$high + 0.5}]
     }
 }
 
 # Spines in the west field, one metal4 column for each net that joins channels; VSS keeps OUTP and OUTN apart
-foreach net {BASE OUTP VSS OUTN} x {2.0 4.0 6.0 8.0} {
-    set spine($net) $x
-}
-set index 0
-foreach net {VBB EP EN IBIAS VDIG SIGN SIGN_N MAG0 MAG1 MAG2 MAG3
+set x 1.75
+foreach net {BASE OUTP VSS OUTN VBB EP EN IBIAS VDIG SIGN SIGN_N MAG0 MAG1 MAG2 MAG3
         SINK_A0 SINK_B0 SINK_A1 SINK_B1 SINK_A2 SINK_B2 SINK_A3 SINK_B3
         A0_TO_P A0_TO_N B0_TO_P B0_TO_N A1_TO_P A1_TO_N B1_TO_P B1_TO_N
         A2_TO_P A2_TO_N B2_TO_P B2_TO_N A3_TO_P A3_TO_N B3_TO_P B3_TO_N} {
-    set spine($net) [r [expr {10.0 + $index * 0.9}]]
-    incr index
+    set half [expr {max(0.25, [track_width $net] * 0.75)}]
+    set spine($net) [r [expr {$x + $half}]]
+    set x [expr {$x + 2.0 * $half + 0.4}]
 }
 set x0 44.0
 
 # Steering logic: NAND pairs and inverters, nMOS row below, flipped pMOS row above
-set y_n 13.5
+set y_n 14.5
 set y_p [expr {$y_n + 10.7}]
 set slices {}
 foreach bit {0 1 2 3} {
@@ -192,7 +202,7 @@ rect nwell [expr {$x0 - 0.5}] [expr {$y_p - 1.0}] [expr {$logic_end + 0.5}] [exp
 tie nsc [expr {$x0 + 0.4}] [expr {$logic_end - 0.4}] [expr {$y_p + 1.4}] LP VDIG
 
 # Steering switches, 4 um fingers, both halves of each bit side by side
-set y_s [expr {$y_p + 24.5}]
+set y_s [expr {$y_p + 26.5}]
 channel S0 [expr {$y_s - 3.4}] down {VSS EP EN SINK_A0 SINK_B0 SINK_A1 SINK_B1 SINK_A2 SINK_B2 SINK_A3 SINK_B3}
 channel S1 [expr {$y_s + 2.5}] up [concat $nand_nets $inverter_nets]
 set x $x0
@@ -211,7 +221,7 @@ foreach bit {0 1 2 3} {
 tie psc $x0 [expr {$x + 0.8}] [expr {$y_s - 3.0}] S0 VSS
 
 # Tail DAC: bleeds, dummies at the ends, unit pairs mirrored about the mirror diode
-set y_t [expr {$y_s + 54.6}]
+set y_t [expr {$y_s + 57.0}]
 channel D0 [expr {$y_t - 34.0}] down {SINK_A0 SINK_B0 SINK_A1 SINK_B1 SINK_A2 SINK_B2 SINK_A3 SINK_B3 VSS IBIAS EP EN}
 channel D1 [expr {$y_t + 1.1}] up {IBIAS VSS}
 set order {A3 B3 A2 B2 A3 B3 A1 B1 A3 B3 A2 B2 A3 B3}
@@ -255,7 +265,7 @@ tie psc $x0 $dac_end [expr {$y_t - 33.6}] D0 VSS
 tie psc $x0 $dac_end [expr {$y_t + 0.7}] D1 VSS
 
 # Quad: line-side devices on one diagonal of each 2x2 group, every device point-symmetric about the centre
-set y3 [expr {$y_t + 8.9}]
+set y3 [expr {$y_t + 9.5}]
 set xq [expr {$x0 + 4.0}]
 set pattern {
     {QPB QPV QNB QNV QPB QPV QNB QNV}
@@ -266,7 +276,7 @@ set pattern {
 array set pins {
     QPB {OUTP BASE EP} QPV {OUTN VBB EP} QNB {OUTN BASE EN} QNV {OUTP VBB EN}
 }
-# Collector tracks sit 1.4 um apart to keep the OUTP to OUTN coupling low
+# Collector tracks sit 1 um apart to keep the OUTP to OUTN coupling low
 foreach {name y} [list QC0 [expr {$y3 + 28.3}] QB01 [expr {$y3 + 20.0}] QC12 [expr {$y3 + 12.0}] \
         QB23 [expr {$y3 + 4.0}] QC3 [expr {$y3 - 4.3}]] {
     if {[string index $name 1] eq "C"} {
@@ -276,8 +286,10 @@ foreach {name y} [list QC0 [expr {$y3 + 28.3}] QB01 [expr {$y3 + 20.0}] QC12 [ex
         set nets {BASE VBB}
         set offset 0.5
     }
-    set track($name,[lindex $nets 0]) [expr {$y + $offset}]
-    set track($name,[lindex $nets 1]) [expr {$y - $offset}]
+    foreach net $nets sign {1 -1} {
+        set track($name,$net) [expr {$y + $sign * $offset}]
+        set track_w($name,$net) [track_width $net]
+    }
     set tracks($name) $nets
 }
 for {set row 0} {$row < 4} {incr row} {
@@ -286,8 +298,10 @@ for {set row 0} {$row < 4} {incr row} {
     set side [expr {$flip ? -1 : 1}]
     set collector_channel [lindex {QC0 QC12 QC12 QC3} $row]
     set base_channel [lindex {QB01 QB01 QB23 QB23} $row]
-    set track(E$row,EP) [expr {$yc + 0.35}]
+    set track(E$row,EP) [expr {$yc + 0.4}]
     set track(E$row,EN) [expr {$yc - 0.4}]
+    set track_w(E$row,EP) 0.5
+    set track_w(E$row,EN) 0.5
     set tracks(E$row) {EP EN}
     for {set column 0} {$column < 8} {incr column} {
         set device [lindex $pattern $row $column]
@@ -344,11 +358,11 @@ proc top_strap {xc yc x y} {
 }
 
 # Padding sizes trimmed on the extracted cell for 450 fF at each port
-set pad_base 15.25
-set pad_outp 15.28
-set pad_outn 15.32
+set pad_base 15.13
+set pad_outp 14.87
+set pad_outn 14.92
 set pad_out [expr {max($pad_outp, $pad_outn)}]
-set quad_top [expr {$y3 + 29.6}]
+set quad_top [expr {$y3 + 29.8}]
 set y_rp [expr {$quad_top + 3.0}]
 set y_rn [expr {$y_rp + 4.0}]
 set x_rp [expr {$xq + 10.0}]

@@ -515,18 +515,18 @@ C {sg13g2_pr/cap_cmim.sym} 3300 -160 0 0 {name=CVBB[3:0] model=cap_cmim w=29e-6 
 C {lab_pin.sym} 3300 -190 0 0 {name=l325 lab=VBB}
 C {lab_pin.sym} 3300 -130 0 0 {name=l326 lab=VSS}
 T {4 x 29 um squares, the kit limit being 30 um a side: 5.0 pF, 11 ohm at 3 GHz, 32 ohm at 1 GHz} 3340 -225 0 0 0.20 0.20 {}
-C {sg13g2_pr/cap_cmim.sym} 3300 60 0 0 {name=CPADBASE model=cap_cmim w=15.25e-6 l=15.25e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3300 60 0 0 {name=CPADBASE model=cap_cmim w=15.13e-6 l=15.13e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3300 30 0 0 {name=l327 lab=BASE}
 C {lab_pin.sym} 3300 90 0 0 {name=l328 lab=VSS}
-T {351 fF: trimmed on the extracted cell, where BASE carries about 99 fF of devices and wiring} 3340 -5 0 0 0.20 0.20 {}
-C {sg13g2_pr/cap_cmim.sym} 4000 60 0 0 {name=CPADOUTP model=cap_cmim w=15.28e-6 l=15.28e-6 m=1 spiceprefix=X}
+T {346 fF: trimmed on the extracted cell, where BASE carries about 104 fF of devices and wiring} 3340 -5 0 0 0.20 0.20 {}
+C {sg13g2_pr/cap_cmim.sym} 4000 60 0 0 {name=CPADOUTP model=cap_cmim w=14.87e-6 l=14.87e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 4000 30 0 0 {name=l329 lab=PADP}
 C {lab_pin.sym} 4000 90 0 0 {name=l330 lab=VSS}
-T {353 fF: trimmed on the extracted cell, where OUTP carries about 100 fF of devices and wiring} 4040 -5 0 0 0.20 0.20 {}
-C {sg13g2_pr/cap_cmim.sym} 4700 60 0 0 {name=CPADOUTN model=cap_cmim w=15.32e-6 l=15.32e-6 m=1 spiceprefix=X}
+T {334 fF: trimmed on the extracted cell, where OUTP carries about 119 fF of devices and wiring} 4040 -5 0 0 0.20 0.20 {}
+C {sg13g2_pr/cap_cmim.sym} 4700 60 0 0 {name=CPADOUTN model=cap_cmim w=14.92e-6 l=14.92e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 4700 30 0 0 {name=l331 lab=PADN}
 C {lab_pin.sym} 4700 90 0 0 {name=l332 lab=VSS}
-T {354 fF: trimmed on the extracted cell, where OUTN carries about 100 fF of devices and wiring} 4740 -5 0 0 0.20 0.20 {}
+T {336 fF: trimmed on the extracted cell, where OUTN carries about 117 fF of devices and wiring} 4740 -5 0 0 0.20 0.20 {}
 C {sg13g2_pr/rppd.sym} 4000 -60 0 0 {name=RPADP w=20e-6 l=0.885e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 4000 -90 0 0 {name=lpadP1 lab=OUTP}
 C {lab_pin.sym} 4000 -30 0 0 {name=lpadP2 lab=PADP}
