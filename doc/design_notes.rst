@@ -165,10 +165,20 @@ Collector ports left open
 Port capacitance high and collector coupling
    With the padding sizes of the schematic (15.755 and 16.115 um) the extracted cell read 477.3 fF on BASE,
    505.6 fF on OUTP and 504.3 fF on OUTN (12.3 %). Of the excess, 24 fF was OUTP to OUTN coupling between
-   collector tracks 0.4 um apart, which a differential signal sees twice. The collector tracks are now 1.4 um
-   apart with the VSS spine between the OUTP and OUTN spines, which gave 473.8, 488.3 and 486.8 fF. The padding
-   capacitors were then trimmed to 15.25, 15.28 and 15.32 um, for 449.85, 449.65 and 449.94 fF (0.08 %). The
-   wiring adds about 40 fF to each port, which replaces the 15 fF estimated loads of the schematic.
+   collector tracks 0.4 um apart, which a differential signal sees twice. The collector tracks were moved 1 um
+   apart or more, with the VSS spine between the OUTP and OUTN spines, which left 14 fF of coupling.
+
+Tail current on minimum tracks
+   The first routing carried the 3 mA tail of each pair, and the collector current, on 0.3 um Metal3 tracks and
+   0.5 um Metal4 spines, which is 10 mA per um of width on the tracks. EP, EN, VSS, OUTP and
+   OUTN now have 1 um tracks and 1.5 um spines with via arrays where they meet. This added 5 fF to BASE and
+   19 fF to OUTP and OUTN (455.3, 468.4 and 467.9 fF), so the padding capacitors were trimmed to 15.13, 14.87 and
+   14.92 um, for 449.79, 450.20 and 450.13 fF (0.05 %). The wiring now adds 44 fF to BASE and 60 fF to OUTP and
+   OUTN, where the schematic had estimated 15 fF.
+
+Old GDS kept after a script error
+   Magic exits with status 0 when its script stops on a Tcl error, so ``make layout`` went on with the GDS of
+   the run before. The rule now deletes the GDS first, and the EXTBlock step fails when it finds none.
 
 EXTBlock missing on rppd
    Magic writes the rppd without EXTBlock (111/0). ``scripts/add_extblock.py`` adds it over each resistor's poly,

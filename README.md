@@ -49,8 +49,8 @@ best-case ones. All figures are untrimmed.
 
 The supply power at typical is 94.7 mW at the worst of the 32 codes, against 130 mW. Over 20 fixed-seed mismatch
 samples at typical the Range A variation lies between 389.5 and 447.1 ps and the ripple stays below 26.9 ps. The
-synthesized codes (Range A 1 2 7 5 -3 -15 10 -7, Range B 0 1 3 6 2 -15 5 -2 for taps 0 to 7) land 2.54 % and
-0.22 % from their target slopes with 13.4 and 7.1 ps of rms ripple in the synthesis model of the line, with the gain
+synthesized codes (Range A 1 2 7 5 -3 -15 10 -7, Range B 0 1 3 6 2 -15 5 -2 for taps 0 to 7) land 2.49 % and
+0.29 % from their target slopes with 13.4 and 7.2 ps of rms ripple in the synthesis model of the line, with the gain
 table of the extracted tap cell.
 
 The stretch row for input compression is missed at typical and slow, and the Range A ripple stretch row (25 ps on
@@ -65,7 +65,8 @@ and `make layout-png` draws the picture above from it). The 32 npn13G2 units of 
 array in which QPB and QNB, whose bases are on BASE, sit on one diagonal of every 2 by 2 group and each device's eight
 units are point-symmetric about the centre. The 30 DAC units lie in one row, mirrored in pairs about the mirror diode
 and closed by a dummy at each end. BASE leaves the cell on the west edge and OUTP and OUTN on the north edge. The
-padding capacitors were trimmed on the extracted cell, whose wiring adds about 40 fF to each port.
+padding capacitors were trimmed on the extracted cell, whose wiring adds 44 fF to BASE and 60 fF to OUTP and OUTN.
+The tail and collector currents run on 1 um tracks and 1.5 um spines.
 
 `signoff run signoff/tap_cell.toml` judges the cell alone. The figures below are from the run of 2026-12-20
 (extracted, typical).
@@ -74,7 +75,7 @@ padding capacitors were trimmed on the extracted cell, whose wiring adds about 4
 |---|---|
 | DRC, kit KLayout deck | 0 errors |
 | LVS | match |
-| BASE, OUTP, OUTN at 3 GHz | 449.85, 449.65, 449.94 fF (0.08 % from 450 fF, limit 3 %) |
+| BASE, OUTP, OUTN at 3 GHz | 449.79, 450.20, 450.13 fF (0.05 % from 450 fF, limit 3 %) |
 | Planted fault (a DAC pair on the wrong bit) | refused by LVS |
 
 The line on the extracted tap cells, from single-bench runs (`signoff sim signoff/ddl.toml line_a --corner CORNER
@@ -82,15 +83,17 @@ The line on the extracted tap cells, from single-bench runs (`signoff sim signof
 
 | Figure | Typical | Slow | Fast | Typical, schematic view | Unit |
 |---|---|---|---|---|---|
-| Range A group-delay variation | 417.4 | 446.3 | 388.3 | 396.2 | ps |
-| Range A group-delay ripple, rms | 11.7 | 11.7 | 24.7 | 13.5 | ps |
-| Range A S21 minimum | -0.95 | -0.49 | -2.16 | -0.86 | dB |
-| Range A S21 spread | 2.10 | 2.63 | 1.93 | 2.27 | dB |
-| Range B group-delay variation | 197.7 | 208.2 | 205.3 | 194.9 | ps |
-| Range B group-delay ripple, rms | 14.6 | 17.6 | 19.4 | 11.4 | ps |
+| Range A group-delay variation | 421.8 | 447.2 | 397.1 | 390.5 | ps |
+| Range A group-delay ripple, rms | 12.6 | 13.1 | 25.0 | 14.1 | ps |
+| Range A S21 minimum | -0.69 | -0.20 | -1.94 | -0.58 | dB |
+| Range A S21 spread | 1.84 | 2.36 | 1.75 | 2.07 | dB |
+| S11 maximum, Range A | -26.3 | -23.7 | -23.4 | -26.3 | dB |
+| S22 maximum, Range A | -36.1 | -30.4 | -25.3 | -36.1 | dB |
+| Range B group-delay variation | 200.5 | 209.8 | 210.9 | 194.2 | ps |
+| Range B group-delay ripple, rms | 15.2 | 18.0 | 19.6 | 11.0 | ps |
 
-The schematic view no longer carries the estimated wire loads, so it presents about 410 fF at each tap node and
-reads a lower slope.
+The schematic view no longer carries the estimated wire loads, so it presents about 400 fF at each tap node and
+reads a lower slope. On the extracted line the Range A ripple stretch row (25 ps) reads 25.04 ps at fast.
 
 ## Pins
 
