@@ -26,35 +26,34 @@ resistors rppd.
 ## Results
 
 Every figure below is from the sign-off run `signoff run signoff/ddl.toml` of 2026-12-20, the same run that CI
-makes, on the schematic view of every block (kit models, estimated wire loads, lumped inductor models), before the
-tap cell was drawn. The line benches now place the extracted tap cell, and its first figures are under "Tap cell
-layout" below until a new sign-off run renews this table. No figure is from a model yet, because the Verilog-A model
-is not built (see `signoff/pending`). Slow is ss, 1.9 V, -40 C with worst-case passives and bipolars, and fast is ff, 2.1 V, 105 C with
+makes, on the extracted tap cell (Magic, capacitance only) and the schematic view of the other blocks (kit models,
+lumped inductor models). No figure is from a model yet, because the Verilog-A model is not built (see
+`signoff/pending`). Slow is ss, 1.9 V, -40 C with worst-case passives and bipolars, and fast is ff, 2.1 V, 105 C with
 best-case ones. All figures are untrimmed.
 
 | Figure | Limit | Typical | Slow | Fast | Unit |
 |---|---|---|---|---|---|
-| Range A group-delay variation, 1.5 to 4.5 GHz | 340 to 460 | 414.9 | 446.8 | 376.5 | ps |
-| Range B group-delay variation, 1.5 to 4.5 GHz | 160 to 240 | 196.5 | 206.8 | 197.1 | ps |
-| Range A burst arrival difference, 4.0 minus 2.0 GHz | 210 min | 276.9 | 291.7 | 255.4 | ps |
-| Range A group-delay ripple, rms | 40 max | 11.1 | 10.6 | 24.5 | ps |
-| Range A S21 minimum | -6 min | -1.58 | -1.13 | -2.67 | dB |
-| Range A S21 spread | 6 max | 2.71 | 3.17 | 2.23 | dB |
+| Range A group-delay variation, 1.5 to 4.5 GHz | 340 to 460 | 421.8 | 447.2 | 397.1 | ps |
+| Range B group-delay variation, 1.5 to 4.5 GHz | 160 to 240 | 200.4 | 209.8 | 210.9 | ps |
+| Range A burst arrival difference, 4.0 minus 2.0 GHz | 210 min | 285.1 | 294.2 | 273.5 | ps |
+| Range A group-delay ripple, rms | 40 max | 12.6 | 13.1 | 25.0 | ps |
+| Range A S21 minimum | -6 min | -0.69 | -0.20 | -1.94 | dB |
+| Range A S21 spread | 6 max | 1.84 | 2.36 | 1.75 | dB |
 | S11 maximum, Range A and B | -8 max | -26.3 | -23.7 | -23.4 | dB |
 | S22 maximum, Range A and B | -8 max | -36.1 | -30.4 | -25.3 | dB |
-| Largest Vce at 2.1 V, -40 and 105 C, all codes | 1.6 max | 1.496 | 1.486 | 1.524 | V |
+| Largest Vce at 2.1 V, -40 and 105 C, all codes | 1.6 max | 1.533 | 1.498 | 1.564 | V |
 | Smallest mu up to 20 GHz | 1 min | 5.98 | 6.07 | 5.64 | |
-| Ring-down 4 ns after a 20 ps kick (project row) | -6 max | -23.3 | -20.5 | -23.3 | dB |
-| Input 1 dB compression at 3 GHz (stretch) | -12 min | -12.8 | -13.6 | -11.7 | dBm |
+| Ring-down 4 ns after a 20 ps kick (project row) | -6 max | -18.3 | -21.5 | -13.4 | dB |
+| Input 1 dB compression at 3 GHz (stretch) | -12 min | -12.8 | -13.7 | -11.7 | dBm |
 
-The supply power at typical is 94.7 mW at the worst of the 32 codes, against 130 mW. Over 20 fixed-seed mismatch
-samples at typical the Range A variation lies between 389.5 and 447.1 ps and the ripple stays below 26.9 ps. The
+The supply power at typical is 96.3 mW at the worst of the 32 codes, against 130 mW. Over 20 fixed-seed mismatch
+samples at typical the Range A variation lies between 413.4 and 435.0 ps and the ripple stays below 14.9 ps. The
 synthesized codes (Range A 1 2 7 5 -3 -15 10 -7, Range B 0 1 3 6 2 -15 5 -2 for taps 0 to 7) land 2.49 % and
 0.29 % from their target slopes with 13.4 and 7.2 ps of rms ripple in the synthesis model of the line, with the gain
 table of the extracted tap cell.
 
 The stretch row for input compression is missed at typical and slow, and the Range A ripple stretch row (25 ps on
-the extracted line) reads 24.5 ps at fast on the schematic.
+the extracted line) reads 25.04 ps at fast.
 
 ## Tap cell layout
 
@@ -78,22 +77,9 @@ The tail and collector currents run on 1 um tracks and 1.5 um spines.
 | BASE, OUTP, OUTN at 3 GHz | 449.79, 450.20, 450.13 fF (0.05 % from 450 fF, limit 3 %) |
 | Planted fault (a DAC pair on the wrong bit) | refused by LVS |
 
-The line on the extracted tap cells, from single-bench runs (`signoff sim signoff/ddl.toml line_a --corner CORNER
---samples 0`), gives these figures.
-
-| Figure | Typical | Slow | Fast | Typical, schematic view | Unit |
-|---|---|---|---|---|---|
-| Range A group-delay variation | 421.8 | 447.2 | 397.1 | 390.5 | ps |
-| Range A group-delay ripple, rms | 12.6 | 13.1 | 25.0 | 14.1 | ps |
-| Range A S21 minimum | -0.69 | -0.20 | -1.94 | -0.58 | dB |
-| Range A S21 spread | 1.84 | 2.36 | 1.75 | 2.07 | dB |
-| S11 maximum, Range A | -26.3 | -23.7 | -23.4 | -26.3 | dB |
-| S22 maximum, Range A | -36.1 | -30.4 | -25.3 | -36.1 | dB |
-| Range B group-delay variation | 200.5 | 209.8 | 210.9 | 194.2 | ps |
-| Range B group-delay ripple, rms | 15.2 | 18.0 | 19.6 | 11.0 | ps |
-
-The schematic view no longer carries the estimated wire loads, so it presents about 400 fF at each tap node and
-reads a lower slope. On the extracted line the Range A ripple stretch row (25 ps) reads 25.04 ps at fast.
+For comparison, the schematic view of the tap cell, which no longer carries the estimated wire loads and so presents
+about 400 fF at each tap node, reads 390.5 ps of Range A variation with 14.1 ps of ripple, and 194.2 ps of Range B
+variation, at typical (`signoff sim signoff/ddl.toml line_a --corner typical --samples 0 --schematic`).
 
 ## Pins
 
