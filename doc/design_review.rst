@@ -82,7 +82,9 @@ it. No limit of the specification was eased.
      - Layout escapes DRC and LVS
      - A tap_cell configuration of kind analog with DRC, LVS and extraction, and every row marked extracted run on
        the netlist that it extracts.
-     - Not built yet: listed on the pending list with the drawn tap cell.
+     - ``signoff run signoff/tap_cell.toml``: DRC, LVS, extraction and the port capacitance row on the drawn cell,
+       with the planted fault ``dac_pair_wrong_bit`` (one pair of DAC units drawn on the wrong bit), which LVS
+       refuses. The line benches place the extracted cell.
    * - D1
      - Twenty fixed-seed samples give Range A 427.8 to 480.6 ps at slow (sigma 13.9 ps) and ripple up to 31.3 ps
        at fast, and Range B 182.6 to 246.1 ps at slow. The kit draws one area factor for each npn13G2 instance

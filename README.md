@@ -26,33 +26,60 @@ resistors rppd.
 ## Results
 
 Every figure below is from the sign-off run `signoff run signoff/ddl.toml` of 2026-12-20, the same run that CI
-makes, on the schematic view of every block (kit models, estimated wire loads, lumped inductor models). No figure is
-extracted or from a model yet, because the drawn tap cell and the Verilog-A model are not built (see
+makes, on the extracted tap cell (Magic, capacitance only) and the schematic view of the other blocks (kit models,
+lumped inductor models). No figure is from a model yet, because the Verilog-A model is not built (see
 `signoff/pending`). Slow is ss, 1.9 V, -40 C with worst-case passives and bipolars, and fast is ff, 2.1 V, 105 C with
 best-case ones. All figures are untrimmed.
 
 | Figure | Limit | Typical | Slow | Fast | Unit |
 |---|---|---|---|---|---|
-| Range A group-delay variation, 1.5 to 4.5 GHz | 340 to 460 | 414.9 | 446.8 | 376.5 | ps |
-| Range B group-delay variation, 1.5 to 4.5 GHz | 160 to 240 | 196.5 | 206.8 | 197.1 | ps |
-| Range A burst arrival difference, 4.0 minus 2.0 GHz | 210 min | 276.9 | 291.7 | 255.4 | ps |
-| Range A group-delay ripple, rms | 40 max | 11.1 | 10.6 | 24.5 | ps |
-| Range A S21 minimum | -6 min | -1.58 | -1.13 | -2.67 | dB |
-| Range A S21 spread | 6 max | 2.71 | 3.17 | 2.23 | dB |
+| Range A group-delay variation, 1.5 to 4.5 GHz | 340 to 460 | 421.8 | 447.2 | 397.1 | ps |
+| Range B group-delay variation, 1.5 to 4.5 GHz | 160 to 240 | 200.4 | 209.8 | 210.9 | ps |
+| Range A burst arrival difference, 4.0 minus 2.0 GHz | 210 min | 285.1 | 294.2 | 273.5 | ps |
+| Range A group-delay ripple, rms | 40 max | 12.6 | 13.1 | 25.0 | ps |
+| Range A S21 minimum | -6 min | -0.69 | -0.20 | -1.94 | dB |
+| Range A S21 spread | 6 max | 1.84 | 2.36 | 1.75 | dB |
 | S11 maximum, Range A and B | -8 max | -26.3 | -23.7 | -23.4 | dB |
 | S22 maximum, Range A and B | -8 max | -36.1 | -30.4 | -25.3 | dB |
-| Largest Vce at 2.1 V, -40 and 105 C, all codes | 1.6 max | 1.496 | 1.486 | 1.524 | V |
+| Largest Vce at 2.1 V, -40 and 105 C, all codes | 1.6 max | 1.533 | 1.498 | 1.564 | V |
 | Smallest mu up to 20 GHz | 1 min | 5.98 | 6.07 | 5.64 | |
-| Ring-down 4 ns after a 20 ps kick (project row) | -6 max | -23.3 | -20.5 | -23.3 | dB |
-| Input 1 dB compression at 3 GHz (stretch) | -12 min | -12.8 | -13.6 | -11.7 | dBm |
+| Ring-down 4 ns after a 20 ps kick (project row) | -6 max | -18.3 | -21.5 | -13.4 | dB |
+| Input 1 dB compression at 3 GHz (stretch) | -12 min | -12.8 | -13.7 | -11.7 | dBm |
 
-The supply power at typical is 94.7 mW at the worst of the 32 codes, against 130 mW. Over 20 fixed-seed mismatch
-samples at typical the Range A variation lies between 389.5 and 447.1 ps and the ripple stays below 26.9 ps. The
-synthesized codes (Range A 1 2 7 5 -3 -15 10 -7, Range B 0 1 3 6 2 -15 5 -2 for taps 0 to 7) land 2.56 % and
-0.20 % from their target slopes with 13.4 and 7.1 ps of rms ripple in the synthesis model of the line.
+The supply power at typical is 96.3 mW at the worst of the 32 codes, against 130 mW. Over 20 fixed-seed mismatch
+samples at typical the Range A variation lies between 413.4 and 435.0 ps and the ripple stays below 14.9 ps. The
+synthesized codes (Range A 1 2 7 5 -3 -15 10 -7, Range B 0 1 3 6 2 -15 5 -2 for taps 0 to 7) land 2.49 % and
+0.29 % from their target slopes with 13.4 and 7.2 ps of rms ripple in the synthesis model of the line, with the gain
+table of the extracted tap cell.
 
 The stretch row for input compression is missed at typical and slow, and the Range A ripple stretch row (25 ps on
-the extracted line) reads 24.5 ps at fast on the schematic.
+the extracted line) reads 25.04 ps at fast.
+
+## Tap cell layout
+
+![tap cell layout](doc/tap_cell_layout.png)
+
+The tap cell is drawn by a Magic script from the kit's own devices (`make layout` writes `build/gds/tap_cell.gds`,
+and `make layout-png` draws the picture above from it). The 32 npn13G2 units of the quad form a 4 by 8 common-centroid
+array in which QPB and QNB, whose bases are on BASE, sit on one diagonal of every 2 by 2 group and each device's eight
+units are point-symmetric about the centre. The 30 DAC units lie in one row, mirrored in pairs about the mirror diode
+and closed by a dummy at each end. BASE leaves the cell on the west edge and OUTP and OUTN on the north edge. The
+padding capacitors were trimmed on the extracted cell, whose wiring adds 44 fF to BASE and 60 fF to OUTP and OUTN.
+The tail and collector currents run on 1 um tracks and 1.5 um spines.
+
+`signoff run signoff/tap_cell.toml` judges the cell alone. The figures below are from the run of 2026-12-20
+(extracted, typical).
+
+| Check | Result |
+|---|---|
+| DRC, kit KLayout deck | 0 errors |
+| LVS | match |
+| BASE, OUTP, OUTN at 3 GHz | 449.79, 450.20, 450.13 fF (0.05 % from 450 fF, limit 3 %) |
+| Planted fault (a DAC pair on the wrong bit) | refused by LVS |
+
+For comparison, the schematic view of the tap cell, which no longer carries the estimated wire loads and so presents
+about 400 fF at each tap node, reads 390.5 ps of Range A variation with 14.1 ps of ripple, and 194.2 ps of Range B
+variation, at typical (`signoff sim signoff/ddl.toml line_a --corner typical --samples 0 --schematic`).
 
 ## Pins
 
@@ -75,10 +102,10 @@ In SPICE the buses are flattened to SIGN0 to SIGN7 and MAG0 to MAG31. The synthe
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf cells: `input_buffer`, `tap_cell`, `line_termination`, `output_buffer`, `bias_tree` |
+| `xschem/` | leaf cells: `input_buffer`, `tap_cell`, `line_termination`, `output_buffer`, `bias_tree` (`tap_cell` is also drawn) |
 | `spice/` | hand-written levels above them: `inductor.spice`, `ddl_core.spice`, `ddl.spice` |
 | `benches/` | ngspice testbenches, one for each figure of the specification and one for each block |
-| `scripts/` | netlisting, weight synthesis (`weights.tcl`), group-delay measurement (`group_delay.tcl`), tap gain table, crossed-corner runs (`crossed.tcl`) |
+| `scripts/` | netlisting, weight synthesis (`weights.tcl`), group-delay measurement (`group_delay.tcl`), tap gain table, the tap cell layout (`tap_cell_layout.tcl`) and its picture, crossed-corner runs (`crossed.tcl`) |
 | `data/` | generated tap gain table and weight codes |
 | `rtl/` | generated reset codes of the weight bank |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
@@ -87,8 +114,8 @@ In SPICE the buses are flattened to SIGN0 to SIGN7 and MAG0 to MAG31. The synthe
 
 ## Tools
 
-The project needs the chip tools of its machine: ngspice 45, xschem, tclsh 8.6 with tcllib, make, and the IHP SG13G2
-kit under `$PDK_ROOT`. It also needs `signoff`, the sign-off command, which judges the benches' figures against the
+The project needs the chip tools of its machine: ngspice 45, xschem, Magic, KLayout with its Python module (found
+through `$PYTHON_EXE`), tclsh 8.6 with tcllib, make, and the IHP SG13G2 kit under `$PDK_ROOT`. It also needs `signoff`, the sign-off command, which judges the benches' figures against the
 specification's limits at the typical, slow and fast corners and with fixed-seed mismatch. Only a last line of
 SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`, which CI prints.
@@ -97,10 +124,11 @@ SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everythin
 
 ```
 make sim     # the whole line at typical: group-delay variation, ripple and S-parameters of both ranges
-make test    # the script tests, then signoff run on signoff/ddl.toml
+make test    # the script tests, then signoff run on signoff/tap_cell.toml and signoff/ddl.toml
 ```
 
-Other targets are `make netlists` (schematic netlists into `build/netlists/`), `make tap-table` (simulates the tap
+Other targets are `make netlists` (schematic netlists into `build/netlists/`), `make layout` (the tap cell's GDS
+into `build/gds/`), `make layout-png` (`doc/tap_cell_layout.png` from that GDS), `make tap-table` (simulates the tap
 cell over all 32 codes at typical and writes `data/tap_gain.tsv`) and `make weights` (synthesizes both ranges from
 that table and writes the bench codes, `data/weights.tsv` and `rtl/weight_defaults.svh`). The generated files are
 committed, and CI fails if a rebuild changes them. `make crossed` runs the block benches and the line benches at
