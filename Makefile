@@ -47,7 +47,7 @@ sim: netlists layout
 	signoff sim $(CONFIG) line_b --corner typical
 
 # block and line benches at crossed corners, outside CI (BENCHES picks some)
-crossed: netlists
+crossed: netlists layout
 	tclsh scripts/crossed.tcl $(BENCHES)
 
 unit:

@@ -45,6 +45,7 @@ append text "\[models\]\nno_liberty = \"the crossed corners are read by hand and
 append text "\[library\]\n"
 append text "cells = \[\"input_buffer\", \"tap_cell\", \"line_termination\", \"output_buffer\", \"bias_tree\"\]\n"
 append text "schematic = \"build/netlists/{cell}.spice\"\n"
+append text "\n\[\[cell\]\]\nname = \"tap_cell\"\nlayout = \"build/gds/tap_cell.gds\"\n"
 foreach crossing $crossings {
     lassign $crossing name process vdd temp vdig res cap hbt
     append text "\n\[\[corner\]\]\nname = \"$name\"\nprocess = \"$process\"\n"
