@@ -14,8 +14,11 @@ namespace eval weights {
     variable echo_sections 32
 
     # Coupling networks common to every tap
+    #
+    # The input pair drives the near-end termination and, through the 20 pF
+    # coupling cap, the base line, so the cap sees 48 ohm plus 49.4 ohm.
     variable input_cap 20e-12
-    variable input_load 60.0
+    variable input_load 97.0
     variable output_cap 2e-12
     variable output_load 1000.0
 
@@ -26,16 +29,18 @@ namespace eval weights {
     variable fit_stride 4
     variable centre_freq 3.0e9
 
-    # Delay scales of the cap_cmim corners and far-end reflections
+    # Gain tables, delay scales of the cap_cmim corners and far-end reflections
+    variable corners {typical slow fast}
     variable scales {0.949 1.0 1.049}
     variable gammas {0.0 0.1 -0.1}
 
     # Targets and windows in ps of variation over 1.5 to 4.5 GHz
     variable ranges {
-        a {target 400.0 centre 405.0 low 340.0 high 460.0}
-        b {target 200.0 centre 202.5 low 160.0 high 240.0}
+        a {target 400.0 centre 400.0 low 340.0 high 460.0}
+        b {target 200.0 centre 200.0 low 160.0 high 240.0}
     }
     variable slope_tolerance 0.05
+    variable centre_tolerance 0.02
     variable ripple_limit 25.0
     variable sum_limit 0.2
 
@@ -48,11 +53,11 @@ namespace eval weights {
     variable delay_step 5.0
     variable slope_factors {0.92 0.94 0.96 0.98 1.00 1.02 1.04 1.06 1.08}
     variable delays_kept 8
+    variable neighbour_sets 8
     variable finalists 32
 
-    variable gain_file [file join $root data tap_gain.tsv]
+    variable table_dir [file join $root data]
     variable provisional_file [file join $root build tap_gain_provisional.tsv]
-    variable weights_file [file join $root data weights.tsv]
 }
 
 source [file join $weights::root scripts group_delay.tcl]
@@ -263,6 +268,16 @@ proc weights::read_table {path} {
         error "tap gain table [relative $path] has [dict size $table] codes, expected 32"
     }
     return $table
+}
+
+# Read the gain table of every corner from one folder
+proc weights::read_tables {dir} {
+    variable corners
+    set tables {}
+    foreach corner $corners {
+        dict set tables $corner [read_table [file join $dir tap_gain_$corner.tsv]]
+    }
+    return $tables
 }
 
 # Gain of one weight unit, a fifteenth of the mean full-scale gain
@@ -507,11 +522,15 @@ proc weights::check_sum {codes table} {
 }
 
 # All figures of a code set against its range
-proc weights::assess {codes table range} {
+#
+# The set is measured with the gain table of every corner at every delay
+# scale, with and without the far-end echo, and the worst of each is kept.
+# The nominal slope and ripple are those of the typical table at scale 1.
+proc weights::assess {codes tables range} {
     variable ranges
     variable scales
     variable gammas
-    variable slope_tolerance
+    variable centre_tolerance
     variable ripple_limit
 
     set limits [dict get $ranges $range]
@@ -519,57 +538,84 @@ proc weights::assess {codes table range} {
     set middle [expr {($low + $high) / 2}]
     set half [expr {($high - $low) / 2}]
 
-    set figures [dict create sum_ratio [sum_ratio $codes $table]]
+    set figures [dict create sum_ratio [sum_ratio $codes [dict get $tables typical]]]
     set window 0.0
     set ripple_worst 0.0
     set echo_worst 0.0
-    foreach scale $scales {
-        set plain [response $codes $table $scale]
-        foreach gamma $gammas {
-            set echoed [expr {$gamma == 0.0 ? $plain : [add_echo $plain $codes $table $scale $gamma]}]
-            lassign [measure $echoed] slope ripple
-            set window [expr {max($window, abs($slope - $middle) / $half)}]
-            set ripple_worst [expr {max($ripple_worst, $ripple)}]
-            if {$gamma == 0.0} {
-                dict set figures slope_[format %04d [expr {round($scale * 1000)}]] $slope
-                if {$scale == 1.0} {
-                    dict set figures slope $slope
-                    dict set figures ripple $ripple
+    set plain_worst 0.0
+    set slope_low Inf
+    set slope_high -Inf
+    dict for {corner table} $tables {
+        foreach scale $scales {
+            set plain [response $codes $table $scale]
+            foreach gamma $gammas {
+                set echoed [expr {$gamma == 0.0 ? $plain : [add_echo $plain $codes $table $scale $gamma]}]
+                lassign [measure $echoed] slope ripple
+                set window [expr {max($window, abs($slope - $middle) / $half)}]
+                set ripple_worst [expr {max($ripple_worst, $ripple)}]
+                if {$gamma != 0.0} {
+                    set echo_worst [expr {max($echo_worst, $ripple)}]
+                    continue
                 }
-            } else {
-                set echo_worst [expr {max($echo_worst, $ripple)}]
+                set plain_worst [expr {max($plain_worst, $ripple)}]
+                set slope_low [expr {min($slope_low, $slope)}]
+                set slope_high [expr {max($slope_high, $slope)}]
+                if {$corner eq "typical"} {
+                    dict set figures slope_[format %04d [expr {round($scale * 1000)}]] $slope
+                    if {$scale == 1.0} {
+                        dict set figures slope $slope
+                        dict set figures ripple_nominal $ripple
+                    }
+                }
             }
         }
     }
+    if {![dict exists $figures slope]} {
+        error "no typical gain table to take the nominal slope from"
+    }
     set slope [dict get $figures slope]
     dict set figures slope_error_pct [expr {100.0 * abs($slope - $target) / $target}]
+    dict set figures ripple $plain_worst
     dict set figures ripple_echo $echo_worst
+    dict set figures slope_low $slope_low
+    dict set figures slope_high $slope_high
 
-    # Score the worst of centring, window and ripple, each 1 at its limit
-    set centring [expr {abs($slope - $centre) / ($slope_tolerance * $target)}]
+    # Score the worse of centring and ripple, each 1 at its limit
+    #
+    # The window is a gate rather than a score. Every centred set reaches
+    # about the same slopes at the delay-scale extremes, so scoring the
+    # window would choose among near ties and ignore the ripple.
+    set centring [expr {abs($slope - $centre) / ($centre_tolerance * $target)}]
     set spread [expr {$ripple_worst / $ripple_limit}]
-    dict set figures cost [expr {max($centring, $window, $spread)}]
-    dict set figures cost_sum [expr {$centring + $window + $spread}]
+    dict set figures window $window
+    if {$window > 1.0} {
+        dict set figures cost [expr {1.0 + $window}]
+    } else {
+        dict set figures cost [expr {max($centring, $spread)}]
+    }
+    dict set figures cost_sum [expr {$centring + $spread}]
     return $figures
 }
 
 # Fit, quantize and select the code set of one range
-proc weights::synthesize {range table {verbose 0}} {
+proc weights::synthesize {range tables {verbose 0}} {
     variable ranges
     variable delay_first
     variable delay_last
     variable delay_step
     variable slope_factors
     variable delays_kept
+    variable neighbour_sets
     variable finalists
     variable fit_stride
-    variable slope_tolerance
+    variable centre_tolerance
     variable ripple_limit
     variable pi
 
     set limits [dict get $ranges $range]
     set centre [dict get $limits centre]
     set target_slope [dict get $limits target]
+    set table [dict get $tables typical]
     set setup [fit_setup $table 1]
     set inverse [dict get $setup inverse]
 
@@ -616,20 +662,49 @@ proc weights::synthesize {range table {verbose 0}} {
                 continue
             }
             lassign $measured measured_slope ripple
-            set score [expr {max(abs($measured_slope - $centre) / ($slope_tolerance * $target_slope),
+            set score [expr {max(abs($measured_slope - $centre) / ($centre_tolerance * $target_slope),
                 $ripple / $ripple_limit)}]
             lappend ranked [list $score $codes $tau0 $slope $offset]
+        }
+    }
+
+    # Add every single-step change of the leading sets
+    #
+    # Rounding each weight on its own misses sets one LSB away that have
+    # less ripple, so the neighbours of the best sets join the ranking.
+    foreach entry [lrange [lsort -real -index 0 $ranked] 0 $neighbour_sets-1] {
+        lassign $entry score codes tau0 slope offset
+        for {set k 0} {$k < 8} {incr k} {
+            set value [signed [lindex $codes $k]]
+            foreach step {-1 1} {
+                set moved [expr {$value + $step}]
+                if {abs($moved) > 15} {
+                    continue
+                }
+                set neighbour [canonical [lreplace $codes $k $k [list [expr {$moved < 0}] [expr {abs($moved)}]]]]
+                if {[dict exists $seen $neighbour]} {
+                    continue
+                }
+                dict set seen $neighbour 1
+                if {[catch {measure [response $neighbour $table 1.0]} measured]} {
+                    continue
+                }
+                lassign $measured measured_slope ripple
+                set neighbour_score [expr {max(abs($measured_slope - $centre) / ($centre_tolerance * $target_slope),
+                    $ripple / $ripple_limit)}]
+                lappend ranked [list $neighbour_score $neighbour $tau0 $slope $offset]
+            }
         }
     }
     if {$verbose} {
         puts "weights: range $range, [llength $candidates] fits, [llength $ranked] code sets"
     }
 
-    # Assess the best of them at every delay scale and echo
+    # Assess the best of them at every corner, delay scale and echo
     set best {}
     foreach entry [lrange [lsort -real -index 0 $ranked] 0 $finalists-1] {
         lassign $entry score codes tau0 slope offset
-        if {[catch {check_sum $codes $table}] || [catch {assess $codes $table $range} figures]} {
+        if {[catch {check_sum $codes $table}] || [catch {assess $codes $tables $range} figures]} {
             continue
         }
         dict set figures tau0 $tau0
@@ -684,8 +759,13 @@ proc weights::word {codes} {
 }
 
 # First line of every generated file
-proc weights::banner {prefix gain_path} {
-    return "$prefix Generated by scripts/weights.tcl from [relative $gain_path]. Do not edit."
+#
+# It names the tables by their place in the project, so that a copy built
+# under build/ reads the same as the committed one.
+proc weights::banner {prefix} {
+    variable corners
+    set names [lmap corner $corners {string cat data/tap_gain_$corner.tsv}]
+    return "$prefix Generated by scripts/weights.tcl from [join $names {, }]. Do not edit."
 }
 
 # Write a file through a temporary copy, so a failed run leaves the old one
@@ -703,6 +783,9 @@ proc weights::figure_names {} {
         slope slope_ps
         slope_error_pct slope_error_pct
         ripple ripple_ps
+        ripple_nominal ripple_nominal_ps
+        slope_low slope_low_ps
+        slope_high slope_high_ps
         slope_0949 slope_scale_0949_ps
         slope_1000 slope_scale_1000_ps
         slope_1049 slope_scale_1049_ps
@@ -712,14 +795,12 @@ proc weights::figure_names {} {
 }
 
 # Write the bench parameters, the RTL defaults and the weight table
-proc weights::write_outputs {results gain_path} {
-    variable root
-    variable weights_file
+proc weights::write_outputs {results out} {
     variable ranges
 
     foreach range {a b} {
         lassign [dict get $results $range] codes figures
-        set text "[banner * $gain_path]\n"
+        set text "[banner *]\n"
         append text "* Range [string toupper $range] signed codes, tap 0 to 7: [lmap code $codes {signed $code}]\n"
         append text "* Each code pin is tied to VDIG or VSS through 1 kohm.\n"
         set pins [lmap k {0 1 2 3 4 5 6 7} {string cat SIGN $k}]
@@ -738,10 +819,10 @@ proc weights::write_outputs {results gain_path} {
             incr k
         }
         append text ".ends weights_range_$range\n"
-        write_file [file join $root benches weights_range_$range.spice] $text
+        write_file [file join $out benches weights_range_$range.spice] $text
     }
 
-    set text "[banner // $gain_path]\n"
+    set text "[banner //]\n"
     foreach range {a b} {
         set codes [lindex [dict get $results $range] 0]
         append text "// Range [string toupper $range] signed codes, tap 0 to 7: [lmap code $codes {signed $code}]\n"
@@ -750,9 +831,9 @@ proc weights::write_outputs {results gain_path} {
         set codes [lindex [dict get $results $range] 0]
         append text "localparam logic \[39:0\] WEIGHT_RANGE_[string toupper $range] = 40'h[word $codes];\n"
     }
-    write_file [file join $root rtl weight_defaults.svh] $text
+    write_file [file join $out rtl weight_defaults.svh] $text
 
-    set text "[banner # $gain_path]\n"
+    set text "[banner #]\n"
     foreach range {a b} {
         set figures [lindex [dict get $results $range] 1]
         set line "# range $range target_ps [dict get $ranges $range target]"
@@ -771,7 +852,7 @@ proc weights::write_outputs {results gain_path} {
             incr k
         }
     }
-    write_file $weights_file $text
+    write_file [file join $out data weights.tsv] $text
 }
 
 # Read the committed codes of both ranges
@@ -820,41 +901,42 @@ proc weights::check_set {range figures} {
 }
 
 # Synthesize both ranges and write every generated file
-proc weights::write {gain_path} {
-    set table [read_table $gain_path]
-    puts "weights: tap gain table [relative $gain_path]"
+proc weights::write {table_dir out} {
+    set tables [read_tables $table_dir]
+    puts "weights: tap gain tables in [relative $table_dir]"
     set results {}
     foreach range {a b} {
-        lassign [synthesize $range $table 1] codes figures
-        puts [format "weights: range %s codes %s, slope %.1f ps, ripple %.1f ps, sum ratio %.3f" \
-            $range [lmap code $codes {signed $code}] [dict get $figures slope] \
-            [dict get $figures ripple] [dict get $figures sum_ratio]]
+        lassign [synthesize $range $tables 1] codes figures
+        puts [format "weights: range %s codes %s, slope %.1f ps (%.1f to %.1f), worst ripple %.1f ps, sum ratio %.3f" \
+            $range [lmap code $codes {signed $code}] [dict get $figures slope] [dict get $figures slope_low] \
+            [dict get $figures slope_high] [dict get $figures ripple] [dict get $figures sum_ratio]]
         check_set $range $figures
         dict set results $range [list $codes $figures]
     }
-    write_outputs $results $gain_path
-    puts "weights: wrote benches/weights_range_a.spice, benches/weights_range_b.spice, rtl/weight_defaults.svh, data/weights.tsv"
+    write_outputs $results $out
+    foreach path {benches/weights_range_a.spice benches/weights_range_b.spice rtl/weight_defaults.svh data/weights.tsv} {
+        puts "weights: wrote [relative [file join $out $path]]"
+    }
 }
 
 # Re-evaluate the committed codes and check that they are current
-proc weights::report {gain_path} {
-    variable weights_file
+proc weights::report {table_dir weights_path} {
     variable sum_limit
 
-    set table [read_table $gain_path]
-    set committed [read_weights $weights_file]
+    set tables [read_tables $table_dir]
+    set committed [read_weights $weights_path]
     set problems {}
     foreach range {a b} {
         set codes [dict get $committed $range]
         puts "weights: range $range committed codes [lmap code $codes {signed $code}]"
-        set figures($range) [assess $codes $table $range]
+        set figures($range) [assess $codes $tables $range]
         if {[dict get $figures($range) sum_ratio] > $sum_limit} {
             lappend problems [format "range %s sum ratio %.3f is above %.2f" \
                 $range [dict get $figures($range) sum_ratio] $sum_limit]
         }
-        lassign [synthesize $range $table] fresh
+        lassign [synthesize $range $tables] fresh
         if {$fresh ne $codes} {
-            lappend problems "range $range is stale, [relative $gain_path] gives [lmap code $fresh {signed $code}]"
+            lappend problems "range $range is stale, [relative $table_dir] gives [lmap code $fresh {signed $code}]"
         }
     }
 
@@ -869,12 +951,17 @@ proc weights::report {gain_path} {
         }
     }
     foreach range {a b} {
+        puts [format "ripple_nominal_%s_ps = %.4f" $range [dict get $figures($range) ripple_nominal]]
+    }
+    foreach range {a b} {
         puts [format "sum_ratio_%s = %.4f" $range [dict get $figures($range) sum_ratio]]
     }
     foreach range {a b} {
         foreach scale {0949 1000 1049} {
             puts [format "slope_%s_scale_%s_ps = %.4f" $range $scale [dict get $figures($range) slope_$scale]]
         }
+        puts [format "slope_%s_low_ps = %.4f" $range [dict get $figures($range) slope_low]]
+        puts [format "slope_%s_high_ps = %.4f" $range [dict get $figures($range) slope_high]]
     }
     foreach range {a b} {
         puts [format "ripple_echo_%s_ps = %.4f" $range [dict get $figures($range) ripple_echo]]
@@ -883,11 +970,14 @@ proc weights::report {gain_path} {
 
 # Command line
 proc weights::main {arguments} {
-    variable gain_file
+    variable root
+    variable table_dir
     variable provisional_file
 
+    set usage "usage: tclsh scripts/weights.tcl --write | --report | --provisional \[--tables DIR\] \[--out DIR\]"
     set mode {}
-    set gain_path $gain_file
+    set tables $table_dir
+    set out $root
     while {[llength $arguments]} {
         set arguments [lassign $arguments option]
         switch -- $option {
@@ -897,32 +987,32 @@ proc weights::main {arguments} {
                 }
                 set mode $option
             }
-            --gain {
+            --tables - --out {
                 if {![llength $arguments]} {
-                    error "--gain needs a file"
+                    error "$option needs a folder"
                 }
-                set arguments [lassign $arguments gain_path]
-                set gain_path [file normalize $gain_path]
+                set arguments [lassign $arguments folder]
+                set [string range $option 2 end] [file normalize $folder]
             }
             default {
-                error "usage: tclsh scripts/weights.tcl --write | --report | --provisional \[--gain FILE\]"
+                error $usage
             }
         }
     }
 
     switch -- $mode {
         --write {
-            write $gain_path
+            write $tables $out
         }
         --report {
-            report $gain_path
+            report $tables [file join $root data weights.tsv]
         }
         --provisional {
             write_provisional $provisional_file
             puts "weights: wrote [relative $provisional_file]"
         }
         default {
-            error "usage: tclsh scripts/weights.tcl --write | --report | --provisional \[--gain FILE\]"
+            error $usage
         }
     }
 }

@@ -296,6 +296,35 @@ foreach order {early late} {
 puts "weight synthesis"
 
 set table [weights::provisional_table]
+set tables [dict create typical $table slow $table fast $table]
+
+# Write a table in the form of the simulated ones
+proc write_table {path table} {
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts $handle "sign\tmag\tgain_re\tgain_im"
+    dict for {code gain} $table {
+        puts $handle "[join [split $code ,] \t]\t[join $gain \t]"
+    }
+    close $handle
+    return $path
+}
+
+# Gain compressed as the square root of the code, which bends every set
+proc compressed_table {} {
+    set result {}
+    foreach sign {0 1} {
+        for {set mag 0} {$mag < 16} {incr mag} {
+            dict set result $sign,$mag [list [expr {($sign ? -1 : 1) * sqrt($mag / 15.0)}] 0.0]
+        }
+    }
+    return $result
+}
+
+# Codes from signed integers
+proc codes_of {values} {
+    lmap value $values {list [expr {$value < 0}] [expr {abs($value)}]}
+}
 
 test tap_3_target_gives_15_on_tap_3 {
     set setup [weights::fit_setup $table 0]
@@ -313,7 +342,7 @@ test target_chirp_rises {
 }
 
 test rising_chirp_gives_positive_slope {
-    lassign [weights::synthesize a $table] codes figures
+    lassign [weights::synthesize a $tables] codes figures
     set slope [dict get $figures slope]
     expect {$slope > 0} "range a slope reads $slope ps"
     expect {[dict get $figures slope_error_pct] <= 5.0} "range a slope reads $slope ps"
@@ -353,20 +382,78 @@ test short_gain_table_fails {
 }
 
 test stale_codes_fail_the_report {
-    set handle [open $scratch/compressed_gain.tsv w]
-    puts $handle "sign\tmag\tgain_re\tgain_im"
-    foreach sign {0 1} {
-        for {set mag 0} {$mag < 16} {incr mag} {
-            set gain [expr {($sign ? -1 : 1) * sqrt($mag / 15.0)}]
-            puts $handle "$sign\t$mag\t$gain\t0.0"
-        }
+    foreach corner {typical slow fast} {
+        write_table $scratch/compressed/tap_gain_$corner.tsv [compressed_table]
     }
-    close $handle
-    expect_failure [run $weights_script --report --gain $scratch/compressed_gain.tsv] {stale}
+    expect_failure [run $weights_script --report --tables $scratch/compressed] {stale}
 }
 
 test report_without_table_fails {
-    expect_failure [run $weights_script --report --gain $scratch/none.tsv] {no tap gain table}
+    expect_failure [run $weights_script --report --tables $scratch/none] {no tap gain table}
+}
+
+test missing_corner_table_fails {
+    foreach corner {typical fast} {
+        write_table $scratch/two_corners/tap_gain_$corner.tsv $table
+    }
+    expect_failure [run $weights_script --report --tables $scratch/two_corners] {no tap gain table .*tap_gain_slow.tsv}
+}
+
+test garbled_corner_table_fails {
+    foreach corner {typical slow fast} {
+        write_table $scratch/garbled/tap_gain_$corner.tsv $table
+    }
+    replace_line $scratch/garbled/tap_gain_fast.tsv $scratch/garbled/tap_gain_fast.tsv 5 "0\t4\t0.2O\t0.0"
+    expect_failure [run $weights_script --report --tables $scratch/garbled] {tap_gain_fast.tsv line 6 is garbled}
+}
+
+test equal_tables_read_as_one {
+    set codes [codes_of {1 2 7 6 -3 -15 11 -7}]
+    set figures [weights::assess $codes $tables a]
+    set expected 0.0
+    foreach scale {0.949 1.0 1.049} {
+        lassign [weights::measure [weights::response $codes $table $scale]] slope ripple
+        set expected [expr {max($expected, $ripple)}]
+    }
+    expect {[near [dict get $figures ripple] $expected 1e-9]} "worst ripple reads [dict get $figures ripple], expected $expected"
+    expect {[near [dict get $figures slope_low] [dict get $figures slope_0949] 1e-9]} "slope_low reads [dict get $figures slope_low]"
+    expect {[near [dict get $figures slope_high] [dict get $figures slope_1049] 1e-9]} "slope_high reads [dict get $figures slope_high]"
+}
+
+# Worst ripple with the bent table at the slow and at the fast corner
+foreach order {slow fast} {
+    test worst_table_is_picked_$order {
+        set codes [codes_of {1 2 7 6 -3 -15 11 -7}]
+        set bent [compressed_table]
+        set other [expr {"$order" eq "slow" ? "fast" : "slow"}]
+        set mixed [dict create typical $table $order $bent $other $table]
+        set figures [weights::assess $codes $mixed a]
+        set expected 0.0
+        foreach scale {0.949 1.0 1.049} {
+            lassign [weights::measure [weights::response $codes $bent $scale]] slope ripple
+            set expected [expr {max($expected, $ripple)}]
+        }
+        expect {[near [dict get $figures ripple] $expected 1e-9]} "worst ripple reads [dict get $figures ripple], expected $expected"
+        expect {[dict get $figures ripple] > [dict get $figures ripple_nominal] + 1.0} \
+            "worst ripple [dict get $figures ripple] is not above the nominal [dict get $figures ripple_nominal]"
+    }
+}
+
+test banner_names_no_build_path {
+    set codes [codes_of {1 2 7 6 -3 -15 11 -7}]
+    set figures [weights::assess $codes $tables a]
+    foreach key {tau0 fitted_slope theta} {
+        dict set figures $key 0.0
+    }
+    weights::write_outputs [dict create a [list $codes $figures] b [list $codes $figures]] $scratch/out
+    foreach path {benches/weights_range_a.spice rtl/weight_defaults.svh data/weights.tsv} {
+        set handle [open $scratch/out/$path]
+        set first [gets $handle]
+        close $handle
+        expect {[string match "* Generated by scripts/weights.tcl from data/tap_gain_typical.tsv, *" $first]} \
+            "$path begins \"$first\""
+        expect {[string first $scratch $first] < 0} "$path names the scratch folder"
+    }
 }
 
 file delete -force $scratch
