@@ -31,33 +31,61 @@ Tap bench lost its loop state
 
 Gain tables
    The ``tap_gain`` bench gives (OUTP - OUTN)/BASE at 3 GHz into 25 ohm per side. Sign 1 is the exact negation of
-   sign 0 at every corner. The three tables at MAG 1, 8 and 15 (real and imaginary parts) are:
+   sign 0 at every corner. The tables of the split tap cell (``signoff sim signoff/ddl.toml tap_gain --corner
+   typical,slow,fast``, schematic) for sign 0 are:
 
    ========  ===================  ===================  ===================
    MAG       typical              slow                 fast
    ========  ===================  ===================  ===================
-   1         -0.0683 + j0.0151    -0.0748 + j0.0184    -0.0598 + j0.0119
-   2         -0.1366 + j0.0303    -0.1497 + j0.0367    -0.1196 + j0.0238
-   3         -0.2050 + j0.0455    -0.2248 + j0.0551    -0.1795 + j0.0357
-   4         -0.2735 + j0.0607    -0.3000 + j0.0736    -0.2394 + j0.0476
-   5         -0.3422 + j0.0759    -0.3756 + j0.0921    -0.2993 + j0.0595
-   6         -0.4110 + j0.0912    -0.4514 + j0.1107    -0.3594 + j0.0715
-   7         -0.4799 + j0.1064    -0.5278 + j0.1294    -0.4195 + j0.0834
-   8         -0.5492 + j0.1218    -0.6046 + j0.1482    -0.4798 + j0.0954
-   9         -0.6187 + j0.1372    -0.6820 + j0.1672    -0.5402 + j0.1074
-   10        -0.6885 + j0.1526    -0.7601 + j0.1862    -0.6007 + j0.1194
-   11        -0.7586 + j0.1681    -0.8389 + j0.2055    -0.6615 + j0.1315
-   12        -0.8292 + j0.1837    -0.9185 + j0.2249    -0.7224 + j0.1435
-   13        -0.9002 + j0.1994    -0.9991 + j0.2445    -0.7836 + j0.1556
-   14        -0.9719 + j0.2151    -1.0808 + j0.2643    -0.8452 + j0.1678
-   15        -1.0444 + j0.2310    -1.1641 + j0.2844    -0.9074 + j0.1801
+   1         -0.0671 + j0.0148    -0.0732 + j0.0177    -0.0590 + j0.0118
+   2         -0.1343 + j0.0296    -0.1465 + j0.0354    -0.1181 + j0.0235
+   3         -0.2016 + j0.0444    -0.2199 + j0.0531    -0.1771 + j0.0353
+   4         -0.2689 + j0.0593    -0.2936 + j0.0708    -0.2363 + j0.0471
+   5         -0.3364 + j0.0741    -0.3675 + j0.0887    -0.2954 + j0.0589
+   6         -0.4040 + j0.0890    -0.4417 + j0.1065    -0.3547 + j0.0707
+   7         -0.4718 + j0.1040    -0.5164 + j0.1245    -0.4141 + j0.0825
+   8         -0.5398 + j0.1190    -0.5916 + j0.1426    -0.4735 + j0.0944
+   9         -0.6081 + j0.1340    -0.6673 + j0.1609    -0.5331 + j0.1063
+   10        -0.6767 + j0.1491    -0.7436 + j0.1792    -0.5929 + j0.1181
+   11        -0.7457 + j0.1642    -0.8207 + j0.1977    -0.6529 + j0.1301
+   12        -0.8150 + j0.1794    -0.8986 + j0.2164    -0.7130 + j0.1420
+   13        -0.8849 + j0.1947    -0.9774 + j0.2353    -0.7734 + j0.1540
+   14        -0.9552 + j0.2100    -1.0573 + j0.2543    -0.8342 + j0.1660
+   15        -1.0266 + j0.2256    -1.1388 + j0.2736    -0.8956 + j0.1782
    ========  ===================  ===================  ===================
 
-   The code map is close to linear (code 8 reads as 7.9 of 15 at typical), because the Nx = 8 quad keeps RE at
-   3.6 ohm. The phase, 12 degrees off the inverting axis, is mostly the 25 ohm load against 450 fF.
+   The code map is close to linear (code 8 reads as 7.9 of 15 at typical), because the eight Nx = 1 devices in
+   parallel keep RE at 3.6 ohm. The phase, 11 to 14 degrees off the inverting axis, is mostly the 25 ohm load
+   against 450 fF. All three tables are committed, because the synthesis scores every set with each of them.
 
 Buffers and bias
 ----------------
+
+Base-line round trip at the fast corner
+   With the split tap cell and the first codes, ``line_a`` read 24.5 ps of ripple at fast against 11.1 ps at
+   typical (single-bench runs, schematic). The far-end rppd of the base line is 10 % low at fast while the line
+   impedance is 5 % high, so about 7 % of the wave reflects there. The emitter follower held the near end at a few
+   ohms and returned it, and every tap saw a second copy of the input 712 ps later, which sum(w) = 0 does not
+   cancel. A series resistor at the follower absorbs the wave only at the cost of S21. The input stage now drives
+   the line from a collector: an npn13G2 pair with separate 6 mA tails and 16 ohm between the emitters, whose Q1
+   collector carries a 48 ohm rppd termination to VCC and feeds the line through the 20 pF coupling cap. The near
+   end of the line then reflects below -22 dB across the band at every corner. With the same codes and 11 ohm
+   between the emitters, ``line_a`` at fast read 15.8 ps of ripple. The pair costs 6 mA more than the follower. Its
+   collectors sit 0.29 V below VCC, and a block simulation of the stage gave Vcb of 0.25 V at fast and 0.34 V at
+   slow.
+
+Input stage without an AC ground
+   A single degenerated transistor with its emitter resistor fed by the MOS tail had 13.5 dB of loss into the
+   line (block simulation at typical), because the tail is a current source and leaves the emitter with no AC path
+   to ground. A bypass cap on the tail would add a 0.7 ns high-pass, about 14 ps of delay tilt across the band
+   that moves with the cap_cmim corner. In the pair the second transistor, with its base held by RR and CR, closes
+   the path through its own emitter, and the degeneration carries no DC.
+
+Input pair gain and compression
+   With 11 ohm between the emitters the pair gave about 1 dB more gain into the line than the follower had, and
+   the taps, which set the compression, reached it at a lower input power. The ``compression`` bench at typical
+   read -14.0 dBm against -12.8 dBm before. The degeneration is now 16 ohm, which gives -12.9 dBm at typical and
+   -2.4 dB of Range A S21 minimum at fast (``line_a``). The group delay does not move.
 
 Shared mirror gate line
    The 1600 um follower sink coupled the follower output into the shared IBIAS gate line through its gate-drain
@@ -82,8 +110,9 @@ Bench load replica in avalanche
 
 Sink current lost at low Vds (open)
    The L = 0.45 um sg13_hv sinks lose about 10 % of their current at the slow corner (5.43 mA instead of 6 in the
-   input follower and 2.68 mA instead of 3 in the output pair). No row is at risk at the slow corner yet, so this
-   is left as drawn.
+   first input follower and 2.68 mA instead of 3 in the output pair). The input pair tails sit at the same emitter
+   level and give 10.8 mA instead of 12 (``input_buffer`` bench at slow). No row is at risk at the slow corner yet,
+   so this is left as drawn.
 
 Weights and group delay
 -----------------------
@@ -97,6 +126,22 @@ Synthesis too slow for the stale check
    A full synthesis took 2.5 to 3.5 s a range, which would have made the weights bench slow. The phase offset is
    solved directly for each tau0 instead of scanned, the fit runs on a 40 MHz grid, and each delay scale's tap
    columns are cached.
+
+Window score hid the ripple
+   The synthesis scored each set by the worst of centring, slope window and ripple. Every centred set reaches
+   nearly the same slopes at the extreme delay scales, so the window term decided among near ties and the ripple
+   did not count. The Range A set it chose (1 3 7 6 -4 -15 10 -8) read 20.3, 19.9 and 22.8 ps of ripple on
+   ``line_a`` at typical, slow and fast. The window is now a gate, the score is the worse of centring (2 % of the
+   target is one unit) and the worst ripple over the three gain tables and the three delay scales, and the
+   single-step neighbours of the eight leading sets join the search. The set 1 2 7 6 -3 -15 11 -7 reads 9.4, 9.2
+   and 14.2 ps.
+
+Typical off the middle of the window
+   The synthesis centred the slopes at 405 and 202.5 ps, and the schematic line reads about 2 % above the model.
+   With the split tap cell and the input pair, Range A read 421.9, 450.2 and 379.6 ps at typical, slow and fast,
+   which left 9.8 ps to the 460 ps limit at slow. The centres are now the middles of the windows, 400 and 200 ps.
+   Range A reads 406.4, 439.9 and 369.3 ps and Range B 196.2, 211.1 and 191.1 ps, so Range A keeps 20 ps at slow
+   and 29 ps at fast, and Range B keeps 29 and 31 ps.
 
 Delay scales do not act alike
    With fixed codes a delay scale of 1.049 raises the Range A slope by 6 to 8 % while 0.949 lowers it by 11 %, so

@@ -570,9 +570,6 @@ proc weights::assess {codes tables range} {
             }
         }
     }
-    if {![dict exists $figures slope]} {
-        error "no typical gain table to take the nominal slope from"
-    }
     set slope [dict get $figures slope]
     dict set figures slope_error_pct [expr {100.0 * abs($slope - $target) / $target}]
     dict set figures ripple $plain_worst

@@ -7,7 +7,7 @@ E {}
 T {Input buffer} -400 -400 0 0 0.3 0.3 {}
 T {Cw capacitors are estimated wire loads, not devices.} -400 -360 0 0 0.3 0.3 {}
 T {The sg13_hv MOS subcircuits compute junction areas and perimeters themselves when as=0 (pre_layout=1).} -400 -320 0 0 0.3 0.3 {}
-T {Q1 and Q2 form a pair with separate tails, so RE carries no DC. Q1's collector drives the base line and RTN terminates it, so a wave returning from the line is absorbed.} -400 -280 0 0 0.3 0.3 {}
+T {Q1 and Q2 form a pair with separate tails, and RE between the emitters carries no DC. RTN terminates the Q1 collector, which drives the base line, to absorb a wave returning from the line.} -400 -280 0 0 0.3 0.3 {}
 C {iopin.sym} -300 0 0 0 {name=p1 lab=VCC}
 C {iopin.sym} -300 40 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -300 80 0 0 {name=p3 lab=RFIN}
@@ -21,7 +21,7 @@ T {RT 50 ohm input match, w=10u keeps the contact share small} 60 150 0 0 0.2 0.
 C {sg13g2_pr/rppd.sym} 800 100 0 0 {name=RB w=10e-6 l=0.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 70 0 1 {name=l3 lab=RFIN}
 C {lab_pin.sym} 800 130 0 1 {name=l4 lab=BASE}
-T {20 ohm base stopper} 760 150 0 0 0.2 0.2 {}
+T {20 ohm base stopper: damps Q1 above the line cut-off} 760 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1500 100 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=8}
 C {lab_pin.sym} 1520 70 0 1 {name=l5 lab=COL}
 C {lab_pin.sym} 1480 100 0 0 {name=l6 lab=BASE}
@@ -34,10 +34,10 @@ C {lab_pin.sym} 2180 100 0 0 {name=l10 lab=REF}
 C {lab_pin.sym} 2220 130 0 1 {name=l11 lab=TAIL}
 C {lab_pin.sym} 2220 100 0 1 {name=l12 lab=VSS}
 T {Nx=8: matches Q1, its re closes the degeneration} 2160 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2900 100 0 0 {name=RE w=20e-6 l=0.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2900 100 0 0 {name=RE w=20e-6 l=0.96e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2900 70 0 1 {name=l13 lab=EMIT}
 C {lab_pin.sym} 2900 130 0 1 {name=l14 lab=TAIL}
-T {11 ohm: 1/Gm near 29 ohm, gain 0.85 into 25 ohm} 2860 150 0 0 0.2 0.2 {}
+T {16 ohm: 1/Gm near 34 ohm, gain 0.75 into 25 ohm} 2860 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3600 100 0 0 {name=RR w=2e-6 l=1.9e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3600 70 0 1 {name=l15 lab=VBIN}
 C {lab_pin.sym} 3600 130 0 1 {name=l16 lab=REF}

@@ -4,11 +4,12 @@ nuthatch-taps is a programmable analog dispersive delay line on IHP SG13G2 for t
 sensor chip. It gives 400 ps of linear group-delay variation from 1.5 to 4.5 GHz (Range A), or half that slope
 (Range B), selected by the weight codes.
 
-The line is a backward-wave transversal filter. An npn13G2 emitter follower drives a lumped 50 ohm base line, eight
-tap cells with signed 4-bit weights inject current into a differential 50 ohm collector line, and the output is taken
+The line is a backward-wave transversal filter. An npn13G2 input pair drives a lumped 50 ohm base line from its
+collector, which is terminated in 48 ohm so that a wave returning from the line is absorbed. Eight tap cells with signed 4-bit weights inject current into a differential 50 ohm collector line, and the output is taken
 at the backward port of the collector line, so tap k arrives k x 89 ps after tap 0. Each tap is an npn13G2 quad
 steered by a split-unit tail DAC. The weights are synthesized in Tcl by complex least squares against a linear-chirp
-group-delay target, using the lumped sections' own phase and the tap's simulated gain against code.
+group-delay target, using the lumped sections' own phase and the tap's simulated gain against code at the typical, slow and fast
+corners.
 
 ```
  RFIN --[input_buffer]--||-- base line: L/2, 16 x (L, C), L/2 ---------------- [line_termination] -- VBB
@@ -25,34 +26,34 @@ resistors rppd.
 
 ## Results
 
-Every figure below is from the sign-off run `signoff run signoff/ddl.toml` of 2026-12-20, the same run that CI
-makes, on the schematic view of every block (kit models, estimated wire loads, lumped inductor models). No figure is
-extracted or from a model yet, because the drawn tap cell and the Verilog-A model are not built (see
-`signoff/pending`). Slow is ss, 1.9 V, -40 C with worst-case passives and bipolars, and fast is ff, 2.1 V, 105 C with
-best-case ones. All figures are untrimmed.
+Every figure below is from single-bench runs of 2026-12-20 (`signoff sim signoff/ddl.toml BENCH --corner C`) on the
+schematic view of every block (kit models, estimated wire loads, lumped inductor models), made after the input pair
+replaced the emitter follower. The whole `signoff run` has not been repeated since then. No figure is extracted or
+from a model yet, because the drawn tap cell and the Verilog-A model are not built (see `signoff/pending`). Slow is
+ss, 1.9 V, -40 C with worst-case passives and bipolars, and fast is ff, 2.1 V, 105 C with best-case ones. All
+figures are untrimmed.
 
 | Figure | Limit | Typical | Slow | Fast | Unit |
 |---|---|---|---|---|---|
-| Range A group-delay variation, 1.5 to 4.5 GHz | 340 to 460 | 414.9 | 446.8 | 376.5 | ps |
-| Range B group-delay variation, 1.5 to 4.5 GHz | 160 to 240 | 196.5 | 206.8 | 197.1 | ps |
-| Range A burst arrival difference, 4.0 minus 2.0 GHz | 210 min | 276.9 | 291.7 | 255.4 | ps |
-| Range A group-delay ripple, rms | 40 max | 11.1 | 10.6 | 24.5 | ps |
-| Range A S21 minimum | -6 min | -1.58 | -1.13 | -2.67 | dB |
-| Range A S21 spread | 6 max | 2.71 | 3.17 | 2.23 | dB |
-| S11 maximum, Range A and B | -8 max | -26.3 | -23.7 | -23.4 | dB |
+| Range A group-delay variation, 1.5 to 4.5 GHz | 340 to 460 | 406.4 | 439.9 | 369.3 | ps |
+| Range B group-delay variation, 1.5 to 4.5 GHz | 160 to 240 | 196.2 | 211.1 | 191.1 | ps |
+| Range A burst arrival difference, 4.0 minus 2.0 GHz | 210 min | 266.8 | 291.5 | 246.9 | ps |
+| Range A group-delay ripple, rms | 40 max | 9.4 | 9.2 | 14.2 | ps |
+| Range A S21 minimum | -6 min | -1.36 | -1.03 | -2.41 | dB |
+| Range A S21 spread | 6 max | 2.34 | 2.78 | 1.95 | dB |
+| S11 maximum, Range A and B | -8 max | -24.5 | -22.8 | -22.7 | dB |
 | S22 maximum, Range A and B | -8 max | -36.1 | -30.4 | -25.3 | dB |
-| Largest Vce at 2.1 V, -40 and 105 C, all codes | 1.6 max | 1.496 | 1.486 | 1.524 | V |
+| Largest Vce at 2.1 V, -40 and 105 C, all codes | 1.6 max | 1.499 | 1.500 | 1.527 | V |
 | Smallest mu up to 20 GHz | 1 min | 5.98 | 6.07 | 5.64 | |
-| Ring-down 4 ns after a 20 ps kick (project row) | -6 max | -23.3 | -20.5 | -23.3 | dB |
-| Input 1 dB compression at 3 GHz (stretch) | -12 min | -12.8 | -13.6 | -11.7 | dBm |
+| Ring-down 4 ns after a 20 ps kick (project row) | -6 max | -26.2 | -19.5 | -20.1 | dB |
+| Input 1 dB compression at 3 GHz (stretch) | -12 min | -12.9 | not run | not run | dBm |
 
-The supply power at typical is 94.7 mW at the worst of the 32 codes, against 130 mW. Over 20 fixed-seed mismatch
-samples at typical the Range A variation lies between 389.5 and 447.1 ps and the ripple stays below 26.9 ps. The
-synthesized codes (Range A 1 2 7 5 -3 -15 10 -7, Range B 0 1 3 6 2 -15 5 -2 for taps 0 to 7) land 2.56 % and
-0.20 % from their target slopes with 13.4 and 7.1 ps of rms ripple in the synthesis model of the line.
-
-The stretch row for input compression is missed at typical and slow, and the Range A ripple stretch row (25 ps on
-the extracted line) reads 24.5 ps at fast on the schematic.
+The supply power at typical is 106.6 mW at the worst of the 32 codes, against 130 mW. Over 20 fixed-seed mismatch
+samples the Range A variation lies between 392.7 and 416.0 ps at typical, 424.6 and 450.4 ps at slow, and 357.7 and
+377.2 ps at fast, and the ripple stays below 10.4, 13.1 and 15.5 ps. The synthesized codes (Range A 1 2 7 6 -3 -15
+11 -7, Range B 0 1 3 7 2 -15 5 -2 for taps 0 to 7) land 0.39 % and 0.32 % from their target slopes in the synthesis
+model of the line, with at most 12.2 and 5.6 ps of rms ripple over the three corner gain tables and the three delay
+scales.
 
 ## Pins
 
@@ -79,7 +80,7 @@ In SPICE the buses are flattened to SIGN0 to SIGN7 and MAG0 to MAG31. The synthe
 | `spice/` | hand-written levels above them: `inductor.spice`, `ddl_core.spice`, `ddl.spice` |
 | `benches/` | ngspice testbenches, one for each figure of the specification and one for each block |
 | `scripts/` | netlisting, weight synthesis (`weights.tcl`), group-delay measurement (`group_delay.tcl`), tap gain table |
-| `data/` | generated tap gain table and weight codes |
+| `data/` | generated tap gain tables (one for each corner) and weight codes |
 | `rtl/` | generated reset codes of the weight bank |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | tests of the scripts, their inputs, and the planted faults |
@@ -101,9 +102,11 @@ make test    # the script tests, then signoff run on signoff/ddl.toml
 ```
 
 Other targets are `make netlists` (schematic netlists into `build/netlists/`), `make tap-table` (simulates the tap
-cell over all 32 codes at typical and writes `data/tap_gain.tsv`) and `make weights` (synthesizes both ranges from
-that table and writes the bench codes, `data/weights.tsv` and `rtl/weight_defaults.svh`). The generated files are
-committed, and CI fails if a rebuild changes them.
+cell over all 32 codes at the typical, slow and fast corners and writes `build/generated/data/tap_gain_CORNER.tsv`)
+and `make weights` (synthesizes both ranges from those tables and writes the bench codes, `weights.tsv` and
+`weight_defaults.svh` under `build/generated/`). The generated files are committed. The `rebuilt` check of
+`signoff run` fails when a file built under `build/generated/` differs from its committed copy. After a change
+that moves them on purpose, `make regenerate` builds them and copies them into place.
 
 A single bench can be run at one corner while you work on it:
 
