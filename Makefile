@@ -15,7 +15,7 @@ GENERATED_FILES := $(patsubst %,data/tap_gain_%.tsv,$(CORNERS)) data/weights.tsv
 
 .PHONY: all netlists weights tap-table regenerate sim test unit signoff clean
 
-all: netlists weights
+all: netlists tap-table weights
 
 netlists: $(NETLISTS)
 

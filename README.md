@@ -37,7 +37,7 @@ figures are untrimmed.
 |---|---|---|---|---|---|
 | Range A group-delay variation, 1.5 to 4.5 GHz | 340 to 460 | 406.4 | 439.9 | 369.3 | ps |
 | Range B group-delay variation, 1.5 to 4.5 GHz | 160 to 240 | 196.2 | 211.1 | 191.1 | ps |
-| Range A burst arrival difference, 4.0 minus 2.0 GHz | 210 min | 266.8 | 291.5 | 246.9 | ps |
+| Range A burst arrival difference, 4.0 minus 2.0 GHz | 210 min | 266.9 | 291.6 | 246.9 | ps |
 | Range A group-delay ripple, rms | 40 max | 9.4 | 9.2 | 14.2 | ps |
 | Range A S21 minimum | -6 min | -1.36 | -1.03 | -2.41 | dB |
 | Range A S21 spread | 6 max | 2.34 | 2.78 | 1.95 | dB |
@@ -45,15 +45,17 @@ figures are untrimmed.
 | S22 maximum, Range A and B | -8 max | -36.1 | -30.4 | -25.3 | dB |
 | Largest Vce at 2.1 V, -40 and 105 C, all codes | 1.6 max | 1.499 | 1.500 | 1.527 | V |
 | Smallest mu up to 20 GHz | 1 min | 5.98 | 6.07 | 5.64 | |
-| Ring-down 4 ns after a 20 ps kick (project row) | -6 max | -26.2 | -19.5 | -20.1 | dB |
+| Ring-down 4 ns after a 20 ps kick (project row) | -6 max | -27.0 | -19.3 | -20.6 | dB |
 | Input 1 dB compression at 3 GHz (stretch) | -12 min | -12.9 | not run | not run | dBm |
 
 The supply power at typical is 106.6 mW at the worst of the 32 codes, against 130 mW. Over 20 fixed-seed mismatch
-samples the Range A variation lies between 392.7 and 416.0 ps at typical, 424.6 and 450.4 ps at slow, and 357.7 and
-377.2 ps at fast, and the ripple stays below 10.4, 13.1 and 15.5 ps. The synthesized codes (Range A 1 2 7 6 -3 -15
+samples the Range A variation lies between 392.8 and 416.1 ps at typical, 424.8 and 450.6 ps at slow, and 357.8 and
+377.4 ps at fast, and the ripple stays below 10.4, 13.1 and 15.5 ps. The synthesized codes (Range A 1 2 7 6 -3 -15
 11 -7, Range B 0 1 3 7 2 -15 5 -2 for taps 0 to 7) land 0.39 % and 0.32 % from their target slopes in the synthesis
 model of the line, with at most 12.2 and 5.6 ps of rms ripple over the three corner gain tables and the three delay
 scales.
+
+The stretch row for input compression is missed at typical, where it reads -12.9 dBm.
 
 ## Pins
 
