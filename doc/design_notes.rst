@@ -68,8 +68,8 @@ Base-line round trip at the fast corner
    ohms and returned it, and every tap saw a second copy of the input 712 ps later, which sum(w) = 0 does not
    cancel. A series resistor at the follower absorbs the wave only at the cost of S21. The input stage now drives
    the line from a collector: an npn13G2 pair with separate 6 mA tails and 16 ohm between the emitters, whose Q1
-   collector carries a 48 ohm rppd termination to VCC and feeds the line through the 20 pF coupling cap. The near
-   end of the line then reflects below -22 dB across the band at every corner. With the same codes and 11 ohm
+   collector carries a 48 ohm rppd termination to VCC and feeds the line through the 20 pF coupling cap. In a
+   block simulation the near end of the line then reflects below -22 dB across the band at every corner. With the same codes and 11 ohm
    between the emitters, ``line_a`` at fast read 15.8 ps of ripple. The pair costs 6 mA more than the follower. Its
    collectors sit 0.29 V below VCC, and a block simulation of the stage gave Vcb of 0.25 V at fast and 0.34 V at
    slow.
@@ -84,7 +84,7 @@ Input stage without an AC ground
 Input pair gain and compression
    With 11 ohm between the emitters the pair gave about 1 dB more gain into the line than the follower had, and
    the taps, which set the compression, reached it at a lower input power. The ``compression`` bench at typical
-   read -14.0 dBm against -12.8 dBm before. The degeneration is now 16 ohm, which gives -12.9 dBm at typical and
+   read -14.0 dBm against -12.8 dBm in the sign-off run of the first circuit. The degeneration is now 16 ohm, which gives -12.9 dBm at typical and
    -2.4 dB of Range A S21 minimum at fast (``line_a``). The group delay does not move.
 
 Shared mirror gate line
