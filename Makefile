@@ -8,11 +8,16 @@ CELLS := input_buffer tap_cell line_termination output_buffer bias_tree
 NETLISTS := $(patsubst %,build/netlists/%.spice,$(CELLS))
 CONFIG := signoff/ddl.toml
 TAP_CONFIG := signoff/tap_cell.toml
-TAP_RUN := build/signoff/ddl.sim.tap_gain/spec/tap_gain/typical/run.log
+JOBS ?= 3
+CORNERS := typical slow fast
+GENERATED := build/generated
+TAP_RUNS := build/signoff/tap_gain/spec/tap_gain
+GENERATED_FILES := $(patsubst %,data/tap_gain_%.tsv,$(CORNERS)) data/weights.tsv \
+	benches/weights_range_a.spice benches/weights_range_b.spice rtl/weight_defaults.svh
 
-.PHONY: all netlists weights tap-table sim crossed test unit signoff layout layout-png clean
+.PHONY: all netlists weights tap-table regenerate sim crossed test unit signoff layout layout-png clean
 
-all: netlists weights
+all: netlists tap-table weights
 
 netlists: $(NETLISTS)
 
@@ -32,14 +37,21 @@ build/gds/tap_cell.gds: scripts/tap_cell_layout.tcl scripts/add_extblock.py
 layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py build/gds/tap_cell.gds doc/tap_cell_layout.png
 
-# simulated tap gain against code, typical corner
+# simulated gain of the extracted tap cell against code at each corner, into build/generated
 tap-table: netlists layout
-	signoff sim $(CONFIG) tap_gain --corner typical
-	tclsh scripts/tap_table.tcl $(TAP_RUN) data/tap_gain.tsv
+	signoff sim $(CONFIG) tap_gain --corner typical,slow,fast -j $(JOBS) --samples 0 \
+		--out build/signoff/tap_gain
+	for corner in $(CORNERS); do \
+		tclsh scripts/tap_table.tcl $(TAP_RUNS)/$$corner/run.log $(GENERATED)/data/tap_gain_$$corner.tsv || exit 1; \
+	done
 
-# synthesized Range A and B codes
+# synthesized Range A and B codes from the built tables
 weights:
-	tclsh scripts/weights.tcl --write
+	tclsh scripts/weights.tcl --write --tables $(GENERATED)/data --out $(GENERATED)
+
+# copy the built files over the committed ones, on purpose only
+regenerate: tap-table weights
+	for file in $(GENERATED_FILES); do cp $(GENERATED)/$$file $$file || exit 1; done
 
 # whole line at typical, both ranges
 sim: netlists layout

@@ -4,11 +4,12 @@ nuthatch-taps is a programmable analog dispersive delay line on IHP SG13G2 for t
 sensor chip. It gives 400 ps of linear group-delay variation from 1.5 to 4.5 GHz (Range A), or half that slope
 (Range B), selected by the weight codes.
 
-The line is a backward-wave transversal filter. An npn13G2 emitter follower drives a lumped 50 ohm base line, eight
-tap cells with signed 4-bit weights inject current into a differential 50 ohm collector line, and the output is taken
+The line is a backward-wave transversal filter. An npn13G2 input pair drives a lumped 50 ohm base line from its
+collector, which is terminated in 48 ohm so that a wave returning from the line is absorbed. Eight tap cells with signed 4-bit weights inject current into a differential 50 ohm collector line, and the output is taken
 at the backward port of the collector line, so tap k arrives k x 89 ps after tap 0. Each tap is an npn13G2 quad
 steered by a split-unit tail DAC. The weights are synthesized in Tcl by complex least squares against a linear-chirp
-group-delay target, using the lumped sections' own phase and the tap's simulated gain against code.
+group-delay target, using the lumped sections' own phase and the tap's simulated gain against code at the typical, slow and fast
+corners.
 
 ```
  RFIN --[input_buffer]--||-- base line: L/2, 16 x (L, C), L/2 ---------------- [line_termination] -- VBB
@@ -25,35 +26,36 @@ resistors rppd.
 
 ## Results
 
-Every figure below is from the sign-off run `signoff run signoff/ddl.toml` of 2026-12-20, the same run that CI
-makes, on the extracted tap cell (Magic, capacitance only) and the schematic view of the other blocks (kit models,
-lumped inductor models). No figure is from a model yet, because the Verilog-A model is not built (see
-`signoff/pending`). Slow is ss, 1.9 V, -40 C with worst-case passives and bipolars, and fast is ff, 2.1 V, 105 C with
-best-case ones. All figures are untrimmed.
+Every figure below is from single-bench runs of 2026-12-20 (`signoff sim signoff/ddl.toml BENCH --corner C`) on the
+schematic view of every block (kit models, estimated wire loads, lumped inductor models), made after the input pair
+replaced the emitter follower. The whole `signoff run` has not been repeated since then. No figure is extracted or
+from a model yet, because the drawn tap cell and the Verilog-A model are not built (see `signoff/pending`). Slow is
+ss, 1.9 V, -40 C with worst-case passives and bipolars, and fast is ff, 2.1 V, 105 C with best-case ones. All
+figures are untrimmed.
 
 | Figure | Limit | Typical | Slow | Fast | Unit |
 |---|---|---|---|---|---|
-| Range A group-delay variation, 1.5 to 4.5 GHz | 340 to 460 | 421.8 | 447.2 | 397.1 | ps |
-| Range B group-delay variation, 1.5 to 4.5 GHz | 160 to 240 | 200.4 | 209.8 | 210.9 | ps |
-| Range A burst arrival difference, 4.0 minus 2.0 GHz | 210 min | 285.1 | 294.2 | 273.5 | ps |
-| Range A group-delay ripple, rms | 40 max | 12.6 | 13.1 | 25.0 | ps |
-| Range A S21 minimum | -6 min | -0.69 | -0.20 | -1.94 | dB |
-| Range A S21 spread | 6 max | 1.84 | 2.36 | 1.75 | dB |
-| S11 maximum, Range A and B | -8 max | -26.3 | -23.7 | -23.4 | dB |
+| Range A group-delay variation, 1.5 to 4.5 GHz | 340 to 460 | 406.4 | 439.9 | 369.3 | ps |
+| Range B group-delay variation, 1.5 to 4.5 GHz | 160 to 240 | 196.2 | 211.1 | 191.1 | ps |
+| Range A burst arrival difference, 4.0 minus 2.0 GHz | 210 min | 266.9 | 291.6 | 246.9 | ps |
+| Range A group-delay ripple, rms | 40 max | 9.4 | 9.2 | 14.2 | ps |
+| Range A S21 minimum | -6 min | -1.36 | -1.03 | -2.41 | dB |
+| Range A S21 spread | 6 max | 2.34 | 2.78 | 1.95 | dB |
+| S11 maximum, Range A and B | -8 max | -24.5 | -22.8 | -22.7 | dB |
 | S22 maximum, Range A and B | -8 max | -36.1 | -30.4 | -25.3 | dB |
-| Largest Vce at 2.1 V, -40 and 105 C, all codes | 1.6 max | 1.533 | 1.498 | 1.564 | V |
+| Largest Vce at 2.1 V, -40 and 105 C, all codes | 1.6 max | 1.499 | 1.500 | 1.527 | V |
 | Smallest mu up to 20 GHz | 1 min | 5.98 | 6.07 | 5.64 | |
-| Ring-down 4 ns after a 20 ps kick (project row) | -6 max | -18.3 | -21.5 | -13.4 | dB |
-| Input 1 dB compression at 3 GHz (stretch) | -12 min | -12.8 | -13.7 | -11.7 | dBm |
+| Ring-down 4 ns after a 20 ps kick (project row) | -6 max | -27.0 | -19.3 | -20.6 | dB |
+| Input 1 dB compression at 3 GHz (stretch) | -12 min | -12.9 | not run | not run | dBm |
 
-The supply power at typical is 96.3 mW at the worst of the 32 codes, against 130 mW. Over 20 fixed-seed mismatch
-samples at typical the Range A variation lies between 413.4 and 435.0 ps and the ripple stays below 14.9 ps. The
-synthesized codes (Range A 1 2 7 5 -3 -15 10 -7, Range B 0 1 3 6 2 -15 5 -2 for taps 0 to 7) land 2.49 % and
-0.29 % from their target slopes with 13.4 and 7.2 ps of rms ripple in the synthesis model of the line, with the gain
-table of the extracted tap cell.
+The supply power at typical is 106.6 mW at the worst of the 32 codes, against 130 mW. Over 20 fixed-seed mismatch
+samples the Range A variation lies between 392.8 and 416.1 ps at typical, 424.8 and 450.6 ps at slow, and 357.8 and
+377.4 ps at fast, and the ripple stays below 10.4, 13.1 and 15.5 ps. The synthesized codes (Range A 1 2 7 6 -3 -15
+11 -7, Range B 0 1 3 7 2 -15 5 -2 for taps 0 to 7) land 0.39 % and 0.32 % from their target slopes in the synthesis
+model of the line, with at most 12.2 and 5.6 ps of rms ripple over the three corner gain tables and the three delay
+scales.
 
-The stretch row for input compression is missed at typical and slow, and the Range A ripple stretch row (25 ps on
-the extracted line) reads 25.04 ps at fast.
+The stretch row for input compression is missed at typical, where it reads -12.9 dBm.
 
 ## Tap cell layout
 
@@ -106,7 +108,7 @@ In SPICE the buses are flattened to SIGN0 to SIGN7 and MAG0 to MAG31. The synthe
 | `spice/` | hand-written levels above them: `inductor.spice`, `ddl_core.spice`, `ddl.spice` |
 | `benches/` | ngspice testbenches, one for each figure of the specification and one for each block |
 | `scripts/` | netlisting, weight synthesis (`weights.tcl`), group-delay measurement (`group_delay.tcl`), tap gain table, the tap cell layout (`tap_cell_layout.tcl`) and its picture, crossed-corner runs (`crossed.tcl`) |
-| `data/` | generated tap gain table and weight codes |
+| `data/` | generated tap gain tables (one for each corner) and weight codes |
 | `rtl/` | generated reset codes of the weight bank |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | tests of the scripts, their inputs, and the planted faults |
@@ -128,12 +130,14 @@ make test    # the script tests, then signoff run on signoff/tap_cell.toml and s
 ```
 
 Other targets are `make netlists` (schematic netlists into `build/netlists/`), `make layout` (the tap cell's GDS
-into `build/gds/`), `make layout-png` (`doc/tap_cell_layout.png` from that GDS), `make tap-table` (simulates the tap
-cell over all 32 codes at typical and writes `data/tap_gain.tsv`) and `make weights` (synthesizes both ranges from
-that table and writes the bench codes, `data/weights.tsv` and `rtl/weight_defaults.svh`). The generated files are
-committed, and CI fails if a rebuild changes them. `make crossed` runs the block benches and the line benches at
-seven crossings of process, supply, temperature and passives that CI does not run, as described under "Crossed
-corners" in the design notes. It takes about an hour on two cores.
+into `build/gds/`), `make layout-png` (`doc/tap_cell_layout.png` from that GDS), `make tap-table` (simulates the
+extracted tap cell over all 32 codes at the typical, slow and fast corners and writes
+`build/generated/data/tap_gain_CORNER.tsv`) and `make weights` (synthesizes both ranges from those tables and
+writes the bench codes, `weights.tsv` and `weight_defaults.svh` under `build/generated/`). The generated files are
+committed. The `rebuilt` check of `signoff run` fails when a file built under `build/generated/` differs from its
+committed copy. After a change that moves them on purpose, `make regenerate` builds them and copies them into
+place. `make crossed` runs the block benches and the line benches at seven crossings of process, supply,
+temperature and passives that CI does not run, as described under "Crossed corners" in the design notes.
 
 A single bench can be run at one corner while you work on it:
 
