@@ -143,6 +143,14 @@ Typical off the middle of the window
    Range A reads 406.4, 439.9 and 369.3 ps and Range B 196.2, 211.1 and 191.1 ps, so Range A keeps 20 ps at slow
    and 29 ps at fast, and Range B keeps 29 and 31 ps.
 
+Centres on the extracted line
+   With the extracted tap cell and the centres at the window middles, ``line_a`` read 410.3, 440.0 and 380.4 ps at
+   typical, slow and fast, and ``line_b`` 198.7, 213.8 and 198.2 ps. Typical sat midway between slow and fast, but
+   slow kept only 20 ps to 460 ps for mismatch against 40 ps at fast, because the extracted line reads 2.5 % above the
+   synthesis model. With the centres at 390 and 194 ps the sets 1 2 6 4 -3 -14 10 -6 and 0 1 3 6 4 -15 4 -3 read
+   401.4, 428.9 and 371.7 ps and 193.1, 210.2 and 188.9 ps, about 30 ps from each end of both windows. All figures
+   are ``signoff sim`` runs with ``--samples 0`` on the extracted tap cell.
+
 Delay scales do not act alike
    With fixed codes a delay scale of 1.049 raises the Range A slope by 6 to 8 % while 0.949 lowers it by 11 %, so
    the short-delay corner sets the margin (359.5 ps against 340 ps in the synthesis model).
