@@ -52,13 +52,13 @@ rl3 n5 vbb3 48
 
 .control
 set num_threads=1
-save v(p1) v(line1) v(line2) v(rfin3) v(vcc1) v(vbin1) v(x1.emit) v(x1.base) i(vccd1)
+save v(p1) v(line1) v(line2) v(rfin3) v(vcc1) v(vbin1) v(x1.emit) v(x1.base) v(x1.col) i(vccd1)
 
-* find the follower operating point
+* find the input pair operating point
 echo "input_buffer: operating point"
 op
 let ie_ma = -1000*i(vccd1)
-let vce_v = v(vcc1) - v(x1.emit)
+let vce_v = v(x1.col) - v(x1.emit)
 let vbe_v = v(x1.base) - v(x1.emit)
 let vbin_v = v(vbin1)
 let vsink_v = v(x1.emit)

@@ -10,8 +10,10 @@ set num_threads=1
 * operating point
 op
 echo "npn13G2 Vcb at the operating point (V):"
-let vcb = v(vcc) - v(xdut.xin.base)
-echo "vcb of input follower q1: $&vcb V"
+let vcb = v(xdut.xin.col) - v(xdut.xin.base)
+echo "vcb of input pair q1: $&vcb V"
+let vcb = v(xdut.xin.dummy) - v(xdut.xin.ref)
+echo "vcb of input pair q2: $&vcb V"
 let vcb = v(xdut.xcore.p0) - v(xdut.xcore.b0)
 echo "vcb of tap 0 qpb: $&vcb V"
 let vcb = v(xdut.xcore.n0) - v(xdut.vbb)
