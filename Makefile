@@ -60,7 +60,7 @@ sim: netlists layout
 
 # block and line benches at crossed corners, outside CI (BENCHES picks some)
 crossed: netlists layout
-	tclsh scripts/crossed.tcl $(BENCHES)
+	tclsh scripts/crossed.tcl -j $(JOBS) $(BENCHES)
 
 unit:
 	tclsh tests/run.tcl

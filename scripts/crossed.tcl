@@ -28,7 +28,12 @@ set benches {
     stability     {}
 }
 
-# Check the benches asked for
+# Take the core count, then check the benches asked for
+set jobs 2
+if {[lindex $argv 0] eq "-j"} {
+    set jobs [lindex $argv 1]
+    set argv [lrange $argv 2 end]
+}
 set chosen [expr {[llength $argv] ? $argv : [dict keys $benches]}]
 foreach name $chosen {
     if {![dict exists $benches $name]} {
@@ -67,7 +72,7 @@ exec signoff validate $config >@ stdout 2>@ stderr
 # Run each bench at every crossing
 set failed {}
 foreach name $chosen {
-    set command [list signoff sim $config $name -j 2 --samples 0 --out $out/$name]
+    set command [list signoff sim $config $name -j $jobs --samples 0 --out $out/$name]
     if {[dict exists $benches $name at]} {
         lappend command --at [dict get $benches $name at]
     }
