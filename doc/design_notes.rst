@@ -96,7 +96,8 @@ Shared mirror gate line
 Output pair gain short of 3
    With 100 ohm loads and 8 ohm of degeneration the pair gave 2.5, because each Nx = 8 device at 3 mA shows 12 to
    16 ohm of effective 1/gm rather than 12.3 ohm. The loads are 120 ohm and the degeneration is 4 ohm between two
-   separate 3 mA tails, so it drops no DC. The cost is pair Vcb, 0.26 V at typical and 0.21 V at fast.
+   separate 3 mA tails, so it drops no DC. The cost is pair Vcb, 0.26 V at typical and 0.21 V at fast. The
+   degeneration was later halved to 2 ohm for the gain at ss, 1.9 V and 105 C (see Crossed corners).
 
 VBB generator headroom
    A replica buffered by an npn follower needs VBB + Vbe = 2.25 V, which does not fit at 1.9 V and -40 C, and a

@@ -50,10 +50,10 @@ C {lab_pin.sym} 780 420 0 0 {name=l18 lab=BN}
 C {lab_pin.sym} 820 450 0 1 {name=l19 lab=EN}
 C {lab_pin.sym} 820 420 0 1 {name=l20 lab=VSS}
 T {Nx=8: RE 3.6 ohm at 3 mA} 760 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1500 420 0 0 {name=RDEG w=50e-6 l=0.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1500 420 0 0 {name=RDEG w=100e-6 l=0.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 390 0 1 {name=l21 lab=EP}
 C {lab_pin.sym} 1500 450 0 1 {name=l22 lab=EN}
-T {4 ohm between split tails, no DC drop: sets the gain to 3} 1460 470 0 0 0.2 0.2 {}
+T {2 ohm between split tails, no DC drop: pair gain 3.2, keeps line S21 above -6 dB at ss, 1.9 V, 105 C} 1460 470 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2200 420 0 0 {name=RCP w=5e-6 l=2.041e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2200 390 0 1 {name=l23 lab=VCC}
 C {lab_pin.sym} 2200 450 0 1 {name=l24 lab=CP}

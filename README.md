@@ -5,11 +5,12 @@ sensor chip. It gives 400 ps of linear group-delay variation from 1.5 to 4.5 GHz
 (Range B), selected by the weight codes.
 
 The line is a backward-wave transversal filter. An npn13G2 input pair drives a lumped 50 ohm base line from its
-collector, which is terminated in 48 ohm so that a wave returning from the line is absorbed. Eight tap cells with signed 4-bit weights inject current into a differential 50 ohm collector line, and the output is taken
-at the backward port of the collector line, so tap k arrives k x 89 ps after tap 0. Each tap is an npn13G2 quad
-steered by a split-unit tail DAC. The weights are synthesized in Tcl by complex least squares against a linear-chirp
-group-delay target, using the lumped sections' own phase and the tap's simulated gain against code at the typical, slow and fast
-corners.
+collector, which is terminated in 48 ohm so that a wave returning from the line is absorbed. Eight tap cells with
+signed 4-bit weights inject current into a differential 50 ohm collector line, and the output is taken at the
+backward port of the collector line, so tap k arrives k x 89 ps after tap 0. Each tap is an npn13G2 quad steered by a
+split-unit tail DAC. The weights are synthesized in Tcl by complex least squares against a linear-chirp group-delay
+target, using the lumped sections' own phase and the extracted tap cell's simulated gain against code at the
+typical, slow and fast corners.
 
 ```
  RFIN --[input_buffer]--||-- base line: L/2, 16 x (L, C), L/2 ---------------- [line_termination] -- VBB
@@ -78,10 +79,6 @@ The tail and collector currents run on 1 um tracks and 1.5 um spines.
 | LVS | match |
 | BASE, OUTP, OUTN at 3 GHz | 449.79, 450.20, 450.13 fF (0.05 % from 450 fF, limit 3 %) |
 | Planted fault (a DAC pair on the wrong bit) | refused by LVS |
-
-For comparison, the schematic view of the tap cell, which no longer carries the estimated wire loads and so presents
-about 400 fF at each tap node, reads 390.5 ps of Range A variation with 14.1 ps of ripple, and 194.2 ps of Range B
-variation, at typical (`signoff sim signoff/ddl.toml line_a --corner typical --samples 0 --schematic`).
 
 ## Pins
 
