@@ -94,7 +94,9 @@ it. No limit of the specification was eased.
      - Each quad device is eight separate Nx = 1 instances of the common-centroid array, and each DAC bit is made of
        separate unit sinks.
      - Mismatch rows at typical in CI; 20 samples of ``line_a`` and ``line_b`` at slow and at fast, run outside CI
-       with ``signoff sim signoff/ddl.toml line_a line_b --corner slow --samples 20`` (and ``--corner fast``).
+       with ``signoff sim signoff/ddl.toml line_a line_b --corner slow,fast --samples 20``. On the extracted tap
+       cell Range A read 419.8 to 433.7 ps at slow and 359.4 to 380.6 ps at fast (sigma 4.4 and 5.1 ps), Range B
+       201.0 to 217.8 and 177.6 to 196.0 ps, and the Range A ripple at most 21.6 ps.
    * - D2
      - Range A reads 414.9, 446.8 and 376.5 ps at typical, slow and fast. The spread is the cap_cmim corner, and
        typical sits 10 ps above the middle, so slow keeps 13 ps before any drawn wiring is added.
@@ -102,6 +104,8 @@ it. No limit of the specification was eased.
      - Typical is centred between slow and fast, the drawn cell's padding caps are trimmed so that it presents
        450 fF after extraction, and about 20 ps is kept for mismatch at each end.
      - ``line_a`` and ``line_b`` at every corner on the extracted tap cell; the tap cell's port capacitance row.
+       Range A reads 401.4, 428.9 and 371.7 ps at typical, slow and fast, and Range B 193.1, 210.2 and 188.9 ps,
+       about 30 ps from each end of both windows.
    * - D3
      - At fast the far-end rppd of the base line reflects about 7 % and the emitter-follower near end sends it back,
        so every tap sees a copy of the input 712 ps later, which sum(w) = 0 does not cancel. Range A ripple reads
@@ -109,7 +113,9 @@ it. No limit of the specification was eased.
      - Risks the ripple stretch row and ripple under mismatch
      - The backward wave is absorbed at the near end of the base line, the gain is made up within the power row, and
        the set is chosen by its worst ripple over the three corners' gain tables and delay scales.
-     - ``line_a`` ripple at every corner and under mismatch; the printed stretch row.
+     - ``line_a`` ripple at every corner and under mismatch; the printed stretch row. The input stage is now a pair
+       whose collector drives the line into a 48 ohm near-end termination. On the extracted tap cell the Range A
+       ripple reads 13.4, 14.2 and 16.9 ps at typical, slow and fast, and at most 21.6 ps under mismatch.
    * - D4
      - CI compared the rebuilt generated files with the committed ones by hand, which repeats the sign-off
        ``rebuilt`` check.
