@@ -84,8 +84,9 @@ echo "mu_min = $&mu_min"
 destroy all
 
 * ring-down after a 0.2 V, 20 ps kick into each input: terminal mu cannot see a mode inside the lines
-option method=gear reltol=1e-3
-tran 2p 6n 0 2p
+* trapezoidal steps: gear's numerical damping made the ring-down read 4 dB better at typical (-18.4 against -14.4 dB)
+option method=trap reltol=1e-3
+tran 4p 6n 0 4p
 linearize v(a_load) v(b_load) v(f_load)
 let early = (time ge 1e-9) * (time lt 2e-9)
 let late = (time ge 5e-9) * (time lt 6e-9)

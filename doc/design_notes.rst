@@ -245,6 +245,13 @@ EXTBlock missing on rppd
    Magic writes the rppd without EXTBlock (111/0). ``scripts/add_extblock.py`` adds it over each resistor's poly,
    0.18 um wide, after Magic has written the GDS.
 
+Stability bench steps
+   The ring-down of the ``stability`` bench ran with gear steps of 2 ps, which took 939 s at typical on the extracted
+   tap cell and read -18.4 dB. Trapezoidal steps of 3 and 4 ps read -14.4 dB in 700 and 573 s. Gear damps a mode near
+   the 14 GHz cut-off by itself at that step, which flattered the ring-down by 4 dB, so the bench takes trapezoidal
+   steps of 4 ps. The fast corner then reads -8.3 dB (``signoff sim signoff/ddl.toml stability --corner fast``),
+   against -13.4 dB with gear steps on the first extracted line.
+
 Crossed corners
 ---------------
 
@@ -458,9 +465,14 @@ Largest Vce with fast passives and slow transistors
    across a carry first.
 
 Ring-down with fast passives and slow transistors
-   ``fast_passives_cold`` reads -10.2 dB of ring-down against the -6 dB of the project's ``ring_down`` row, the
-   least margin of any crossing (the others read -16.4 to -24.8 dB), while mu stays above 5.6 everywhere. No fix
-   was made, because the row is met and the cause has not been isolated.
+   The ring-down column of the table was measured with gear steps of 2 ps, which damp a mode near the line cut-off
+   by themselves (see Stability bench steps). With trapezoidal steps of 4 ps ``fast_passives_cold`` reads -5.2 dB
+   against the -6 dB of the project's ``ring_down`` row (``signoff sim build/crossed/crossed.toml stability
+   --corner fast_passives_cold``), so that crossing misses the row, and it is listed in ``signoff/pending``. The
+   locked fast corner reads -8.3 dB with the same steps. The other crossings were not rerun with trapezoidal steps,
+   and each can be expected to read about 4 dB less decay than the table shows. mu stays above 5.6 everywhere, so the
+   mode is inside the lines. The fast passives lower the 15 ohm rppd that damps the collector line near cut-off,
+   which is the first lever to try.
 
 Slow settling after a carry at VDIG = 1.08 V
    With ss MOS and VDIG at 1.08 V the ``codes`` power dips in the windows after the MAG 7 to 8 carries. The DC tap
