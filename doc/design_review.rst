@@ -126,6 +126,8 @@ it. No limit of the specification was eased.
      - The burst bench took 3.5 minutes a corner at a 1 ps step, compression 4 minutes, and CI 9 min 42 s on 8 cores
        before the extracted line was added.
      - CPU budget only
-     - The burst bench takes the largest step at which arrival_diff_ps moves by less than 1 ps at typical. CI is kept
-       under 20 minutes on 8 cores.
-     - Run times in the CI log.
+     - The burst bench takes the largest step at which arrival_diff_ps moves by less than 1 ps at typical (3 ps
+       trapezoidal), compression and the ring-down take trapezoidal steps too, and CI is kept under 20 minutes on
+       8 cores.
+     - Run times in the CI log. ``.ci/run`` on commit b584fda, in a fresh clone on 8 cores with the extracted line,
+       took 19 min 20 s (98 CPU-minutes). The ``stability`` bench at the fast corner is the longest single run.

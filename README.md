@@ -27,36 +27,62 @@ resistors rppd.
 
 ## Results
 
-Every figure below is from single-bench runs of 2026-12-20 (`signoff sim signoff/ddl.toml BENCH --corner C`) on the
-schematic view of every block (kit models, estimated wire loads, lumped inductor models), made after the input pair
-replaced the emitter follower. The whole `signoff run` has not been repeated since then. No figure is extracted or
-from a model yet, because the drawn tap cell and the Verilog-A model are not built (see `signoff/pending`). Slow is
-ss, 1.9 V, -40 C with worst-case passives and bipolars, and fast is ff, 2.1 V, 105 C with best-case ones. All
-figures are untrimmed.
+Every figure in the table is from the sign-off run `signoff run signoff/ddl.toml` of 2026-12-20 that CI makes,
+run on commit b584fda in a fresh clone. Every line bench places the extracted tap cell (Magic, capacitance only)
+eight times between the lumped lines, and the other blocks are simulated from their schematics (kit models,
+estimated wire loads, lumped inductor models), so every row's view is extracted. No figure is from a model yet,
+because the Verilog-A model is not built (see `signoff/pending`). Slow is ss, 1.9 V, -40 C with worst-case passives
+and bipolars, and fast is ff, 2.1 V, 105 C with best-case ones. The margin is the distance to the limit at the worst
+corner. All figures are untrimmed.
 
-| Figure | Limit | Typical | Slow | Fast | Unit |
-|---|---|---|---|---|---|
-| Range A group-delay variation, 1.5 to 4.5 GHz | 340 to 460 | 406.4 | 439.9 | 369.3 | ps |
-| Range B group-delay variation, 1.5 to 4.5 GHz | 160 to 240 | 196.2 | 211.1 | 191.1 | ps |
-| Range A burst arrival difference, 4.0 minus 2.0 GHz | 210 min | 266.9 | 291.6 | 246.9 | ps |
-| Range A group-delay ripple, rms | 40 max | 9.4 | 9.2 | 14.2 | ps |
-| Range A S21 minimum | -6 min | -1.36 | -1.03 | -2.41 | dB |
-| Range A S21 spread | 6 max | 2.34 | 2.78 | 1.95 | dB |
-| S11 maximum, Range A and B | -8 max | -24.5 | -22.8 | -22.7 | dB |
-| S22 maximum, Range A and B | -8 max | -36.1 | -30.4 | -25.3 | dB |
-| Largest Vce at 2.1 V, -40 and 105 C, all codes | 1.6 max | 1.499 | 1.500 | 1.527 | V |
-| Smallest mu up to 20 GHz | 1 min | 5.98 | 6.07 | 5.64 | |
-| Ring-down 4 ns after a 20 ps kick (project row) | -6 max | -27.0 | -19.3 | -20.6 | dB |
-| Input 1 dB compression at 3 GHz (stretch) | -12 min | -12.9 | not run | not run | dBm |
+| Figure | Limit | Typical | Slow | Fast | Margin at the worst corner | Unit |
+|---|---|---|---|---|---|---|
+| Range A group-delay variation, 1.5 to 4.5 GHz | 340 to 460 | 402.0 | 429.2 | 372.1 | 30.8 | ps |
+| Range B group-delay variation, 1.5 to 4.5 GHz | 160 to 240 | 193.7 | 210.5 | 189.0 | 29.0 | ps |
+| Range A burst arrival difference, 4.0 minus 2.0 GHz | 210 min | 268.8 | 290.6 | 252.0 | 42.0 | ps |
+| Range A group-delay ripple, rms | 40 max | 13.1 | 14.2 | 16.6 | 23.4 | ps |
+| Range A S21 minimum | -6 min | -0.74 | -0.30 | -2.23 | 3.77 | dB |
+| Range A S21 spread | 6 max | 1.28 | 1.67 | 1.20 | 4.33 | dB |
+| S11 maximum, Range A | -8 max | -24.5 | -22.7 | -22.7 | 14.7 | dB |
+| S11 maximum, Range B | -8 max | -24.5 | -22.8 | -22.7 | 14.7 | dB |
+| S22 maximum, Range A | -8 max | -36.1 | -30.4 | -25.3 | 17.3 | dB |
+| S22 maximum, Range B | -8 max | -36.1 | -30.4 | -25.3 | 17.3 | dB |
+| Supply power, worst of 32 codes | 130 max | 108.1 |  |  | 21.9 | mW |
+| Largest Vce at 2.1 V, -40 and 105 C, all codes | 1.6 max | 1.534 | 1.497 | 1.564 | 0.036 | V |
+| Smallest mu up to 20 GHz | 1 min | 5.98 | 6.07 | 5.64 | 4.64 |  |
+| Ring-down 4 ns after a 20 ps kick (project row) | -6 max | -14.4 | -19.7 | -8.3 | 2.3 | dB |
+| Range A S21 minimum at slow taken to 105 C (project row) | -6 min |  | -5.80 |  | 0.20 | dB |
+| Input 1 dB compression at 3 GHz (stretch) | -12 min | -12.8 | -13.3 | -11.6 | -1.3 | dBm |
+| Range A ripple, rms (stretch) | 25 max | 13.1 | 14.2 | 16.6 | 8.4 | ps |
 
-The supply power at typical is 106.6 mW at the worst of the 32 codes, against 130 mW. Over 20 fixed-seed mismatch
-samples the Range A variation lies between 392.8 and 416.1 ps at typical, 424.8 and 450.6 ps at slow, and 357.8 and
-377.4 ps at fast, and the ripple stays below 10.4, 13.1 and 15.5 ps. The synthesized codes (Range A 1 2 7 6 -3 -15
-11 -7, Range B 0 1 3 7 2 -15 5 -2 for taps 0 to 7) land 0.39 % and 0.32 % from their target slopes in the synthesis
-model of the line, with at most 12.2 and 5.6 ps of rms ripple over the three corner gain tables and the three delay
-scales.
+The supply power is the largest over the 32 codes at typical. The Vce figure is the largest of every npn13G2 over all
+codes at 2.1 V at both temperature ends of each corner. The ring-down is the output energy in the sixth ns after a
+20 ps kick against the second ns, and the project's row `s21_min_a_slow_hot` holds Range A S21 at the slow corner
+taken to 105 C, the crossing where the gain is lowest.
 
-The stretch row for input compression is missed at typical, where it reads -12.9 dBm.
+Mismatch was run with 20 fixed seeds. The sign-off run gives Range A 390.8 to 408.9 ps at typical, with at most
+18.8 ps of ripple. Outside CI, `signoff sim signoff/ddl.toml line_a line_b --corner slow,fast --samples 20` (extracted tap cell, commit
+a3ef7ea) gives the ranges below. That run came before the output pair's degeneration was halved, which raises S21
+by about 0.5 dB and moves no delay figure by more than 0.5 ps.
+
+| Figure | Limit | Slow | Fast | Unit |
+|---|---|---|---|---|
+| Range A group-delay variation | 340 to 460 | 419.8 to 433.7 (sigma 4.4) | 359.4 to 380.6 (sigma 5.1) | ps |
+| Range B group-delay variation | 160 to 240 | 201.0 to 217.8 (sigma 4.2) | 177.6 to 196.0 (sigma 4.7) | ps |
+| Range A group-delay ripple, rms | 40 max | 11.6 to 18.9 | 14.8 to 21.6 | ps |
+| Range A S21 minimum | -6 min | -1.69 to -0.01 | -3.65 to -2.04 | dB |
+
+The synthesized codes are Range A 1 2 6 4 -3 -14 10 -6 and Range B 0 1 3 6 4 -15 4 -3 for taps 0 to 7. In the
+synthesis model of the line they land 1.3 % and 3.7 % from their 400 and 200 ps targets, with at most 14.4 and
+9.4 ps of rms ripple over the gain tables of the three corners and the three delay scales. They are centred 2.5 and
+3 % low on purpose, because the extracted line reads that much above the model, so that both ranges keep about
+30 ps to each end of their windows at the slow and fast corners.
+
+The stretch row for input compression is missed at typical and slow (-12.8 and -13.3 dBm against -12 dBm). The
+blocks were also run at seven crossings of process, supply, temperature and passives that CI does not run
+(`make crossed`, described under "Crossed corners" in `doc/design_notes.rst`). There the ring-down misses the
+project's row at fast passives with slow transistors and -40 C (-5.2 dB against -6 dB), which is listed in
+`signoff/pending`.
 
 ## Tap cell layout
 
@@ -70,15 +96,17 @@ and closed by a dummy at each end. BASE leaves the cell on the west edge and OUT
 padding capacitors were trimmed on the extracted cell, whose wiring adds 44 fF to BASE and 60 fF to OUTP and OUTN.
 The tail and collector currents run on 1 um tracks and 1.5 um spines.
 
-`signoff run signoff/tap_cell.toml` judges the cell alone. The figures below are from the run of 2026-12-20
-(extracted, typical).
+`signoff run signoff/tap_cell.toml` judges the cell alone and ends in SIGNOFF PASS. The figures below are from the
+run that CI made on commit b584fda (extracted, typical).
 
 | Check | Result |
 |---|---|
 | DRC, kit KLayout deck | 0 errors |
-| LVS | match |
+| LVS | 140 devices and 12 ports match |
+| Area | 30185 um2 |
+| Extracted wiring capacitance | 1692 fF |
 | BASE, OUTP, OUTN at 3 GHz | 449.79, 450.20, 450.13 fF (0.05 % from 450 fF, limit 3 %) |
-| Planted fault (a DAC pair on the wrong bit) | refused by LVS |
+| Planted fault (a pair of DAC units drawn on the wrong bit) | refused by LVS |
 
 ## Pins
 
