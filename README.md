@@ -35,25 +35,25 @@ because the Verilog-A model is not built (see `signoff/pending`). Slow is ss, 1.
 and bipolars, and fast is ff, 2.1 V, 105 C with best-case ones. The margin is the distance to the limit at the worst
 corner. All figures are untrimmed.
 
-| Figure | Limit | Typical | Slow | Fast | Margin at the worst corner | Unit |
-|---|---|---|---|---|---|---|
-| Range A group-delay variation, 1.5 to 4.5 GHz | 340 to 460 | 402.0 | 429.2 | 372.1 | 30.8 | ps |
-| Range B group-delay variation, 1.5 to 4.5 GHz | 160 to 240 | 193.7 | 210.5 | 189.0 | 29.0 | ps |
-| Range A burst arrival difference, 4.0 minus 2.0 GHz | 210 min | 268.8 | 290.6 | 252.0 | 42.0 | ps |
-| Range A group-delay ripple, rms | 40 max | 13.1 | 14.2 | 16.6 | 23.4 | ps |
-| Range A S21 minimum | -6 min | -0.74 | -0.30 | -2.23 | 3.77 | dB |
-| Range A S21 spread | 6 max | 1.28 | 1.67 | 1.20 | 4.33 | dB |
-| S11 maximum, Range A | -8 max | -24.5 | -22.7 | -22.7 | 14.7 | dB |
-| S11 maximum, Range B | -8 max | -24.5 | -22.8 | -22.7 | 14.7 | dB |
-| S22 maximum, Range A | -8 max | -36.1 | -30.4 | -25.3 | 17.3 | dB |
-| S22 maximum, Range B | -8 max | -36.1 | -30.4 | -25.3 | 17.3 | dB |
-| Supply power, worst of 32 codes | 130 max | 108.1 |  |  | 21.9 | mW |
-| Largest Vce at 2.1 V, -40 and 105 C, all codes | 1.6 max | 1.534 | 1.497 | 1.564 | 0.036 | V |
-| Smallest mu up to 20 GHz | 1 min | 5.98 | 6.07 | 5.64 | 4.64 |  |
-| Ring-down 4 ns after a 20 ps kick (project row) | -6 max | -14.4 | -19.7 | -8.3 | 2.3 | dB |
-| Range A S21 minimum at slow taken to 105 C (project row) | -6 min |  | -5.80 |  | 0.20 | dB |
-| Input 1 dB compression at 3 GHz (stretch) | -12 min | -12.8 | -13.3 | -11.6 | -1.3 | dBm |
-| Range A ripple, rms (stretch) | 25 max | 13.1 | 14.2 | 16.6 | 8.4 | ps |
+| Figure | Limit | View | Typical | Slow | Fast | Margin at the worst corner | Unit |
+|---|---|---|---|---|---|---|---|
+| Range A group-delay variation, 1.5 to 4.5 GHz | 340 to 460 | extracted | 402.0 | 429.2 | 372.1 | 30.8 | ps |
+| Range B group-delay variation, 1.5 to 4.5 GHz | 160 to 240 | extracted | 193.7 | 210.5 | 189.0 | 29.0 | ps |
+| Range A burst arrival difference, 4.0 minus 2.0 GHz | 210 min | extracted | 268.8 | 290.6 | 252.0 | 42.0 | ps |
+| Range A group-delay ripple, rms | 40 max | extracted | 13.1 | 14.2 | 16.6 | 23.4 | ps |
+| Range A S21 minimum | -6 min | extracted | -0.74 | -0.30 | -2.23 | 3.77 | dB |
+| Range A S21 spread | 6 max | extracted | 1.28 | 1.67 | 1.20 | 4.33 | dB |
+| S11 maximum, Range A | -8 max | extracted | -24.5 | -22.7 | -22.7 | 14.7 | dB |
+| S11 maximum, Range B | -8 max | extracted | -24.5 | -22.8 | -22.7 | 14.7 | dB |
+| S22 maximum, Range A | -8 max | extracted | -36.1 | -30.4 | -25.3 | 17.3 | dB |
+| S22 maximum, Range B | -8 max | extracted | -36.1 | -30.4 | -25.3 | 17.3 | dB |
+| Supply power, worst of 32 codes | 130 max | extracted | 108.1 |  |  | 21.9 | mW |
+| Largest Vce at 2.1 V, -40 and 105 C, all codes | 1.6 max | extracted | 1.534 | 1.497 | 1.564 | 0.036 | V |
+| Smallest mu up to 20 GHz | 1 min | extracted | 5.98 | 6.07 | 5.64 | 4.64 |  |
+| Ring-down 4 ns after a 20 ps kick (project row) | -6 max | extracted | -14.4 | -19.7 | -8.3 | 2.3 | dB |
+| Range A S21 minimum at slow taken to 105 C (project row) | -6 min | extracted |  | -5.80 |  | 0.20 | dB |
+| Input 1 dB compression at 3 GHz (stretch) | -12 min | extracted | -12.8 | -13.3 | -11.6 | -1.3 | dBm |
+| Range A ripple, rms (stretch) | 25 max | extracted | 13.1 | 14.2 | 16.6 | 8.4 | ps |
 
 The supply power is the largest over the 32 codes at typical. The Vce figure is the largest of every npn13G2 over all
 codes at 2.1 V at both temperature ends of each corner. The ring-down is the output energy in the sixth ns after a
@@ -65,12 +65,12 @@ Mismatch was run with 20 fixed seeds. The sign-off run gives Range A 390.8 to 40
 a3ef7ea) gives the ranges below. That run came before the output pair's degeneration was halved, which raises S21
 by about 0.5 dB and moves no delay figure by more than 0.5 ps.
 
-| Figure | Limit | Slow | Fast | Unit |
-|---|---|---|---|---|
-| Range A group-delay variation | 340 to 460 | 419.8 to 433.7 (sigma 4.4) | 359.4 to 380.6 (sigma 5.1) | ps |
-| Range B group-delay variation | 160 to 240 | 201.0 to 217.8 (sigma 4.2) | 177.6 to 196.0 (sigma 4.7) | ps |
-| Range A group-delay ripple, rms | 40 max | 11.6 to 18.9 | 14.8 to 21.6 | ps |
-| Range A S21 minimum | -6 min | -1.69 to -0.01 | -3.65 to -2.04 | dB |
+| Figure | Limit | View | Slow | Fast | Unit |
+|---|---|---|---|---|---|
+| Range A group-delay variation | 340 to 460 | extracted | 419.8 to 433.7 (sigma 4.4) | 359.4 to 380.6 (sigma 5.1) | ps |
+| Range B group-delay variation | 160 to 240 | extracted | 201.0 to 217.8 (sigma 4.2) | 177.6 to 196.0 (sigma 4.7) | ps |
+| Range A group-delay ripple, rms | 40 max | extracted | 11.6 to 18.9 | 14.8 to 21.6 | ps |
+| Range A S21 minimum | -6 min | extracted | -1.69 to -0.01 | -3.65 to -2.04 | dB |
 
 The synthesized codes are Range A 1 2 6 4 -3 -14 10 -6 and Range B 0 1 3 6 4 -15 4 -3 for taps 0 to 7. In the
 synthesis model of the line they land 1.3 % and 3.7 % from their 400 and 200 ps targets, with at most 14.4 and
