@@ -140,7 +140,7 @@ Window score hid the ripple
 Typical off the middle of the window
    The synthesis centred the slopes at 405 and 202.5 ps, and the schematic line reads about 2 % above the model.
    With the split tap cell and the input pair, Range A read 421.9, 450.2 and 379.6 ps at typical, slow and fast,
-   which left 9.8 ps to the 460 ps limit at slow. The centres are now the middles of the windows, 400 and 200 ps.
+   which left 9.8 ps to the 460 ps limit at slow. The centres were first moved to the middles of the windows, 400 and 200 ps.
    Range A reads 406.4, 439.9 and 369.3 ps and Range B 196.2, 211.1 and 191.1 ps, so Range A keeps 20 ps at slow
    and 29 ps at fast, and Range B keeps 29 and 31 ps.
 
