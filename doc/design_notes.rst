@@ -456,13 +456,13 @@ Range A S21 at ss, 1.9 V and 105 C
    taken to 105 C in every sign-off run. Its margin is thin (0.2 dB), and Range B reads -6.17 dB there.
 
 Largest Vce with fast passives and slow transistors
-   ``fast_passives_cold`` reads 1.593 V and ``fast_passives`` 1.589 V at 2.1 V, against 1.6 V. The largest figure of
-   the locked ``vce_max`` row is at the fast corner. The peak comes 0.4 ns after the MAG 7 to 8 carry of tap 0 in the
-   ``codes`` bench, when the tap tails lose current for about half a nanosecond and the collector line rises, on top
-   of bcs rppd, which lowers both the collector terminations' drop and the tap emitters (0.300 V). At DC the line
-   reads 1.508 V there. A steering drive in which the switch that turns on leads the one that turns off would
-   remove the carry transient. It was not made, because no row is missed and it needs a transient of the tap cell
-   across a carry first.
+   ``fast_passives_cold`` reads 1.593 V and ``fast_passives`` 1.589 V at 2.1 V, against 1.6 V, while the locked
+   ``vce_max`` row reads 1.564 V at the fast corner. A confirming run of the ``codes`` deck on the schematic, before
+   the tap cell was drawn, placed the peak 0.4 ns after the MAG 7 to 8 carry of tap 0, when the tap tails lose
+   current for about half a nanosecond and the collector line rises, on top of bcs rppd, which lowers both the
+   collector terminations' drop and the tap emitters (0.300 V). At DC the line read 1.508 V there. A steering drive
+   in which the switch that turns on leads the one that turns off would remove the carry transient. It was not
+   made, because no row is missed and it needs a transient of the tap cell across a carry first.
 
 Ring-down with fast passives and slow transistors
    The ring-down column of the table was measured with gear steps of 2 ps, which damp a mode near the line cut-off
@@ -475,8 +475,9 @@ Ring-down with fast passives and slow transistors
    which is the first lever to try.
 
 Slow settling after a carry at VDIG = 1.08 V
-   With ss MOS and VDIG at 1.08 V the ``codes`` power dips in the windows after the MAG 7 to 8 carries. The DC tap
-   current moves by under 20 uA over the codes, so the dip is settling. The power row is read at typical, where the
+   With ss MOS and VDIG at 1.08 V the ``codes`` power dips in the windows after the MAG 7 to 8 carries (101.6 to
+   113.6 mW over the codes at ``ss_hot_low``). The DC tap current moved by under 20 uA over the codes in the
+   schematic run, so the dip is settling. The power row is read at typical, where the
    spread over the 32 codes is under 3 mW.
 
 VBB load at ss and 105 C
