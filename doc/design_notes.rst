@@ -477,8 +477,8 @@ Ring-down with fast passives and slow transistors
 Slow settling after a carry at VDIG = 1.08 V
    With ss MOS and VDIG at 1.08 V the ``codes`` power dips in the windows after the MAG 7 to 8 carries (101.6 to
    113.6 mW over the codes at ``ss_hot_low``). The DC tap current moved by under 20 uA over the codes in the
-   schematic run, so the dip is settling. The power row is read at typical, where the
-   spread over the 32 codes is under 3 mW.
+   schematic run, so the dip is settling. The power row is read at typical and takes the
+   largest code window, 108.1 mW against 130 mW in the sign-off run of commit b584fda (96.0 mW in the least).
 
 VBB load at ss and 105 C
    The wcs npn13G2 at 105 C draws 86.5 uA of base current from VBB in the ``bias_tree`` bench, against 14 to 53 uA
