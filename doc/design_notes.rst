@@ -336,7 +336,8 @@ codes (Range A 1 2 6 4 -3 -14 10 -6, Range B 0 1 3 6 4 -15 4 -3) and the output 
 ``bias_tree``, ``input_buffer``, ``tap_gain`` and ``codes`` benches come from the first run, which was stopped
 during ``stability`` when the degeneration was changed, and ``output_buffer``, ``line_a``, ``line_b`` and
 ``stability`` from a second run (``make crossed JOBS=8 BENCHES="output_buffer line_a line_b stability"``). The
-degeneration carries no DC, so the first run's operating points and ``codes`` figures stand. Rerun the target after
+ring-down column is from a third run of ``stability`` alone with the bench's trapezoidal steps, whose mu figures equal
+the second run's. The degeneration carries no DC, so the first run's operating points and ``codes`` figures stand. Rerun the target after
 any change to a block.
 
 .. list-table:: Whole line, extracted tap cell
@@ -365,7 +366,7 @@ any change to a block.
      - -31.1
      - 1.481
      - 6.06
-     - -19.7
+     - -16.7
    * - ``ff_hot_low``
      - 371.6
      - 188.1
@@ -377,7 +378,7 @@ any change to a block.
      - -25.7
      - 1.560
      - 5.67
-     - -17.6
+     - -12.7
    * - ``ss_hot_low``
      - 427.7
      - 205.7
@@ -389,7 +390,7 @@ any change to a block.
      - -25.8
      - 1.490
      - 6.00
-     - -24.8
+     - -24.9
    * - ``slow_passives``
      - 427.6
      - 208.2
@@ -401,7 +402,7 @@ any change to a block.
      - -36.4
      - 1.452
      - 6.11
-     - -20.3
+     - -19.1
    * - ``slow_passives_hot``
      - 425.9
      - 205.2
@@ -413,7 +414,7 @@ any change to a block.
      - -31.6
      - 1.437
      - 6.11
-     - -21.4
+     - -21.1
    * - ``fast_passives``
      - 374.6
      - 187.5
@@ -425,7 +426,7 @@ any change to a block.
      - -27.6
      - 1.589
      - 5.73
-     - -16.4
+     - -11.5
    * - ``fast_passives_cold``
      - 375.2
      - 186.9
@@ -437,7 +438,7 @@ any change to a block.
      - -26.3
      - 1.593
      - 5.66
-     - -10.2
+     - -5.2
 
 The blocks keep working at every crossing. Every operating point converges and every bench prints all its figures.
 The mirror outputs of the bias tree stay between 96.0 and 99.2 uA and the tap emitter replica between 0.300 and
@@ -465,14 +466,11 @@ Largest Vce with fast passives and slow transistors
    made, because no row is missed and it needs a transient of the tap cell across a carry first.
 
 Ring-down with fast passives and slow transistors
-   The ring-down column of the table was measured with gear steps of 2 ps, which damp a mode near the line cut-off
-   by themselves (see Stability bench steps). With trapezoidal steps of 4 ps ``fast_passives_cold`` reads -5.2 dB
-   against the -6 dB of the project's ``ring_down`` row (``signoff sim build/crossed/crossed.toml stability
-   --corner fast_passives_cold``), so that crossing misses the row, and it is listed in ``signoff/pending``. The
-   locked fast corner reads -8.3 dB with the same steps. The other crossings were not rerun with trapezoidal steps,
-   and each can be expected to read about 4 dB less decay than the table shows. mu stays above 5.6 everywhere, so the
-   mode is inside the lines. The fast passives lower the 15 ohm rppd that damps the collector line near cut-off,
-   which is the first lever to try.
+   ``fast_passives_cold`` reads -5.2 dB against the -6 dB of the project's ``ring_down`` row, so that crossing misses
+   the row, and it is listed in ``signoff/pending``. The locked fast corner reads -8.3 dB and the other crossings
+   -11.5 to -24.9 dB. With the earlier gear steps the same crossing read -10.2 dB (see Stability bench steps). mu
+   stays above 5.6 everywhere, so the mode is inside the lines. The fast passives lower the 15 ohm rppd that damps
+   the collector line near cut-off, which is the first lever to try.
 
 Slow settling after a carry at VDIG = 1.08 V
    With ss MOS and VDIG at 1.08 V the ``codes`` power dips in the windows after the MAG 7 to 8 carries (101.6 to
