@@ -596,6 +596,14 @@ proc weights::assess {codes tables range} {
     return $figures
 }
 
+# Score of a code set at the nominal delay scale: the worse of centring and ripple, each 1 at its limit
+proc weights::nominal_score {codes table centre target_slope} {
+    variable centre_tolerance
+    variable ripple_limit
+    lassign [measure [response $codes $table 1.0]] slope ripple
+    return [expr {max(abs($slope - $centre) / ($centre_tolerance * $target_slope), $ripple / $ripple_limit)}]
+}
+
 # Fit, quantize and select the code set of one range
 proc weights::synthesize {range tables {verbose 0}} {
     variable ranges
@@ -607,8 +615,6 @@ proc weights::synthesize {range tables {verbose 0}} {
     variable neighbour_sets
     variable finalists
     variable fit_stride
-    variable centre_tolerance
-    variable ripple_limit
     variable pi
 
     set limits [dict get $ranges $range]
@@ -657,12 +663,9 @@ proc weights::synthesize {range tables {verbose 0}} {
                 continue
             }
             dict set seen $codes 1
-            if {[catch {measure [response $codes $table 1.0]} measured]} {
+            if {[catch {nominal_score $codes $table $centre $target_slope} score]} {
                 continue
             }
-            lassign $measured measured_slope ripple
-            set score [expr {max(abs($measured_slope - $centre) / ($centre_tolerance * $target_slope),
-                $ripple / $ripple_limit)}]
             lappend ranked [list $score $codes $tau0 $slope $offset]
         }
     }
@@ -685,12 +688,9 @@ proc weights::synthesize {range tables {verbose 0}} {
                     continue
                 }
                 dict set seen $neighbour 1
-                if {[catch {measure [response $neighbour $table 1.0]} measured]} {
+                if {[catch {nominal_score $neighbour $table $centre $target_slope} neighbour_score]} {
                     continue
                 }
-                lassign $measured measured_slope ripple
-                set neighbour_score [expr {max(abs($measured_slope - $centre) / ($centre_tolerance * $target_slope),
-                    $ripple / $ripple_limit)}]
                 lappend ranked [list $neighbour_score $neighbour $tau0 $slope $offset]
             }
         }
