@@ -33,6 +33,11 @@ set num_threads=1
 tran 3p 12n 0 3p
 linearize v(slewed) v(load)
 
+* write the waveforms for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata burst.dat v(slewed) v(load)
+
 * energy centroids, first window 0 to 5.5 ns, second 5.5 to 12 ns
 let pin = v(slewed)^2
 let pout = v(load)^2
