@@ -4,17 +4,21 @@ burst: Range A arrival of 2.0 and 4.0 GHz bursts
 .include $ROOT/spice/ddl_core.spice
 .include $ROOT/spice/ddl.spice
 .include $ROOT/benches/harness.spice
-.include $ROOT/benches/weights_range_a.spice
+.include $ROOT/benches/weight_bank.spice
 
-* Range A codes
-xcodes vdig 0 sign0 sign1 sign2 sign3 sign4 sign5 sign6 sign7
-+ mag0 mag1 mag2 mag3 mag4 mag5 mag6 mag7 mag8 mag9 mag10 mag11 mag12 mag13 mag14 mag15 mag16 mag17 mag18 mag19 mag20 mag21 mag22 mag23 mag24 mag25 mag26 mag27 mag28 mag29 mag30 mag31 weights_range_a
+* weight bank co-simulated in Icarus, reset from 0 to 1 ns, RANGE = 0
+.param range_level = 0
+.param bank_release = 1n
+.param bank_clock = 1.5n
+.csparam range_level_v = {range_level}
+.csparam vdig_level = {vdig}
+.include $ROOT/benches/weight_bank_harness.spice
 
-* 2 ns raised-cosine bursts, 2.0 GHz from 0.5 ns and 4.0 GHz from 6.0 ns, 60 mV EMF
+* 2 ns raised-cosine bursts, 2.0 GHz from 2.5 ns and 4.0 GHz from 8.0 ns, 60 mV EMF
 .param amp=0.06
 bburst emf 0 v = amp * (
-+ (time > 0.5n && time < 2.5n) * 0.5 * (1 - cos(2*pi*(time - 0.5n)/2n)) * sin(2*pi*2.0g*(time - 0.5n)) +
-+ (time > 6.0n && time < 8.0n) * 0.5 * (1 - cos(2*pi*(time - 6.0n)/2n)) * sin(2*pi*4.0g*(time - 6.0n)))
++ (time > 2.5n && time < 4.5n) * 0.5 * (1 - cos(2*pi*(time - 2.5n)/2n)) * sin(2*pi*2.0g*(time - 2.5n)) +
++ (time > 8.0n && time < 10.0n) * 0.5 * (1 - cos(2*pi*(time - 8.0n)/2n)) * sin(2*pi*4.0g*(time - 8.0n)))
 
 * 30 ps edges, then 50 ohm
 rslew emf slewed 1k
@@ -25,12 +29,38 @@ rload load 0 50
 
 .option method=trap reltol=1e-4
 .save v(slewed) v(load)
++ v(mag0) v(mag1) v(mag2) v(mag3) v(mag4) v(mag5) v(mag6) v(mag7) v(mag8) v(mag9) v(mag10) v(mag11) v(mag12) v(mag13) v(mag14) v(mag15) v(mag16) v(mag17) v(mag18) v(mag19)
++ v(mag20) v(mag21) v(mag22) v(mag23) v(mag24) v(mag25) v(mag26) v(mag27) v(mag28) v(mag29) v(mag30) v(mag31) v(sign0) v(sign1) v(sign2) v(sign3) v(sign4) v(sign5) v(sign6) v(sign7)
 
 .control
 set num_threads=1
 
+* compile the bank for d_cosim, and run it alone for its expected levels
+shell iverilog -g2012 -s weight_bank_cosim -I $ROOT/rtl -o weight_bank.vvp $ROOT/benches/weight_bank_cosim.sv $ROOT/rtl/weight_bank.sv
+shell iverilog -g2012 -s weight_bank_levels -I $ROOT/rtl -o weight_bank_levels.vvp $ROOT/benches/weight_bank_levels.sv $ROOT/rtl/weight_bank.sv
+shell vvp -n weight_bank_levels.vvp +range=$&range_level_v
+source bank_levels.cir
+
 * 3 ps trapezoidal steps read arrival_diff_ps within 0.5 ps of 1 ps gear steps at typical, three times faster
-tran 3p 12n 0 3p
+tran 3p 14n 0 3p
+
+* code pins within 10 % of VDIG of the bank's levels before the first burst and at the end
+let code_pin_errors = bank_unknown_bits
+let before_index = floor(mean(time lt 2.4n) * length(time) + 0.5) - 1
+let last_index = length(time) - 1
+let pin_index = 0
+foreach pin mag0 mag1 mag2 mag3 mag4 mag5 mag6 mag7 mag8 mag9 mag10 mag11 mag12 mag13 mag14 mag15 mag16 mag17 mag18 mag19 mag20 mag21 mag22 mag23 mag24 mag25 mag26 mag27 mag28 mag29 mag30 mag31 sign0 sign1 sign2 sign3 sign4 sign5 sign6 sign7
+  let level = v($pin)
+  if abs(level[before_index] - bank_bits[pin_index] * vdig_level) > 0.1 * vdig_level
+    let code_pin_errors = code_pin_errors + 1
+  end
+  if abs(level[last_index] - bank_bits[pin_index] * vdig_level) > 0.1 * vdig_level
+    let code_pin_errors = code_pin_errors + 1
+  end
+  let pin_index = pin_index + 1
+end
+echo "code_pin_errors = $&code_pin_errors"
+
 linearize v(slewed) v(load)
 
 * write the waveforms for the datasheet
@@ -38,11 +68,11 @@ set wr_singlescale
 set wr_vecnames
 wrdata burst.dat v(slewed) v(load)
 
-* energy centroids, first window 0 to 5.5 ns, second 5.5 to 12 ns
+* energy centroids, first window 2 to 7.5 ns, after the codes have settled, second 7.5 to 14 ns
 let pin = v(slewed)^2
 let pout = v(load)^2
-let first = time lt 5.5n
-let second = time ge 5.5n
+let first = (time ge 2n) * (time lt 7.5n)
+let second = time ge 7.5n
 let tin1 = mean(time*pin*first)/mean(pin*first)
 let tin2 = mean(time*pin*second)/mean(pin*second)
 let tout1 = mean(time*pout*first)/mean(pout*first)

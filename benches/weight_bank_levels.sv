@@ -1,0 +1,66 @@
+// Weight bank code levels after reset
+`timescale 1ns / 1ps
+
+// Runs the bank out of reset at the RANGE level given by +range=N and
+// writes its code pins as an ngspice script, bank_levels.cir. The .ac benches
+// set their code pin sources from it, because d_cosim advances Icarus only in
+// a transient, and the burst bench checks its co-simulated pins against it.
+module weight_bank_levels;
+
+    logic        clock = 1'b0;
+    logic        reset_n;
+    logic        range_level;
+    logic [7:0]  sign;
+    logic [31:0] mag;
+    integer      range_argument;
+    integer      file;
+    integer      unknown_bits;
+
+    weight_bank bank (
+        .CLK        (clock),
+        .RST_N      (reset_n),
+        .RANGE      (range_level),
+        .LOAD       (1'b0),
+        .LOAD_RANGE (1'b0),
+        .WEIGHT     (40'd0),
+        .SIGN       (sign),
+        .MAG        (mag)
+    );
+
+    // 50 MHz clock
+    always #10 clock = ~clock;
+
+    initial begin
+        if (!$value$plusargs("range=%d", range_argument))
+            $fatal(1, "weight_bank_levels: no +range=N given");
+        range_level = range_argument[0];
+
+        // assert reset between edges, release it, then two clock edges
+        #1 reset_n = 1'b0;
+        #30 reset_n = 1'b1;
+        repeat (2) @(posedge clock);
+        #1;
+
+        // write the pins, magnitude bits first, as the benches loop over them
+        unknown_bits = $countbits({sign, mag}, 1'bx, 1'bz);
+        file = $fopen("bank_levels.cir", "w");
+        if (file == 0)
+            $fatal(1, "weight_bank_levels: cannot write bank_levels.cir");
+        $fdisplay(file, "*ng_script");
+        $fdisplay(file, "* written by benches/weight_bank_levels.sv at RANGE = %0d", range_level);
+        $fdisplay(file, ".control");
+        $fwrite(file, "compose bank_bits values");
+        for (int bit_index = 0; bit_index < 32; bit_index++)
+            $fwrite(file, " %0d", mag[bit_index]);
+        for (int bit_index = 0; bit_index < 8; bit_index++)
+            $fwrite(file, " %0d", sign[bit_index]);
+        $fdisplay(file, "");
+        $fdisplay(file, "let bank_unknown_bits = %0d", unknown_bits);
+        $fdisplay(file, ".endc");
+        $fclose(file);
+        $display("weight_bank_levels: RANGE = %0d, SIGN = %b, MAG = %h, %0d unknown bits",
+                 range_level, sign, mag, unknown_bits);
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,90 @@
+* Code pin sources for the .ac benches, set from the weight bank's outputs
+
+* The control section of benches/line_sweep.spice sets every vcode source from
+* the bank's levels that benches/weight_bank_levels.sv writes.
+.subckt weight_bank_pins VSS
++ SIGN0 SIGN1 SIGN2 SIGN3 SIGN4 SIGN5 SIGN6 SIGN7
++ MAG0 MAG1 MAG2 MAG3 MAG4 MAG5 MAG6 MAG7 MAG8 MAG9 MAG10 MAG11 MAG12 MAG13 MAG14 MAG15 MAG16 MAG17 MAG18 MAG19 MAG20 MAG21 MAG22 MAG23 MAG24 MAG25 MAG26 MAG27 MAG28 MAG29 MAG30 MAG31
+
+* bank output cells, 1 kohm into each code pin
+vcode_mag0 source_mag0 VSS dc 0
+rcode_mag0 source_mag0 MAG0 1k
+vcode_mag1 source_mag1 VSS dc 0
+rcode_mag1 source_mag1 MAG1 1k
+vcode_mag2 source_mag2 VSS dc 0
+rcode_mag2 source_mag2 MAG2 1k
+vcode_mag3 source_mag3 VSS dc 0
+rcode_mag3 source_mag3 MAG3 1k
+vcode_mag4 source_mag4 VSS dc 0
+rcode_mag4 source_mag4 MAG4 1k
+vcode_mag5 source_mag5 VSS dc 0
+rcode_mag5 source_mag5 MAG5 1k
+vcode_mag6 source_mag6 VSS dc 0
+rcode_mag6 source_mag6 MAG6 1k
+vcode_mag7 source_mag7 VSS dc 0
+rcode_mag7 source_mag7 MAG7 1k
+vcode_mag8 source_mag8 VSS dc 0
+rcode_mag8 source_mag8 MAG8 1k
+vcode_mag9 source_mag9 VSS dc 0
+rcode_mag9 source_mag9 MAG9 1k
+vcode_mag10 source_mag10 VSS dc 0
+rcode_mag10 source_mag10 MAG10 1k
+vcode_mag11 source_mag11 VSS dc 0
+rcode_mag11 source_mag11 MAG11 1k
+vcode_mag12 source_mag12 VSS dc 0
+rcode_mag12 source_mag12 MAG12 1k
+vcode_mag13 source_mag13 VSS dc 0
+rcode_mag13 source_mag13 MAG13 1k
+vcode_mag14 source_mag14 VSS dc 0
+rcode_mag14 source_mag14 MAG14 1k
+vcode_mag15 source_mag15 VSS dc 0
+rcode_mag15 source_mag15 MAG15 1k
+vcode_mag16 source_mag16 VSS dc 0
+rcode_mag16 source_mag16 MAG16 1k
+vcode_mag17 source_mag17 VSS dc 0
+rcode_mag17 source_mag17 MAG17 1k
+vcode_mag18 source_mag18 VSS dc 0
+rcode_mag18 source_mag18 MAG18 1k
+vcode_mag19 source_mag19 VSS dc 0
+rcode_mag19 source_mag19 MAG19 1k
+vcode_mag20 source_mag20 VSS dc 0
+rcode_mag20 source_mag20 MAG20 1k
+vcode_mag21 source_mag21 VSS dc 0
+rcode_mag21 source_mag21 MAG21 1k
+vcode_mag22 source_mag22 VSS dc 0
+rcode_mag22 source_mag22 MAG22 1k
+vcode_mag23 source_mag23 VSS dc 0
+rcode_mag23 source_mag23 MAG23 1k
+vcode_mag24 source_mag24 VSS dc 0
+rcode_mag24 source_mag24 MAG24 1k
+vcode_mag25 source_mag25 VSS dc 0
+rcode_mag25 source_mag25 MAG25 1k
+vcode_mag26 source_mag26 VSS dc 0
+rcode_mag26 source_mag26 MAG26 1k
+vcode_mag27 source_mag27 VSS dc 0
+rcode_mag27 source_mag27 MAG27 1k
+vcode_mag28 source_mag28 VSS dc 0
+rcode_mag28 source_mag28 MAG28 1k
+vcode_mag29 source_mag29 VSS dc 0
+rcode_mag29 source_mag29 MAG29 1k
+vcode_mag30 source_mag30 VSS dc 0
+rcode_mag30 source_mag30 MAG30 1k
+vcode_mag31 source_mag31 VSS dc 0
+rcode_mag31 source_mag31 MAG31 1k
+vcode_sign0 source_sign0 VSS dc 0
+rcode_sign0 source_sign0 SIGN0 1k
+vcode_sign1 source_sign1 VSS dc 0
+rcode_sign1 source_sign1 SIGN1 1k
+vcode_sign2 source_sign2 VSS dc 0
+rcode_sign2 source_sign2 SIGN2 1k
+vcode_sign3 source_sign3 VSS dc 0
+rcode_sign3 source_sign3 SIGN3 1k
+vcode_sign4 source_sign4 VSS dc 0
+rcode_sign4 source_sign4 SIGN4 1k
+vcode_sign5 source_sign5 VSS dc 0
+rcode_sign5 source_sign5 SIGN5 1k
+vcode_sign6 source_sign6 VSS dc 0
+rcode_sign6 source_sign6 SIGN6 1k
+vcode_sign7 source_sign7 VSS dc 0
+rcode_sign7 source_sign7 SIGN7 1k
+.ends weight_bank_pins
