@@ -70,6 +70,16 @@ signoff: netlists layout
 	signoff run $(TAP_CONFIG)
 	signoff run $(CONFIG)
 
+# weight bank testbench and reset test in Icarus, and the bank through the OpenROAD flow
+.PHONY: logic flow
+
+logic:
+	tclsh scripts/logic_bench.tcl bench
+	tclsh scripts/logic_bench.tcl reset
+
+flow:
+	tclsh scripts/flow.tcl
+
 test: unit signoff
 
 clean:
