@@ -190,6 +190,29 @@ Burst and compression steps
    which read input_p1db_dbm 0.05 dB from 4 ps gear steps (-12.83 against -12.78 dBm) in 221 s against 413 s. All
    of these are ``signoff sim`` runs at typical on the schematic, before the input stage was changed.
 
+Weight bank
+-----------
+
+These entries come from ``tclsh scripts/logic_bench.tcl bench`` and ``reset`` (Icarus 13) and from
+``tclsh scripts/flow.tcl`` (``make flow``), which runs the OpenROAD flow scripts for ihp-sg13g2 on 2 cores.
+
+Reset held from time zero
+   With RST_N driven low from time zero, every code pin stayed unknown in Icarus, because the ``always_ff`` block
+   of the banks waits for a falling edge of RST_N that never comes. Silicon resets on the level. Both testbenches
+   start RST_N unknown and drive it low 1 ns later, since a step from X to 0 is a falling edge. Any simulation of
+   the RTL that holds RST_N low from time zero, with no edge, shows unknown codes in the same way.
+
+Unknown bits counted on known pins
+   The first reset test counted all 40 output bits of every bank as unknown while the pins were known. Icarus 13
+   returns true from ``$isunknown`` on a bit of a net-array element selected with a variable index inside a
+   function. The test copies the pins into one vector and compares each bit with 0 and 1.
+
+Hold on the bank registers
+   Each bank register feeds its own input through the load multiplexer. At the fast corner that loop read
+   -0.017 ns of hold slack before repair, against the 0.2 ns clock uncertainty and the 5 % derate. The flow's
+   hold repair puts a delay cell (sg13g2_dlygate4sd3_1) on each of the 80 loops, which leaves 0.22 ns, and the
+   routed bank has 463 cells with them.
+
 Layout
 ------
 
