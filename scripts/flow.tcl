@@ -1,8 +1,4 @@
 # Weight bank through the OpenROAD flow
-#
-# tclsh scripts/flow.tcl ?FOLDER?
-# Runs the kit's stock flow scripts in FOLDER, else $SIGNOFF_DIR, else
-# build/flow, and prints the routed bank's violations and slacks.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set config [file join $root flow weight_bank config.mk]
@@ -17,6 +13,8 @@ if {[llength $argv] > 1} {
     puts stderr "usage: tclsh scripts/flow.tcl ?FOLDER?"
     exit 2
 }
+
+# work in the given folder, else the sign-off run's, else build/flow
 if {[llength $argv] == 1} {
     set folder [lindex $argv 0]
 } elseif {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {

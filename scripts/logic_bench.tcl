@@ -1,8 +1,4 @@
 # Weight bank Icarus runs
-#
-# tclsh scripts/logic_bench.tcl bench|reset ?FOLDER?
-# Builds and runs one testbench in FOLDER, else $SIGNOFF_DIR, else build/logic,
-# and passes its figure line through.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set usage "usage: tclsh scripts/logic_bench.tcl bench|reset ?FOLDER?"
@@ -25,6 +21,8 @@ switch -- [lindex $argv 0] {
         exit 2
     }
 }
+
+# work in the given folder, else the sign-off run's, else build/logic
 if {[llength $argv] == 2} {
     set folder [lindex $argv 1]
 } elseif {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {

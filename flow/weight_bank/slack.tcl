@@ -1,8 +1,6 @@
 # Worst slack of the routed bank at one corner
-#
-# Run by scripts/flow.tcl in openroad with SLACK_CORNER, SLACK_LIBERTY and
-# SLACK_RESULTS set. Loads exactly one corner's Liberty, as sign-off does.
 
+# check the settings from scripts/flow.tcl
 foreach name {SLACK_CORNER SLACK_LIBERTY SLACK_RESULTS} {
     if {![info exists ::env($name)]} {
         puts stderr "slack: $name is not set"
