@@ -213,6 +213,39 @@ Hold on the bank registers
    hold repair puts a delay cell (sg13g2_dlygate4sd3_1) on each of the 80 loops, which leaves 0.22 ns, and the
    routed bank has 463 cells with them.
 
+Weight bank in the line benches
+-------------------------------
+
+These entries come from ``signoff sim signoff/ddl.toml line_a``, ``line_b`` and ``burst`` at typical on the
+extracted tap cell, and from small ngspice decks run beside them.
+
+d_cosim in an operating point
+   d_cosim starts its outputs at 0 and moves them only as the transient advances Icarus, so the operating point
+   of an .ac bench saw every code pin at 0. In the .op it also warns that Icarus has no ports, and signoff voids a
+   run on that warning. ``line_a`` and ``line_b`` therefore run the bank RTL out of reset in Icarus
+   (``benches/weight_bank_levels.sv``, at the RANGE level of the bench) and set the 40 code pin sources, each
+   behind 1 kohm, from the levels that it writes. The bench then prints ``code_pin_errors``, the pins more than
+   50 mV from the bank's levels at the operating point plus any bit the bank left unknown, and the rows
+   ``bank_codes_a`` and ``bank_codes_b`` hold it at 0. With the codes from the bank, Range A reads 401.99 ps and
+   Range B 193.66 ps at typical, as with the former code files.
+
+Icarus ports wider than 32 bits
+   With the bank's 45 inputs and 40 outputs as one vector each, the transient never finished. The ngspice Icarus
+   shim passes at most 32 bits a port, and maps each XSPICE vector onto the ports most significant bit first. The
+   wrapper ``benches/weight_bank_cosim.sv`` has five ascending ports of at most 32 bits, so that XSPICE bit i is
+   index i. The shim also takes the first top-level module, so the wrapper is compiled with ``-s``.
+
+Reset from time zero in d_cosim
+   The shim sets every input to 0 when Icarus starts, which is a falling edge of RST_N from X, so the banks reset
+   at time zero in the burst bench and the reset values reach the pins about 0.1 ns later.
+
+Burst windows and the start-up step
+   With the bank in the burst bench, the code pins step from 0 to the reset codes at time zero, and the output
+   carries an 11 mV step response that the 1 nF DC block holds for some nanoseconds. The first energy window then
+   read arrival_diff_ps as 518 ps. The bursts start 2 ns later than before (2.5 and 8.0 ns), the first window
+   opens at 2 ns, and the run is 14 ns long. Recomputed from the same run's waveforms, the windows from 2 ns read
+   269.7 ps against 268.8 ps with the former code files.
+
 Layout
 ------
 

@@ -75,7 +75,10 @@ it. No limit of the specification was eased.
      - Would invert the slope
      - RANGE = 0 selects Range A. The line benches are to take SIGN and MAG from the weight bank's simulated outputs
        after reset, at each RANGE level.
-     - Not built yet: listed on the pending list with the weight-bank logic.
+     - ``line_a`` and ``line_b`` run the weight-bank RTL out of reset in Icarus at RANGE = 0 and 1 and drive the
+       code pins from its outputs, and the rows ``bank_codes_a`` and ``bank_codes_b`` hold the operating point to
+       them. ``burst`` co-simulates the bank with d_cosim through reset and its first clock edge
+       (``bank_codes_burst``). The planted fault ``taps_reversed`` fails ``logic_bench``.
    * - C2
      - The drawn tap cell has no configuration of kind analog, so a layout with a spacing error or a miswired DAC
        unit would pass every row of a configuration of kind models.
