@@ -15,7 +15,8 @@ TAP_RUNS := build/signoff/tap_gain/spec/tap_gain
 GENERATED_FILES := $(patsubst %,data/tap_gain_%.tsv,$(CORNERS)) data/weights.tsv \
 	benches/weights_range_a.spice benches/weights_range_b.spice rtl/weight_defaults.svh
 
-.PHONY: all netlists weights tap-table regenerate sim crossed test unit signoff layout layout-png clean
+.PHONY: all netlists weights tap-table regenerate sim crossed test unit signoff layout layout-png clean \
+	plots plots-test plot-tools datasheet-table
 
 all: netlists tap-table weights
 
@@ -71,6 +72,27 @@ signoff: netlists layout
 	signoff run $(CONFIG)
 
 test: unit signoff
+
+# datasheet curves from the written sweeps of a sign-off output folder
+RUNS ?= build/signoff/ddl
+FIGURES ?=
+RUN_LABEL ?= signoff run signoff/ddl.toml
+
+plots: plot-tools
+	tclsh scripts/plots.tcl --runs $(RUNS) --data build/plots --out doc/plots $(FIGURES)
+
+plots-test: plot-tools
+	tclsh tests/plots.tcl
+
+# Debian's gnuplot-nox, installed when gnuplot is missing
+plot-tools:
+	command -v gnuplot >/dev/null || DEBIAN_FRONTEND=noninteractive apt-get install -y --no-install-recommends gnuplot-nox \
+		|| { apt-get update && DEBIAN_FRONTEND=noninteractive apt-get install -y --no-install-recommends gnuplot-nox; }
+
+# electrical characteristics of the datasheet from the same folder
+datasheet-table:
+	tclsh scripts/datasheet_table.tcl --runs $(RUNS) --config $(CONFIG) --label "$(RUN_LABEL)" \
+		--out doc/characteristics.rst
 
 clean:
 	rm -rf build
