@@ -1,6 +1,7 @@
 # Datasheet curves
 
 source [file join [file dirname [file normalize [info script]]] weights.tcl]
+source [file join [file dirname [file normalize [info script]]] datasheet_table.tcl]
 
 namespace eval plots {
     variable corners {typical slow fast}
@@ -141,8 +142,9 @@ proc plots::group_delay {runs data out} {
 
         # group_delay_a.png and group_delay_b.png, drawn by scripts/plots.tcl (make plots)
         set name group_delay_$range
-        gnuplot $data/$name.gp $out/$name.png [string map [list @RANGE@ [string toupper $range] @SERIES@ [join $series ", \\\n    "]] {
-set title "Range @RANGE@ group delay, extracted tap cells (dashed: fitted line, 1.5 to 4.5 GHz)"
+        gnuplot $data/$name.gp $out/$name.png [string map [list @RANGE@ [string toupper $range] \
+                @SERIES@ [join $series ", \\\n    "] @VIEW@ [datasheet::view $runs line_$range]] {
+set title "Range @RANGE@ group delay, @VIEW@ (dashed: fitted line, 1.5 to 4.5 GHz)"
 set xlabel "Frequency (GHz)"
 set ylabel "Group delay (ps)"
 set xrange [1.3:4.8]
@@ -183,8 +185,8 @@ proc plots::sparameters {runs data out} {
         }
         set name sparameters_$range
         gnuplot $data/$name.gp $out/$name.png [string map [list @RANGE@ [string toupper $range] @DAT@ $dat \
-                @CORNER@ [lindex $corners 0] @LIMITS@ $limits] {
-set title "Range @RANGE@ S-parameters, @CORNER@, extracted tap cells"
+                @CORNER@ [lindex $corners 0] @LIMITS@ $limits @VIEW@ [datasheet::view $runs line_$range]] {
+set title "Range @RANGE@ S-parameters, @CORNER@, @VIEW@"
 set xlabel "Frequency (GHz)"
 set ylabel "Magnitude (dB)"
 set xrange [1.3:4.8]
@@ -208,8 +210,8 @@ plot '@DAT@' using 1:3 with lines lw 2 lc rgb "#1f4e9a" title "S21", \
         set limits [expr {$range eq "a" ? ", \\\n    -6 with lines dt 2 lc rgb 'gray30' title 'limit'" : ""}]
         set name s21_corners_$range
         gnuplot $data/$name.gp $out/$name.png [string map [list @RANGE@ [string toupper $range] \
-                @SERIES@ [join $series ", \\\n    "] @LIMITS@ $limits] {
-set title "Range @RANGE@ S21 at each corner, extracted tap cells"
+                @SERIES@ [join $series ", \\\n    "] @LIMITS@ $limits @VIEW@ [datasheet::view $runs line_$range]] {
+set title "Range @RANGE@ S21 at each corner, @VIEW@"
 set xlabel "Frequency (GHz)"
 set ylabel "S21 (dB)"
 set xrange [1.3:4.8]
@@ -237,13 +239,14 @@ proc plots::burst {runs data out} {
     }]]
 
     # burst.png, drawn by scripts/plots.tcl (make plots)
-    gnuplot $data/burst.gp $out/burst.png [string map [list @DAT@ $dat] {
-set title "Range A bursts at 2.0 and 4.0 GHz, typical, extracted tap cells"
+    gnuplot $data/burst.gp $out/burst.png [string map [list @DAT@ $dat @VIEW@ [datasheet::view $runs burst]] {
+set title "Range A bursts at 2.0 and 4.0 GHz, typical, @VIEW@"
 set xlabel "Time (ns)"
 set ylabel "Voltage (mV)"
 set xrange [0:12]
+set yrange [-70:90]
 set grid
-set key top right
+set key top center
 plot '@DAT@' using 1:2 with lines lw 1 lc rgb "gray50" title "source EMF, 30 ps edges", \
     '@DAT@' using 1:3 with lines lw 1 lc rgb "#1f4e9a" title "RFOUT into 50 ohm"
 }]

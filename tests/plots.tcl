@@ -166,11 +166,25 @@ foreach f $band_freqs point [chirp $band_freqs 300e-12 400e-12] {
     puts $handle [format " %.8e 0.05 0.0 %.8e %.8e %.8e %.8e 0.05 0.0" $f {*}$point {*}$point]
 }
 close $handle
+write_text $partial/spec/line_a/typical/cells.spice "* tap_cell, extracted by Magic\n"
 
 test missing_sweep_fails {
     set result [run $plots_script --runs $partial --data $scratch/data --out $scratch/png group_delay]
     expect_failure $result {line_a/slow/sparams.dat}
     expect_failure $result {1 of 1 figures failed: group_delay}
+}
+
+test titles_name_the_view_of_the_run {
+    file mkdir $partial/spec/line_b/typical
+    file copy -force $partial/spec/line_a/typical/sparams.dat $partial/spec/line_b/typical/sparams.dat
+    write_text $partial/spec/line_b/typical/cells.spice "* tap_cell\n.subckt tap_cell BASE\n.ends\n"
+    set result [run $plots_script --runs $partial --data $scratch/data --out $scratch/png --corners typical group_delay]
+    expect {[dict get $result status] == 0} "exit status [dict get $result status]: [dict get $result errors]"
+    expect {[string match "*Range A group delay, extracted tap cell (*" [read_text $scratch/data/group_delay_a.gp]]} \
+        "Range A title does not say extracted"
+    expect {[string match "*Range B group delay, schematic (*" [read_text $scratch/data/group_delay_b.gp]]} \
+        "Range B title does not say schematic"
+    file delete -force $partial/spec/line_b
 }
 
 test missing_run_folder_fails {
