@@ -1,0 +1,353 @@
+nuthatch-taps datasheet
+=======================
+
+nuthatch-taps is a programmable analog dispersive delay line on IHP SG13G2. It gives 400 ps of linear group-delay
+variation from 1.5 to 4.5 GHz (Range A), or half that slope (Range B), into 50 ohm at both ports. You choose the
+range with the RANGE pin of the weight bank, and you can load your own tap weights into either bank.
+
+The line is a backward-wave transversal filter. An npn13G2 input pair drives a lumped 50 ohm base line. Eight tap
+cells, each an npn13G2 quad with a signed 4-bit tail DAC, inject current into a differential 50 ohm collector line,
+and the output buffer takes the backward port of the collector line. Tap k therefore reaches RFOUT about k x 89 ps
+after tap 0, and the signed weights set the group delay against frequency. The inductors of both lines are lumped
+models (1.1 nH, Q of 10 at 3 GHz) outside the drawn core. Every figure in this datasheet is untrimmed.
+
+Block diagram
+-------------
+
+::
+
+    RFIN --[input_buffer]--||-- base line: L/2, 16 x (L, C), L/2 ----------------- [line_termination] -- VBB
+                                   |node 0      |node 2   ...   |node 14
+                                 [tap 0]      [tap 1]    ...  [tap 7]        tap k: SIGN[k], MAG[4k+3:4k]
+                                   |  |         |  |            |  |
+    RFOUT --[output_buffer]== collector lines P and N: L/2, 16 x (L, C), L/2 == [line_termination] -- VCC
+
+    IREF --[bias_tree]-- IB_TAP[7:0], IB_IN, IB_OUT, VBB, VBIN, VBO
+
+    CLK RST_N RANGE LOAD LOAD_RANGE WEIGHT[39:0] --[weight_bank]-- SIGN[7:0], MAG[31:0] (VDIG levels)
+
+Each tap interval is two LC sections per line, L = 1.1 nH and C = 450 fF (22.25 ps and 49.4 ohm a section).
+
+Pins
+----
+
+The analog top ``ddl`` has these pins. In SPICE the buses are flattened to SIGN0 to SIGN7 and MAG0 to MAG31.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 18 58
+
+   * - Pin
+     - Direction
+     - Level
+     - Description
+   * - VCC
+     - supply
+     - 1.9 to 2.1 V
+     - Analog supply of the buffers, taps and bias
+   * - VSS
+     - supply
+     - 0 V
+     - Ground
+   * - VDIG
+     - supply
+     - 1.08 to 1.32 V
+     - Supply and high level of the code pins
+   * - RFIN
+     - input
+     - DC-coupled
+     - 50 ohm input. Put a DC block of 1 nF or more in front of it.
+   * - RFOUT
+     - output
+     - DC-coupled
+     - 50 ohm output. Put a DC block of 1 nF or more behind it.
+   * - IREF
+     - input
+     - 100 uA
+     - Reference current, sourced into the pin
+   * - SIGN[7:0]
+     - input
+     - VSS or VDIG
+     - Sign of tap k, 1 is negative
+   * - MAG[31:0]
+     - input
+     - VSS or VDIG
+     - Magnitude of tap k on MAG[4k+3:4k]
+
+The weight bank ``weight_bank`` drives SIGN and MAG. It is synthesizable SystemVerilog and runs from VDIG.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 18 58
+
+   * - Pin
+     - Direction
+     - Level
+     - Description
+   * - CLK
+     - input
+     - VDIG logic
+     - Clock, 50 MHz
+   * - RST_N
+     - input
+     - VDIG logic
+     - Asynchronous reset, active low. Loads the synthesized Range A and Range B codes.
+   * - RANGE
+     - input
+     - VDIG logic
+     - Bank select. 0 selects Range A, 1 selects Range B.
+   * - LOAD
+     - input
+     - VDIG logic
+     - Writes WEIGHT into the bank chosen by LOAD_RANGE at the rising edge of CLK
+   * - LOAD_RANGE
+     - input
+     - VDIG logic
+     - Bank written by LOAD. 0 is Range A, 1 is Range B.
+   * - WEIGHT[39:0]
+     - input
+     - VDIG logic
+     - Eight 5-bit codes, tap k on WEIGHT[5k+4:5k]
+   * - SIGN[7:0]
+     - output
+     - VDIG logic
+     - To the SIGN pins of ``ddl``
+   * - MAG[31:0]
+     - output
+     - VDIG logic
+     - To the MAG pins of ``ddl``
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - VCC
+     - 1.9
+     - 2.0
+     - 2.1
+     - V
+   * - VDIG
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 105
+     - C
+   * - IREF, sourced into the pin
+     -
+     - 100
+     -
+     - uA
+   * - Source and load impedance
+     -
+     - 50
+     -
+     - ohm
+
+The characteristics are given at three corners of process, supply and temperature. The slow and fast corners also
+move the kit's rppd, cap_cmim and npn13G2 statistics to their worst-case (wcs) and best-case (bcs) ends.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 12 36
+
+   * - Corner
+     - Process
+     - VCC
+     - VDIG
+     - Temperature
+     - Passives and bipolars
+   * - typical
+     - tt
+     - 2.0 V
+     - 1.2 V
+     - 27 C
+     - typical
+   * - slow
+     - ss
+     - 1.9 V
+     - 1.08 V
+     - -40 C
+     - wcs
+   * - fast
+     - ff
+     - 2.1 V
+     - 1.32 V
+     - 105 C
+     - bcs
+
+Programming the weights
+-----------------------
+
+Tap k takes its code from WEIGHT[5k+4:5k]. Bit 5k+4 is its sign (1 is negative) and bits 5k+3 to 5k are its
+magnitude, so the word is eight signed codes from -15 to 15, tap 0 in the low bits. A magnitude of 0 gives no tap
+gain whatever the sign, and the tap still draws its full current, as it does at every code.
+
+RST_N low loads both banks with the synthesized sets below, at once and without a clock. With LOAD high at a
+rising edge of CLK, the word on WEIGHT is written into bank A when LOAD_RANGE is 0 and into bank B when it is 1.
+RANGE selects the bank that drives SIGN and MAG. Because the select is not registered, the codes of the strapped
+RANGE level are on the pins while RST_N is still low, and a change of RANGE reaches the pins without a clock edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 44 40
+
+   * - Bank
+     - Signed codes, tap 0 to 7
+     - Reset word
+   * - Range A
+     - 1 2 6 4 -3 -14 10 -6
+     - 40'hB2BD321841
+   * - Range B
+     - 0 1 3 6 4 -15 4 -3
+     - 40'h993E430C20
+
+For example, tap 5 of Range A is -14, so WEIGHT[29:25] is 5'b11110. The sets were fitted by complex least squares
+to linear-chirp targets of 400 and 200 ps with sum(w) = 0, using the simulated gain of the extracted tap cell at
+the three corners. They are centred 2.5 and 3 % below their targets, because the extracted line reads that much
+above the synthesis model. If you load your own codes, keep the sum of the signed gains near zero. A set with a
+large sum returns the far-end reflection of the base line as an echo and adds ripple.
+
+Weight bank timing
+~~~~~~~~~~~~~~~~~~
+
+LOAD, LOAD_RANGE and WEIGHT are sampled at the rising edge of CLK (50 MHz) and must meet setup and hold there.
+When the written bank is the selected one, the code pins change one clock-to-output delay after that edge. RANGE
+is not sampled. It drives the bank select directly, so you should change it synchronously to CLK or hold it
+static. The setup and hold slack of the routed weight bank is not given yet, because the bank has not been
+through the kit's OpenROAD flow (see Known limits).
+
+Electrical characteristics
+--------------------------
+
+The table is generated by ``make datasheet-table`` (``scripts/datasheet_table.tcl``) from the ``spec/values.csv``
+and ``spec/table.md`` that signoff leaves in its run folder. Min and Max are taken over the corners that the run
+reached, and Typ is the typical corner. The sentence above the table names the run. In the View column, "extracted tap cell"
+means that the bench placed the tap cell extracted by Magic (capacitance only) eight times between the lumped lines,
+while the other blocks were simulated from their schematics with estimated wire loads. signoff reports such a run
+as met on the schematic, because the other blocks have no layout. The Run column names the bench and where it ran. A
+design run with ``--corner typical,slow,fast`` takes every row to all three corners, also the rows that the
+sign-off run holds at one corner (power at typical, and the weight synthesis, which has no corner).
+
+.. include:: characteristics.rst
+
+Power is the largest of the 32 codes at typical. The Vce figure is the largest of every npn13G2 over all codes at
+2.1 V at both temperature ends of each corner. The ring-down row is the output energy in the sixth ns after a
+20 ps input kick against the second ns, and the row for Range A S21 at slow taken to 105 C holds the crossing where
+the gain of the line is lowest. Both are the project's own rows.
+
+Characteristic curves
+---------------------
+
+``make plots`` draws the curves with ``scripts/plots.tcl`` and gnuplot from the sweeps that the benches write into a
+run folder (``RUNS``, by default the folder of ``signoff run signoff/ddl.toml``). The curves below come from
+``signoff sim signoff/ddl.toml line_a line_b burst codes stability compression weights --corner typical,slow,fast
+-j 2 --samples 0 --out build/signoff/plots``, drawn by ``make plots RUNS=build/signoff/plots``. Every curve of the
+line is extracted (extracted tap cell, other blocks schematic).
+
+Group delay
+~~~~~~~~~~~
+
+.. image:: plots/group_delay_a.png
+
+.. image:: plots/group_delay_b.png
+
+Group delay of Range A and Range B against frequency at the typical, slow and fast corners (``line_a`` and
+``line_b``). The dashed lines are the least-squares lines from 1.5 to 4.5 GHz whose slope times 3 GHz is the
+group-delay variation, and the key gives that variation. The ripple figure is the rms distance of the curve from its
+line over the same band.
+
+S-parameters
+~~~~~~~~~~~~
+
+.. image:: plots/sparameters_a.png
+
+.. image:: plots/sparameters_b.png
+
+S21, S11 and S22 of both ranges at typical (``line_a`` and ``line_b``). The dotted lines mark the band, and the
+dashed lines the limits. S11 and S22 are nearly the same in both ranges, because every code draws the same tap
+current.
+
+.. image:: plots/s21_corners_a.png
+
+.. image:: plots/s21_corners_b.png
+
+S21 of both ranges at the typical, slow and fast corners. The fast corner has the least gain, because its 105 C
+lowers the gm of the taps.
+
+Burst response
+~~~~~~~~~~~~~~
+
+.. image:: plots/burst.png
+
+Range A response to 2 ns raised-cosine bursts at 2.0 and 4.0 GHz from a 50 ohm source with 30 ps edges, at typical
+(``burst``). The grey trace is the source EMF before its 50 ohm resistor, and the blue trace is RFOUT into 50 ohm.
+The 4.0 GHz burst leaves later than the 2.0 GHz burst by the arrival difference in the table, measured between the
+energy centroids of input and output.
+
+Tap gain
+~~~~~~~~
+
+.. image:: plots/tap_gain.png
+
+Differential gain (OUTP - OUTN)/BASE of one extracted tap cell at 3 GHz into 25 ohm per side, against the signed
+code, at the typical, slow and fast corners. The curves are drawn from the generated tables ``data/tap_gain_*.tsv``,
+which ``make tap-table`` builds from the ``tap_gain`` bench. A positive code gives a negative gain, because the
+device whose base is on the line pulls its own collector down. The line as a whole inverts, which neither the group
+delay nor the magnitude shows.
+
+Model against transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make plots`` also draws ``plots/model_group_delay.png`` and ``plots/model_s21.png``, the Range A group delay and
+S21 of the Verilog-A model against the transistors at each corner, from the ``model_line.dat`` that the ``model``
+bench writes. That bench is not built yet, so these curves are not shown and ``make plots`` fails at the model
+figure. The other curves can be drawn with ``make plots FIGURES="group_delay sparameters burst tap_gain"``.
+
+Tap cell layout
+---------------
+
+.. image:: tap_cell_layout.png
+
+The tap cell is drawn by a Magic script from the kit's own devices. ``make layout`` writes its GDS, and ``make
+layout-png`` draws this picture from it with ``scripts/layout_png.py``. The 32 npn13G2 units of the quad form a 4 by 8
+common-centroid array in which the two devices whose bases are on BASE sit on one diagonal of every 2 by 2 group.
+The 30 DAC units lie in one row, mirrored in pairs about the mirror diode and closed by a dummy at each end. BASE
+leaves the cell on the west edge, and OUTP and OUTN on the north edge, for the lumped lines.
+
+``signoff run signoff/tap_cell.toml`` judges the cell alone. In the run on commit b584fda (extracted, typical) it
+found no DRC error with the kit's KLayout deck, matched 140 devices and 12 ports in LVS, and read 449.79, 450.20 and
+450.13 fF on BASE, OUTP and OUTN at 3 GHz against 450 fF within 3 %. The cell is 30185 um2.
+
+Known limits
+------------
+
+Input compression
+   The stretch row for the input 1 dB compression point at 3 GHz asks for -12 dBm or more. The line reads
+   -12.8 dBm at typical, -13.3 dBm at slow and -11.6 dBm at fast (``compression``, extracted tap cell, in the run
+   of the table above and in the sign-off run of commit b584fda), so the row is missed at typical and slow. It
+   gates nothing. The taps set the compression, and doubling their linear range
+   would cost about twice the tap current, which the 130 mW power row does not allow.
+
+Ring-down at a crossed corner
+   The ring-down after a 20 ps kick misses the project's ring_down row (-6 dB) at the crossing of fast passives
+   with slow transistors at -40 C (ss MOS, wcs npn13G2, bcs rppd and cap_cmim, 2.0 V): -5.2 dB, from ``signoff
+   sim build/crossed/crossed.toml stability --corner fast_passives_cold`` on the extracted tap cell. The three
+   corners of this datasheet meet the row (-8.3 dB at fast in the table above). No attempt to mend it has been
+   recorded yet.
+
+Parts not built yet
+   The Verilog-A model of the tap cell and both buffers, its agreement with the transistors, the weight bank's
+   self-checking bench and reset test, and its OpenROAD flow have no figure yet. Their rows stand in the pending
+   list of the sign-off configuration, and the electrical characteristics list them as not reached.
