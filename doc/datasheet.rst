@@ -251,10 +251,11 @@ Characteristic curves
 ---------------------
 
 ``make plots`` draws the curves with ``scripts/plots.tcl`` and gnuplot from the sweeps that the benches write into a
-run folder (``RUNS``, by default the folder of ``signoff run signoff/ddl.toml``). The curves below come from
-``signoff sim signoff/ddl.toml line_a line_b burst codes stability compression weights --corner typical,slow,fast
--j 2 --samples 0 --out build/signoff/plots``, drawn by ``make plots RUNS=build/signoff/plots``. Every curve of the
-line is extracted (extracted tap cell, other blocks schematic).
+run folder (``RUNS``, by default the folder of ``signoff run signoff/ddl.toml``). The curves below come from the
+run of the table above (``signoff sim signoff/ddl.toml line_a line_b burst codes stability compression weights
+--corner typical,slow,fast -j 2 --samples 0 --out build/signoff/plots`` on commit 88d0935), drawn by ``make plots
+RUNS=build/signoff/plots FIGURES="group_delay sparameters burst tap_gain"``. Every curve of the line is extracted
+(extracted tap cell, other blocks schematic).
 
 Group delay
 ~~~~~~~~~~~

@@ -177,7 +177,7 @@ proc plots::sparameters {runs data out} {
         }
 
         # sparameters_a.png and sparameters_b.png, drawn by scripts/plots.tcl (make plots)
-        # Draw the S21 limit on Range A only, which is the range that the specification limits
+        # Draw the S21 limit on Range A only, the one range with an S21 row
         set dat $data/sparameters_${range}_[lindex $corners 0].dat
         set limits {-8 with lines dt 2 lc rgb "#c0392b" title "S11, S22 limit"}
         if {$range eq "a"} {
