@@ -63,7 +63,7 @@ sim: netlists layout
 crossed: netlists layout
 	tclsh scripts/crossed.tcl -j $(JOBS) $(BENCHES)
 
-unit:
+unit: plot-tools
 	tclsh tests/run.tcl
 	tclsh tests/plots.tcl
 
