@@ -1,0 +1,49 @@
+// Input buffer model
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+module input_buffer(VCC, VSS, RFIN, LINE, VBIN, IBIAS);
+    inout VCC, VSS, RFIN, LINE, VBIN, IBIAS;
+    electrical VCC, VSS, RFIN, LINE, VBIN, IBIAS;
+    electrical collector, drive;
+
+    // input termination to VBIN, AC to ground
+    parameter real g_in = 0.02;
+    parameter real c_in = 0.0 from [0:inf);
+
+    // pair transconductance, compression and transit time
+    parameter real gm = 0.05;
+    parameter real v_sat = 1.0 from (0:inf);
+    parameter real tau_gm = 0.0 from [0:inf);
+
+    // collector load and coupling capacitor into the line
+    parameter real i_collector = 6e-3;
+    parameter real r_collector = 48.0 from (0:inf);
+    parameter real c_collector = 0.0 from [0:inf);
+    parameter real c_couple = 20e-12 from (0:inf);
+
+    parameter real r_bias = 8e3 from (0:inf);
+
+    real v_in;
+
+    analog begin
+        // terminate the input
+        v_in = V(RFIN, VBIN);
+        I(RFIN, VSS) <+ g_in * v_in;
+        I(RFIN, VSS) <+ ddt(c_in * V(RFIN, VSS));
+
+        // compress the input, then delay it by the transit time
+        I(drive) <+ V(drive) - v_sat * tanh(v_in / v_sat);
+        I(drive) <+ ddt(tau_gm * V(drive));
+
+        // collector current into its load
+        I(collector, VSS) <+ i_collector + gm * V(drive);
+        I(VCC, collector) <+ V(VCC, collector) / r_collector;
+        I(collector, VSS) <+ ddt(c_collector * V(collector, VSS));
+        I(collector, LINE) <+ ddt(c_couple * V(collector, LINE));
+
+        // mirror diode
+        I(IBIAS, VSS) <+ V(IBIAS, VSS) / r_bias;
+    end
+endmodule
