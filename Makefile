@@ -16,6 +16,7 @@ GENERATED_FILES := $(patsubst %,data/tap_gain_%.tsv,$(CORNERS)) data/weights.tsv
 	benches/weights_range_a.spice benches/weights_range_b.spice rtl/weight_defaults.svh
 
 .PHONY: all netlists weights tap-table regenerate sim crossed test unit signoff layout layout-png clean
+.PHONY: model-typical model-compression chirp
 
 all: netlists tap-table weights
 
@@ -61,6 +62,22 @@ sim: netlists layout
 # block and line benches at crossed corners, outside CI (BENCHES picks some)
 crossed: netlists layout
 	tclsh scripts/crossed.tcl -j $(JOBS) $(BENCHES)
+
+# model bench at typical; the records below run its model cells (it compiles the model itself)
+RECORDS := build/records
+MODEL_RUN := $(RECORDS)/model/spec/model/typical
+RECORD_INIT := SPICE_USERINIT_DIR=$(abspath $(RECORDS)/model/spice)
+
+model-typical: netlists layout
+	signoff sim $(CONFIG) model --corner typical -j 1 --samples 0 --out $(RECORDS)/model
+
+# input 1 dB compression of the model line across the band, into build/records/compression_band.dat
+model-compression: model-typical
+	$(RECORD_INIT) tclsh scripts/model_records.tcl compression $(MODEL_RUN) $(RECORDS)
+
+# 20 ns chirp through both ranges of the model line, into build/records/chirp_a.dat and chirp_b.dat
+chirp: model-typical
+	$(RECORD_INIT) tclsh scripts/model_records.tcl chirp $(MODEL_RUN) $(RECORDS)
 
 unit:
 	tclsh tests/run.tcl

@@ -356,6 +356,7 @@ proc tap_suffixes {} {
 # Compression levels, peak volts at the tap base and at RFIN
 set tap_levels {0.010 0.030 0.050 0.065 0.080 0.100 0.130}
 set input_levels {0.030 0.100 0.180 0.240 0.300 0.380 0.500}
+set output_levels {0.010 0.040 0.070 0.100 0.130 0.170 0.220}
 set level_ns 1.0
 
 # Stepped 3 GHz tone expression, one level a step
@@ -372,9 +373,9 @@ proc stepped_tone {levels} {
     return "sin(2*pi*3g*time) * ([join $terms { + }])"
 }
 
-# Large-signal deck: the full-scale tap and the input buffer at 3 GHz
+# Large-signal deck: the full-scale tap and both buffers at 3 GHz
 proc compression_deck {vbb} {
-    global tap_levels input_levels level_ns
+    global tap_levels input_levels output_levels level_ns
     set text [deck_head "model_compression: 3 GHz compression of the tap cell and the input buffer"]
     append text ".param vbb_level = $vbb\n"
     append text {.option method=trap reltol=1e-3 noopiter
@@ -396,20 +397,29 @@ vcol col_source 0 {vdd - 0.30 + 0.039}
     append text "btone_in s_in 0 v = [stepped_tone $input_levels]\n"
     append text "rs_in s_in p_in 50\ncb_in p_in rfin_in 1n\n"
     append text "xin_in vcc 0 rfin_in line_in vbin_in ib_in input_buffer\nrl_in line_in vbb_in 48\n"
+    append text "\n* output buffer, balanced stepped tone from 48 ohm, RFOUT into 50 ohm\n"
+    append text [tree_instance out out]
+    append text "itp_out inp_out 0 6.24m\nitn_out inn_out 0 6.24m\n"
+    append text "btone_outp sp_out 0 v = [stepped_tone $output_levels]\nrsp_out sp_out ap_out 48\ncbp_out ap_out inp_out 1n\n"
+    append text "btone_outn sn_out 0 v = -[stepped_tone $output_levels]\nrsn_out sn_out an_out 48\ncbn_out an_out inn_out 1n\n"
+    append text "xout_out vcc 0 inp_out inn_out rfout_out vbo_out ib_out output_buffer\n"
+    append text "cbo_out rfout_out po_out 1n\nrlo_out po_out 0 50\n"
 
     # Fundamental in and out over the last two thirds of each step
     set steps [llength $tap_levels]
     set stop [expr {$steps * $level_ns}]
-    append text "\n.save v(base_tap) v(outp_tap) v(outn_tap) v(rfin_in) v(line_in)\n"
+    append text "\n.save v(base_tap) v(outp_tap) v(outn_tap) v(rfin_in) v(line_in) v(inp_out) v(inn_out) v(po_out)\n"
     append text ".control\nset num_threads=1\n"
     append text "tran 4p ${stop}n 0 4p\n"
-    append text "linearize v(base_tap) v(outp_tap) v(outn_tap) v(rfin_in) v(line_in)\n"
+    append text "linearize v(base_tap) v(outp_tap) v(outn_tap) v(rfin_in) v(line_in) v(inp_out) v(inn_out) v(po_out)\n"
     append text "let tap_out = v(outp_tap) - v(outn_tap)\n"
+    append text "let out_in = v(inp_out) - v(inn_out)\n"
     for {set step 0} {$step < $steps} {incr step} {
         set from [expr {($step + 1.0 / 3.0) * $level_ns}]
         set to [expr {($step + 1) * $level_ns}]
         append text "let window = (time ge ${from}e-9) * (time lt ${to}e-9)\n"
-        foreach {name signal} {tap_in v(base_tap) tap_out tap_out in_in v(rfin_in) in_out v(line_in)} {
+        foreach {name signal} {tap_in v(base_tap) tap_out tap_out in_in v(rfin_in) in_out v(line_in)
+                out_in out_in out_out v(po_out)} {
             append text "let inphase = mean(($signal - mean($signal*window)/mean(window))*cos(2*pi*3e9*time)*window)/mean(window)\n"
             append text "let quadrature = mean(($signal - mean($signal*window)/mean(window))*sin(2*pi*3e9*time)*window)/mean(window)\n"
             append text [echo_value ${name}_$step "2*sqrt(inphase^2 + quadrature^2)"]
@@ -423,7 +433,7 @@ proc compression_expected {} {
     global tap_levels
     set names {}
     for {set step 0} {$step < [llength $tap_levels]} {incr step} {
-        lappend names tap_in_$step tap_out_$step in_in_$step in_out_$step
+        lappend names tap_in_$step tap_out_$step in_in_$step in_out_$step out_in_$step out_out_$step
     }
     return $names
 }
@@ -558,7 +568,7 @@ proc fit_input_buffer {small large} {
 }
 
 # Fit the output buffer model
-proc fit_output_buffer {small} {
+proc fit_output_buffer {small large} {
     global omega
     set load 50.0
     lassign [model_fit::shunt [complex_figure $small out_yin] $omega] g_in c_in
@@ -576,8 +586,9 @@ proc fit_output_buffer {small} {
     if {$clamped} {
         say "output buffer gain leads its input, delay set to zero"
     }
+    set v_sat [expr {[compression_point $large out_in out_out] / [model_fit::tanh_p1db_ratio]}]
     return [dict create \
-        r_term [expr {1.0 / $g_in}] c_in [expr {max(0.0, $c_in)}] gain $gain tau_gain $tau \
+        v_sat $v_sat r_term [expr {1.0 / $g_in}] c_in [expr {max(0.0, $c_in)}] gain $gain tau_gain $tau \
         v_out [figure $small out_rfout_v] r_out $r_out c_out $c_out \
         r_bias [expr {[figure $small out_ibias_v] / abs([figure $small out_ibias_a])}]]
 }
@@ -633,10 +644,12 @@ proc copy_subcircuits {path names} {
     return $text
 }
 
-# Range A line deck from the line_a bench, on the transistors or on the model cells
-proc line_deck {cells_path sweep_path} {
+# Line deck from a line bench, on the transistors or on the model cells
+#
+# The bench's sweep is swapped for the one in sweep_path when that is given.
+proc line_deck {bench cells_path sweep_path} {
     global root env
-    set text [read_text [file join $root benches line_a.sp]]
+    set text [read_text [file join $root benches $bench.sp]]
     set lines [split $text \n]
     set body [join [lrange $lines 1 end] \n]
     set body [string map [list {$ROOT} $root] $body]
@@ -646,7 +659,7 @@ proc line_deck {cells_path sweep_path} {
         set count [regsub -all -line "^\\.include\\s+[string map {. \\.} $original]\\s*$" $body \
             ".include $sweep_path" body]
         if {$count != 1} {
-            fail "line_a.sp includes line_sweep.spice $count times, expected once"
+            fail "$bench.sp includes line_sweep.spice $count times, expected once"
         }
     }
     return $head$body
@@ -671,7 +684,8 @@ wrdata sparams.dat S_1_1 S_2_1 S_1_2 S_2_2
 }
 }
 
-proc run_line {name text} {
+# Run a deck in a folder of its own under SIGNOFF_DIR and return the folder
+proc run_spice {name text} {
     global env
     set folder [file join $env(SIGNOFF_DIR) $name]
     file mkdir $folder
@@ -686,6 +700,12 @@ proc run_line {name text} {
     }
     check_log $name $log
     say [format "%s took %.1f s" $name [expr {([clock milliseconds] - $begin) / 1000.0}]]
+    return $folder
+}
+
+# Run a line deck and read its S-parameter sweep
+proc run_line {name text} {
+    set folder [run_spice $name $text]
     set path [file join $folder sparams.dat]
     if {[catch {group_delay::read_sweep $path} sweep]} {
         fail "$name: $sweep"
@@ -696,101 +716,109 @@ proc run_line {name text} {
     return [list $sweep $delay [group_delay::levels $sweep]]
 }
 
-# Check the environment
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_VDD} {
-    if {![info exists env($name)] || $env($name) eq ""} {
-        fail "$name is not set"
+# Characterise, fit, and compare the model line with the transistor line
+proc main {} {
+    global env root blocks
+    # Check the environment
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_VDD} {
+        if {![info exists env($name)] || $env($name) eq ""} {
+            fail "$name is not set"
+        }
     }
-}
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
-    if {![file isfile $env($name)]} {
-        fail "$name names no file ($env($name))"
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        if {![file isfile $env($name)]} {
+            fail "$name names no file ($env($name))"
+        }
     }
-}
-set start [clock milliseconds]
-say "corner $env(SIGNOFF_CORNER)"
+    set start [clock milliseconds]
+    say "corner $env(SIGNOFF_CORNER)"
 
-# Characterise the blocks on the transistors
-lassign [run_deck buffers [buffer_deck] [buffer_expected]] buffers
-set vbb [figure $buffers vbb_v]
-lassign [run_deck tap [tap_deck $vbb] [tap_expected]] small
-if {[figure $small codes_done] != 32} {
-    fail "only [figure $small codes_done] of 32 tap codes ran"
-}
-set small [dict merge $small $buffers]
-dict set small vdd $env(SIGNOFF_VDD)
-lassign [run_deck compression [compression_deck $vbb] [compression_expected]] large
-
-# Fit and write the parameters
-set parameters [dict create \
-    tap_cell [fit_tap $small $large] \
-    input_buffer [fit_input_buffer $small $large] \
-    output_buffer [fit_output_buffer $small]]
-set parameter_path [file join $env(SIGNOFF_DIR) model_parameters.txt]
-set text "# Model parameters at $env(SIGNOFF_CORNER), written by scripts/model.tcl\n"
-dict for {block values} $parameters {
-    dict for {name value} $values {
-        append text [format "%-14s %-12s %.8g\n" $block $name $value]
+    # Characterise the blocks on the transistors
+    lassign [run_deck buffers [buffer_deck] [buffer_expected]] buffers
+    set vbb [figure $buffers vbb_v]
+    lassign [run_deck tap [tap_deck $vbb] [tap_expected]] small
+    if {[figure $small codes_done] != 32} {
+        fail "only [figure $small codes_done] of 32 tap codes ran"
     }
-}
-write_text $parameter_path $text
-say "wrote $parameter_path"
+    set small [dict merge $small $buffers]
+    dict set small vdd $env(SIGNOFF_VDD)
+    lassign [run_deck compression [compression_deck $vbb] [compression_expected]] large
 
-# Compile the modules
-set osdi_folder [file join $env(SIGNOFF_DIR) osdi]
-file mkdir $osdi_folder
-foreach block $blocks {
-    set source [file join $root veriloga $block.va]
-    set target [file join $osdi_folder $block.osdi]
-    if {[catch {exec openvaf $source -o $target 2>@1} message] || ![file isfile $target]} {
-        fail "openvaf failed on $source: $message"
+    # Fit and write the parameters
+    set parameters [dict create \
+        tap_cell [fit_tap $small $large] \
+        input_buffer [fit_input_buffer $small $large] \
+        output_buffer [fit_output_buffer $small $large]]
+    set parameter_path [file join $env(SIGNOFF_DIR) model_parameters.txt]
+    set text "# Model parameters at $env(SIGNOFF_CORNER), written by scripts/model.tcl\n"
+    dict for {block values} $parameters {
+        dict for {name value} $values {
+            append text [format "%-14s %-12s %.8g\n" $block $name $value]
+        }
     }
-    say "compiled $block.va"
+    write_text $parameter_path $text
+    say "wrote $parameter_path"
+
+    # Compile the modules
+    set osdi_folder [file join $env(SIGNOFF_DIR) osdi]
+    file mkdir $osdi_folder
+    foreach block $blocks {
+        set source [file join $root veriloga $block.va]
+        set target [file join $osdi_folder $block.osdi]
+        if {[catch {exec openvaf $source -o $target 2>@1} message] || ![file isfile $target]} {
+            fail "openvaf failed on $source: $message"
+        }
+        say "compiled $block.va"
+    }
+
+    # Model line: transistor bias and terminations, model taps and buffers
+    set cells_path [file join $env(SIGNOFF_DIR) model_cells.spice]
+    set text [model_cells $parameters $osdi_folder]
+    append text "\n* transistor cells kept in the model line\n"
+    append text [copy_subcircuits $env(SIGNOFF_NETLIST) {bias_tree line_termination}]
+    write_text $cells_path $text
+    set sweep_path [file join $env(SIGNOFF_DIR) model_sweep.spice]
+    write_text $sweep_path [model_sweep]
+    lassign [run_line model_line [line_deck line_a $cells_path $sweep_path]] model_sweep model_delay model_levels
+
+    # Transistor line, as line_a runs it
+    lassign [run_line transistor_line [line_deck line_a $env(SIGNOFF_NETLIST) ""]] transistor_sweep transistor_delay transistor_levels
+
+    # Write both curves for the datasheet
+    set frequencies [dict get $model_sweep freq]
+    if {$frequencies ne [dict get $transistor_sweep freq]} {
+        fail "model and transistor sweeps have different frequencies"
+    }
+    set text "frequency_hz gd_model_ps gd_transistor_ps s21_model_db s21_transistor_db\n"
+    foreach f $frequencies model_tau [dict get $model_delay delay] transistor_tau [dict get $transistor_delay delay] \
+            model_s21 [dict get $model_sweep s21] transistor_s21 [dict get $transistor_sweep s21] {
+        append text [format "%.6e %.4f %.4f %.4f %.4f\n" $f [expr {$model_tau * 1e12}] [expr {$transistor_tau * 1e12}] \
+            [group_delay::decibels $model_s21] [group_delay::decibels $transistor_s21]]
+    }
+    write_text [file join $env(SIGNOFF_DIR) model_line.dat] $text
+
+    # Report
+    set model_variation [dict get $model_delay gd_var_ps]
+    set transistor_variation [dict get $transistor_delay gd_var_ps]
+    if {$transistor_variation <= 0} {
+        fail "transistor line variation is not positive ($transistor_variation ps)"
+    }
+    set error_pct [expr {100.0 * abs($model_variation - $transistor_variation) / $transistor_variation}]
+    say [format "finished in %.1f s" [expr {([clock milliseconds] - $start) / 1000.0}]]
+    puts [format "gd_var_a_model_ps = %.4f" $model_variation]
+    puts [format "gd_var_a_ps = %.4f" $transistor_variation]
+    puts [format "gd_var_a_error_pct = %.4f" $error_pct]
+    puts [format "gd_ripple_a_model_ps = %.4f" [dict get $model_delay gd_ripple_ps]]
+    puts [format "gd_ripple_a_ps = %.4f" [dict get $transistor_delay gd_ripple_ps]]
+    puts [format "s21_min_a_model_db = %.4f" [dict get $model_levels s21_min_db]]
+    puts [format "s21_min_a_db = %.4f" [dict get $transistor_levels s21_min_db]]
+    puts [format "s21_spread_a_model_db = %.4f" [dict get $model_levels s21_spread_db]]
+    puts [format "tap_v_sat_mv = %.3f" [expr {1e3 * [dict get $parameters tap_cell v_sat]}]]
+    puts [format "tap_gm_full_scale_ms = %.4f" [expr {1e3 * [model_fit::evaluate \
+        [lmap name {zero bit0 bit1 bit2 bit3} {dict get $parameters tap_cell gm_${name}_p}] \
+        [dict get $parameters tap_cell gm_bend] 15]}]]
 }
 
-# Model line: transistor bias and terminations, model taps and buffers
-set cells_path [file join $env(SIGNOFF_DIR) model_cells.spice]
-set text [model_cells $parameters $osdi_folder]
-append text "\n* transistor cells kept in the model line\n"
-append text [copy_subcircuits $env(SIGNOFF_NETLIST) {bias_tree line_termination}]
-write_text $cells_path $text
-set sweep_path [file join $env(SIGNOFF_DIR) model_sweep.spice]
-write_text $sweep_path [model_sweep]
-lassign [run_line model_line [line_deck $cells_path $sweep_path]] model_sweep model_delay model_levels
-
-# Transistor line, as line_a runs it
-lassign [run_line transistor_line [line_deck $env(SIGNOFF_NETLIST) ""]] transistor_sweep transistor_delay transistor_levels
-
-# Write both curves for the datasheet
-set frequencies [dict get $model_sweep freq]
-if {$frequencies ne [dict get $transistor_sweep freq]} {
-    fail "model and transistor sweeps have different frequencies"
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    main
 }
-set text "frequency_hz gd_model_ps gd_transistor_ps s21_model_db s21_transistor_db\n"
-foreach f $frequencies model_tau [dict get $model_delay delay] transistor_tau [dict get $transistor_delay delay] \
-        model_s21 [dict get $model_sweep s21] transistor_s21 [dict get $transistor_sweep s21] {
-    append text [format "%.6e %.4f %.4f %.4f %.4f\n" $f [expr {$model_tau * 1e12}] [expr {$transistor_tau * 1e12}] \
-        [group_delay::decibels $model_s21] [group_delay::decibels $transistor_s21]]
-}
-write_text [file join $env(SIGNOFF_DIR) model_line.dat] $text
-
-# Report
-set model_variation [dict get $model_delay gd_var_ps]
-set transistor_variation [dict get $transistor_delay gd_var_ps]
-if {$transistor_variation <= 0} {
-    fail "transistor line variation is not positive ($transistor_variation ps)"
-}
-set error_pct [expr {100.0 * abs($model_variation - $transistor_variation) / $transistor_variation}]
-say [format "finished in %.1f s" [expr {([clock milliseconds] - $start) / 1000.0}]]
-puts [format "gd_var_a_model_ps = %.4f" $model_variation]
-puts [format "gd_var_a_ps = %.4f" $transistor_variation]
-puts [format "gd_var_a_error_pct = %.4f" $error_pct]
-puts [format "gd_ripple_a_model_ps = %.4f" [dict get $model_delay gd_ripple_ps]]
-puts [format "gd_ripple_a_ps = %.4f" [dict get $transistor_delay gd_ripple_ps]]
-puts [format "s21_min_a_model_db = %.4f" [dict get $model_levels s21_min_db]]
-puts [format "s21_min_a_db = %.4f" [dict get $transistor_levels s21_min_db]]
-puts [format "s21_spread_a_model_db = %.4f" [dict get $model_levels s21_spread_db]]
-puts [format "tap_v_sat_mv = %.3f" [expr {1e3 * [dict get $parameters tap_cell v_sat]}]]
-puts [format "tap_gm_full_scale_ms = %.4f" [expr {1e3 * [model_fit::evaluate \
-    [lmap name {zero bit0 bit1 bit2 bit3} {dict get $parameters tap_cell gm_${name}_p}] \
-    [dict get $parameters tap_cell gm_bend] 15]}]]

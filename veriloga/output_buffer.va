@@ -12,8 +12,9 @@ module output_buffer(VCC, VSS, INP, INN, RFOUT, VBO, IBIAS);
     parameter real r_term = 48.0 from (0:inf);
     parameter real c_in = 0.0 from [0:inf);
 
-    // differential to single-ended gain and its delay
+    // differential to single-ended gain, compression and delay
     parameter real gain = 1.0;
+    parameter real v_sat = 1.0 from (0:inf);
     parameter real tau_gain = 0.0 from [0:inf);
 
     // Thevenin source at RFOUT
@@ -30,8 +31,8 @@ module output_buffer(VCC, VSS, INP, INN, RFOUT, VBO, IBIAS);
         I(INP, VSS) <+ ddt(c_in * V(INP, VSS));
         I(INN, VSS) <+ ddt(c_in * V(INN, VSS));
 
-        // amplify the difference, then delay it
-        I(drive) <+ V(drive) - gain * V(INP, INN);
+        // amplify and compress the difference, then delay it
+        I(drive) <+ V(drive) - gain * v_sat * tanh(V(INP, INN) / v_sat);
         I(drive) <+ ddt(tau_gain * V(drive));
 
         // drive RFOUT through the output resistance
