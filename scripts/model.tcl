@@ -438,10 +438,10 @@ proc compression_expected {} {
     return $names
 }
 
-# Amplitude of 1 dB compression from measured input and output amplitudes
-proc compression_point {figures input output} {
+# Compression voltage of a tanh fitted to measured input and output amplitudes
+proc compression_voltage {figures input output} {
     global tap_levels
-    set levels {}
+    set amplitudes {}
     set gains {}
     for {set step 0} {$step < [llength $tap_levels]} {incr step} {
         set in [figure $figures ${input}_$step]
@@ -449,10 +449,13 @@ proc compression_point {figures input output} {
         if {$in <= 0 || $out <= 0} {
             fail "compression step $step of $input has no signal"
         }
-        lappend levels [expr {20 * log10($in)}]
+        lappend amplitudes $in
         lappend gains [expr {20 * log10($out / $in)}]
     }
-    return [expr {10 ** ([model_fit::p1db $levels $gains] / 20.0)}]
+    if {[catch {model_fit::fit_tanh $amplitudes $gains} v_sat]} {
+        fail "compression of $output: $v_sat"
+    }
+    return $v_sat
 }
 
 # Fit the tap model
@@ -503,7 +506,7 @@ proc fit_tap {small large} {
     lassign [model_fit::shunt [complex_figure $small yvbb] $omega] g_vbb c_vbb
 
     # Compression of the full-scale tap
-    set v_sat [expr {[compression_point $large tap_in tap_out] / [model_fit::tanh_p1db_ratio]}]
+    set v_sat [compression_voltage $large tap_in tap_out]
 
     set parameters [dict create]
     foreach name {zero bit0 bit1 bit2 bit3} p $fit_p n $fit_n {
@@ -559,7 +562,7 @@ proc fit_input_buffer {small large} {
 
     set r_collector [expr {1.0 / $g_core}]
     set v_collector [figure $small in_collector_v]
-    set v_sat [expr {[compression_point $large in_in in_out] / [model_fit::tanh_p1db_ratio]}]
+    set v_sat [compression_voltage $large in_in in_out]
     return [dict create \
         g_in $g_in c_in [expr {max(0.0, $c_in)}] gm $gm v_sat $v_sat tau_gm $tau \
         i_collector [expr {([figure $small vdd] - $v_collector) / $r_collector}] \
@@ -586,7 +589,7 @@ proc fit_output_buffer {small large} {
     if {$clamped} {
         say "output buffer gain leads its input, delay set to zero"
     }
-    set v_sat [expr {[compression_point $large out_in out_out] / [model_fit::tanh_p1db_ratio]}]
+    set v_sat [compression_voltage $large out_in out_out]
     return [dict create \
         v_sat $v_sat r_term [expr {1.0 / $g_in}] c_in [expr {max(0.0, $c_in)}] gain $gain tau_gain $tau \
         v_out [figure $small out_rfout_v] r_out $r_out c_out $c_out \

@@ -121,56 +121,114 @@ proc model_fit::bit_row {mag} {
     return [list 1.0 [expr {$mag & 1}] [expr {($mag >> 1) & 1}] [expr {($mag >> 2) & 1}] [expr {($mag >> 3) & 1}]]
 }
 
-# Fit gm = g (1 + bend |g|), g = zero + sum of bit terms, to 16 gains of one sign
+# Fit gm = g (1 + bend |g|), g = zero + sum of bit terms, to 16 gains of each sign
 #
 # Returns {zero bit0 bit1 bit2 bit3} for each sign, the bend, and the largest
-# error against the table as a share of the largest gain.
+# error against the table as a share of the largest gain. For each bend tried
+# the bit terms are exact least squares, and the bend itself is searched.
 proc model_fit::code_table {gains_p gains_n} {
     if {[llength $gains_p] != 16 || [llength $gains_n] != 16} {
         error "code table needs 16 gains of each sign"
     }
-    set bend 0.0
-    for {set pass 0} {$pass < 4} {incr pass} {
-        set fits {}
-        foreach gains [list $gains_p $gains_n] {
-            set rows {}
-            set values {}
-            for {set mag 0} {$mag < 16} {incr mag} {
-                set gm [lindex $gains $mag]
-                lappend rows [bit_row $mag]
-                # invert the bend of this pass, using the gain as its own estimate
-                lappend values [expr {$gm / (1.0 + $bend * abs($gm))}]
-            }
-            lappend fits [least_squares $rows $values]
-        }
-
-        # bend from what the straight fit leaves
-        set numerator 0.0
-        set denominator 0.0
-        foreach gains [list $gains_p $gains_n] fit $fits {
-            for {set mag 0} {$mag < 16} {incr mag} {
-                set straight [evaluate_bits $fit $mag]
-                set bent [expr {$straight * abs($straight)}]
-                set numerator [expr {$numerator + $bent * ([lindex $gains $mag] - $straight)}]
-                set denominator [expr {$denominator + $bent * $bent}]
-            }
-        }
-        set bend [expr {$denominator > 0 ? $numerator / $denominator : 0.0}]
-    }
-
     set largest 0.0
-    set worst 0.0
-    foreach gains [list $gains_p $gains_n] fit $fits {
-        for {set mag 0} {$mag < 16} {incr mag} {
-            set model [evaluate $fit $bend $mag]
-            set largest [expr {max($largest, abs([lindex $gains $mag]))}]
-            set worst [expr {max($worst, abs($model - [lindex $gains $mag]))}]
-        }
+    foreach gm [concat $gains_p $gains_n] {
+        set largest [expr {max($largest, abs($gm))}]
     }
     if {$largest == 0.0} {
         error "code table is all zero"
     }
-    return [list [lindex $fits 0] [lindex $fits 1] $bend [expr {$worst / $largest}]]
+
+    # Search the bend over a range where b |g| stays below one half
+    set limit [expr {0.5 / $largest}]
+    set low [expr {-$limit}]
+    set high $limit
+    set golden [expr {(sqrt(5.0) - 1.0) / 2.0}]
+    for {set i 0} {$i < 100} {incr i} {
+        set a [expr {$high - $golden * ($high - $low)}]
+        set b [expr {$low + $golden * ($high - $low)}]
+        if {[lindex [table_fit $gains_p $gains_n $a] 2] < [lindex [table_fit $gains_p $gains_n $b] 2]} {
+            set high $b
+        } else {
+            set low $a
+        }
+    }
+    set bend [expr {0.5 * ($low + $high)}]
+    lassign [table_fit $gains_p $gains_n $bend] fit_p fit_n worst
+    return [list $fit_p $fit_n $bend [expr {$worst / $largest}]]
+}
+
+# Bit terms of both signs for one bend, and their largest error
+proc model_fit::table_fit {gains_p gains_n bend} {
+    set fits {}
+    set worst 0.0
+    foreach gains [list $gains_p $gains_n] {
+        set rows {}
+        set values {}
+        for {set mag 0} {$mag < 16} {incr mag} {
+            lappend rows [bit_row $mag]
+            lappend values [unbend [lindex $gains $mag] $bend]
+        }
+        set fit [least_squares $rows $values]
+        for {set mag 0} {$mag < 16} {incr mag} {
+            set worst [expr {max($worst, abs([evaluate $fit $bend $mag] - [lindex $gains $mag]))}]
+        }
+        lappend fits $fit
+    }
+    return [list {*}$fits $worst]
+}
+
+# Straight gain g whose bent value g (1 + bend |g|) is gm
+proc model_fit::unbend {gm bend} {
+    if {$bend == 0.0 || $gm == 0.0} {
+        return $gm
+    }
+    set root [expr {1.0 + 4.0 * $bend * abs($gm)}]
+    if {$root < 0} {
+        error "bend $bend cannot reach a gain of $gm"
+    }
+    set straight [expr {(sqrt($root) - 1.0) / (2.0 * $bend)}]
+    return [expr {$gm < 0 ? -$straight : $straight}]
+}
+
+# Compression voltage of vsat tanh(x / vsat) fitted to measured gains
+#
+# amplitudes are input peak volts, gains in dB. The small-signal gain is
+# fitted with it, and the largest level must be compressed by 1 dB or more,
+# since a weaker drop leaves vsat unbounded.
+proc model_fit::fit_tanh {amplitudes gains} {
+    if {[llength $amplitudes] != [llength $gains] || [llength $amplitudes] < 3} {
+        error "tanh fit needs three or more levels with a gain each"
+    }
+    if {[lindex $gains 0] - [lindex $gains end] < 1.0} {
+        error "gain falls by only [format %.2f [expr {[lindex $gains 0] - [lindex $gains end]}]] dB up to the largest level"
+    }
+    set low [expr {log([lindex $amplitudes 0] / 10.0)}]
+    set high [expr {log([lindex $amplitudes end] * 10.0)}]
+    set golden [expr {(sqrt(5.0) - 1.0) / 2.0}]
+    for {set i 0} {$i < 80} {incr i} {
+        set a [expr {$high - $golden * ($high - $low)}]
+        set b [expr {$low + $golden * ($high - $low)}]
+        if {[tanh_misfit $amplitudes $gains [expr {exp($a)}]] < [tanh_misfit $amplitudes $gains [expr {exp($b)}]]} {
+            set high $b
+        } else {
+            set low $a
+        }
+    }
+    return [expr {exp(0.5 * ($low + $high))}]
+}
+
+# Squared misfit of measured gains to a tanh of vsat, the small-signal gain fitted
+proc model_fit::tanh_misfit {amplitudes gains v_sat} {
+    set residuals {}
+    foreach amplitude $amplitudes gain $gains {
+        lappend residuals [expr {$gain - 20.0 * log10([tanh_gain [expr {$amplitude / $v_sat}]])}]
+    }
+    set mean [expr {[tcl::mathop::+ {*}$residuals] / [llength $residuals]}]
+    set sum 0.0
+    foreach residual $residuals {
+        set sum [expr {$sum + ($residual - $mean) ** 2}]
+    }
+    return $sum
 }
 
 proc model_fit::evaluate_bits {fit mag} {

@@ -148,7 +148,8 @@ proc read_columns {path} {
             error "$path has a line with [llength $fields] fields: $line"
         }
         foreach field $fields {
-            if {![string is double -strict $field]} {
+            # Tcl reads nan and inf as numbers, so refuse them by name
+            if {![string is double -strict $field] || [regexp -nocase {nan|inf} $field]} {
                 error "$path has a bad number \"$field\""
             }
         }
@@ -160,10 +161,11 @@ proc read_columns {path} {
     return [list $times $first $second]
 }
 
-# Instantaneous frequency from zero crossings, each point averaged over span seconds
+# Instantaneous frequency from rising zero crossings, each point averaged over span seconds
 #
-# Crossings half a period apart each add pi of phase, so the frequency over a
-# window is the count of half periods over twice its duration, placed at its middle.
+# Each rising crossing adds one period, so the frequency over a window is its
+# count of periods over its duration, placed at its middle. Rising crossings
+# alone are taken because an offset moves rising and falling ones apart.
 proc instantaneous_frequency {times values span} {
     set crossings {}
     set mean 0.0
@@ -175,7 +177,7 @@ proc instantaneous_frequency {times values span} {
     set previous [expr {[lindex $values 0] - $mean}]
     foreach time [lrange $times 1 end] value [lrange $values 1 end] {
         set value [expr {$value - $mean}]
-        if {($previous < 0 && $value >= 0) || ($previous >= 0 && $value < 0)} {
+        if {$previous < 0 && $value >= 0} {
             lappend crossings [expr {$previous_time + ($time - $previous_time) * $previous / ($previous - $value)}]
         }
         set previous_time $time
@@ -197,7 +199,7 @@ proc instantaneous_frequency {times values span} {
         if {$stop - $start < 0.5 * $span} {
             continue
         }
-        lappend points [list [expr {0.5 * ($start + $stop)}] [expr {($last - $i) / (2.0 * ($stop - $start))}]]
+        lappend points [list [expr {0.5 * ($start + $stop)}] [expr {($last - $i) / ($stop - $start)}]]
     }
     return $points
 }
@@ -263,8 +265,8 @@ proc record_chirp {out range} {
     write_text $stimulus [chirp_stimulus]
     set folder [run_spice chirp_$range [line_deck $bench $::env(MODEL_CELLS) $stimulus]]
     lassign [read_columns [file join $folder chirp.dat]] times input output
-    set input_points [instantaneous_frequency $times $input 0.5e-9]
-    set output_points [instantaneous_frequency $times $output 0.5e-9]
+    set input_points [instantaneous_frequency $times $input 1e-9]
+    set output_points [instantaneous_frequency $times $output 1e-9]
 
     set text "frequency_hz time_in_ns time_out_ns delay_chirp_ps delay_ac_ps\n"
     set freqs {}
@@ -301,26 +303,33 @@ proc record_chirp {out range} {
     puts [format "ac_gd_var_%s_ps = %.3f" $range [dict get $delay gd_var_ps]]
 }
 
-# Check the arguments and the model run
-if {[llength $argv] != 3 || [lsearch -exact {compression chirp} [lindex $argv 0]] < 0} {
-    fail "usage: tclsh scripts/model_records.tcl compression|chirp MODEL_RUN_FOLDER OUT_FOLDER"
-}
-lassign $argv record run out
-set run [file normalize $run]
-set out [file normalize $out]
-foreach file {header.spice model_cells.spice} {
-    if {![file isfile [file join $run $file]]} {
-        fail "no $file in $run; run the model bench at typical first"
+# Check the arguments and the model run, then make one record
+proc records_main {arguments} {
+    global env
+    if {[llength $arguments] != 3 || [lsearch -exact {compression chirp} [lindex $arguments 0]] < 0} {
+        fail "usage: tclsh scripts/model_records.tcl compression|chirp MODEL_RUN_FOLDER OUT_FOLDER"
+    }
+    lassign $arguments record run out
+    set run [file normalize $run]
+    set out [file normalize $out]
+    foreach file {header.spice model_cells.spice} {
+        if {![file isfile [file join $run $file]]} {
+            fail "no $file in $run; run the model bench at typical first"
+        }
+    }
+    set env(SIGNOFF_HEADER) [file join $run header.spice]
+    set env(MODEL_CELLS) [file join $run model_cells.spice]
+    set env(SIGNOFF_DIR) [file join $out work_$record]
+    file mkdir $env(SIGNOFF_DIR)
+
+    if {$record eq "compression"} {
+        record_compression $out
+    } else {
+        record_chirp $out a
+        record_chirp $out b
     }
 }
-set env(SIGNOFF_HEADER) [file join $run header.spice]
-set env(MODEL_CELLS) [file join $run model_cells.spice]
-set env(SIGNOFF_DIR) [file join $out work_$record]
-file mkdir $env(SIGNOFF_DIR)
 
-if {$record eq "compression"} {
-    record_compression $out
-} else {
-    record_chirp $out a
-    record_chirp $out b
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    records_main $argv
 }

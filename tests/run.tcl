@@ -456,6 +456,115 @@ test banner_names_no_build_path {
     }
 }
 
+puts "model fits and records"
+source [file join $root scripts model_records.tcl]
+
+test code_table_recovers_bits_and_bend {
+    set fit_p {-0.0002 0.0029 0.0058 0.0116 0.0232}
+    set fit_n {0.0003 -0.0030 -0.0057 -0.0117 -0.0231}
+    set bend 0.08
+    set gains_p [lmap mag [lsearch -all [lrepeat 16 x] x] {model_fit::evaluate $fit_p $bend $mag}]
+    set gains_n [lmap mag [lsearch -all [lrepeat 16 x] x] {model_fit::evaluate $fit_n $bend $mag}]
+    lassign [model_fit::code_table $gains_p $gains_n] got_p got_n got_bend worst
+    expect {$worst < 1e-4} "worst error [expr {100 * $worst}] % of full scale"
+    expect {[near $got_bend $bend 0.01]} "bend reads $got_bend, expected $bend"
+    foreach got [concat $got_p $got_n] want [concat $fit_p $fit_n] {
+        expect {[near $got $want 2e-5]} "bit term reads $got, expected $want"
+    }
+}
+
+test code_table_refuses_short_table {
+    expect {[catch {model_fit::code_table [lrepeat 15 0.01] [lrepeat 16 0.01]}]} "took 15 gains"
+}
+
+test lag_splits_gain_and_time {
+    set omega [expr {2 * $pi * 3e9}]
+    foreach gain {-2.5 0.04} {
+        set value [model_fit::cdiv [list $gain 0.0] [list 1.0 [expr {$omega * 3e-12}]]]
+        lassign [model_fit::lag $value $omega] got_gain got_tau clamped
+        expect {[near $got_gain $gain [expr {1e-9 * abs($gain)}]]} "gain reads $got_gain, expected $gain"
+        expect {[near $got_tau 3e-12 1e-18]} "tau reads $got_tau, expected 3 ps"
+        expect {!$clamped} "a lag was clamped"
+    }
+    set lead [model_fit::cmul {2.0 0.0} [list 1.0 [expr {$omega * 3e-12}]]]
+    lassign [model_fit::lag $lead $omega] got_gain got_tau clamped
+    expect {$clamped && $got_tau == 0.0} "a lead was not clamped to zero"
+}
+
+test tanh_gain_small_and_compressed {
+    expect {[near [model_fit::tanh_gain 0.1] [expr {1 - 0.01 / 4}] 1e-4]} "gain at 0.1 reads [model_fit::tanh_gain 0.1]"
+    set ratio [model_fit::tanh_p1db_ratio]
+    expect {[near [model_fit::tanh_gain $ratio] [expr {10 ** (-0.05)}] 1e-9]} "ratio $ratio is not the 1 dB point"
+    expect {$ratio > 0.5 && $ratio < 1.5} "ratio $ratio is out of range"
+}
+
+test tanh_fit_recovers_vsat {
+    set amplitudes {0.010 0.030 0.050 0.065 0.080 0.100 0.130}
+    foreach v_sat {0.05 0.08} {
+        set gains [lmap amplitude $amplitudes {expr {3.0 + 20 * log10([model_fit::tanh_gain [expr {$amplitude / $v_sat}]])}}]
+        set found [model_fit::fit_tanh $amplitudes $gains]
+        expect {abs($found / $v_sat - 1) < 1e-3} "vsat reads $found V, expected $v_sat V"
+    }
+    set flat [lmap amplitude $amplitudes {expr {-0.1 * $amplitude}}]
+    expect {[catch {model_fit::fit_tanh $amplitudes $flat}]} "fitted a gain that does not compress"
+}
+
+test p1db_of_a_known_tanh {
+    set v_sat 0.08
+    set levels {}
+    set gains {}
+    foreach amplitude {0.005 0.02 0.04 0.05 0.055 0.06 0.065 0.07 0.08 0.1} {
+        lappend levels [expr {20 * log10($amplitude)}]
+        lappend gains [expr {20 * log10([model_fit::tanh_gain [expr {$amplitude / $v_sat}]])}]
+    }
+    set found [expr {10 ** ([model_fit::p1db $levels $gains] / 20.0)}]
+    set expected [expr {$v_sat * [model_fit::tanh_p1db_ratio]}]
+    expect {abs($found / $expected - 1) < 0.01} "1 dB point reads $found V, expected $expected V"
+    expect {[catch {model_fit::p1db [lrange $levels 0 3] [lrange $gains 0 3]}]} "found a 1 dB point below it"
+}
+
+# Samples of a linear chirp from f0 at rate, starting at t0
+proc chirp_samples {f0 rate t0 stop step} {
+    global pi
+    set times {}
+    set values {}
+    for {set t 0.0} {$t < $stop} {set t [expr {$t + $step}]} {
+        set x [expr {$t - $t0}]
+        lappend times $t
+        lappend values [expr {$x < 0 ? 0.0 : sin(2 * $pi * ($f0 * $x + 0.5 * $rate * $x * $x))}]
+    }
+    return [list $times $values]
+}
+
+test chirp_delay_of_a_shifted_copy {
+    set rate 1.5e17
+    lassign [chirp_samples 1.5e9 $rate 1e-9 7e-9 2e-12] times input
+    lassign [chirp_samples 1.5e9 $rate 1.3e-9 7e-9 2e-12] - output
+    set input_points [instantaneous_frequency $times $input 1e-9]
+    set output_points [instantaneous_frequency $times $output 1e-9]
+    foreach f {1.8e9 2.0e9 2.2e9} {
+        set delay [expr {[time_at $output_points $f] - [time_at $input_points $f]}]
+        expect {[near $delay 300e-12 2e-12]} "delay at $f Hz reads $delay s, expected 300 ps"
+        set expected_time [expr {1e-9 + ($f - 1.5e9) / $rate}]
+        expect {[near [time_at $input_points $f] $expected_time 5e-12]} "input reaches $f Hz at [time_at $input_points $f] s"
+    }
+    expect {[catch {time_at $input_points 5e9}]} "found a frequency that the chirp never reaches"
+}
+
+test chirp_file_garbled_or_short {
+    set handle [open $scratch/chirp_short.dat w]
+    puts $handle "time v(src) v(load)\n0 0 0\n1e-12 0.1 0.0"
+    close $handle
+    expect {[catch {read_columns $scratch/chirp_short.dat}]} "read a truncated chirp"
+    set handle [open $scratch/chirp_bad.dat w]
+    puts $handle "time v(src) v(load)"
+    for {set i 0} {$i < 2000} {incr i} {
+        puts $handle [expr {$i == 1500 ? "1e-9 nan 0" : "[expr {$i * 1e-12}] 0.1 0.2"}]
+    }
+    close $handle
+    expect {[catch {read_columns $scratch/chirp_bad.dat}]} "read a chirp with nan in it"
+}
+
 file delete -force $scratch
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
