@@ -438,10 +438,10 @@ proc compression_expected {} {
     return $names
 }
 
-# Compression voltage of a tanh fitted to measured input and output amplitudes
+# Compression voltage of the tanh that compresses 1 dB at the same input amplitude
 proc compression_voltage {figures input output} {
     global tap_levels
-    set amplitudes {}
+    set levels {}
     set gains {}
     for {set step 0} {$step < [llength $tap_levels]} {incr step} {
         set in [figure $figures ${input}_$step]
@@ -449,13 +449,13 @@ proc compression_voltage {figures input output} {
         if {$in <= 0 || $out <= 0} {
             fail "compression step $step of $input has no signal"
         }
-        lappend amplitudes $in
+        lappend levels [expr {20 * log10($in)}]
         lappend gains [expr {20 * log10($out / $in)}]
     }
-    if {[catch {model_fit::fit_tanh $amplitudes $gains} v_sat]} {
-        fail "compression of $output: $v_sat"
+    if {[catch {model_fit::p1db $levels $gains} p1db]} {
+        fail "compression of $output: $p1db"
     }
-    return $v_sat
+    return [expr {10 ** ($p1db / 20.0) / [model_fit::tanh_p1db_ratio]}]
 }
 
 # Fit the tap model

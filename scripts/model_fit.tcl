@@ -190,47 +190,6 @@ proc model_fit::unbend {gm bend} {
     return [expr {$gm < 0 ? -$straight : $straight}]
 }
 
-# Compression voltage of vsat tanh(x / vsat) fitted to measured gains
-#
-# amplitudes are input peak volts, gains in dB. The small-signal gain is
-# fitted with it, and the largest level must be compressed by 1 dB or more,
-# since a weaker drop leaves vsat unbounded.
-proc model_fit::fit_tanh {amplitudes gains} {
-    if {[llength $amplitudes] != [llength $gains] || [llength $amplitudes] < 3} {
-        error "tanh fit needs three or more levels with a gain each"
-    }
-    if {[lindex $gains 0] - [lindex $gains end] < 1.0} {
-        error "gain falls by only [format %.2f [expr {[lindex $gains 0] - [lindex $gains end]}]] dB up to the largest level"
-    }
-    set low [expr {log([lindex $amplitudes 0] / 10.0)}]
-    set high [expr {log([lindex $amplitudes end] * 10.0)}]
-    set golden [expr {(sqrt(5.0) - 1.0) / 2.0}]
-    for {set i 0} {$i < 80} {incr i} {
-        set a [expr {$high - $golden * ($high - $low)}]
-        set b [expr {$low + $golden * ($high - $low)}]
-        if {[tanh_misfit $amplitudes $gains [expr {exp($a)}]] < [tanh_misfit $amplitudes $gains [expr {exp($b)}]]} {
-            set high $b
-        } else {
-            set low $a
-        }
-    }
-    return [expr {exp(0.5 * ($low + $high))}]
-}
-
-# Squared misfit of measured gains to a tanh of vsat, the small-signal gain fitted
-proc model_fit::tanh_misfit {amplitudes gains v_sat} {
-    set residuals {}
-    foreach amplitude $amplitudes gain $gains {
-        lappend residuals [expr {$gain - 20.0 * log10([tanh_gain [expr {$amplitude / $v_sat}]])}]
-    }
-    set mean [expr {[tcl::mathop::+ {*}$residuals] / [llength $residuals]}]
-    set sum 0.0
-    foreach residual $residuals {
-        set sum [expr {$sum + ($residual - $mean) ** 2}]
-    }
-    return $sum
-}
-
 proc model_fit::evaluate_bits {fit mag} {
     set sum 0.0
     foreach coefficient $fit x [bit_row $mag] {

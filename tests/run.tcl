@@ -498,17 +498,6 @@ test tanh_gain_small_and_compressed {
     expect {$ratio > 0.5 && $ratio < 1.5} "ratio $ratio is out of range"
 }
 
-test tanh_fit_recovers_vsat {
-    set amplitudes {0.010 0.030 0.050 0.065 0.080 0.100 0.130}
-    foreach v_sat {0.05 0.08} {
-        set gains [lmap amplitude $amplitudes {expr {3.0 + 20 * log10([model_fit::tanh_gain [expr {$amplitude / $v_sat}]])}}]
-        set found [model_fit::fit_tanh $amplitudes $gains]
-        expect {abs($found / $v_sat - 1) < 1e-3} "vsat reads $found V, expected $v_sat V"
-    }
-    set flat [lmap amplitude $amplitudes {expr {-0.1 * $amplitude}}]
-    expect {[catch {model_fit::fit_tanh $amplitudes $flat}]} "fitted a gain that does not compress"
-}
-
 test p1db_of_a_known_tanh {
     set v_sat 0.08
     set levels {}
