@@ -482,3 +482,218 @@ VBB load at ss and 105 C
    The wcs npn13G2 at 105 C draws 86.5 uA of base current from VBB in the ``bias_tree`` bench, against 14 to 53 uA
    at the other crossings, so the VBB source resistance rises to 409 ohm. VBB still holds the tap emitters at
    0.355 V, and no line figure moves.
+
+Model
+-----
+
+The Verilog-A model in ``veriloga/`` has one module for each of ``tap_cell``, ``input_buffer`` and
+``output_buffer``, with the ports of the transistor cells, so the model line is ``ddl_core`` and ``ddl`` with the
+model cells in place of the transistor ones. The bias tree and the line terminations stay transistor cells in the
+model line, and the lumped lines and the testbench are those of ``line_a``.
+
+.. list-table:: Model parameters and where they come from
+   :header-rows: 1
+
+   * - Block
+     - Parameters
+     - Taken from
+   * - ``tap_cell``
+     - ``gm_zero``, ``gm_bit0`` to ``gm_bit3`` for each sign, ``gm_bend``
+     - (OUTP - OUTN)/BASE of all 32 codes at 3 GHz into 25 ohm on each side, divided by the load with the port
+       admittance, then fitted as a sum of bit terms with one quadratic bend
+   * - ``tap_cell``
+     - ``tau_gm``, ``c_feed``
+     - the common phase lag and the code-independent feedthrough of those 32 transconductances
+   * - ``tap_cell``
+     - ``c_base``, ``g_base``, ``c_out``, ``g_out``, ``c_vbb``
+     - port admittances at 3 GHz, OUTP and OUTN driven apart
+   * - ``tap_cell``
+     - ``v_sat``
+     - 1 dB compression point of the full-scale tap at 3 GHz
+   * - ``tap_cell``
+     - ``i_tail``, ``r_bias``, ``v_out``
+     - operating point at zero and full scale
+   * - ``input_buffer``
+     - ``g_in``, ``c_in``, ``gm``, ``tau_gm``, ``r_collector``, ``c_collector``, ``c_couple``, ``v_sat``
+     - input admittance, gain into 48 ohm and output impedance at 3 GHz, output impedance at 100 MHz for the
+       coupling capacitor, 1 dB compression point at 3 GHz
+   * - ``output_buffer``
+     - ``r_term``, ``c_in``, ``gain``, ``tau_gain``, ``r_out``, ``c_out``, ``v_out``, ``v_sat``
+     - input admittance with the inputs driven apart, gain into 50 ohm and output impedance at 3 GHz, 1 dB
+       compression point at 3 GHz
+
+The ``model`` bench runs ``scripts/model.tcl`` at the corner it is given. It characterises the three blocks on the
+transistors through decks that include the corner's models and the bench's netlist, in which the tap cell is the
+extracted one. Each buffer is biased by a bias tree of its own, and the tap takes the tree's VBB. The tap is
+stepped through the codes in one instance. The script fits the parameters, writes them to
+``model_parameters.txt``, compiles the modules with ``openvaf`` and writes ``model_cells.spice``, all in the run
+folder. It then runs ``line_a`` twice, once with the model cells and its S-parameter sweep replaced by one that
+probes no transistor node, and once as it is, and reads both sweeps with ``scripts/group_delay.tcl``. It writes
+``model_line.dat`` (frequency, group delay and S21 of both lines) for the datasheet, and exits non-zero when a
+simulation reports an error or a figure is missing. You run it with
+``signoff sim signoff/ddl.toml model --corner typical``.
+
+The figures below are from ``signoff sim signoff/ddl.toml model --corner typical,slow,fast --samples 0`` on commit
+e775e15. The transistor line is extracted (tap cell), and the model line is model blocks with the schematic bias
+tree and terminations.
+
+.. list-table:: Model against the transistors, Range A
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+     - Unit
+   * - Group-delay variation, model
+     - 407.75
+     - 429.21
+     - 370.28
+     - ps
+   * - Group-delay variation, transistors
+     - 401.99
+     - 429.16
+     - 372.06
+     - ps
+   * - Difference (``model_agreement_a``, 8 % at most)
+     - 1.43
+     - 0.01
+     - 0.48
+     - %
+   * - Ripple, model and transistors
+     - 9.3 and 13.1
+     - 15.8 and 14.2
+     - 12.2 and 16.6
+     - ps
+   * - S21 minimum, model and transistors
+     - -0.39 and -0.74
+     - 0.30 and -0.30
+     - -1.99 and -2.23
+     - dB
+   * - Run time (one thread)
+     - 53
+     - 49
+     - 68
+     - s
+
+About a third of the run time is the transistor line, a quarter the 32 tap codes and a third the compression
+transient. The model's own Range A variation is held to 340 to 460 ps by the project's row
+``model_gd_variation_a``.
+
+Model line without signal
+   The first model line read 560 ps of variation, 618 ps of ripple and -32 dB of S21. A tap model alone, driven on
+   BASE, gave OUTP and OUTN that were not in antiphase, and the common part went away with ``c_out`` at zero. The
+   port charges had been written as ``c_out * ddt(V(OUTP, VSS))`` in the same contribution as the output
+   conductance. Written as ``ddt(c_out * V(OUTP, VSS))``, each in a contribution of its own, the outputs are in
+   antiphase and the model line reads 410.6 ps against 402.0 ps. Every charge in the three modules is written that
+   way.
+
+Tap codes in one circuit
+   The first tap deck placed 32 extracted tap cells in one circuit, each with its own code. Its operating point
+   took 59 s and the whole deck 5 minutes. The deck now steps one instance through the codes. Every operating
+   point of the extracted cell went through gmin stepping, so the deck sets ``noopiter``, and it solves the
+   operating point alone only at zero and full scale, because each AC analysis finds its own. The deck takes 11 to
+   22 s.
+
+Output buffer compression
+   With a linear output buffer the model line read an input 1 dB compression of -11.5 dBm at 3 GHz, against
+   -12.8 dBm from the ``compression`` bench on the transistors. The output pair, with 2 ohm between its emitters
+   and 3 mA tails, compresses 1 dB at 84 mV peak between its inputs at typical, against 57 mV peak on the base of
+   the full-scale tap. The output buffer model got its own tanh, and the model line now reads -13.1 dBm.
+
+Compression fitted over all levels
+   A least-squares tanh fit over all seven levels gave the tap a ``v_sat`` of 77.8 mV at typical, 2.5 % below the
+   79.8 mV that matches its 1 dB point, because the blocks do not compress exactly like a tanh. The model line
+   then read -13.5 dBm at 3 GHz. Each ``v_sat`` now matches its block's 1 dB point.
+
+Fits found short by their tests
+   The tests of ``tests/run.tcl`` found the alternating fit of the tap bend 0.05 % of full scale off a known table,
+   so the bend is searched, with exact least squares of the bit terms for each bend tried. They also found that
+   counting both rising and falling zero crossings of a chirp read a 300 ps shift as 345 ps when the signal had an
+   offset, so the chirp frequency is taken from rising crossings alone.
+
+Planted fault
+   ``tests/faults/dac_msb_half_width.patch`` sizes the side A half units of MAG bit 3 (``MSINKA3``) at 27 um in
+   the schematic and in the layout script, so LVS still matches. Side A of bit 3 then sinks 0.4 mA where side B
+   sinks 0.8 mA. Run on a patched copy (``make netlists layout``, then ``signoff sim signoff/ddl.toml model
+   --corner typical,slow,fast --samples 0``), the model line reads 475.5, 527.8 and 385.1 ps at typical, slow and
+   fast, against 475.6, 531.7 and 391.9 ps on the transistors, so ``model_gd_variation_a`` is missed at typical and
+   slow while the model still agrees with the transistors (1.7 % at most). The fault entry holds that row.
+
+Model records
+-------------
+
+These records run the model line at typical and are too long for CI. ``make model-compression`` and ``make chirp``
+first run the ``model`` bench at typical into ``build/records/model``, then run ``scripts/model_records.tcl`` on its
+model cells and write their sweeps to ``build/records``. The figures below are from the run of commit e775e15.
+
+Input compression across the band
+   ``make model-compression`` steps a tone from -30 to -5 dBm available power in ten 4 ns steps through Range A at
+   seven frequencies, with the ``compression`` bench's 30 ps edges and 50 ohm source, and finds the input 1 dB
+   compression point against the gain of the smallest step. ``build/records/compression_band.dat`` has the
+   frequency, the small-signal gain and the compression point.
+
+   .. list-table:: Input 1 dB compression of the model line, Range A, typical
+      :header-rows: 1
+
+      * - Frequency (GHz)
+        - 1.5
+        - 2.0
+        - 2.5
+        - 3.0
+        - 3.5
+        - 4.0
+        - 4.5
+      * - Input 1 dB compression (dBm)
+        - -13.71
+        - -13.57
+        - -13.36
+        - -13.09
+        - -12.85
+        - -12.43
+        - -12.37
+
+   The ``compression`` bench on the extracted line reads -12.76 dBm at 3 GHz
+   (``signoff sim signoff/ddl.toml compression --corner typical``, same commit), so the model reads 0.33 dB low
+   there. The stretch row (-12 dBm) is missed across the whole band in the model, by the most at 1.5 GHz. Other
+   frequencies were not run on the transistors.
+
+Chirp through both ranges
+   ``make chirp`` drives each range with a 20 ns linear chirp from 1.5 to 4.5 GHz at -25 dBm available power, with
+   1 ns raised-cosine ends. The instantaneous frequency of the source and of the output is counted from rising
+   zero crossings over 1 ns windows, and the delay at each frequency is the time at which the output reaches it
+   less the time at which the source did. The same model line's S-parameter sweep gives the group delay that it
+   is compared with. Both are fitted from 1.7 to 4.3 GHz, inside the chirp's ends, and the slope is scaled to the
+   3 GHz span. ``build/records/chirp_a.dat`` and ``chirp_b.dat`` have the frequency, both crossing times, the chirp
+   delay and the group delay.
+
+   .. list-table:: Chirp delay against the group delay of the model line, typical
+      :header-rows: 1
+
+      * - Figure
+        - Range A
+        - Range B
+        - Unit
+      * - Variation from the chirp, 1.7 to 4.3 GHz
+        - 425.5
+        - 208.7
+        - ps
+      * - Variation from the group delay, 1.7 to 4.3 GHz
+        - 424.6
+        - 213.3
+        - ps
+      * - Mean difference, chirp less group delay
+        - -1.3
+        - -1.8
+        - ps
+      * - Rms difference about that mean
+        - 3.7
+        - 2.5
+        - ps
+      * - Variation from the group delay, 1.5 to 4.5 GHz
+        - 407.7
+        - 200.1
+        - ps
+
+   The up-chirp leaves the line stretched by the variation, and the delay that a radar would read from it follows
+   the group delay within 4 ps rms in both ranges. The chirp was not run on the transistors.
