@@ -16,7 +16,7 @@ GENERATED_FILES := $(patsubst %,data/tap_gain_%.tsv,$(CORNERS)) data/weights.tsv
 	benches/weights_range_a.spice benches/weights_range_b.spice rtl/weight_defaults.svh
 
 .PHONY: all netlists weights tap-table regenerate sim crossed test unit signoff layout layout-png clean
-.PHONY: model-typical model-compression chirp
+.PHONY: model-typical model-compression compression-band-transistors chirp
 
 all: netlists tap-table weights
 
@@ -74,6 +74,10 @@ model-typical: netlists layout
 # input 1 dB compression of the model line across the band, into build/records/compression_band.dat
 model-compression: model-typical
 	$(RECORD_INIT) tclsh scripts/model_records.tcl compression $(MODEL_RUN) $(RECORDS)
+
+# the same compression on the transistor line at 1.5, 3.0 and 4.5 GHz, about 15 minutes
+compression-band-transistors: model-typical
+	$(RECORD_INIT) tclsh scripts/model_records.tcl compression-transistors $(MODEL_RUN) $(RECORDS)
 
 # 20 ns chirp through both ranges of the model line, into build/records/chirp_a.dat and chirp_b.dat
 chirp: model-typical

@@ -49,39 +49,33 @@ proc check_log {name log} {
 # ngspice -b exits 0 after many errors, so its log is also searched for them,
 # and every name in expected must be printed once with a finite number.
 proc run_deck {name text expected} {
-    global env
-    set folder [file join $env(SIGNOFF_DIR) $name]
-    file mkdir $folder
-    set deck [file join $folder $name.sp]
-    write_text $deck $text
+    set folder [run_spice $name $text]
     set log [file join $folder $name.log]
-    say "running $name"
-    set begin [clock milliseconds]
-    set status [catch {exec sh -c "cd '$folder' && exec ngspice -b '$deck' > '$log' 2> '$log.err' < /dev/null"} message]
-    if {$status} {
-        fail "ngspice failed on $name ($message), see $log"
-    }
-    check_log $name $log
-    say [format "%s took %.1f s" $name [expr {([clock milliseconds] - $begin) / 1000.0}]]
-    set output [read_text $log]
-    set figures [dict create]
-    foreach line [split $output \n] {
-        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> key value]} {
-            if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
-                fail "$name printed $key without a number (\"$value\"), see $log"
-            }
-            if {[dict exists $figures $key]} {
-                fail "$name printed $key twice, see $log"
-            }
-            dict set figures $key [expr {double($value)}]
-        }
-    }
+    set figures [read_figures $log]
     foreach key $expected {
         if {![dict exists $figures $key]} {
             fail "$name did not print $key, see $log"
         }
     }
     return [list $figures $folder]
+}
+
+# Figures that a deck echoed as name = number, each once
+proc read_figures {log} {
+    set figures [dict create]
+    foreach line [split [read_text $log] \n] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> key value]} {
+            # Tcl reads nan and inf as numbers, so refuse them by name
+            if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+                fail "$log has $key without a number (\"$value\")"
+            }
+            if {[dict exists $figures $key]} {
+                fail "$log has $key twice"
+            }
+            dict set figures $key [expr {double($value)}]
+        }
+    }
+    return $figures
 }
 
 proc figure {figures key} {

@@ -8,6 +8,7 @@ set pi [expr {acos(-1.0)}]
 # Stepped-tone levels, available power in dBm, one level each 4 ns
 set power_levels {-30 -24 -20 -17 -15 -13 -11 -9 -7 -5}
 set record_frequencies {1.5e9 2.0e9 2.5e9 3.0e9 3.5e9 4.0e9 4.5e9}
+set check_frequencies {1.5e9 3.0e9 4.5e9}
 
 # Chirp: 1.5 to 4.5 GHz in 20 ns, 1 ns raised-cosine ends, -25 dBm available
 set chirp_start 1.5e9
@@ -60,16 +61,27 @@ proc compression_stimulus {frequency} {
     return $text
 }
 
-# Input 1 dB compression against frequency, Range A
-proc record_compression {out} {
-    global power_levels record_frequencies
+# Input 1 dB compression against frequency, Range A, on the model cells or the transistors
+#
+# The transistor line takes minutes a frequency, so it runs at the band edges and the centre only.
+proc record_compression {out view} {
+    global power_levels record_frequencies check_frequencies
+    if {$view eq "model"} {
+        set frequencies $record_frequencies
+        set cells $::env(MODEL_CELLS)
+        set suffix ""
+    } else {
+        set frequencies $check_frequencies
+        set cells $::env(TRANSISTOR_CELLS)
+        set suffix _transistors
+    }
     set rows {}
     set worst {}
-    foreach frequency $record_frequencies {
-        set name compression_[format %.0f [expr {$frequency / 1e8}]]
+    foreach frequency $frequencies {
+        set name compression_[format %.0f [expr {$frequency / 1e8}]]$suffix
         set stimulus [file join $::env(SIGNOFF_DIR) $name.spice]
         write_text $stimulus [compression_stimulus $frequency]
-        set folder [run_spice $name [line_deck line_a $::env(MODEL_CELLS) $stimulus]]
+        set folder [run_spice $name [line_deck line_a $cells $stimulus]]
         set figures [read_figures [file join $folder $name.log]]
         set gains {}
         for {set step 0} {$step < [llength $power_levels]} {incr step} {
@@ -82,7 +94,7 @@ proc record_compression {out} {
         }
         set p1db [model_fit::p1db $power_levels $gains]
         lappend rows [list $frequency [lindex $gains 0] $p1db]
-        puts [format "input_p1db_%s_dbm = %.3f" [format %.1fg [expr {$frequency / 1e9}]] $p1db]
+        puts [format "input_p1db_%s%s_dbm = %.3f" [format %.1fg [expr {$frequency / 1e9}]] $suffix $p1db]
         if {$worst eq "" || $p1db < [lindex $worst 1]} {
             set worst [list $frequency $p1db]
         }
@@ -92,25 +104,11 @@ proc record_compression {out} {
     foreach row $rows {
         append text [format "%.6e %.4f %.4f\n" {*}$row]
     }
-    set path [file join $out compression_band.dat]
+    set path [file join $out compression_band$suffix.dat]
     write_text $path $text
     say "wrote $path"
-    puts [format "input_p1db_band_min_dbm = %.3f" [lindex $worst 1]]
-    puts [format "input_p1db_band_min_ghz = %.2f" [expr {[lindex $worst 0] / 1e9}]]
-}
-
-# Figures that a deck echoed as name = number
-proc read_figures {log} {
-    set figures [dict create]
-    foreach line [split [read_text $log] \n] {
-        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> key value]} {
-            if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
-                fail "$log has $key without a number (\"$value\")"
-            }
-            dict set figures $key [expr {double($value)}]
-        }
-    }
-    return $figures
+    puts [format "input_p1db_band_min%s_dbm = %.3f" $suffix [lindex $worst 1]]
+    puts [format "input_p1db_band_min%s_ghz = %.2f" $suffix [expr {[lindex $worst 0] / 1e9}]]
 }
 
 # Linear chirp through the model line, both ports written out
@@ -306,24 +304,27 @@ proc record_chirp {out range} {
 # Check the arguments and the model run, then make one record
 proc records_main {arguments} {
     global env
-    if {[llength $arguments] != 3 || [lsearch -exact {compression chirp} [lindex $arguments 0]] < 0} {
-        fail "usage: tclsh scripts/model_records.tcl compression|chirp MODEL_RUN_FOLDER OUT_FOLDER"
+    if {[llength $arguments] != 3 || [lsearch -exact {compression compression-transistors chirp} [lindex $arguments 0]] < 0} {
+        fail "usage: tclsh scripts/model_records.tcl compression|compression-transistors|chirp MODEL_RUN_FOLDER OUT_FOLDER"
     }
     lassign $arguments record run out
     set run [file normalize $run]
     set out [file normalize $out]
-    foreach file {header.spice model_cells.spice} {
+    foreach file {header.spice model_cells.spice cells.spice} {
         if {![file isfile [file join $run $file]]} {
             fail "no $file in $run; run the model bench at typical first"
         }
     }
     set env(SIGNOFF_HEADER) [file join $run header.spice]
     set env(MODEL_CELLS) [file join $run model_cells.spice]
+    set env(TRANSISTOR_CELLS) [file join $run cells.spice]
     set env(SIGNOFF_DIR) [file join $out work_$record]
     file mkdir $env(SIGNOFF_DIR)
 
     if {$record eq "compression"} {
-        record_compression $out
+        record_compression $out model
+    } elseif {$record eq "compression-transistors"} {
+        record_compression $out transistors
     } else {
         record_chirp $out a
         record_chirp $out b
