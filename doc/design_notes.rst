@@ -576,7 +576,9 @@ tree and terminations.
      - 68
      - s
 
-About a third of the run time is the transistor line, a quarter the 32 tap codes and a third the compression
+With the typical parameters the operating point of the model line is within 25 mV of the transistor line at
+RFIN, the base line, VBB, the collector lines and RFOUT. The buffers' own supply currents are not modelled, so the
+model line draws 33 mA from VCC against 53 mA. About a third of the run time is the transistor line, a quarter the 32 tap codes and a third the compression
 transient. The model's own Range A variation is held to 340 to 460 ps by the project's row
 ``model_gd_variation_a``.
 
@@ -644,7 +646,7 @@ Input compression across the band
         - 3.5
         - 4.0
         - 4.5
-      * - Input 1 dB compression (dBm)
+      * - Model (dBm)
         - -13.71
         - -13.57
         - -13.36
@@ -652,11 +654,22 @@ Input compression across the band
         - -12.85
         - -12.43
         - -12.37
+      * - Transistors, extracted tap cell (dBm)
+        - -13.27
+        -
+        -
+        - -12.67
+        -
+        -
+        - -11.59
 
-   The ``compression`` bench on the extracted line reads -12.76 dBm at 3 GHz
-   (``signoff sim signoff/ddl.toml compression --corner typical``, same commit), so the model reads 0.33 dB low
-   there. The stretch row (-12 dBm) is missed across the whole band in the model, by the most at 1.5 GHz. Other
-   frequencies were not run on the transistors.
+   ``make compression-band-transistors`` runs the same steps on the transistor line at the band edges and the
+   centre into ``build/records/compression_band_transistors.dat``, in about 15 minutes. The model reads 0.44, 0.41
+   and 0.78 dB low at 1.5, 3.0 and 4.5 GHz, and it follows the transistors' rise of about 1.7 dB across the band.
+   At 4.5 GHz the model's small-signal gain is 0.6 dB above the transistors' (-0.75 against -1.35 dB). The
+   ``compression`` bench, with its coarser steps, reads -12.76 dBm at 3 GHz on the transistors
+   (``signoff sim signoff/ddl.toml compression --corner typical``, same commit). On the transistors the stretch row
+   (-12 dBm) is missed at 1.5 and 3.0 GHz and met at 4.5 GHz, and in the model it is missed across the band.
 
 Chirp through both ranges
    ``make chirp`` drives each range with a 20 ns linear chirp from 1.5 to 4.5 GHz at -25 dBm available power, with
