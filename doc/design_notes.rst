@@ -664,11 +664,12 @@ Input compression across the band
         - -11.59
 
    ``make compression-band-transistors`` runs the same steps on the transistor line at the band edges and the
-   centre into ``build/records/compression_band_transistors.dat``, in about 15 minutes. The model reads 0.44, 0.41
+   centre into ``build/records/compression_band_transistors.dat``, in about 15 minutes (run on commit 3159252).
+   The model reads 0.44, 0.41
    and 0.78 dB low at 1.5, 3.0 and 4.5 GHz, and it follows the transistors' rise of about 1.7 dB across the band.
    At 4.5 GHz the model's small-signal gain is 0.6 dB above the transistors' (-0.75 against -1.35 dB). The
    ``compression`` bench, with its coarser steps, reads -12.76 dBm at 3 GHz on the transistors
-   (``signoff sim signoff/ddl.toml compression --corner typical``, same commit). On the transistors the stretch row
+   (``signoff sim signoff/ddl.toml compression --corner typical`` on the same circuit). On the transistors the stretch row
    (-12 dBm) is missed at 1.5 and 3.0 GHz and met at 4.5 GHz, and in the model it is missed across the band.
 
 Chirp through both ranges
