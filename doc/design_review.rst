@@ -6,8 +6,9 @@ requirements and the plan. They worked concrete cases through it by reading and 
 cards, and reported only faults they could show with a failing case. A second reading of the plan and the
 specification added the cases C1 and C2. The first circuit was then read as at a design review (netlists, benches,
 sweeps at each corner, 20-sample mismatch runs at slow and fast, and runs that set one corner parameter back to
-typical), which added the cases D1 to D5. The table keeps each finding with its fix and the test or run that covers
-it. No limit of the specification was eased.
+typical), which added the cases D1 to D5. Building the weight bank into the line benches and the Verilog-A model
+added E1 to E4. The table keeps each finding with its fix and the test or run that covers it. No limit of the
+specification was eased.
 
 .. list-table::
    :header-rows: 1
@@ -134,3 +135,37 @@ it. No limit of the specification was eased.
        8 cores.
      - Run times in the CI log. ``.ci/run`` on commit b584fda, in a fresh clone on 8 cores with the extracted line,
        took 19 min 20 s (98 CPU-minutes). The ``stability`` bench at the fast corner is the longest single run.
+   * - E1
+     - d_cosim starts its outputs at 0 and moves them only as a transient advances Icarus, so an .ac bench that
+       co-simulates the bank sees every code pin at 0 in its operating point. The .op also warns that Icarus has no
+       ports, which voids the run.
+     - Would run the .ac line on zero codes
+     - ``line_a`` and ``line_b`` run the bank RTL out of reset in Icarus at their RANGE level
+       (``benches/weight_bank_levels.sv``) and set the code pin sources from its outputs. Each prints
+       ``code_pin_errors``, the pins more than 50 mV from the bank's levels at the operating point plus any unknown
+       bit.
+     - Rows ``bank_codes_a`` and ``bank_codes_b`` at every corner. The model bench's two lines take the same codes.
+   * - E2
+     - The ngspice Icarus shim passes at most 32 bits a port and maps each XSPICE vector onto the ports most
+       significant bit first. A 45-bit input port hung the transient, and a descending bus would reverse every
+       code.
+     - Hangs the burst bench, or reverses the taps
+     - The co-simulation wrapper has five ascending ports of at most 32 bits, compiled with ``-s`` because the shim
+       takes the first top-level module.
+     - Row ``bank_codes_burst``, which compares the co-simulated pins with the bank's levels from Icarus alone,
+       before the first burst and at the end of every ``burst`` run.
+   * - E3
+     - With the bank in the burst bench the code pins step from 0 to the reset codes at time zero, and the step
+       response at RFOUT fell inside the first energy window, which read arrival_diff_ps as 518 ps.
+     - Would misread the burst rows
+     - The bursts start at 2.5 and 8.0 ns and the first window opens at 2 ns.
+     - ``burst`` at every corner. At typical it reads 269.7 ps, against 268.8 ps with the former code files.
+   * - E4
+     - In the first Verilog-A tap model the port charges were written as ``c * ddt(V)`` in the same contribution
+       as a conductance, and OpenVAF gave uneven OUTP and OUTN currents. The first model line read 560 ps with S21
+       at -32 dB.
+     - Model disagrees with the transistors
+     - Every charge is written as ``ddt(c * V)`` in a contribution of its own.
+     - Row ``model_agreement_a`` at every corner (1.43, 0.01 and 0.48 % at typical, slow and fast in
+       ``signoff sim signoff/ddl.toml model``) and the model's own row ``model_gd_variation_a``. The planted fault
+       ``dac_msb_half_width`` (half the side-A units of MAG bit 3 drawn at half width) fails that row.
