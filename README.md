@@ -2,7 +2,10 @@
 
 nuthatch-taps is a programmable analog dispersive delay line on IHP SG13G2 for the radar and spectral front end of a
 sensor chip. It gives 400 ps of linear group-delay variation from 1.5 to 4.5 GHz (Range A), or half that slope
-(Range B), selected by the weight codes.
+(Range B), selected by the RANGE pin of its weight bank.
+
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), is the user guide: pins, operating conditions, programming
+the weights, the electrical characteristics over the corners and the curves of each view.
 
 The line is a backward-wave transversal filter. An npn13G2 input pair drives a lumped 50 ohm base line from its
 collector, which is terminated in 48 ohm so that a wave returning from the line is absorbed. Eight tap cells with
@@ -132,17 +135,21 @@ In SPICE the buses are flattened to SIGN0 to SIGN7 and MAG0 to MAG31. The synthe
 | `xschem/` | leaf cells: `input_buffer`, `tap_cell`, `line_termination`, `output_buffer`, `bias_tree` (`tap_cell` is also drawn) |
 | `spice/` | hand-written levels above them: `inductor.spice`, `ddl_core.spice`, `ddl.spice` |
 | `benches/` | ngspice testbenches, one for each figure of the specification and one for each block |
-| `scripts/` | netlisting, weight synthesis (`weights.tcl`), group-delay measurement (`group_delay.tcl`), tap gain table, the tap cell layout (`tap_cell_layout.tcl`) and its picture, crossed-corner runs (`crossed.tcl`) |
+| `scripts/` | netlisting, weight synthesis (`weights.tcl`), group-delay measurement (`group_delay.tcl`), tap gain table, the tap cell layout (`tap_cell_layout.tcl`) and its picture, crossed-corner runs (`crossed.tcl`), the model bench and records (`model.tcl`, `model_records.tcl`), the weight bank's benches and flow (`logic_bench.tcl`, `flow.tcl`), the datasheet curves and table (`plots.tcl`, `datasheet_table.tcl`) |
 | `data/` | generated tap gain tables (one for each corner) and weight codes |
-| `rtl/` | generated reset codes of the weight bank |
+| `rtl/` | the weight bank (`weight_bank.sv`) and its generated reset codes |
+| `veriloga/` | Verilog-A model of `tap_cell`, `input_buffer` and `output_buffer` for OpenVAF |
+| `flow/` | OpenROAD flow settings and constraints of the weight bank |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | tests of the scripts, their inputs, and the planted faults |
-| `doc/` | design review and design notes |
+| `doc/` | datasheet with its generated table and curves (`plots/`), design review and design notes |
 
 ## Tools
 
 The project needs the chip tools of its machine: ngspice 45, xschem, Magic, KLayout with its Python module (found
-through `$PYTHON_EXE`), tclsh 8.6 with tcllib, make, and the IHP SG13G2 kit under `$PDK_ROOT`. It also needs `signoff`, the sign-off command, which judges the benches' figures against the
+through `$PYTHON_EXE`), tclsh 8.6 with tcllib, make, Icarus Verilog 13 (with the ngspice shim `ivlng` for
+d_cosim), OpenVAF, Yosys and OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, and the IHP SG13G2 kit
+under `$PDK_ROOT`. `make plots` installs Debian's gnuplot-nox when gnuplot is missing. It also needs `signoff`, the sign-off command, which judges the benches' figures against the
 specification's limits at the typical, slow and fast corners and with fixed-seed mismatch. Only a last line of
 SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`, which CI prints.
@@ -161,7 +168,12 @@ extracted tap cell over all 32 codes at the typical, slow and fast corners and w
 writes the bench codes, `weights.tsv` and `weight_defaults.svh` under `build/generated/`). The generated files are
 committed. The `rebuilt` check of `signoff run` fails when a file built under `build/generated/` differs from its
 committed copy. After a change that moves them on purpose, `make regenerate` builds them and copies them into
-place. `make crossed` runs the block benches and the line benches at seven crossings of process, supply,
+place. `make logic` runs the weight bank's self-checking testbench and reset test in Icarus, and `make flow`
+takes the bank through the OpenROAD flow at the slow and fast corners. `make plots` and `make datasheet-table`
+draw the datasheet's curves and table from a sign-off run (`RUNS=build/signoff/ddl` by default). The model
+records run the Verilog-A model line at typical: `make model-compression` (input compression across the band),
+`make chirp` (a 20 ns chirp through both ranges) and `make compression-band-transistors` (the transistor line at
+three frequencies, about 15 minutes). `make crossed` runs the block benches and the line benches at seven crossings of process, supply,
 temperature and passives that CI does not run, as described under "Crossed corners" in the design notes.
 
 A single bench can be run at one corner while you work on it:
