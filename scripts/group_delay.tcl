@@ -9,50 +9,65 @@ namespace eval group_delay {
     variable pi [expr {acos(-1.0)}]
 }
 
-# Read an ngspice wrdata file (wr_singlescale, wr_vecnames) of a two-port sweep
-proc group_delay::read_sweep {path} {
-    variable header
+# Read a whitespace table whose first line is an exact header
+proc group_delay::read_columns {path header {min_rows 2} {what file}} {
+    set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 
     if {![file isfile $path]} {
-        error "no sweep file $path"
+        error "no $what $path"
     }
     set handle [open $path]
     set text [string trimright [read $handle]]
     close $handle
     if {$text eq ""} {
-        error "sweep file $path is empty"
+        error "$what $path is empty"
     }
 
     set lines [split $text \n]
     set names [regexp -all -inline {\S+} [lindex $lines 0]]
     if {$names ne $header} {
-        error "sweep file $path has header \"[join $names]\", expected \"$header\""
-    }
-    if {[llength $lines] < 2} {
-        error "sweep file $path has a header and no data"
+        error "$what $path has header \"[join $names]\", expected \"$header\""
     }
 
-    set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
-    set columns {freq s11 s21 s12 s22}
-    foreach column $columns {
-        set sweep($column) {}
-    }
+    set width [llength $header]
+    set rows {}
     set row 1
     foreach line [lrange $lines 1 end] {
         incr row
         set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 9} {
-            error "sweep file $path line $row has [llength $fields] fields, expected 9"
+        if {[llength $fields] != $width} {
+            error "$what $path line $row has [llength $fields] fields, expected $width"
         }
         foreach field $fields {
             if {![regexp $number $field] || !(abs(double($field)) < 1e300)} {
-                error "sweep file $path line $row has a bad number \"$field\""
+                error "$what $path line $row has a bad number \"$field\""
             }
         }
-        lappend sweep(freq) [expr {double([lindex $fields 0])}]
+        set values [lmap field $fields {expr {double($field)}}]
+        if {[llength $rows] && !([lindex $values 0] > [lindex $rows end 0])} {
+            error "$what $path line $row: [lindex $header 0] is not rising"
+        }
+        lappend rows $values
+    }
+    if {[llength $rows] < $min_rows} {
+        error "$what $path has [llength $rows] rows, at least $min_rows are needed"
+    }
+    return $rows
+}
+
+# Read an ngspice wrdata file (wr_singlescale, wr_vecnames) of a two-port sweep
+proc group_delay::read_sweep {path} {
+    variable header
+
+    set rows [read_columns $path $header 1 "sweep file"]
+    set columns {freq s11 s21 s12 s22}
+    foreach column $columns {
+        set sweep($column) {}
+    }
+    foreach fields $rows {
+        lappend sweep(freq) [lindex $fields 0]
         foreach column {s11 s21 s12 s22} first {1 3 5 7} {
-            lappend sweep($column) [list [expr {double([lindex $fields $first])}] \
-                [expr {double([lindex $fields [expr {$first + 1}]])}]]
+            lappend sweep($column) [list [lindex $fields $first] [lindex $fields [expr {$first + 1}]]]
         }
     }
 

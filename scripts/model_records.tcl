@@ -129,29 +129,13 @@ proc chirp_stimulus {} {
     return $text
 }
 
-# Read time and two columns from wrdata
+# Read time and two columns from wrdata, thousands of rows for a chirp
 proc read_columns {path} {
-    set handle [open $path]
-    set lines [split [string trim [read $handle]] \n]
-    close $handle
-    if {[llength $lines] < 1000} {
-        error "$path has [llength $lines] lines, a chirp needs thousands"
-    }
     set times {}
     set first {}
     set second {}
-    foreach line [lrange $lines 1 end] {
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 3} {
-            error "$path has a line with [llength $fields] fields: $line"
-        }
-        foreach field $fields {
-            # Tcl reads nan and inf as numbers, so refuse them by name
-            if {![string is double -strict $field] || [regexp -nocase {nan|inf} $field]} {
-                error "$path has a bad number \"$field\""
-            }
-        }
-        lassign $fields time a b
+    foreach row [group_delay::read_columns $path {time v(src) v(load)} 1000] {
+        lassign $row time a b
         lappend times $time
         lappend first $a
         lappend second $b

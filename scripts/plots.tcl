@@ -7,57 +7,10 @@ namespace eval plots {
     variable corners {typical slow fast}
     variable ranges {a b}
     variable figures {group_delay sparameters burst tap_gain model}
-    variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
     variable burst_header {time v(slewed) v(load)}
     variable model_header {frequency_hz gd_model_ps gd_transistor_ps s21_model_db s21_transistor_db}
     variable colours {typical "#1f4e9a" slow "#2e8b57" fast "#c0392b"}
     variable terminal {set terminal pngcairo size 640,400 font "sans,10" noenhanced}
-}
-
-# Read a whitespace table whose first line is an exact header
-proc plots::read_columns {path header {min_rows 2}} {
-    variable number
-
-    if {![file isfile $path]} {
-        error "no file $path"
-    }
-    set handle [open $path]
-    set text [string trimright [read $handle]]
-    close $handle
-    if {$text eq ""} {
-        error "$path is empty"
-    }
-
-    set lines [split $text \n]
-    set names [regexp -all -inline {\S+} [lindex $lines 0]]
-    if {$names ne $header} {
-        error "$path has header \"[join $names]\", expected \"$header\""
-    }
-
-    set width [llength $header]
-    set rows {}
-    set row 1
-    foreach line [lrange $lines 1 end] {
-        incr row
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != $width} {
-            error "$path line $row has [llength $fields] fields, expected $width"
-        }
-        foreach field $fields {
-            if {![regexp $number $field] || !(abs(double($field)) < 1e300)} {
-                error "$path line $row has a bad number \"$field\""
-            }
-        }
-        set values [lmap field $fields {expr {double($field)}}]
-        if {[llength $rows] && !([lindex $values 0] > [lindex $rows end 0])} {
-            error "$path line $row: [lindex $header 0] is not rising"
-        }
-        lappend rows $values
-    }
-    if {[llength $rows] < $min_rows} {
-        error "$path has [llength $rows] rows, at least $min_rows are needed"
-    }
-    return $rows
 }
 
 # Fitted line of group_delay::variation at every frequency, in ps
@@ -232,7 +185,7 @@ proc plots::burst {runs data out} {
     # Read the typical run only, because the datasheet shows that one
     set path [file join $runs spec burst typical burst.dat]
     puts "plots: reading $path"
-    set rows [read_columns $path $burst_header 1000]
+    set rows [group_delay::read_columns $path $burst_header 1000]
     set dat [write_dat $data/burst_typical.dat {time_ns source_emf_mv output_mv} [lmap row $rows {
         lassign $row time source load
         list [expr {$time * 1e9}] [expr {$source * 1e3}] [expr {$load * 1e3}]
@@ -302,7 +255,7 @@ proc plots::model {runs data out} {
     foreach corner $corners {
         set path [file join $runs spec model $corner model_line.dat]
         puts "plots: reading $path"
-        set rows [read_columns $path $model_header 31]
+        set rows [group_delay::read_columns $path $model_header 31]
         set dat [write_dat $data/model_$corner.dat {frequency_ghz gd_model_ps gd_transistor_ps s21_model_db s21_transistor_db} \
             [lmap row $rows {lreplace $row 0 0 [expr {[lindex $row 0] / 1e9}]}]]
         set colour [dict get $colours $corner]

@@ -1,62 +1,11 @@
 # Datasheet script tests
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-set cases [file join $root tests cases]
-set tclsh [info nameofexecutable]
 set plots_script [file join $root scripts plots.tcl]
 set table_script [file join $root scripts datasheet_table.tcl]
 source $plots_script
 source $table_script
-
-set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] nuthatch-plots-[pid]]
-file mkdir $scratch
-set passed 0
-set failed 0
-set pi [expr {acos(-1.0)}]
-
-# Run one test, which raises an error to fail
-proc test {name body} {
-    global passed failed
-    if {[catch {uplevel #0 $body} message]} {
-        incr failed
-        puts "FAIL $name: $message"
-    } else {
-        incr passed
-        puts "pass $name"
-    }
-}
-
-proc expect {condition message} {
-    if {![uplevel 1 [list expr $condition]]} {
-        error $message
-    }
-}
-
-proc near {value expected tolerance} {
-    return [expr {abs($value - $expected) <= $tolerance}]
-}
-
-# Run a script and collect its exit status, output and messages
-proc run {args} {
-    global tclsh scratch
-    set messages [file join $scratch stderr.txt]
-    set status [catch {exec $tclsh {*}$args 2> $messages} output options]
-    if {$status} {
-        set code [dict get $options -errorcode]
-        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : -1}]
-        regsub {\n?child process exited abnormally$} $output {} output
-    }
-    set handle [open $messages]
-    set errors [read $handle]
-    close $handle
-    return [dict create status $status output $output errors $errors]
-}
-
-proc expect_failure {result pattern} {
-    expect {[dict get $result status] != 0} "exited with status 0"
-    expect {[regexp -nocase -- $pattern [dict get $result errors]]} \
-        "message \"[string trim [dict get $result errors]]\" does not match \"$pattern\""
-}
+source [file join $root tests harness.tcl]
 
 proc write_text {path text} {
     file mkdir [file dirname $path]
@@ -117,7 +66,7 @@ test fitted_line_swapped_slope_is_caught {
 }
 
 test model_case_is_read {
-    set rows [plots::read_columns [file join $cases model_line.dat] $plots::model_header 31]
+    set rows [group_delay::read_columns [file join $cases model_line.dat] $plots::model_header 31]
     expect {[llength $rows] == 36} "read [llength $rows] rows"
     lassign [lindex $rows 2] f gd_model gd_transistor s21_model s21_transistor
     expect {$f == 1.5e9 && $gd_model == 100.0 && $gd_transistor == 110.0} "row 3 reads $f $gd_model $gd_transistor"
@@ -138,7 +87,7 @@ foreach {name edit pattern} {
         set lines [split [string trimright [read_text [file join $cases model_line.dat]]] \n]
         @EDIT@
         set path [write_text $scratch/@NAME@.dat [join $lines \n]\n]
-        expect {[catch {plots::read_columns $path $plots::model_header 31} message]} "damaged file was read"
+        expect {[catch {group_delay::read_columns $path $plots::model_header 31} message]} "damaged file was read"
         expect {[regexp -- {@PATTERN@} $message]} "message \"$message\""
     }]
 }
@@ -377,6 +326,4 @@ test missing_bench_folder_fails {
         {no run folder of bench compression}
 }
 
-file delete -force $scratch
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish
