@@ -225,8 +225,16 @@ Weight bank timing
 LOAD, LOAD_RANGE and WEIGHT are sampled at the rising edge of CLK (50 MHz) and must meet setup and hold there.
 When the written bank is the selected one, the code pins change one clock-to-output delay after that edge. RANGE
 is not sampled. It drives the bank select directly, so you should change it synchronously to CLK or hold it
-static. The setup and hold slack of the routed weight bank is not given yet, because the bank has not been
-through the kit's OpenROAD flow (see Known limits).
+static. The bank was taken through the kit's OpenROAD flow (``make flow``, ``scripts/flow.tcl``) at 50 MHz with
+the slow and fast Liberty corners and a 5 % derate on every delay. It routes with no violation in a 160 by 160 um
+die with 463 cells (80 registers and 80 hold delay cells among them), and the worst slacks are in the table below
+(rows ``flow_setup_slow`` to ``flow_hold_fast``). The table's figures assume 4 ns of input and output delay against
+the clock, 0.2 ns of clock uncertainty and a 50 fF load on each code pin.
+
+The weight bank has a self-checking Icarus testbench (``make logic``), with a reference model of its own, that
+runs reset at both RANGE levels, loads into each bank, RANGE changes, loads during a RANGE change, back-to-back
+loads, a reset within a sequence and seeded random sequences (8,521 checks), and a reset test that starts every
+input unknown and counts the output bits left unknown after reset at both RANGE levels.
 
 Electrical characteristics
 --------------------------
@@ -236,9 +244,10 @@ and ``spec/table.md`` that signoff leaves in its run folder. Min and Max are tak
 reached, and Typ is the typical corner. The sentence above the table names the run. In the View column, "extracted tap cell"
 means that the bench placed the tap cell extracted by Magic (capacitance only) eight times between the lumped lines,
 while the other blocks were simulated from their schematics with estimated wire loads. The signoff command reports such a run
-as met on the schematic, because the other blocks have no layout. The Run column names the bench and where it ran. A
-design run with ``--corner typical,slow,fast`` takes every row to all three corners, also the rows that the
-sign-off run holds at one corner (power at typical, and the weight synthesis, which has no corner).
+as met on the schematic, because the other blocks have no layout. The Run column names the bench and where it ran.
+The line benches take their codes from the weight bank after reset. ``line_a`` and ``line_b`` run the bank's RTL
+out of reset in Icarus at RANGE = 0 and 1 and drive the code pins through 1 kohm from its outputs, and ``burst``
+co-simulates the bank with ngspice's d_cosim through reset and its first clock edge.
 
 .. include:: characteristics.rst
 
@@ -252,10 +261,8 @@ Characteristic curves
 
 ``make plots`` draws the curves with ``scripts/plots.tcl`` and gnuplot from the sweeps that the benches write into a
 run folder (``RUNS``, by default the folder of ``signoff run signoff/ddl.toml``). The curves below come from the
-run of the table above (``signoff sim signoff/ddl.toml line_a line_b burst codes stability compression weights
---corner typical,slow,fast -j 2 --samples 0 --out build/signoff/plots`` on commit 88d0935), drawn by ``make plots
-RUNS=build/signoff/plots FIGURES="group_delay sparameters burst tap_gain"``. Every curve of the line is extracted
-(extracted tap cell, other blocks schematic).
+run of the table above, the sign-off run that CI made on commit CI_COMMIT, drawn by ``make plots``. Every curve of
+the line is extracted (extracted tap cell, other blocks schematic), and the model curves are marked model.
 
 Group delay
 ~~~~~~~~~~~
@@ -311,10 +318,13 @@ delay nor the magnitude shows.
 Model against transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make plots`` also draws ``plots/model_group_delay.png`` and ``plots/model_s21.png``, the Range A group delay and
-S21 of the Verilog-A model against the transistors at each corner, from the ``model_line.dat`` that the ``model``
-bench writes. That bench is not built yet, so these curves are not shown and ``make plots`` fails at the model
-figure. The other curves can be drawn with ``make plots FIGURES="group_delay sparameters burst tap_gain"``.
+.. image:: plots/model_group_delay.png
+
+.. image:: plots/model_s21.png
+
+Range A group delay and S21 of the Verilog-A model line (dashed) against the transistor line (solid, extracted tap
+cell) at each corner, from the ``model_line.dat`` that the ``model`` bench writes. The model's parameters come from
+simulations of the blocks on the transistors at the same corner (see Verilog-A model).
 
 Tap cell layout
 ---------------
@@ -330,6 +340,59 @@ leaves the cell on the west edge, and OUTP and OUTN on the north edge, for the l
 ``signoff run signoff/tap_cell.toml`` judges the cell alone. In the run on commit b584fda (extracted, typical) it
 found no DRC error with the kit's KLayout deck, matched 140 devices and 12 ports in LVS, and read 449.79, 450.20 and
 450.13 fF on BASE, OUTP and OUTN at 3 GHz against 450 fF within 3 %. The cell is 30185 um2.
+
+Verilog-A model
+---------------
+
+``veriloga/`` holds one Verilog-A module for each of ``tap_cell``, ``input_buffer`` and ``output_buffer``, with
+the ports of the transistor cells, for OpenVAF. The tap is a signed transconductance against code, read from the
+code pins against VDIG/2, with a tanh compression, a first-order transit lag and its port capacitances and
+conductances. The buffers are gains with their input and output impedances and a tanh compression. The ``model``
+bench characterises the blocks on the transistors at the corner it is given (the tap's gain at all 32 codes at
+3 GHz, its port admittances and compression, and both buffers' gains, impedances and compression), compiles the
+modules with ``openvaf``, and compares the Range A line built from them with the transistor line. The bias tree and
+the line terminations stay transistor cells in the model line. The agreement row asks for the two group-delay
+variations within 8 % of each other at every corner, and the model line must hold Range A itself (340 to 460 ps).
+
+You can use the model for runs that are too long for the transistors. Two such records were run at typical on
+the model line (``make model-compression`` and ``make chirp``, model view, commit e775e15).
+
+.. list-table:: Input 1 dB compression across the band, Range A, typical
+   :header-rows: 1
+
+   * - Frequency (GHz)
+     - 1.5
+     - 2.0
+     - 2.5
+     - 3.0
+     - 3.5
+     - 4.0
+     - 4.5
+   * - Model (dBm)
+     - -13.71
+     - -13.57
+     - -13.36
+     - -13.09
+     - -12.85
+     - -12.43
+     - -12.37
+   * - Transistors, extracted tap cell (dBm)
+     - -13.27
+     -
+     -
+     - -12.67
+     -
+     -
+     - -11.59
+
+The model reads 0.4 to 0.8 dB below the transistors (``make compression-band-transistors``, commit 3159252). Against
+the stretch row's -12 dBm, the transistor line misses at 1.5 and 3.0 GHz and meets it at 4.5 GHz, and the model
+misses it across the band.
+
+A 20 ns linear chirp from 1.5 to 4.5 GHz at -25 dBm available power through each range shows the delay that a
+radar front end sees. Counted from the output's zero crossings and fitted from 1.7 to 4.3 GHz, Range A varies by
+425.5 ps from the chirp against 424.6 ps from the same model line's group delay, with 3.7 ps rms between the two
+curves, and Range B by 208.7 ps against 213.3 ps, with 2.5 ps rms. The chirp was not run on the transistors.
 
 Known limits
 ------------
@@ -348,7 +411,7 @@ Ring-down at a crossed corner
    corners of this datasheet meet the row (-8.3 dB at fast in the table above). No attempt to mend it has been
    recorded yet.
 
-Parts not built yet
-   The Verilog-A model of the tap cell and both buffers, its agreement with the transistors, the weight bank's
-   self-checking bench and reset test, and its OpenROAD flow have no figure yet. Their rows stand in the pending
-   list of the sign-off configuration, and the electrical characteristics list them as not reached.
+Large signals in the model
+   The model's compression follows a tanh fitted to each block's 1 dB point at 3 GHz, so it reads the input
+   compression 0.4 to 0.8 dB low across the band. The model's buffers draw no supply current, so the model line
+   gives no power figure.
