@@ -510,7 +510,9 @@ Range A S21 at ss, 1.9 V and 105 C
    degeneration was halved to 2 ohm (rppd w = 100 um), which adds 0.54 dB to the buffer at typical (3.41 dB) and
    0.45 dB at ``ss_hot_low``, with the same tail currents and Vcb. Range A S21 at ``ss_hot_low`` now reads
    -5.80 dB. The case is kept as the project's row ``s21_min_a_slow_hot``, which runs ``line_a`` at the slow corner
-   taken to 105 C in every sign-off run. Its margin is thin (0.2 dB), and Range B reads -6.17 dB there.
+   taken to 105 C in every sign-off run. Its margin is thin (0.2 dB), and Range B reads -6.17 dB there. The
+   base-line damping (see Ring-down with fast passives and slow transistors) takes another 0.08 dB, so the row
+   reads -5.88 dB at slow and 105 C.
 
 Largest Vce with fast passives and slow transistors
    ``fast_passives_cold`` reads 1.593 V and ``fast_passives`` 1.589 V at 2.1 V, against 1.6 V, while the locked
@@ -522,11 +524,69 @@ Largest Vce with fast passives and slow transistors
    made, because no row is missed and it needs a transient of the tap cell across a carry first.
 
 Ring-down with fast passives and slow transistors
-   ``fast_passives_cold`` reads -5.2 dB against the -6 dB of the project's ``ring_down`` row, so that crossing misses
-   the row, and it is listed in ``signoff/pending``. The locked fast corner reads -8.3 dB and the other crossings
-   -11.5 to -24.9 dB. With the earlier gear steps the same crossing read -10.2 dB (see Stability bench steps). mu
-   stays above 5.6 everywhere, so the mode is inside the lines. The fast passives lower the 15 ohm rppd that damps
-   the collector line near cut-off, which is the first lever to try.
+   ``fast_passives_cold`` read -5.2 dB against the -6 dB of the project's ``ring_down`` row, while the locked fast
+   corner read -8.3 dB and the other crossings -11.5 to -24.9 dB. Range A set the figure (Range B -7.1 dB, full
+   scale -9.2 dB). The deck of one ``stability`` run at that crossing was cut down to Range A alone with the line
+   nodes saved. The late output energy sits at 14.3 GHz. Node 8 of the base line rang at 14.6 GHz with 2.6 mV rms
+   in the second ns and 2.9 mV in the sixth, so that mode did not decay at all, while the in-band response of the
+   line was over within the second ns. An AC current into that node showed a resonance at 14.65 GHz with a Q of
+   about 150 and a driving-point resistance down to -480 ohm. The same current between node 8 of the two collector
+   lines gave a broad peak with a Q of 6, because the 15 ohm rppd of the collector padding caps damps those lines,
+   and the output follower only passes the tone on. The mode is the base line's own, just under the cut-off that
+   bcs cap_cmim raises to about 14.8 GHz. There the taps' Miller conductance (see Line oscillation at 14 GHz)
+   cancels most of the inductor loss, and no resistor damps the base line, so a larger collector damping rppd would
+   not reach it.
+
+   Each odd cap of the base line now sits behind a series rppd in ``spice/ddl_core.spice``, outside the drawn tap
+   cell, and the cap is trimmed so that the node keeps 450 fF with the rppd's own capacitance. The damping and the
+   in-band loss both grow with the resistance, and the loss lands on Range A S21 at the slow corner taken to
+   105 C (row ``s21_min_a_slow_hot``, -5.80 dB before). The ring-down figures below are from the ``stability``
+   bench on the extracted tap cell and the schematic of the other blocks (``signoff sim
+   build/crossed/crossed.toml stability --corner fast_passives_cold`` and ``signoff sim signoff/ddl.toml stability
+   --corner fast``, both with ``--samples 0``). The first attempt's ring-down figures come from the decks of the
+   second attempt's runs with the 2 ohm values put back, run by ngspice alone. S21 is from ``signoff sim
+   signoff/ddl.toml line_a --corner slow --samples 0``.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - Series rppd
+        - Odd cap side (um)
+        - Ring-down, ``fast_passives_cold`` (dB)
+        - Ring-down, fast (dB)
+        - Range A S21 at slow, 105 C (dB)
+        - Result
+      * - none
+        - none
+        - 17.08
+        - -5.2
+        - -8.3
+        - -5.80
+        - misses ``ring_down``
+      * - 1
+        - 2 ohm (w = 100 um, l = 0.5 um)
+        - 16.74
+        - -24.0
+        - -21.7
+        - -6.26
+        - misses ``s21_min_a_slow_hot``, reverted
+      * - 2
+        - 0.5 ohm (eight of w = 50 um, l = 0.5 um)
+        - 15.68
+        - -15.0
+        - -17.5
+        - -5.88
+        - kept
+
+   A 1 ohm rppd, run for S21 alone, read -6.02 dB at slow and 105 C and was dropped as well. With the second
+   attempt the other line rows move little (``signoff sim signoff/ddl.toml line_a line_b --corner typical,fast
+   --samples 0``). Range A variation reads 402.2 ps at typical and 373.2 ps at fast (402.0 and 372.1 ps before),
+   Range B 193.7 and 189.0 ps, Range A ripple 13.1 and 16.5 ps, S21 minimum -0.82 and -2.33 dB (-0.74 and -2.23 dB
+   before) and S21 spread 1.35 and 1.25 dB, and S11 and S22 move by under 0.01 dB. At slow Range A reads 428.9 ps
+   and Range B 209.9 ps. The 20-sample mismatch run of ``line_a`` at typical gives 394.1 to 412.6 ps with at most
+   20.0 ps of ripple, and ``burst`` at fast gives an arrival difference of 253.1 ps. The cost is the margin of
+   ``s21_min_a_slow_hot``, which falls from 0.20 to 0.12 dB.
 
 Slow settling after a carry at VDIG = 1.08 V
    With ss MOS and VDIG at 1.08 V the ``codes`` power dips in the windows after the MAG 7 to 8 carries (101.6 to

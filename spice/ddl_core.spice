@@ -1,7 +1,10 @@
 * Delay line core
 
 * LINE is the base line's near end, INP and INN the collector lines' backward port.
-* Tap k sits on node 2k of all three lines; the odd nodes carry a 450 fF cap_cmim.
+* Tap k sits on node 2k of all three lines, and every odd node carries 450 fF of cap_cmim.
+* The base line's odd caps hang behind a 0.5 ohm rppd, which damps a base-line mode near
+* cut-off that the taps' Miller conductance otherwise leaves ringing for nanoseconds. The
+* caps are trimmed for the rppd's own 69 fF. More resistance costs Range A S21 at slow and hot.
 .subckt ddl_core LINE INP INN VCC VSS VDIG VBB IB_TAP0 IB_TAP1 IB_TAP2 IB_TAP3 IB_TAP4 IB_TAP5 IB_TAP6 IB_TAP7 SIGN0
 + SIGN1 SIGN2 SIGN3 SIGN4 SIGN5 SIGN6 SIGN7 MAG0 MAG1 MAG2 MAG3 MAG4 MAG5 MAG6 MAG7 MAG8 MAG9 MAG10 MAG11 MAG12 MAG13 MAG14 MAG15 MAG16 MAG17 MAG18 MAG19 MAG20 MAG21 MAG22 MAG23 MAG24 MAG25 MAG26 MAG27 MAG28 MAG29 MAG30 MAG31
 
@@ -23,21 +26,29 @@ xlb13 b12 b13 line_inductor
 xlb14 b13 b14 line_inductor
 xlb15 b14 b15 line_inductor
 xlbh16 b15 bend line_inductor_half
-xcb1 b1 VSS cap_cmim w=17.08u l=17.08u
+xrb1 b1 bc1 VSS rppd w=50e-6 l=0.5e-6 m=8 b=0
+xcb1 bc1 VSS cap_cmim w=15.68u l=15.68u
 cwb1 b1 VSS 10f
-xcb3 b3 VSS cap_cmim w=17.08u l=17.08u
+xrb3 b3 bc3 VSS rppd w=50e-6 l=0.5e-6 m=8 b=0
+xcb3 bc3 VSS cap_cmim w=15.68u l=15.68u
 cwb3 b3 VSS 10f
-xcb5 b5 VSS cap_cmim w=17.08u l=17.08u
+xrb5 b5 bc5 VSS rppd w=50e-6 l=0.5e-6 m=8 b=0
+xcb5 bc5 VSS cap_cmim w=15.68u l=15.68u
 cwb5 b5 VSS 10f
-xcb7 b7 VSS cap_cmim w=17.08u l=17.08u
+xrb7 b7 bc7 VSS rppd w=50e-6 l=0.5e-6 m=8 b=0
+xcb7 bc7 VSS cap_cmim w=15.68u l=15.68u
 cwb7 b7 VSS 10f
-xcb9 b9 VSS cap_cmim w=17.08u l=17.08u
+xrb9 b9 bc9 VSS rppd w=50e-6 l=0.5e-6 m=8 b=0
+xcb9 bc9 VSS cap_cmim w=15.68u l=15.68u
 cwb9 b9 VSS 10f
-xcb11 b11 VSS cap_cmim w=17.08u l=17.08u
+xrb11 b11 bc11 VSS rppd w=50e-6 l=0.5e-6 m=8 b=0
+xcb11 bc11 VSS cap_cmim w=15.68u l=15.68u
 cwb11 b11 VSS 10f
-xcb13 b13 VSS cap_cmim w=17.08u l=17.08u
+xrb13 b13 bc13 VSS rppd w=50e-6 l=0.5e-6 m=8 b=0
+xcb13 bc13 VSS cap_cmim w=15.68u l=15.68u
 cwb13 b13 VSS 10f
-xcb15 b15 VSS cap_cmim w=17.08u l=17.08u
+xrb15 b15 bc15 VSS rppd w=50e-6 l=0.5e-6 m=8 b=0
+xcb15 bc15 VSS cap_cmim w=15.68u l=15.68u
 cwb15 b15 VSS 10f
 
 * collector line P
