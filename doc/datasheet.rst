@@ -404,12 +404,10 @@ Input compression
    gates nothing. The taps set the compression, and doubling their linear range
    would cost about twice the tap current, which the 130 mW power row does not allow.
 
-Ring-down at a crossed corner
-   The ring-down after a 20 ps kick misses the project's ring_down row (-6 dB) at the crossing of fast passives
-   with slow transistors at -40 C (ss MOS, wcs npn13G2, bcs rppd and cap_cmim, 2.0 V): -5.2 dB, from ``signoff
-   sim build/crossed/crossed.toml stability --corner fast_passives_cold`` on the extracted tap cell. The three
-   corners of this datasheet meet the row (-8.3 dB at fast in the table above). No attempt to mend it has been
-   recorded yet.
+Thin S21 margin at slow and 105 C
+   Range A S21 at the slow corner taken to 105 C reads about -5.9 dB against -6 dB (the project's row
+   ``s21_min_a_slow_hot``). The base-line damping that holds the ring-down at a crossed corner costs 0.08 dB there.
+   Range B has no S21 row and reads about -6.2 dB at that crossing.
 
 Large signals in the model
    The model's compression follows a tanh fitted to each block's 1 dB point at 3 GHz, so it reads the input

@@ -7,7 +7,7 @@ cards, and reported only faults they could show with a failing case. A second re
 specification added the cases C1 and C2. The first circuit was then read as at a design review (netlists, benches,
 sweeps at each corner, 20-sample mismatch runs at slow and fast, and runs that set one corner parameter back to
 typical), which added the cases D1 to D5. Building the weight bank into the line benches and the Verilog-A model
-added E1 to E4. The table keeps each finding with its fix and the test or run that covers it. No limit of the
+added E1 to E4, and the crossed corners added E5. The table keeps each finding with its fix and the test or run that covers it. No limit of the
 specification was eased.
 
 .. list-table::
@@ -169,3 +169,12 @@ specification was eased.
      - Row ``model_agreement_a`` at every corner (1.43, 0.01 and 0.48 % at typical, slow and fast in
        ``signoff sim signoff/ddl.toml model``) and the model's own row ``model_gd_variation_a``. The planted fault
        ``dac_msb_half_width`` (half the side-A units of MAG bit 3 drawn at half width) fails that row.
+   * - E5
+     - At fast passives with slow transistors and -40 C (``make crossed``) the base line rang at 14.6 GHz, just
+       under its cut-off, with a Q of about 150, because the taps' Miller conductance cancelled most of the inductor
+       loss and no resistor damped the base line. The ring-down read -5.2 dB against the project's -6 dB row.
+     - Ring-down row missed at a crossing
+     - Each odd cap of the base line sits behind a 0.5 ohm rppd, and the cap is trimmed for the resistor's own
+       capacitance. A 2 ohm and a 1 ohm rppd damped more but took Range A S21 at slow and 105 C below -6 dB.
+     - ``stability`` at every corner (row ``ring_down``) and ``make crossed``. The crossing reads -15.0 dB and the
+       fast corner -17.5 dB. Row ``s21_min_a_slow_hot`` keeps 0.12 dB.

@@ -83,9 +83,10 @@ synthesis model of the line they land 1.3 % and 3.7 % from their 400 and 200 ps 
 
 The stretch row for input compression is missed at typical and slow (-12.8 and -13.3 dBm against -12 dBm). The
 blocks were also run at seven crossings of process, supply, temperature and passives that CI does not run
-(`make crossed`, described under "Crossed corners" in `doc/design_notes.rst`). There the ring-down misses the
-project's row at fast passives with slow transistors and -40 C (-5.2 dB against -6 dB), which is listed in
-`signoff/pending`.
+(`make crossed`, described under "Crossed corners" in `doc/design_notes.rst`). The ring-down at fast passives with
+slow transistors and -40 C first missed the project's row there (-5.2 dB against -6 dB). It came from a base-line
+mode at 14.6 GHz, and each odd cap of the base line now sits behind a 0.5 ohm rppd, which gives -15.0 dB at that
+crossing.
 
 ## Tap cell layout
 
