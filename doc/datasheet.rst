@@ -355,7 +355,7 @@ the line terminations stay transistor cells in the model line. The agreement row
 variations within 8 % of each other at every corner, and the model line must hold Range A itself (340 to 460 ps).
 
 You can use the model for runs that are too long for the transistors. Two such records were run at typical on
-the model line (``make model-compression`` and ``make chirp``, model view, commit e775e15).
+the model line, ``make model-compression`` (model view, commit e775e15) and ``make chirp``.
 
 .. list-table:: Input 1 dB compression across the band, Range A, typical
    :header-rows: 1
@@ -391,8 +391,9 @@ misses it across the band.
 
 A 20 ns linear chirp from 1.5 to 4.5 GHz at -25 dBm available power through each range shows the delay that a
 radar front end sees. Counted from the output's zero crossings and fitted from 1.7 to 4.3 GHz, Range A varies by
-425.5 ps from the chirp against 424.6 ps from the same model line's group delay, with 3.7 ps rms between the two
-curves, and Range B by 208.7 ps against 213.3 ps, with 2.5 ps rms. The chirp was not run on the transistors.
+425.7 ps from the chirp against 424.8 ps from the same model line's group delay, with 3.7 ps rms between the two
+curves, and Range B by 208.8 ps against 213.3 ps, with 2.5 ps rms (``make chirp`` on commit af98cad, model view,
+codes from the weight bank after reset). The chirp was not run on the transistors.
 
 Known limits
 ------------

@@ -826,4 +826,6 @@ Chirp through both ranges
         - ps
 
    The up-chirp leaves the line stretched by the variation, and the delay that a radar would read from it follows
-   the group delay within 4 ps rms in both ranges. The chirp was not run on the transistors.
+   the group delay within 4 ps rms in both ranges. The chirp was not run on the transistors. ``make chirp`` was run
+   again on commit af98cad, with the codes from the weight bank after reset and the damped base line, and read
+   425.7 against 424.8 ps for Range A and 208.8 against 213.3 ps for Range B, with the same rms differences.
