@@ -392,8 +392,10 @@ codes (Range A 1 2 6 4 -3 -14 10 -6, Range B 0 1 3 6 4 -15 4 -3) and the output 
 ``bias_tree``, ``input_buffer``, ``tap_gain`` and ``codes`` benches come from the first run, which was stopped
 during ``stability`` when the degeneration was changed, and ``output_buffer``, ``line_a``, ``line_b`` and
 ``stability`` from a second run (``make crossed JOBS=8 BENCHES="output_buffer line_a line_b stability"``). The
-ring-down column is from a third run of ``stability`` alone with the bench's trapezoidal steps, whose mu figures equal
-the second run's. The degeneration carries no DC, so the first run's operating points and ``codes`` figures stand. Rerun the target after
+ring-down column is from a later run of ``stability`` alone (``make crossed JOBS=2 BENCHES=stability``), made after
+the base line's odd caps got their damping rppd (see Ring-down with fast passives and slow transistors), and its mu
+figures equal the second run's. The line columns predate that damping, which lowers Range A S21 by about 0.1 dB and
+moves the delay figures by 1 ps or less. The degeneration carries no DC, so the first run's operating points and ``codes`` figures stand. Rerun the target after
 any change to a block.
 
 .. list-table:: Whole line, extracted tap cell
@@ -422,7 +424,7 @@ any change to a block.
      - -31.1
      - 1.481
      - 6.06
-     - -16.7
+     - -20.2
    * - ``ff_hot_low``
      - 371.6
      - 188.1
@@ -434,7 +436,7 @@ any change to a block.
      - -25.7
      - 1.560
      - 5.67
-     - -12.7
+     - -20.2
    * - ``ss_hot_low``
      - 427.7
      - 205.7
@@ -446,7 +448,7 @@ any change to a block.
      - -25.8
      - 1.490
      - 6.00
-     - -24.9
+     - -24.3
    * - ``slow_passives``
      - 427.6
      - 208.2
@@ -458,7 +460,7 @@ any change to a block.
      - -36.4
      - 1.452
      - 6.11
-     - -19.1
+     - -20.4
    * - ``slow_passives_hot``
      - 425.9
      - 205.2
@@ -470,7 +472,7 @@ any change to a block.
      - -31.6
      - 1.437
      - 6.11
-     - -21.1
+     - -20.9
    * - ``fast_passives``
      - 374.6
      - 187.5
@@ -482,7 +484,7 @@ any change to a block.
      - -27.6
      - 1.589
      - 5.73
-     - -11.5
+     - -20.3
    * - ``fast_passives_cold``
      - 375.2
      - 186.9
@@ -494,7 +496,7 @@ any change to a block.
      - -26.3
      - 1.593
      - 5.66
-     - -5.2
+     - -15.0
 
 The blocks keep working at every crossing. Every operating point converges and every bench prints all its figures.
 The mirror outputs of the bias tree stay between 96.0 and 99.2 uA and the tap emitter replica between 0.300 and
@@ -527,9 +529,10 @@ Ring-down with fast passives and slow transistors
    ``fast_passives_cold`` read -5.2 dB against the -6 dB of the project's ``ring_down`` row, while the locked fast
    corner read -8.3 dB and the other crossings -11.5 to -24.9 dB. Range A set the figure (Range B -7.1 dB, full
    scale -9.2 dB). The deck of one ``stability`` run at that crossing was cut down to Range A alone with the line
-   nodes saved. The late output energy sits at 14.3 GHz. Node 8 of the base line rang at 14.6 GHz with 2.6 mV rms
-   in the second ns and 2.9 mV in the sixth, so that mode did not decay at all, while the in-band response of the
-   line was over within the second ns. An AC current into that node showed a resonance at 14.65 GHz with a Q of
+   nodes saved, and it read the same -5.2 dB. The late output energy sits at 14.3 GHz, and the energy of the
+   second ns already lies above 10 GHz, so the line's own in-band response is over by then. Node 8 of the base
+   line rang at 14.6 GHz with 2.6 mV rms in the second ns and 2.9 mV in the sixth, so that mode did not decay at
+   all. An AC current into that node showed a resonance at 14.65 GHz with a Q of
    about 150 and a driving-point resistance down to -480 ohm. The same current between node 8 of the two collector
    lines gave a broad peak with a Q of 6, because the 15 ohm rppd of the collector padding caps damps those lines,
    and the output follower only passes the tone on. The mode is the base line's own, just under the cut-off that
@@ -586,7 +589,10 @@ Ring-down with fast passives and slow transistors
    before) and S21 spread 1.35 and 1.25 dB, and S11 and S22 move by under 0.01 dB. At slow Range A reads 428.9 ps
    and Range B 209.9 ps. The 20-sample mismatch run of ``line_a`` at typical gives 394.1 to 412.6 ps with at most
    20.0 ps of ripple, and ``burst`` at fast gives an arrival difference of 253.1 ps. The cost is the margin of
-   ``s21_min_a_slow_hot``, which falls from 0.20 to 0.12 dB.
+   ``s21_min_a_slow_hot``, which falls from 0.20 to 0.12 dB. After the change the ``make crossed`` run of
+   ``stability`` reads -15.0 to -24.3 dB at the seven crossings, with mu unchanged. The locked typical and slow
+   corners read -24.8 and -19.1 dB (-14.4 and -19.7 dB before) in ``signoff sim signoff/ddl.toml stability
+   --corner typical,slow --samples 0``, with mu at 5.98 and 6.07.
 
 Slow settling after a carry at VDIG = 1.08 V
    With ss MOS and VDIG at 1.08 V the ``codes`` power dips in the windows after the MAG 7 to 8 carries (101.6 to
