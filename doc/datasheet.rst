@@ -261,7 +261,7 @@ Characteristic curves
 
 ``make plots`` draws the curves with ``scripts/plots.tcl`` and gnuplot from the sweeps that the benches write into a
 run folder (``RUNS``, by default the folder of ``signoff run signoff/ddl.toml``). The curves below come from the
-run of the table above, the sign-off run that CI made on commit CI_COMMIT, drawn by ``make plots``. Every curve of
+run of the table above, the sign-off run that CI made on commit af98cad, drawn by ``make plots``. Every curve of
 the line is extracted (extracted tap cell, other blocks schematic), and the model curves are marked model.
 
 Group delay
@@ -302,7 +302,8 @@ Burst response
 Range A response to 2 ns raised-cosine bursts at 2.0 and 4.0 GHz from a 50 ohm source with 30 ps edges, at typical
 (``burst``). The grey trace is the source EMF before its 50 ohm resistor, and the blue trace is RFOUT into 50 ohm.
 The 4.0 GHz burst leaves later than the 2.0 GHz burst by the arrival difference in the table, measured between the
-energy centroids of input and output.
+energy centroids of input and output. The small step near 0.5 ns is the line's response as the weight bank's
+reset codes reach the taps, which is why the bursts start at 2.5 and 8.0 ns.
 
 Tap gain
 ~~~~~~~~
@@ -337,7 +338,7 @@ common-centroid array in which the two devices whose bases are on BASE sit on on
 The 30 DAC units lie in one row, mirrored in pairs about the mirror diode and closed by a dummy at each end. BASE
 leaves the cell on the west edge, and OUTP and OUTN on the north edge, for the lumped lines.
 
-``signoff run signoff/tap_cell.toml`` judges the cell alone. In the run on commit b584fda (extracted, typical) it
+``signoff run signoff/tap_cell.toml`` judges the cell alone. In the run that CI made on commit af98cad (extracted, typical) it
 found no DRC error with the kit's KLayout deck, matched 140 devices and 12 ports in LVS, and read 449.79, 450.20 and
 450.13 fF on BASE, OUTP and OUTN at 3 GHz against 450 fF within 3 %. The cell is 30185 um2.
 
@@ -400,10 +401,10 @@ Known limits
 
 Input compression
    The stretch row for the input 1 dB compression point at 3 GHz asks for -12 dBm or more. The line reads
-   -12.8 dBm at typical, -13.3 dBm at slow and -11.6 dBm at fast (``compression``, extracted tap cell, in the run
-   of the table above and in the sign-off run of commit b584fda), so the row is missed at typical and slow. It
-   gates nothing. The taps set the compression, and doubling their linear range
-   would cost about twice the tap current, which the 130 mW power row does not allow.
+   -12.7 dBm at typical, -13.3 dBm at slow and -11.6 dBm at fast (``compression``, extracted tap cell, in the run
+   of the table above), so the row is missed at typical and slow. It gates nothing. The taps set the compression,
+   and doubling their linear range would cost about twice the tap current, which the 130 mW power row does not
+   allow. Across the band the transistor line meets -12 dBm only near 4.5 GHz (see Verilog-A model).
 
 Thin S21 margin at slow and 105 C
    Range A S21 at the slow corner taken to 105 C reads about -5.9 dB against -6 dB (the project's row

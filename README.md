@@ -31,42 +31,54 @@ resistors rppd.
 ## Results
 
 Every figure in the table is from the sign-off run `signoff run signoff/ddl.toml` of 2026-12-20 that CI makes,
-run on commit b584fda in a fresh clone. Every line bench places the extracted tap cell (Magic, capacitance only)
-eight times between the lumped lines, and the other blocks are simulated from their schematics (kit models,
-estimated wire loads, lumped inductor models), so every row's view is extracted. No figure is from a model yet,
-because the Verilog-A model is not built (see `signoff/pending`). Slow is ss, 1.9 V, -40 C with worst-case passives
-and bipolars, and fast is ff, 2.1 V, 105 C with best-case ones. The margin is the distance to the limit at the worst
+run on commit af98cad in a fresh clone, which ended in SIGNOFF PASS. Every line bench places the extracted tap cell
+(Magic, capacitance only) eight times between the lumped lines, and the other blocks are simulated from their
+schematics (kit models, estimated wire loads, lumped inductor models), so the line rows' view is extracted. The
+line benches take their codes from the weight bank after reset. The model rows come from the Verilog-A model line,
+whose parameters the model bench takes from the extracted tap cell and the schematic buffers at the same corner.
+The logic rows come from Icarus and the OpenROAD flow. Slow is ss, 1.9 V, -40 C with worst-case passives and
+bipolars, and fast is ff, 2.1 V, 105 C with best-case ones. The margin is the distance to the limit at the worst
 corner. All figures are untrimmed.
 
 | Figure | Limit | View | Typical | Slow | Fast | Margin at the worst corner | Unit |
 |---|---|---|---|---|---|---|---|
-| Range A group-delay variation, 1.5 to 4.5 GHz | 340 to 460 | extracted | 402.0 | 429.2 | 372.1 | 30.8 | ps |
-| Range B group-delay variation, 1.5 to 4.5 GHz | 160 to 240 | extracted | 193.7 | 210.5 | 189.0 | 29.0 | ps |
-| Range A burst arrival difference, 4.0 minus 2.0 GHz | 210 min | extracted | 268.8 | 290.6 | 252.0 | 42.0 | ps |
-| Range A group-delay ripple, rms | 40 max | extracted | 13.1 | 14.2 | 16.6 | 23.4 | ps |
-| Range A S21 minimum | -6 min | extracted | -0.74 | -0.30 | -2.23 | 3.77 | dB |
-| Range A S21 spread | 6 max | extracted | 1.28 | 1.67 | 1.20 | 4.33 | dB |
+| Range A group-delay variation, 1.5 to 4.5 GHz | 340 to 460 | extracted | 402.2 | 428.9 | 373.2 | 31.1 | ps |
+| Range B group-delay variation, 1.5 to 4.5 GHz | 160 to 240 | extracted | 193.7 | 209.9 | 189.0 | 29.0 | ps |
+| Range A burst arrival difference, 4.0 minus 2.0 GHz | 210 min | extracted | 269.8 | 297.0 | 253.1 | 43.1 | ps |
+| Range A group-delay ripple, rms | 40 max | extracted | 13.1 | 13.8 | 16.5 | 23.5 | ps |
+| Range A S21 minimum | -6 min | extracted | -0.82 | -0.38 | -2.33 | 3.67 | dB |
+| Range A S21 spread | 6 max | extracted | 1.35 | 1.76 | 1.25 | 4.24 | dB |
 | S11 maximum, Range A | -8 max | extracted | -24.5 | -22.7 | -22.7 | 14.7 | dB |
-| S11 maximum, Range B | -8 max | extracted | -24.5 | -22.8 | -22.7 | 14.7 | dB |
+| S11 maximum, Range B | -8 max | extracted | -24.5 | -22.7 | -22.7 | 14.7 | dB |
 | S22 maximum, Range A | -8 max | extracted | -36.1 | -30.4 | -25.3 | 17.3 | dB |
 | S22 maximum, Range B | -8 max | extracted | -36.1 | -30.4 | -25.3 | 17.3 | dB |
 | Supply power, worst of 32 codes | 130 max | extracted | 108.1 |  |  | 21.9 | mW |
 | Largest Vce at 2.1 V, -40 and 105 C, all codes | 1.6 max | extracted | 1.534 | 1.497 | 1.564 | 0.036 | V |
 | Smallest mu up to 20 GHz | 1 min | extracted | 5.98 | 6.07 | 5.64 | 4.64 |  |
-| Ring-down 4 ns after a 20 ps kick (project row) | -6 max | extracted | -14.4 | -19.7 | -8.3 | 2.3 | dB |
-| Range A S21 minimum at slow taken to 105 C (project row) | -6 min | extracted |  | -5.80 |  | 0.20 | dB |
-| Input 1 dB compression at 3 GHz (stretch) | -12 min | extracted | -12.8 | -13.3 | -11.6 | -1.3 | dBm |
-| Range A ripple, rms (stretch) | 25 max | extracted | 13.1 | 14.2 | 16.6 | 8.4 | ps |
+| Model against transistors, Range A variation | 8 max | model | 1.43 | 0.04 | 0.27 | 6.57 | % |
+| Model line, Range A variation (project row) | 340 to 460 | model | 408.0 | 429.1 | 372.2 | 30.9 | ps |
+| Weight bank testbench, failed checks | 0 max | RTL | 0 |  |  | 0 |  |
+| Weight bank outputs unknown after reset | 0 max | RTL | 0 |  |  | 0 |  |
+| Weight bank routing violations | 0 max | routed | 0 |  |  | 0 |  |
+| Weight bank setup slack at 50 MHz, 5 % derate | 0 min | routed |  | 9.93 | 11.02 | 9.93 | ns |
+| Weight bank hold slack, 5 % derate | 0 min | routed |  | 0.80 | 0.22 | 0.22 | ns |
+| Ring-down 4 ns after a 20 ps kick (project row) | -6 max | extracted | -24.8 | -19.1 | -17.5 | 11.5 | dB |
+| Range A S21 minimum at slow taken to 105 C (project row) | -6 min | extracted |  | -5.88 |  | 0.12 | dB |
+| Code pins off the weight bank's levels, Range A, Range B and burst (project rows) | 0 max | extracted | 0 | 0 | 0 | 0 |  |
+| Input 1 dB compression at 3 GHz (stretch) | -12 min | extracted | -12.7 | -13.3 | -11.6 | -1.3 | dBm |
+| Range A ripple, rms (stretch) | 25 max | extracted | 13.1 | 13.8 | 16.5 | 8.5 | ps |
 
 The supply power is the largest over the 32 codes at typical. The Vce figure is the largest of every npn13G2 over all
 codes at 2.1 V at both temperature ends of each corner. The ring-down is the output energy in the sixth ns after a
 20 ps kick against the second ns, and the project's row `s21_min_a_slow_hot` holds Range A S21 at the slow corner
-taken to 105 C, the crossing where the gain is lowest.
+taken to 105 C, the crossing where the gain is lowest. The weight bank's slacks are read from the routed design one
+Liberty corner at a time, so they sit in the slow and fast columns although the row runs once.
 
-Mismatch was run with 20 fixed seeds. The sign-off run gives Range A 390.8 to 408.9 ps at typical, with at most
-18.8 ps of ripple. Outside CI, `signoff sim signoff/ddl.toml line_a line_b --corner slow,fast --samples 20` (extracted tap cell, commit
+Mismatch was run with 20 fixed seeds. The sign-off run gives Range A 394.1 to 412.6 ps at typical, with at most
+20.0 ps of ripple. Outside CI, `signoff sim signoff/ddl.toml line_a line_b --corner slow,fast --samples 20` (extracted tap cell, commit
 a3ef7ea) gives the ranges below. That run came before the output pair's degeneration was halved, which raises S21
-by about 0.5 dB and moves no delay figure by more than 0.5 ps.
+by about 0.5 dB, and before the base-line damping, which lowers it by about 0.1 dB. Neither moves a delay figure by
+more than 1.1 ps at the locked corners.
 
 | Figure | Limit | View | Slow | Fast | Unit |
 |---|---|---|---|---|---|
@@ -81,7 +93,7 @@ synthesis model of the line they land 1.3 % and 3.7 % from their 400 and 200 ps 
 3 % low on purpose, because the extracted line reads that much above the model, so that both ranges keep about
 30 ps to each end of their windows at the slow and fast corners.
 
-The stretch row for input compression is missed at typical and slow (-12.8 and -13.3 dBm against -12 dBm). The
+The stretch row for input compression is missed at typical and slow (-12.7 and -13.3 dBm against -12 dBm). The
 blocks were also run at seven crossings of process, supply, temperature and passives that CI does not run
 (`make crossed`, described under "Crossed corners" in `doc/design_notes.rst`). The ring-down at fast passives with
 slow transistors and -40 C first missed the project's row there (-5.2 dB against -6 dB). It came from a base-line
@@ -101,7 +113,7 @@ padding capacitors were trimmed on the extracted cell, whose wiring adds 44 fF t
 The tail and collector currents run on 1 um tracks and 1.5 um spines.
 
 `signoff run signoff/tap_cell.toml` judges the cell alone and ends in SIGNOFF PASS. The figures below are from the
-run that CI made on commit b584fda (extracted, typical).
+run that CI made on commit af98cad (extracted, typical).
 
 | Check | Result |
 |---|---|
