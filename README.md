@@ -31,7 +31,8 @@ resistors rppd.
 ## Results
 
 Every figure in the table is from the sign-off run `signoff run signoff/ddl.toml` of 2026-12-20 that CI makes,
-run on commit af98cad in a fresh clone, which ended in SIGNOFF PASS. Every line bench places the extracted tap cell
+run on commit af98cad in a fresh clone, which ended in SIGNOFF PASS. `signoff run signoff/ddl.toml --release` on
+the same clone and commit also ended in SIGNOFF PASS. Every line bench places the extracted tap cell
 (Magic, capacitance only) eight times between the lumped lines, and the other blocks are simulated from their
 schematics (kit models, estimated wire loads, lumped inductor models), so the line rows' view is extracted. The
 line benches take their codes from the weight bank after reset. The model rows come from the Verilog-A model line,
