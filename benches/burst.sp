@@ -8,11 +8,12 @@ burst: Range A arrival of 2.0 and 4.0 GHz bursts
 
 * weight bank co-simulated in Icarus, reset from 0 to 1 ns, RANGE = 0
 .param range_level = 0
+.csparam range_level = {range_level}
 .param bank_release = 1n
 .param bank_clock = 1.5n
-.csparam range_level_v = {range_level}
 .csparam vdig_level = {vdig}
 .include $ROOT/benches/weight_bank_harness.spice
+.include $ROOT/benches/weight_bank_levels.spice
 
 * 2 ns raised-cosine bursts, 2.0 GHz from 2.5 ns and 4.0 GHz from 8.0 ns, 60 mV EMF
 .param amp=0.06
@@ -35,11 +36,8 @@ rload load 0 50
 .control
 set num_threads=1
 
-* compile the bank for d_cosim, and run it alone for its expected levels
+* compile the bank for d_cosim
 shell iverilog -g2012 -s weight_bank_cosim -I $ROOT/rtl -o weight_bank.vvp $ROOT/benches/weight_bank_cosim.sv $ROOT/rtl/weight_bank.sv
-shell iverilog -g2012 -s weight_bank_levels -I $ROOT/rtl -o weight_bank_levels.vvp $ROOT/benches/weight_bank_levels.sv $ROOT/rtl/weight_bank.sv
-shell vvp -n weight_bank_levels.vvp +range=$&range_level_v
-source bank_levels.cir
 
 * 3 ps trapezoidal steps read arrival_diff_ps within 0.5 ps of 1 ps gear steps at typical, three times faster
 tran 3p 14n 0 3p
@@ -49,7 +47,7 @@ let code_pin_errors = bank_unknown_bits
 let before_index = floor(mean(time lt 2.4n) * length(time) + 0.5) - 1
 let last_index = length(time) - 1
 let pin_index = 0
-foreach pin mag0 mag1 mag2 mag3 mag4 mag5 mag6 mag7 mag8 mag9 mag10 mag11 mag12 mag13 mag14 mag15 mag16 mag17 mag18 mag19 mag20 mag21 mag22 mag23 mag24 mag25 mag26 mag27 mag28 mag29 mag30 mag31 sign0 sign1 sign2 sign3 sign4 sign5 sign6 sign7
+foreach pin $code_pins
   let level = v($pin)
   if abs(level[before_index] - bank_bits[pin_index] * vdig_level) > 0.1 * vdig_level
     let code_pin_errors = code_pin_errors + 1

@@ -7,9 +7,7 @@ vport2 load 0 dc 0 ac 0 portnum 2 z0 50
 .control
 set num_threads=1
 
-* operating point
-op
-
+* Vcb at the operating point that the code check before this section solved
 echo "npn13G2 Vcb at the operating point (V):"
 let vcb = v(xdut.xin.col) - v(xdut.xin.base)
 echo "vcb of input pair q1: $&vcb V"

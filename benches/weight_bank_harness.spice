@@ -12,7 +12,7 @@ vbank_range bank_range_source 0 dc {range_level * vdig}
 rbank_range bank_range_source bank_range 100
 vbank_load bank_load_source 0 dc 0
 rbank_load bank_load_source bank_load 100
-rbank_load_range bank_load bank_load_range 100
+rbank_load_range bank_load_source bank_load_range 100
 
 xbank vdig 0 bank_clk bank_rst_n bank_range bank_load bank_load_range
 + sign0 sign1 sign2 sign3 sign4 sign5 sign6 sign7

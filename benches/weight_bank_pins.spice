@@ -1,7 +1,7 @@
 * Code pin sources for the .ac benches, set from the weight bank's outputs
 
-* The control section of benches/line_sweep.spice sets every vcode source from
-* the bank's levels that benches/weight_bank_levels.sv writes.
+* The control section of benches/weight_bank_codes.spice sets every vcode source
+* from the bank levels that benches/weight_bank_levels.spice reads from Icarus.
 .subckt weight_bank_pins VSS
 + SIGN0 SIGN1 SIGN2 SIGN3 SIGN4 SIGN5 SIGN6 SIGN7
 + MAG0 MAG1 MAG2 MAG3 MAG4 MAG5 MAG6 MAG7 MAG8 MAG9 MAG10 MAG11 MAG12 MAG13 MAG14 MAG15 MAG16 MAG17 MAG18 MAG19 MAG20 MAG21 MAG22 MAG23 MAG24 MAG25 MAG26 MAG27 MAG28 MAG29 MAG30 MAG31

@@ -674,7 +674,6 @@ vport2 load 0 dc 0 ac 0 portnum 2 z0 50
 
 .control
 set num_threads=1
-op
 sp lin 351 1.3e9 4.8e9 0
 set wr_singlescale
 set wr_vecnames
