@@ -227,7 +227,8 @@ When the written bank is the selected one, the code pins change one clock-to-out
 is not sampled. It drives the bank select directly, so you should change it synchronously to CLK or hold it
 static. The bank was taken through the kit's OpenROAD flow (``make flow``, ``scripts/flow.tcl``) at 50 MHz with
 the slow and fast Liberty corners and a 5 % derate on every delay. It routes with no violation in a 160 by 160 um
-die with 463 cells (80 registers and 80 hold delay cells among them), and the worst slacks are in the table below
+die with 463 cells (80 registers and 80 hold delay cells among them, routed view of the ``make flow`` runs made
+while the bank was designed, three with the same figures), and the worst slacks are in the table below
 (rows ``flow_setup_slow`` to ``flow_hold_fast``). The table's figures assume 4 ns of input and output delay against
 the clock, 0.2 ns of clock uncertainty and a 50 fF load on each code pin.
 

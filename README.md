@@ -99,7 +99,7 @@ blocks were also run at seven crossings of process, supply, temperature and pass
 (`make crossed`, described under "Crossed corners" in `doc/design_notes.rst`). The ring-down at fast passives with
 slow transistors and -40 C first missed the project's row there (-5.2 dB against -6 dB). It came from a base-line
 mode at 14.6 GHz, and each odd cap of the base line now sits behind a 0.5 ohm rppd, which gives -15.0 dB at that
-crossing.
+crossing (extracted tap cell, `signoff sim build/crossed/crossed.toml stability --corner fast_passives_cold`).
 
 ## Tap cell layout
 
