@@ -10,16 +10,16 @@ compression: Range A input 1 dB compression at 3 GHz
 xcodes vdig 0 sign0 sign1 sign2 sign3 sign4 sign5 sign6 sign7
 + mag0 mag1 mag2 mag3 mag4 mag5 mag6 mag7 mag8 mag9 mag10 mag11 mag12 mag13 mag14 mag15 mag16 mag17 mag18 mag19 mag20 mag21 mag22 mag23 mag24 mag25 mag26 mag27 mag28 mag29 mag30 mag31 weights_range_a
 
-* 3 GHz tone stepped every 4 ns through eight available powers (dBm): -30 -25 -21 -18 -15 -12 -9 -6
+* 3 GHz tone stepped every 8 periods through seven available powers (dBm): -30 -18 -15 -12 -9 -6 -3
+* The small-signal reference sits 12 dB below the next level, where the line is linear to 0.01 dB.
 bsource emf 0 v = sin(2*pi*3g*time) * (
-+ (time >= 0n && time < 4n) * 0.020000 +
-+ (time >= 4n && time < 8n) * 0.035566 +
-+ (time >= 8n && time < 12n) * 0.056368 +
-+ (time >= 12n && time < 16n) * 0.079621 +
-+ (time >= 16n && time < 20n) * 0.112468 +
-+ (time >= 20n && time < 24n) * 0.158866 +
-+ (time >= 24n && time < 28n) * 0.224404 +
-+ (time >= 28n && time < 32n) * 0.316979)
++ (time >= 0.0000n && time < 2.6667n) * 0.020000 +
++ (time >= 2.6667n && time < 5.3333n) * 0.079621 +
++ (time >= 5.3333n && time < 8.0000n) * 0.112468 +
++ (time >= 8.0000n && time < 10.6667n) * 0.158866 +
++ (time >= 10.6667n && time < 13.3333n) * 0.224404 +
++ (time >= 13.3333n && time < 16.0000n) * 0.316979 +
++ (time >= 16.0000n && time < 18.6667n) * 0.447744)
 
 * 30 ps edges, then 50 ohm
 rslew emf slewed 1k
@@ -35,23 +35,23 @@ rload load 0 50
 
 .control
 set num_threads=1
-tran 8p 32n 0 8p
+tran 8p 18.6667n 0 8p
 linearize v(load)
-let levels = vector(8)
+let levels = vector(7)
 let levels[0] = -30
-let levels[1] = -25
-let levels[2] = -21
-let levels[3] = -18
-let levels[4] = -15
-let levels[5] = -12
-let levels[6] = -9
-let levels[7] = -6
-let gains = vector(8)
+let levels[1] = -18
+let levels[2] = -15
+let levels[3] = -12
+let levels[4] = -9
+let levels[5] = -6
+let levels[6] = -3
+let gains = vector(7)
+let period = 1/3e9
 
-* output amplitude over the last 2 ns of each step
+* output amplitude over the last 4 periods of each 8-period step
 let step = 0
-while step < 8
-  let window = (time ge (step*4e-9 + 2e-9)) * (time lt (step*4e-9 + 4e-9))
+while step < 7
+  let window = (time ge (step*8*period + 4*period)) * (time lt (step*8*period + 8*period))
   let inphase = mean(v(load)*cos(2*pi*3e9*time)*window)/mean(window)
   let quadrature = mean(v(load)*sin(2*pi*3e9*time)*window)/mean(window)
   let amplitude = 2*sqrt(inphase^2 + quadrature^2)
@@ -66,7 +66,7 @@ let drop = gains[0] - gains
 let p1db = 0
 let found = 0
 let step = 1
-while step < 8
+while step < 7
   if found = 0
     if drop[step] ge 1
       let fraction = (1 - drop[step-1])/(drop[step] - drop[step-1])

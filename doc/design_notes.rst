@@ -190,6 +190,15 @@ Burst and compression steps
    which read input_p1db_dbm 0.05 dB from 4 ps gear steps (-12.83 against -12.78 dBm) in 221 s against 413 s. All
    of these are ``signoff sim`` runs at typical on the schematic, before the input stage was changed.
 
+Shorter compression steps
+   The compression bench took 304, 383 and 405 s at typical, slow and fast with eight levels of 4 ns each. It now
+   holds each level for eight periods of 3 GHz and reads the last four, and keeps one small-signal level at
+   -30 dBm and the levels from -18 to -3 dBm in 3 dB steps, which reach past a compression point near -9 dBm. The
+   levels -25 and -21 dBm only repeated the small-signal gain. The runs take 205, 218 and 245 s, and
+   input_p1db_dbm moves from -12.73, -13.33 and -11.56 dBm to -12.74, -13.29 and -11.55 dBm, within the 0.05 dB
+   that the step size is good for (``signoff sim signoff/ddl.toml compression --corner typical`` and
+   ``--corner slow,fast``, extracted tap cell, on commit e032dab with each of the two decks).
+
 Weight bank
 -----------
 
