@@ -11,7 +11,7 @@ xcodes vdig 0 sign0 sign1 sign2 sign3 sign4 sign5 sign6 sign7
 + mag0 mag1 mag2 mag3 mag4 mag5 mag6 mag7 mag8 mag9 mag10 mag11 mag12 mag13 mag14 mag15 mag16 mag17 mag18 mag19 mag20 mag21 mag22 mag23 mag24 mag25 mag26 mag27 mag28 mag29 mag30 mag31 weights_range_a
 
 * 3 GHz tone stepped every 8 periods through seven available powers (dBm): -30 -18 -15 -12 -9 -6 -3
-* The small-signal reference sits 12 dB below the next level, where the line is linear to 0.01 dB.
+* The small-signal level sits 12 dB below the next one, where the gain is within 0.02 dB of linear.
 bsource emf 0 v = sin(2*pi*3g*time) * (
 + (time >= 0.0000n && time < 2.6667n) * 0.020000 +
 + (time >= 2.6667n && time < 5.3333n) * 0.079621 +
