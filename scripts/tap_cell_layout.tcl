@@ -161,12 +161,14 @@ foreach net {BASE OUTP VSS OUTN VBB EP EN IBIAS VDIG SIGN SIGN_N MAG0 MAG1 MAG2 
 set x0 44.0
 
 # Steering logic: NAND pairs and inverters, nMOS row below, flipped pMOS row above
+# The two NANDs of a bit share the MAG foot of their series pair, so that no node between
+# series nMOS is ever left between two off devices with only leakage to set it.
 set y_n 14.5
 set y_p [expr {$y_n + 10.7}]
 set slices {}
 foreach bit {0 1 2 3} {
-    lappend slices [list A$bit MAG$bit SIGN A${bit}_TO_P A${bit}_TO_N]
-    lappend slices [list B$bit MAG$bit SIGN_N B${bit}_TO_N B${bit}_TO_P]
+    lappend slices [list A$bit MAG$bit SIGN A${bit}_TO_P A${bit}_TO_N FOOT$bit]
+    lappend slices [list B$bit MAG$bit SIGN_N B${bit}_TO_N B${bit}_TO_P FOOT$bit]
 }
 set nand_nets {}
 set inverter_nets {}
@@ -174,7 +176,7 @@ foreach slice $slices {
     lappend nand_nets [lindex $slice 3]
     lappend inverter_nets [lindex $slice 4]
 }
-channel L0 [expr {$y_n - 1.8}] down [concat VSS SIGN_N $nand_nets $inverter_nets]
+channel L0 [expr {$y_n - 1.8}] down [concat VSS SIGN_N $nand_nets $inverter_nets FOOT0 FOOT1 FOOT2 FOOT3]
 channel LG [expr {$y_n + 1.0}] up [concat SIGN SIGN_N MAG0 MAG1 MAG2 MAG3 $nand_nets]
 channel LP [expr {$y_p + 2.2}] up [concat VDIG SIGN_N $nand_nets $inverter_nets]
 
@@ -184,12 +186,12 @@ mos_pins $x $y_n 0.5 0.13 1 LG SIGN L0 {SIGN_N VSS}
 mos sg13_lv_pmos MPSIGN $x $y_p 1 0.13 1 1 1
 mos_pins $x $y_p 1 0.13 1 LG SIGN LP {SIGN_N VDIG} 1
 foreach slice $slices {
-    lassign $slice name magnitude sign nand inverter
+    lassign $slice name magnitude sign nand inverter foot
     set x [expr {$x + 2.2}]
     mos sg13_lv_nmos MN${name}AB $x $y_n 1 0.13 2 0
-    mos_pins $x $y_n 1 0.13 2 LG [list $magnitude $sign] L0 [list $nand "" VSS]
+    mos_pins $x $y_n 1 0.13 2 LG [list $sign $magnitude] L0 [list $nand $foot VSS]
     mos sg13_lv_pmos MP${name}AB $x $y_p 1 0.13 2 0 1
-    mos_pins $x $y_p 1 0.13 2 LG [list $magnitude $sign] LP [list VDIG $nand VDIG] 1
+    mos_pins $x $y_p 1 0.13 2 LG [list $sign $magnitude] LP [list VDIG $nand VDIG] 1
     set x [expr {$x + 2.2}]
     mos sg13_lv_nmos MN$name $x $y_n 0.5 0.13 1
     mos_pins $x $y_n 0.5 0.13 1 LG $nand L0 [list $inverter VSS]

@@ -210,6 +210,8 @@ T {W 32u: 70 mV drop at 0.8 mA at slow, 4 um per 0.1 mA} 1240 1715 0 0 0.20 0.20
 T {Steering logic on VDIG} 1900 -260 0 0 0.40 0.40 {}
 T {Logic is sg13_lv because it runs from the 1.08 to 1.32 V weight-bank supply.} 1900 -230 0 0 0.25 0.25 {}
 T {Half A leaves EP only for a set bit with SIGN = 1. Half B joins EP only for a set bit with SIGN = 0.} 1900 -205 0 0 0.25 0.25 {}
+T {The two gates of a bit share their MAG foot (FOOT0 to FOOT3), so no node between series nMOS can sit between two off devices.} 2200 -170 0 0 0.25 0.25 {}
+T {Such a node has only leakage to set it, and ngspice lost the line's operating point on one under mismatch at the fast corner.} 2200 -145 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -160 0 0 {name=MPSIGN l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1920 -130 0 1 {name=l125 lab=SIGN_N}
 C {lab_pin.sym} 1880 -160 0 0 {name=l126 lab=SIGN}
@@ -236,16 +238,16 @@ C {lab_pin.sym} 2220 60 0 1 {name=l140 lab=VDIG}
 T {Static gate, minimum length} 2240 -5 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 160 0 0 {name=MNA0A l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1920 130 0 1 {name=l141 lab=A0_TO_P}
-C {lab_pin.sym} 1880 160 0 0 {name=l142 lab=MAG0}
-C {lab_pin.sym} 1920 190 0 1 {name=l143 lab=A0_STACK}
+C {lab_pin.sym} 1880 160 0 0 {name=l142 lab=SIGN}
+C {lab_pin.sym} 1920 190 0 1 {name=l143 lab=FOOT0}
 C {lab_pin.sym} 1920 160 0 1 {name=l144 lab=VSS}
 T {Series pair, twice the inverter width} 1940 95 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 160 0 0 {name=MNA0B l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2220 130 0 1 {name=l145 lab=A0_STACK}
-C {lab_pin.sym} 2180 160 0 0 {name=l146 lab=SIGN}
+C {lab_pin.sym} 2220 130 0 1 {name=l145 lab=FOOT0}
+C {lab_pin.sym} 2180 160 0 0 {name=l146 lab=MAG0}
 C {lab_pin.sym} 2220 190 0 1 {name=l147 lab=VSS}
 C {lab_pin.sym} 2220 160 0 1 {name=l148 lab=VSS}
-T {Series pair, twice the inverter width} 2240 95 0 0 0.20 0.20 {}
+T {Foot on MAG0, shared with the other half of the bit} 2240 95 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2600 60 0 0 {name=MPA0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2620 90 0 1 {name=l149 lab=A0_TO_N}
 C {lab_pin.sym} 2580 60 0 0 {name=l150 lab=A0_TO_P}
@@ -272,16 +274,16 @@ C {lab_pin.sym} 2220 300 0 1 {name=l164 lab=VDIG}
 T {Static gate, minimum length} 2240 235 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 400 0 0 {name=MNB0A l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1920 370 0 1 {name=l165 lab=B0_TO_N}
-C {lab_pin.sym} 1880 400 0 0 {name=l166 lab=MAG0}
-C {lab_pin.sym} 1920 430 0 1 {name=l167 lab=B0_STACK}
+C {lab_pin.sym} 1880 400 0 0 {name=l166 lab=SIGN_N}
+C {lab_pin.sym} 1920 430 0 1 {name=l167 lab=FOOT0}
 C {lab_pin.sym} 1920 400 0 1 {name=l168 lab=VSS}
 T {Series pair, twice the inverter width} 1940 335 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 400 0 0 {name=MNB0B l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2220 370 0 1 {name=l169 lab=B0_STACK}
-C {lab_pin.sym} 2180 400 0 0 {name=l170 lab=SIGN_N}
+C {lab_pin.sym} 2220 370 0 1 {name=l169 lab=FOOT0}
+C {lab_pin.sym} 2180 400 0 0 {name=l170 lab=MAG0}
 C {lab_pin.sym} 2220 430 0 1 {name=l171 lab=VSS}
 C {lab_pin.sym} 2220 400 0 1 {name=l172 lab=VSS}
-T {Series pair, twice the inverter width} 2240 335 0 0 0.20 0.20 {}
+T {Foot on MAG0, shared with the other half of the bit} 2240 335 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2600 300 0 0 {name=MPB0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2620 330 0 1 {name=l173 lab=B0_TO_P}
 C {lab_pin.sym} 2580 300 0 0 {name=l174 lab=B0_TO_N}
@@ -308,16 +310,16 @@ C {lab_pin.sym} 2220 540 0 1 {name=l188 lab=VDIG}
 T {Static gate, minimum length} 2240 475 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 640 0 0 {name=MNA1A l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1920 610 0 1 {name=l189 lab=A1_TO_P}
-C {lab_pin.sym} 1880 640 0 0 {name=l190 lab=MAG1}
-C {lab_pin.sym} 1920 670 0 1 {name=l191 lab=A1_STACK}
+C {lab_pin.sym} 1880 640 0 0 {name=l190 lab=SIGN}
+C {lab_pin.sym} 1920 670 0 1 {name=l191 lab=FOOT1}
 C {lab_pin.sym} 1920 640 0 1 {name=l192 lab=VSS}
 T {Series pair, twice the inverter width} 1940 575 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 640 0 0 {name=MNA1B l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2220 610 0 1 {name=l193 lab=A1_STACK}
-C {lab_pin.sym} 2180 640 0 0 {name=l194 lab=SIGN}
+C {lab_pin.sym} 2220 610 0 1 {name=l193 lab=FOOT1}
+C {lab_pin.sym} 2180 640 0 0 {name=l194 lab=MAG1}
 C {lab_pin.sym} 2220 670 0 1 {name=l195 lab=VSS}
 C {lab_pin.sym} 2220 640 0 1 {name=l196 lab=VSS}
-T {Series pair, twice the inverter width} 2240 575 0 0 0.20 0.20 {}
+T {Foot on MAG1, shared with the other half of the bit} 2240 575 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2600 540 0 0 {name=MPA1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2620 570 0 1 {name=l197 lab=A1_TO_N}
 C {lab_pin.sym} 2580 540 0 0 {name=l198 lab=A1_TO_P}
@@ -344,16 +346,16 @@ C {lab_pin.sym} 2220 780 0 1 {name=l212 lab=VDIG}
 T {Static gate, minimum length} 2240 715 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 880 0 0 {name=MNB1A l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1920 850 0 1 {name=l213 lab=B1_TO_N}
-C {lab_pin.sym} 1880 880 0 0 {name=l214 lab=MAG1}
-C {lab_pin.sym} 1920 910 0 1 {name=l215 lab=B1_STACK}
+C {lab_pin.sym} 1880 880 0 0 {name=l214 lab=SIGN_N}
+C {lab_pin.sym} 1920 910 0 1 {name=l215 lab=FOOT1}
 C {lab_pin.sym} 1920 880 0 1 {name=l216 lab=VSS}
 T {Series pair, twice the inverter width} 1940 815 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 880 0 0 {name=MNB1B l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2220 850 0 1 {name=l217 lab=B1_STACK}
-C {lab_pin.sym} 2180 880 0 0 {name=l218 lab=SIGN_N}
+C {lab_pin.sym} 2220 850 0 1 {name=l217 lab=FOOT1}
+C {lab_pin.sym} 2180 880 0 0 {name=l218 lab=MAG1}
 C {lab_pin.sym} 2220 910 0 1 {name=l219 lab=VSS}
 C {lab_pin.sym} 2220 880 0 1 {name=l220 lab=VSS}
-T {Series pair, twice the inverter width} 2240 815 0 0 0.20 0.20 {}
+T {Foot on MAG1, shared with the other half of the bit} 2240 815 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2600 780 0 0 {name=MPB1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2620 810 0 1 {name=l221 lab=B1_TO_P}
 C {lab_pin.sym} 2580 780 0 0 {name=l222 lab=B1_TO_N}
@@ -380,16 +382,16 @@ C {lab_pin.sym} 2220 1020 0 1 {name=l236 lab=VDIG}
 T {Static gate, minimum length} 2240 955 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 1120 0 0 {name=MNA2A l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1920 1090 0 1 {name=l237 lab=A2_TO_P}
-C {lab_pin.sym} 1880 1120 0 0 {name=l238 lab=MAG2}
-C {lab_pin.sym} 1920 1150 0 1 {name=l239 lab=A2_STACK}
+C {lab_pin.sym} 1880 1120 0 0 {name=l238 lab=SIGN}
+C {lab_pin.sym} 1920 1150 0 1 {name=l239 lab=FOOT2}
 C {lab_pin.sym} 1920 1120 0 1 {name=l240 lab=VSS}
 T {Series pair, twice the inverter width} 1940 1055 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 1120 0 0 {name=MNA2B l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2220 1090 0 1 {name=l241 lab=A2_STACK}
-C {lab_pin.sym} 2180 1120 0 0 {name=l242 lab=SIGN}
+C {lab_pin.sym} 2220 1090 0 1 {name=l241 lab=FOOT2}
+C {lab_pin.sym} 2180 1120 0 0 {name=l242 lab=MAG2}
 C {lab_pin.sym} 2220 1150 0 1 {name=l243 lab=VSS}
 C {lab_pin.sym} 2220 1120 0 1 {name=l244 lab=VSS}
-T {Series pair, twice the inverter width} 2240 1055 0 0 0.20 0.20 {}
+T {Foot on MAG2, shared with the other half of the bit} 2240 1055 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2600 1020 0 0 {name=MPA2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2620 1050 0 1 {name=l245 lab=A2_TO_N}
 C {lab_pin.sym} 2580 1020 0 0 {name=l246 lab=A2_TO_P}
@@ -416,16 +418,16 @@ C {lab_pin.sym} 2220 1260 0 1 {name=l260 lab=VDIG}
 T {Static gate, minimum length} 2240 1195 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 1360 0 0 {name=MNB2A l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1920 1330 0 1 {name=l261 lab=B2_TO_N}
-C {lab_pin.sym} 1880 1360 0 0 {name=l262 lab=MAG2}
-C {lab_pin.sym} 1920 1390 0 1 {name=l263 lab=B2_STACK}
+C {lab_pin.sym} 1880 1360 0 0 {name=l262 lab=SIGN_N}
+C {lab_pin.sym} 1920 1390 0 1 {name=l263 lab=FOOT2}
 C {lab_pin.sym} 1920 1360 0 1 {name=l264 lab=VSS}
 T {Series pair, twice the inverter width} 1940 1295 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 1360 0 0 {name=MNB2B l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2220 1330 0 1 {name=l265 lab=B2_STACK}
-C {lab_pin.sym} 2180 1360 0 0 {name=l266 lab=SIGN_N}
+C {lab_pin.sym} 2220 1330 0 1 {name=l265 lab=FOOT2}
+C {lab_pin.sym} 2180 1360 0 0 {name=l266 lab=MAG2}
 C {lab_pin.sym} 2220 1390 0 1 {name=l267 lab=VSS}
 C {lab_pin.sym} 2220 1360 0 1 {name=l268 lab=VSS}
-T {Series pair, twice the inverter width} 2240 1295 0 0 0.20 0.20 {}
+T {Foot on MAG2, shared with the other half of the bit} 2240 1295 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2600 1260 0 0 {name=MPB2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2620 1290 0 1 {name=l269 lab=B2_TO_P}
 C {lab_pin.sym} 2580 1260 0 0 {name=l270 lab=B2_TO_N}
@@ -452,16 +454,16 @@ C {lab_pin.sym} 2220 1500 0 1 {name=l284 lab=VDIG}
 T {Static gate, minimum length} 2240 1435 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 1600 0 0 {name=MNA3A l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1920 1570 0 1 {name=l285 lab=A3_TO_P}
-C {lab_pin.sym} 1880 1600 0 0 {name=l286 lab=MAG3}
-C {lab_pin.sym} 1920 1630 0 1 {name=l287 lab=A3_STACK}
+C {lab_pin.sym} 1880 1600 0 0 {name=l286 lab=SIGN}
+C {lab_pin.sym} 1920 1630 0 1 {name=l287 lab=FOOT3}
 C {lab_pin.sym} 1920 1600 0 1 {name=l288 lab=VSS}
 T {Series pair, twice the inverter width} 1940 1535 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 1600 0 0 {name=MNA3B l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2220 1570 0 1 {name=l289 lab=A3_STACK}
-C {lab_pin.sym} 2180 1600 0 0 {name=l290 lab=SIGN}
+C {lab_pin.sym} 2220 1570 0 1 {name=l289 lab=FOOT3}
+C {lab_pin.sym} 2180 1600 0 0 {name=l290 lab=MAG3}
 C {lab_pin.sym} 2220 1630 0 1 {name=l291 lab=VSS}
 C {lab_pin.sym} 2220 1600 0 1 {name=l292 lab=VSS}
-T {Series pair, twice the inverter width} 2240 1535 0 0 0.20 0.20 {}
+T {Foot on MAG3, shared with the other half of the bit} 2240 1535 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2600 1500 0 0 {name=MPA3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2620 1530 0 1 {name=l293 lab=A3_TO_N}
 C {lab_pin.sym} 2580 1500 0 0 {name=l294 lab=A3_TO_P}
@@ -488,16 +490,16 @@ C {lab_pin.sym} 2220 1740 0 1 {name=l308 lab=VDIG}
 T {Static gate, minimum length} 2240 1675 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 1840 0 0 {name=MNB3A l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1920 1810 0 1 {name=l309 lab=B3_TO_N}
-C {lab_pin.sym} 1880 1840 0 0 {name=l310 lab=MAG3}
-C {lab_pin.sym} 1920 1870 0 1 {name=l311 lab=B3_STACK}
+C {lab_pin.sym} 1880 1840 0 0 {name=l310 lab=SIGN_N}
+C {lab_pin.sym} 1920 1870 0 1 {name=l311 lab=FOOT3}
 C {lab_pin.sym} 1920 1840 0 1 {name=l312 lab=VSS}
 T {Series pair, twice the inverter width} 1940 1775 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 1840 0 0 {name=MNB3B l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2220 1810 0 1 {name=l313 lab=B3_STACK}
-C {lab_pin.sym} 2180 1840 0 0 {name=l314 lab=SIGN_N}
+C {lab_pin.sym} 2220 1810 0 1 {name=l313 lab=FOOT3}
+C {lab_pin.sym} 2180 1840 0 0 {name=l314 lab=MAG3}
 C {lab_pin.sym} 2220 1870 0 1 {name=l315 lab=VSS}
 C {lab_pin.sym} 2220 1840 0 1 {name=l316 lab=VSS}
-T {Series pair, twice the inverter width} 2240 1775 0 0 0.20 0.20 {}
+T {Foot on MAG3, shared with the other half of the bit} 2240 1775 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2600 1740 0 0 {name=MPB3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2620 1770 0 1 {name=l317 lab=B3_TO_P}
 C {lab_pin.sym} 2580 1740 0 0 {name=l318 lab=B3_TO_N}
