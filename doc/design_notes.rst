@@ -190,6 +190,68 @@ Burst and compression steps
    which read input_p1db_dbm 0.05 dB from 4 ps gear steps (-12.83 against -12.78 dBm) in 221 s against 413 s. All
    of these are ``signoff sim`` runs at typical on the schematic, before the input stage was changed.
 
+Operating point lost under mismatch at the fast corner
+   On commit e032dab, sample 15 of ``signoff sim signoff/ddl.toml line_a --corner fast --samples 20`` (extracted
+   tap cell) lost its operating point. Direct Newton iteration, dynamic and true gmin stepping and source stepping
+   all failed, and the run fell back to the transient operating point, which was still running when it was
+   stopped. Note that every line run, the nominal ones included, fails the direct Newton iteration with NaN in the
+   npn13G2 temperature limiter and converges in dynamic gmin stepping, so the NaN message is not the cause.
+
+   The cause was the steering logic of the tap cell. Each NAND had MAG on top of its series nMOS pair and SIGN
+   (SIGN_N for half B) at the foot, so for a clear bit whose foot was also off, the node between the two sat
+   between two off devices. Only their leakage sets such a node (about 50 mV in the solution found with
+   ``.option rshunt=1e12``), and in this draw the last step of dynamic gmin stepping, which takes the added
+   1 pS off every node, did not converge. The table gives the operating point of sample 15's deck, rebuilt by hand
+   from the fast run's deck with the kit's mismatch sections and ``.option seed=15``, and run with ngspice under
+   ``timeout`` with the S-parameter sweep left out. A run that reached the transient operating point was stopped
+   at 300 s.
+
+   ==========================================================================  ===============
+   Change to sample 15's deck                                                  Operating point
+   ==========================================================================  ===============
+   none                                                                        fails
+   ``.option rshunt=1e12``                                                     converges
+   1 Mohm to ground on the rppd body nets that the extraction leaves floating  fails
+   10 Gohm to VSS on every node between series nMOS of the steering logic      converges
+   10 Gohm only on those nodes that sit between two off devices (about 50 mV)  converges
+   10 Gohm only on those nodes under an on device (about 1.13 V)               fails
+   ``.option pivtol=1e-18``                                                    fails
+   ``.option noopiter``                                                        converges
+   the two NANDs of each bit sharing one MAG foot (the fix below)              converges
+   ==========================================================================  ===============
+
+   ``noopiter`` (gmin stepping without the first Newton attempt) was not kept. It leaves the node without a DC
+   path, and the failure is rare enough that it cannot be shown to hold: on e032dab the unchanged deck converged
+   for all 20 held-out seeds 10001 to 10020 at fast, so one recovered seed proves little.
+
+   The fix puts MAG at the foot of each NAND and shares that foot between the A and B NANDs of the bit (FOOT0 to
+   FOOT3), in the schematic and in the layout script alike. When MAG is set, the foot ties the node to VSS. When it
+   is clear, exactly one of SIGN and SIGN_N is high, so the node conducts to a NAND output. No code leaves a node
+   between two off devices. The logic is unchanged. With the extracted netlist of e032dab rewired the same way by
+   hand, sample 15's switch gates read within 10 uV of the rshunt solution. ``signoff run signoff/tap_cell.toml``
+   ends in SIGNOFF PASS with a port capacitance error of 0.05 %. The four FOOT tracks below the logic make the
+   cell 2.05 um taller (30536 um2 against 30185 um2).
+
+   On commit dcc3db9, every run of the commands in the next table converged in dynamic gmin stepping, without the
+   transient fallback. Sample 15 at fast reads 370.4 ps and 15.0 ps of ripple, as the rshunt run did. The nominal
+   figures moved by at most 0.01 ps and 0.002 dB (Range A at fast: ripple 16.551 against 16.544 ps, S21 minimum
+   -2.330 against -2.331 dB).
+
+   ==========================================================  =======  ==========================  ========================  ===========================
+   Command, with ``--samples 20 -j 2``                         Corner   gd_var_ps                   gd_ripple_ps              s21_min_db
+   ==========================================================  =======  ==========================  ========================  ===========================
+   ``signoff sim signoff/ddl.toml line_a --corner slow,fast``  slow     418.6 to 438.3 (sigma 4.9)  11.4 to 21.6 (sigma 2.1)  -0.84 to 0.33 (sigma 0.32)
+   ``signoff sim signoff/ddl.toml line_a --corner slow,fast``  fast     366.3 to 384.1 (sigma 4.5)  13.3 to 21.3 (sigma 1.9)  -2.75 to -1.48 (sigma 0.31)
+   ``signoff sim signoff/ddl.toml line_b --corner slow,fast``  slow     198.8 to 223.1 (sigma 5.1)  6.7 to 16.0 (sigma 2.4)   -0.85 to 0.23 (sigma 0.30)
+   ``signoff sim signoff/ddl.toml line_b --corner slow,fast``  fast     182.0 to 201.0 (sigma 5.1)  11.1 to 20.9 (sigma 2.7)  -3.07 to -2.06 (sigma 0.28)
+   ``signoff sim signoff/ddl.toml line_a --corner typical``    typical  394.1 to 412.6 (sigma 4.7)  9.8 to 20.0 (sigma 2.4)   -1.23 to -0.03 (sigma 0.31)
+   ==========================================================  =======  ==========================  ========================  ===========================
+
+   The held-out draw ``signoff sim signoff/ddl.toml line_a --corner fast --samples 20 --seed 1 -j 2`` (seeds 10001
+   to 10020) converged in every run as well, with Range A at 353.2 to 383.2 ps (sigma 7.2) and 13.1 to 19.5 ps of
+   ripple. ``signoff sim signoff/ddl.toml burst codes --corner fast --samples 0 -j 2`` converged in dynamic gmin
+   stepping too, with an arrival difference of 253.0 ps and a largest Vce of 1.562 V (2.1 V, -40 C).
+
 Weight bank
 -----------
 
