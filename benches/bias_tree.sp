@@ -42,13 +42,19 @@ rin vbin bin 80
 xqin vccl bin ein 0 npn13G2 Nx=8
 iein ein 0 6m
 
-* load VBO with the output pair bases through their 2 kohm
+* load VBO with the bases of both output pairs through their 2 kohm
 rbo1 vbo bo1 2k
 xqo1 vccl bo1 eo1 0 npn13G2 Nx=8
 ieo1 eo1 0 3m
 rbo2 vbo bo2 2k
 xqo2 vccl bo2 eo2 0 npn13G2 Nx=8
 ieo2 eo2 0 3m
+rbo3 vbo bo3 2k
+xqo3 vccl bo3 eo3 0 npn13G2 Nx=4
+ieo3 eo3 0 3m
+rbo4 vbo bo4 2k
+xqo4 vccl bo4 eo4 0 npn13G2 Nx=4
+ieo4 eo4 0 3m
 
 * drive VBB with a test current
 izbb 0 vbb dc 0 ac 1

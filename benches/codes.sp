@@ -67,8 +67,8 @@ rload load 0 50
 + v(xdut.xcore.xtap2.en) v(xdut.xcore.xtap2.ep) v(xdut.xcore.xtap3.en) v(xdut.xcore.xtap3.ep)
 + v(xdut.xcore.xtap4.en) v(xdut.xcore.xtap4.ep) v(xdut.xcore.xtap5.en) v(xdut.xcore.xtap5.ep)
 + v(xdut.xcore.xtap6.en) v(xdut.xcore.xtap6.ep) v(xdut.xcore.xtap7.en) v(xdut.xcore.xtap7.ep) v(xdut.xin.emit)
-+ v(xdut.xin.col) v(xdut.xin.dummy) v(xdut.xin.tail)
-+ v(xdut.xout.cn) v(xdut.xout.cp) v(xdut.xout.en) v(xdut.xout.ep) v(xdut.xout.fout)
++ v(xdut.xout.cn) v(xdut.xout.cp) v(xdut.xout.en) v(xdut.xout.ep) v(xdut.xout.c2n) v(xdut.xout.c2p)
++ v(xdut.xout.e2n) v(xdut.xout.e2p) v(xdut.xout.fout)
 
 .control
 set num_threads=1
@@ -77,11 +77,7 @@ let power = -(v(vcc)*i(vcc) + v(vdig)*i(vdig))*1000
 
 * largest Vce of every npn13G2 over the whole run
 let vce_max = -1
-let vce = vecmax(v(xdut.xin.col) - v(xdut.xin.emit))
-if vce gt vce_max
-  let vce_max = vce
-end
-let vce = vecmax(v(xdut.xin.dummy) - v(xdut.xin.tail))
+let vce = vecmax(v(vcc) - v(xdut.xin.emit))
 if vce gt vce_max
   let vce_max = vce
 end
@@ -218,6 +214,14 @@ if vce gt vce_max
   let vce_max = vce
 end
 let vce = vecmax(v(xdut.xout.cn) - v(xdut.xout.en))
+if vce gt vce_max
+  let vce_max = vce
+end
+let vce = vecmax(v(xdut.xout.c2p) - v(xdut.xout.e2p))
+if vce gt vce_max
+  let vce_max = vce
+end
+let vce = vecmax(v(xdut.xout.c2n) - v(xdut.xout.e2n))
 if vce gt vce_max
   let vce_max = vce
 end

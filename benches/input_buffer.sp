@@ -52,13 +52,13 @@ rl3 n5 vbb3 48
 
 .control
 set num_threads=1
-save v(p1) v(line1) v(line2) v(rfin3) v(vcc1) v(vbin1) v(x1.emit) v(x1.base) v(x1.col) i(vccd1)
+save v(p1) v(line1) v(line2) v(rfin3) v(vcc1) v(vbin1) v(vccd1) v(x1.emit) v(x1.base) i(vccd1)
 
-* find the input pair operating point
+* find the follower operating point
 echo "input_buffer: operating point"
 op
 let ie_ma = -1000*i(vccd1)
-let vce_v = v(x1.col) - v(x1.emit)
+let vce_v = v(vccd1) - v(x1.emit)
 let vbe_v = v(x1.base) - v(x1.emit)
 let vbin_v = v(vbin1)
 let vsink_v = v(x1.emit)
@@ -76,6 +76,10 @@ meas ac gain_1g5_db find g_db at=1.5e9
 meas ac gain_3g0_db find g_db at=3e9
 meas ac gain_4g5_db find g_db at=4.5e9
 meas ac gain_db min g_db from=1.5e9 to=4.5e9
+
+* measure the reflection of a wave returning from the 49.4 ohm line
+let line_db = db((v(line2) - 49.4)/(v(line2) + 49.4))
+meas ac line_match_max_db max line_db from=1.5e9 to=4.5e9
 
 * check that both real parts stay positive
 let rout = real(v(line2))

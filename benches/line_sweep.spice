@@ -9,10 +9,8 @@ set num_threads=1
 
 * Vcb at the operating point that the code check before this section solved
 echo "npn13G2 Vcb at the operating point (V):"
-let vcb = v(xdut.xin.col) - v(xdut.xin.base)
-echo "vcb of input pair q1: $&vcb V"
-let vcb = v(xdut.xin.dummy) - v(xdut.xin.ref)
-echo "vcb of input pair q2: $&vcb V"
+let vcb = v(vcc) - v(xdut.xin.base)
+echo "vcb of input follower q1: $&vcb V"
 let vcb = v(xdut.xcore.p0) - v(xdut.xcore.b0)
 echo "vcb of tap 0 qpb: $&vcb V"
 let vcb = v(xdut.xcore.n0) - v(xdut.vbb)
@@ -81,6 +79,10 @@ let vcb = v(xdut.xout.cp) - v(xdut.xout.bp)
 echo "vcb of output pair q1: $&vcb V"
 let vcb = v(xdut.xout.cn) - v(xdut.xout.bn)
 echo "vcb of output pair q2: $&vcb V"
+let vcb = v(xdut.xout.c2p) - v(xdut.xout.b2p)
+echo "vcb of output second pair q4: $&vcb V"
+let vcb = v(xdut.xout.c2n) - v(xdut.xout.b2n)
+echo "vcb of output second pair q5: $&vcb V"
 let vcb = v(vcc) - v(xdut.xout.b3)
 echo "vcb of output follower q3: $&vcb V"
 let vcb = v(xdut.vbb) - v(xdut.xbias.dbb)

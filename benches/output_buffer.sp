@@ -53,34 +53,45 @@ x3 vcc3 0 inp3 inn3 rfout3 vbo3 ib3 output_buffer
 cbo3 rfout3 po3 1n
 rlo3 po3 0 50
 
-* read a copy of the collector load at 3 mA
+* read copies of both collector loads at 3 mA
 vccr vccr 0 {vdd}
-xrrep vccr rrep 0 rppd w=5e-6 l=2.041e-6 m=1 b=0
-irep rrep 0 3m
+xrrep1 vccr rrep1 0 rppd w=5e-6 l=1.25e-6 m=1 b=0
+irep1 rrep1 0 3m
+xrrep2 vccr rrep2 0 rppd w=5e-6 l=2.34e-6 m=1 b=0
+irep2 rrep2 0 3m
 
 .control
 set num_threads=1
-save v(inp1) v(inn1) v(po1) v(po2) v(inp3) v(inn3) v(vccd1) v(vccr) v(rrep) i(vccd1)
-save v(x1.bp) v(x1.bn) v(x1.ep) v(x1.en) v(x1.cp) v(x1.cn) v(x1.b3) v(x1.fout)
+save v(inp1) v(inn1) v(po1) v(po2) v(inp3) v(inn3) v(vccd1) v(vccr) v(rrep1) v(rrep2) i(vccd1)
+save v(x1.bp) v(x1.bn) v(x1.ep) v(x1.en) v(x1.cp) v(x1.cn) v(x1.b2p) v(x1.b2n) v(x1.e2p) v(x1.e2n)
+save v(x1.c2p) v(x1.c2n) v(x1.b3) v(x1.fout)
 
 * find the operating point
 echo "output_buffer: operating point"
 op
-let rload = (v(vccr) - v(rrep))/3e-3
-let ic_q1_ma = 1000*(v(vccd1) - v(x1.cp))/rload
-let ic_q2_ma = 1000*(v(vccd1) - v(x1.cn))/rload
+let rload1 = (v(vccr) - v(rrep1))/3e-3
+let rload2 = (v(vccr) - v(rrep2))/3e-3
+let ic_q1_ma = 1000*(v(vccd1) - v(x1.cp))/rload1
+let ic_q2_ma = 1000*(v(vccd1) - v(x1.cn))/rload1
+let ic_q4_ma = 1000*(v(vccd1) - v(x1.c2p))/rload2
+let ic_q5_ma = 1000*(v(vccd1) - v(x1.c2n))/rload2
 let i_core_ma = -1000*i(vccd1) - 12.48
-let ie_q3_ma = i_core_ma - ic_q1_ma - ic_q2_ma
-print ic_q1_ma ic_q2_ma ie_q3_ma i_core_ma
+let ie_q3_ma = i_core_ma - ic_q1_ma - ic_q2_ma - ic_q4_ma - ic_q5_ma
+print ic_q1_ma ic_q2_ma ic_q4_ma ic_q5_ma ie_q3_ma i_core_ma
 let vce_q1_v = v(x1.cp) - v(x1.ep)
 let vcb_q1_v = v(x1.cp) - v(x1.bp)
 let vce_q2_v = v(x1.cn) - v(x1.en)
 let vcb_q2_v = v(x1.cn) - v(x1.bn)
+let vce_q4_v = v(x1.c2p) - v(x1.e2p)
+let vcb_q4_v = v(x1.c2p) - v(x1.b2p)
+let vce_q5_v = v(x1.c2n) - v(x1.e2n)
+let vcb_q5_v = v(x1.c2n) - v(x1.b2n)
 let vce_q3_v = v(vccd1) - v(x1.fout)
 let vcb_q3_v = v(vccd1) - v(x1.b3)
 let vtail_v = v(x1.ep)
+let vtail2_v = v(x1.e2p)
 let vfout_v = v(x1.fout)
-print vce_q1_v vcb_q1_v vce_q2_v vcb_q2_v vce_q3_v vcb_q3_v vtail_v vfout_v
+print vce_q1_v vcb_q1_v vce_q2_v vcb_q2_v vce_q4_v vcb_q4_v vce_q5_v vcb_q5_v vce_q3_v vcb_q3_v vtail_v vtail2_v vfout_v
 
 * sweep to 20 GHz
 echo "output_buffer: ac sweep"
@@ -92,8 +103,10 @@ meas ac gain_1g5_db find g_db at=1.5e9
 meas ac gain_3g0_db find g_db at=3e9
 meas ac gain_4g5_db find g_db at=4.5e9
 meas ac gain_db min g_db from=1.5e9 to=4.5e9
-let pair_db = db(v(x1.cn)/(v(inp1) - v(inn1)))
+let pair_db = db((v(x1.cn) - v(x1.cp))/(v(inp1) - v(inn1)))
 meas ac pair_gain_db find pair_db at=3e9
+let stage_db = db(v(x1.c2p)/(v(x1.cn) - v(x1.cp)))
+meas ac stage2_gain_db find stage_db at=3e9
 
 * measure the output match
 let s22_db = db(2*v(po2) - 1)

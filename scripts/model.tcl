@@ -309,7 +309,7 @@ vcc vcc 0 {vdd}
     # Operating point
     append text "\n.control\nset num_threads=1\nop\n"
     append text [echo_value vbb_v v(vbb_in1)]
-    append text [echo_value in_collector_v v(xin_in1.col)]
+    append text [echo_value in_source_v v(xin_in1.ser)]
     append text [echo_value in_ibias_v v(ib_in1)]
     append text [echo_value in_ibias_a i(vm_in1)]
     append text [echo_value out_rfout_v v(rfout_out1)]
@@ -333,7 +333,7 @@ vcc vcc 0 {vdd}
 }
 
 proc buffer_expected {} {
-    set names {vbb_v in_collector_v in_ibias_v in_ibias_a out_rfout_v out_ibias_v out_ibias_a}
+    set names {vbb_v in_source_v in_ibias_v in_ibias_a out_rfout_v out_ibias_v out_ibias_a}
     foreach key {in_gain in_yin in_zout out_gain out_yin out_zout in_zout_low} {
         lappend names ${key}_re ${key}_im
     }
@@ -538,12 +538,12 @@ proc fit_input_buffer {small large} {
     }
     set c_couple [expr {-1.0 / ($omega_low * $im)}]
 
-    # Collector load behind the coupling capacitor
+    # Follower and series match behind the coupling capacitor
     set couple [list 0.0 [expr {-1.0 / ($omega * $c_couple)}]]
     set y_core [model_fit::cinv [model_fit::csub [complex_figure $small in_zout] $couple]]
     lassign [model_fit::shunt $y_core $omega] g_core c_core
     if {$g_core <= 0} {
-        fail "input buffer collector conductance is not positive"
+        fail "input buffer source conductance is not positive"
     }
 
     # Transconductance behind the load
@@ -557,13 +557,13 @@ proc fit_input_buffer {small large} {
     }
     lassign [model_fit::shunt [complex_figure $small in_yin] $omega] g_in c_in
 
-    set r_collector [expr {1.0 / $g_core}]
-    set v_collector [figure $small in_collector_v]
+    set r_source [expr {1.0 / $g_core}]
+    set v_source [figure $small in_source_v]
     set v_sat [compression_voltage $large in_in in_out]
     return [dict create \
         g_in $g_in c_in [expr {max(0.0, $c_in)}] gm $gm v_sat $v_sat tau_gm $tau \
-        i_collector [expr {([figure $small vdd] - $v_collector) / $r_collector}] \
-        r_collector $r_collector c_collector [expr {max(0.0, $c_core)}] c_couple $c_couple \
+        i_source [expr {([figure $small vdd] - $v_source) / $r_source}] \
+        r_source $r_source c_source [expr {max(0.0, $c_core)}] c_couple $c_couple \
         r_bias [expr {[figure $small in_ibias_v] / abs([figure $small in_ibias_a])}]]
 }
 

@@ -15,8 +15,8 @@ namespace eval weights {
 
     # Coupling networks common to every tap
     #
-    # The input pair drives the near-end termination and, through the 20 pF
-    # coupling cap, the base line, so the cap sees 48 ohm plus 49.4 ohm.
+    # The input follower drives the base line through its series match and the
+    # 20 pF coupling cap, so the cap sees about 48 ohm plus 49.4 ohm.
     variable input_cap 20e-12
     variable input_load 97.0
     variable output_cap 2e-12

@@ -7,7 +7,7 @@
 * bias
 xbias VCC VSS IREF IB_TAP0 IB_TAP1 IB_TAP2 IB_TAP3 IB_TAP4 IB_TAP5 IB_TAP6 IB_TAP7 IB_IN IB_OUT VBB VBIN VBO bias_tree
 
-* input pair into the base line
+* input follower into the base line
 xin VCC VSS RFIN line VBIN IB_IN input_buffer
 
 * lines, taps and far-end terminations

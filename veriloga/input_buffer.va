@@ -6,21 +6,21 @@
 module input_buffer(VCC, VSS, RFIN, LINE, VBIN, IBIAS);
     inout VCC, VSS, RFIN, LINE, VBIN, IBIAS;
     electrical VCC, VSS, RFIN, LINE, VBIN, IBIAS;
-    electrical collector, drive;
+    electrical source, drive;
 
     // input termination to VBIN, AC to ground
     parameter real g_in = 0.02;
     parameter real c_in = 0.0 from [0:inf);
 
-    // pair transconductance, compression and transit time
-    parameter real gm = 0.05;
+    // follower as a Norton source: transconductance, compression and transit time
+    parameter real gm = -0.02;
     parameter real v_sat = 1.0 from (0:inf);
     parameter real tau_gm = 0.0 from [0:inf);
 
-    // collector load and coupling capacitor into the line
-    parameter real i_collector = 6e-3;
-    parameter real r_collector = 48.0 from (0:inf);
-    parameter real c_collector = 0.0 from [0:inf);
+    // source impedance of the follower and its series match, then the coupling capacitor
+    parameter real i_source = 6e-3;
+    parameter real r_source = 48.0 from (0:inf);
+    parameter real c_source = 0.0 from [0:inf);
     parameter real c_couple = 20e-12 from (0:inf);
 
     parameter real r_bias = 8e3 from (0:inf);
@@ -37,11 +37,11 @@ module input_buffer(VCC, VSS, RFIN, LINE, VBIN, IBIAS);
         I(drive) <+ V(drive) - v_sat * tanh(v_in / v_sat);
         I(drive) <+ ddt(tau_gm * V(drive));
 
-        // collector current into its load
-        I(collector, VSS) <+ i_collector + gm * V(drive);
-        I(VCC, collector) <+ V(VCC, collector) / r_collector;
-        I(collector, VSS) <+ ddt(c_collector * V(collector, VSS));
-        I(collector, LINE) <+ ddt(c_couple * V(collector, LINE));
+        // Norton source, biased at the emitter level
+        I(source, VSS) <+ i_source + gm * V(drive);
+        I(VCC, source) <+ V(VCC, source) / r_source;
+        I(source, VSS) <+ ddt(c_source * V(source, VSS));
+        I(source, LINE) <+ ddt(c_couple * V(source, LINE));
 
         // mirror diode
         I(IBIAS, VSS) <+ V(IBIAS, VSS) / r_bias;

@@ -128,10 +128,10 @@ C {sg13g2_pr/cap_cmim.sym} 3600 740 0 0 {name=CBB model=cap_cmim w=72e-6 l=72e-6
 C {lab_pin.sym} 3600 710 0 1 {name=l67 lab=VBB}
 C {lab_pin.sym} 3600 770 0 1 {name=l68 lab=VSS}
 T {7.8 pF: holds VBB at RF, damps the QBB shunt} 3560 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 100 1060 0 0 {name=RBIN w=2e-6 l=9.37e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 1060 0 0 {name=RBIN w=2e-6 l=7.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 1030 0 1 {name=l69 lab=VCC}
 C {lab_pin.sym} 100 1090 0 1 {name=l70 lab=VBIN}
-T {1.25 kohm at 400 uA: VCC - 0.5 V, 0.2 mA/um} 60 1110 0 0 0.2 0.2 {}
+T {0.96 kohm at 400 uA: VCC - 0.4 V keeps the follower Vce under 1.4 V, 0.2 mA/um} 60 1110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 1060 0 0 {name=MNBIN l=1u w=10u ng=2 m=4 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 1030 0 1 {name=l71 lab=VBIN}
 C {lab_pin.sym} 780 1060 0 0 {name=l72 lab=IREF}
