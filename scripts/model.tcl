@@ -352,7 +352,7 @@ proc tap_suffixes {} {
 
 # Compression levels, peak volts at the tap base and at RFIN
 set tap_levels {0.010 0.030 0.050 0.065 0.080 0.100 0.130}
-set input_levels {0.030 0.100 0.180 0.240 0.300 0.380 0.500}
+set input_levels {0.030 0.300 0.600 0.800 1.000 1.200 1.500}
 set output_levels {0.010 0.040 0.070 0.100 0.130 0.170 0.220}
 set level_ns 1.0
 
