@@ -5,7 +5,7 @@ nuthatch-taps is a programmable analog dispersive delay line on IHP SG13G2. It g
 variation from 1.5 to 4.5 GHz (Range A), or half that slope (Range B), into 50 ohm at both ports. You choose the
 range with the RANGE pin of the weight bank, and you can load your own tap weights into either bank.
 
-The line is a backward-wave transversal filter. An npn13G2 input pair drives a lumped 50 ohm base line. Eight tap
+The line is a backward-wave transversal filter. An npn13G2 emitter follower drives a lumped 50 ohm base line. Eight tap
 cells, each an npn13G2 quad with a signed 4-bit tail DAC, inject current into a differential 50 ohm collector line,
 and the output buffer takes the backward port of the collector line. Tap k therefore reaches RFOUT about k x 89 ps
 after tap 0, and the signed weights set the group delay against frequency. The inductors of both lines are lumped

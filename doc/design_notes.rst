@@ -73,6 +73,7 @@ Base-line round trip at the fast corner
    between the emitters, ``line_a`` at fast read 15.8 ps of ripple. The pair costs 6 mA more than the follower. Its
    collectors sit 0.29 V below VCC, and a block simulation of the stage gave Vcb of 0.25 V at fast and 0.34 V at
    slow.
+   The pair was later replaced by a follower with a series match (see Input follower with a series match).
 
 Input stage without an AC ground
    A single degenerated transistor with its emitter resistor fed by the MOS tail had 13.5 dB of loss into the
@@ -114,6 +115,267 @@ Sink current lost at low Vds (open)
    first input follower and 2.68 mA instead of 3 in the output pair). The input pair tails sit at the same emitter
    level and give 10.8 mA instead of 12 (``input_buffer`` bench at slow). No row is at risk at the slow corner yet,
    so this is left as drawn.
+   With the follower restored and VBIN at VCC - 0.4 V, its sink gives 5.62 mA at slow.
+
+Input follower with a series match
+   The pair of Base-line round trip at the fast corner put 0.75 of RFIN on the base line, 3.5 dB more than a
+   matched follower, and the taps then set the input compression. The ``compression`` bench of the sign-off run of
+   commit af98cad read -12.7 dBm at typical and -13.3 dBm at slow against the -12 dBm stretch row. The input stage
+   is again an Nx = 8 npn13G2 emitter follower on one 6 mA sink, behind the 50 ohm rppd termination and the 20 ohm
+   base stopper. A 40 ohm rppd in series with the emitter brings the source impedance up to the line's 49.4 ohm,
+   so the wave that returns from the far end is absorbed at the near end as it was by the pair's 48 ohm
+   termination, and the 20 pF cap then couples the match to the line. The follower puts 0.48 of RFIN on the line,
+   4.2 dB less than the pair, and frees 6 mA for the gain after the taps (see Gain after the taps). VBIN was
+   raised from VCC - 0.5 V to VCC - 0.4 V (RBIN of 965 ohm), which keeps the follower's Vce at 1.36 V or less at
+   2.1 V and both temperature ends and its Vcb at 0.4 V.
+
+   The figures below are from ``signoff sim signoff/ddl.toml input_buffer --corner typical,slow,fast --samples 0``
+   and ``--corner slow --at temp=105`` on commit e702eb7 (schematic). The line reflection is that of a wave
+   arriving from a 49.4 ohm line at LINE, printed by the bench as ``line_match_max_db``.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Typical
+        - Slow
+        - Fast
+        - Slow, 105 C
+        - Unit
+      * - Gain into 48 ohm over the incident wave, 1.5 to 4.5 GHz minimum (pair: -2.22 at typical)
+        - -6.40
+        - -6.43
+        - -6.44
+        - -6.56
+        - dB
+      * - Line reflection, 1.5 to 4.5 GHz maximum
+        - -24.6
+        - -24.2
+        - -22.0
+        - -22.9
+        - dB
+      * - S11, 1.5 to 4.5 GHz maximum
+        - -26.7
+        - -23.9
+        - -23.5
+        - -23.6
+        - dB
+      * - Follower current
+        - 6.11
+        - 5.62
+        - 6.56
+        - 5.80
+        - mA
+
+   The first series rppd, 38 ohm, gave 46.2, 49.8 and 43.0 ohm of real output impedance at 3 GHz at typical,
+   slow and fast and a line reflection of -20.3 dB at fast, so it was lengthened to 40 ohm. With VBIN at
+   VCC - 0.5 V the follower's Vce read 1.48 V at slow, too close to the 1.50 V aimed at for every npn13G2.
+
+Gain after the taps
+   The single output pair could not make up the 4.2 dB that the follower gives away. Its gain is set by the 0.36 V
+   that its loads may drop above the VBO bias (see Output pair gain short of 3), and more current in the same drop
+   lowers it. A second AC-coupled pair now follows the first. The first pair keeps its Nx = 8 devices, 3 mA tails
+   and 2 ohm between the emitters, with its loads cut to 79 ohm, which gives 4.8 (13.7 dB) differential at
+   typical and leaves it 0.33 V or more of Vcb at fast. Its two collectors feed the bases of an Nx = 4 pair through
+   2 pF caps, biased from VBO through 2 kohm. The second pair has its own 3 mA tails, 62 ohm between the emitters
+   and 135 ohm loads, and gives 1.27 (2.1 dB) from its differential input to the collector that drives the
+   follower. The heavy degeneration holds its gain across the corners and keeps it linear to the full output swing.
+   The 0.4 V drop of its loads is 2.5 times the collector swing at a -12 dBm input, and its Vcb is 0.18 V at fast.
+   The sign of the output is unchanged. The buffer draws 20.0 mA at typical (14.1 mA before), so the supply power
+   stays where it was.
+
+   The figures below are from ``signoff sim signoff/ddl.toml output_buffer --corner typical,slow,fast --samples
+   0`` and ``--corner slow --at temp=105`` on commit e702eb7 (schematic). The single pair's figures are from the
+   same bench on commit e032dab.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Typical
+        - Slow
+        - Fast
+        - Slow, 105 C
+        - Unit
+      * - Gain into 50 ohm, 1.5 to 4.5 GHz minimum
+        - 8.97
+        - 9.30
+        - 8.26
+        - 6.87
+        - dB
+      * - Gain at 1.5 and 4.5 GHz
+        - 8.96 and 9.98
+        - 9.30 and 10.52
+        - 8.26 and 9.07
+        - 6.86 and 7.98
+        - dB
+      * - Single pair, gain minimum
+        - 3.41
+        -
+        -
+        -
+        - dB
+      * - S22, 1.5 to 4.5 GHz maximum
+        - -40.2
+        - -27.1
+        - -26.2
+        - -23.4
+        - dB
+      * - Smallest Vcb, both pairs
+        - 0.23
+        - 0.30
+        - 0.18
+        - 0.35
+        - V
+
+   At 2.1 V and both temperature ends (``--at vdd=2.1 --at temp=-40`` and ``--at temp=105``), the largest Vce of
+   the five npn13G2 of the buffer is 1.36 V (the follower at slow and -40 C), and the smallest Vcb is 0.167 V (the
+   second pair at fast and -40 C). ``make crossed`` with the block benches alone (``tclsh scripts/crossed.tcl -j 1
+   bias_tree input_buffer output_buffer``) gives a gain minimum of 6.87 to 10.87 dB, lowest at ``ss_hot_low``, and
+   the follower keeps 5.80 to 6.32 mA with a line reflection of -22.0 dB or less at the seven crossings.
+
+Whole line with the follower and two output pairs
+   Range A S21 at the slow corner taken to 105 C read -5.88 dB (row ``s21_min_a_slow_hot``) and Range B about
+   -6.2 dB with the pair and the single output pair. With the follower and the two output pairs they read -3.88
+   and -4.17 dB, and the supply power stays at 108.0 mW at typical. The figures below are from ``signoff sim
+   signoff/ddl.toml line_a --corner typical --samples 0`` (then slow, fast, and slow with ``--at temp=105``), the
+   same for ``line_b``, ``codes --corner typical``, ``burst --corner typical,fast``, ``stability --corner
+   typical,fast`` and ``signoff sim build/crossed/crossed.toml stability --corner fast_passives_cold``, all with
+   ``--samples 0`` on commit e702eb7 (extracted tap cell, schematic buffers). The figures in parentheses are those
+   of the pair and the single output pair, from the sign-off run of commit af98cad and the entries above.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Typical
+        - Slow
+        - Fast
+        - Slow, 105 C
+        - Unit
+      * - Range A variation
+        - 416.4 (402.2)
+        - 438.7 (428.9)
+        - 380.3 (373.2)
+        - 444.6
+        - ps
+      * - Range A ripple
+        - 9.9 (13.1)
+        - 16.4 (13.8)
+        - 11.0 (16.5)
+        - 19.1
+        - ps
+      * - Range A S21 minimum
+        - 1.28 (-0.82)
+        - 1.82 (-0.38)
+        - -0.26 (-2.33)
+        - -3.88 (-5.88)
+        - dB
+      * - Range A S21 spread
+        - 0.90 (1.35)
+        - 1.25 (1.76)
+        - 0.77 (1.25)
+        - 1.32
+        - dB
+      * - Range B variation
+        - 205.0 (193.7)
+        - 221.4 (209.9)
+        - 187.9 (189.0)
+        - 226.7
+        - ps
+      * - Range B S21 minimum
+        - 0.72
+        - 1.60
+        - -1.01
+        - -4.17 (about -6.2)
+        - dB
+      * - S11, both ranges
+        - -26.7 (-24.5)
+        - -23.9 (-22.7)
+        - -23.4 (-22.7)
+        - -23.5
+        - dB
+      * - S22, both ranges
+        - -40.1 (-36.1)
+        - -27.1 (-30.4)
+        - -26.1 (-25.3)
+        - -23.4
+        - dB
+      * - Burst arrival difference
+        - 280.6 (269.8)
+        -
+        - 256.7 (253.1)
+        -
+        - ps
+      * - Ring-down
+        - -25.3 (-24.8)
+        -
+        - -13.4 (-17.5)
+        -
+        - dB
+      * - Smallest mu up to 20 GHz
+        - 6.09 (5.98)
+        -
+        - 5.75 (5.64)
+        -
+        -
+      * - Supply power, worst code
+        - 108.0 (108.1)
+        -
+        -
+        -
+        - mW
+
+   The largest Vce stays 1.564 V at fast, 2.1 V and -40 C (``codes --corner fast``), set by the taps. The Range A
+   ripple at fast, the case of Base-line round trip at the fast corner, reads 11.0 ps. The ring-down at
+   ``fast_passives_cold`` reads -11.1 dB (-15.0 dB before) with mu at 5.79, and at fast -13.4 dB. Both keep more
+   than 5 dB from the -6 dB row. The near end of the base line does not explain the loss. At fast the follower
+   presents 45.2 - j5.2 ohm at 14.6 GHz against 41.1 - j11.9 ohm from the pair (``input_buffer`` deck with the
+   impedance printed), and the output buffer's gain at 14.3 GHz sits 0.8 dB above its 3 GHz gain against 1.7 dB
+   for the single pair. The loss follows the output buffer. With the follower and the single output pair the
+   ``stability`` bench at fast reads -18.2 dB, and with the input pair and the two output pairs -12.5 dB (both on
+   copies of commit e702eb7 with one schematic put back, mu 5.64 and 5.75). Its cause inside the buffer was not
+   traced. The group-delay figures move because of the common mode of the collector lines below.
+
+Common mode of the collector lines
+   With the new output buffer the Range A variation rose from 402.2 to 416.4 ps at typical, although the line up
+   to the collector lines did not move. An AC sweep of ``line_a`` at typical, made on the decks of the two runs
+   with the differential and common-mode voltages of the collector lines' backward port written out, gives the
+   fitted variation of each part below. The collector lines carry a common mode 15.6 to 26.6 dB below their
+   difference, and the single pair, whose split tails leave it a common-mode gain of -15 to -8 dB against 3.4 dB of
+   differential gain, passed it to RFOUT. The second pair takes the first pair's differential output, so that path
+   is gone, and the output buffer in the line now reads as it does on its own bench.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Part of the line, Range A at typical
+        - Single pair
+        - Two pairs
+        - Unit
+      * - RFIN to the collector lines' difference
+        - 414.0
+        - 413.8
+        - ps
+      * - Collector lines' difference to RFOUT
+        - -14.1
+        - 0.3
+        - ps
+      * - RFIN to RFOUT (``line_a`` reads 402.2 and 416.4)
+        - 399.9
+        - 414.1
+        - ps
+
+   The weight centres in the synthesis were set 2.5 and 3 % low against the line with the single pair, so Range A
+   now reads 4.1 % and Range B 2.5 % above the targets at typical. They were not moved here, since moving them
+   regenerates the weights.
+
+Input compression with the gain after the taps
+   The taps see 4.2 dB less swing behind the follower, and the gain is made up after them, where the two pairs
+   stay linear beyond the taps' limit. The ``compression`` bench (``signoff sim signoff/ddl.toml compression
+   --corner typical --samples 0``, then slow and fast, commit e702eb7, extracted tap cell) reads -9.66 dBm at
+   typical, -10.25 dBm at slow and -8.66 dBm at fast against the -12 dBm stretch row, with a small-signal gain of
+   1.88, 2.72 and 0.20 dB.
 
 Weights and group delay
 -----------------------
@@ -636,9 +898,10 @@ model line, and the lumped lines and the testbench are those of ``line_a``.
      - ``i_tail``, ``r_bias``, ``v_out``
      - operating point at zero and full scale
    * - ``input_buffer``
-     - ``g_in``, ``c_in``, ``gm``, ``tau_gm``, ``r_collector``, ``c_collector``, ``c_couple``, ``v_sat``
+     - ``g_in``, ``c_in``, ``gm``, ``tau_gm``, ``r_source``, ``c_source``, ``c_couple``, ``v_sat``
      - input admittance, gain into 48 ohm and output impedance at 3 GHz, output impedance at 100 MHz for the
-       coupling capacitor, 1 dB compression point at 3 GHz
+       coupling capacitor, 1 dB compression point at 3 GHz. The follower and its series match are a Norton source
+       behind the coupling capacitor.
    * - ``output_buffer``
      - ``r_term``, ``c_in``, ``gain``, ``tau_gain``, ``r_out``, ``c_out``, ``v_out``, ``v_sat``
      - input admittance with the inputs driven apart, gain into 50 ohm and output impedance at 3 GHz, 1 dB
@@ -729,6 +992,20 @@ Compression fitted over all levels
    A least-squares tanh fit over all seven levels gave the tap a ``v_sat`` of 77.8 mV at typical, 2.5 % below the
    79.8 mV that matches its 1 dB point, because the blocks do not compress exactly like a tanh. The model line
    then read -13.5 dBm at 3 GHz. Each ``v_sat`` now matches its block's 1 dB point.
+
+Input follower in the model
+   The input buffer module was written for the collector-driven pair, a transconductance into a collector load
+   behind the coupling capacitor. The follower with its series match is the same circuit seen as a Norton source,
+   so the module keeps its form with the node and parameters renamed (``r_source``, ``c_source``, ``i_source``),
+   the fitted ``gm`` negative, and the source biased at the follower's emitter level. The compression step then
+   failed with "gain falls by only 0.08 dB up to the largest level", because the follower stays linear to 0.5 V
+   peak of source voltage, the largest step. The input steps now run from 0.03 to 1.5 V, through the follower's
+   clipping at its 6 mA sink. The output buffer module needed no change, since it models the differential gain,
+   port impedances and compression that its bench measures. ``signoff sim signoff/ddl.toml model --corner
+   typical --samples 0`` on commit d720e85 reads 408.2 ps on the model line against 416.4 ps on the transistors
+   (``model_agreement_a`` 1.97 %), with 9.2 and 9.9 ps of ripple and S21 minima of 1.25 and 1.28 dB. The model has
+   no common-mode path (see Common mode of the collector lines), and with the single output pair it read 5.8 ps
+   above the transistors at typical.
 
 Fits found short by their tests
    The tests of ``tests/run.tcl`` found the alternating fit of the tap bend 0.05 % of full scale off a known table,

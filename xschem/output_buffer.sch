@@ -7,6 +7,7 @@ E {}
 T {Output buffer} -400 -400 0 0 0.3 0.3 {}
 T {Cw capacitors are estimated wire loads, not devices.} -400 -360 0 0 0.3 0.3 {}
 T {The sg13_hv MOS subcircuits compute junction areas and perimeters themselves when as=0 (pre_layout=1).} -400 -320 0 0 0.3 0.3 {}
+T {Two AC-coupled pairs with split tails carry the gain after the taps. The second pair takes the first one's differential output, so the common mode of the collector lines does not reach RFOUT.} -400 -280 0 0 0.3 0.3 {}
 C {iopin.sym} -300 0 0 0 {name=p1 lab=VCC}
 C {iopin.sym} -300 40 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -300 80 0 0 {name=p3 lab=INP}
@@ -53,15 +54,15 @@ T {Nx=8: RE 3.6 ohm at 3 mA} 760 470 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1500 420 0 0 {name=RDEG w=100e-6 l=0.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 390 0 1 {name=l21 lab=EP}
 C {lab_pin.sym} 1500 450 0 1 {name=l22 lab=EN}
-T {2 ohm between split tails} 1460 470 0 0 0.2 0.2 {}
+T {2 ohm between split tails: no DC drop, keeps most of the first pair gain} 1460 470 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2200 420 0 0 {name=RCP w=5e-6 l=1.25e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2200 390 0 1 {name=l23 lab=VCC}
 C {lab_pin.sym} 2200 450 0 1 {name=l24 lab=CP}
-T {80 ohm, 3 mA} 2160 470 0 0 0.2 0.2 {}
+T {79 ohm, 3 mA: first-pair gain about 5 differential, Vcb 0.33 V at fast and 2.1 V} 2160 470 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2900 420 0 0 {name=RCN w=5e-6 l=1.25e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2900 390 0 1 {name=l25 lab=VCC}
 C {lab_pin.sym} 2900 450 0 1 {name=l26 lab=CN}
-T {80 ohm, 3 mA} 2860 470 0 0 0.2 0.2 {}
+T {79 ohm: Q2 load, matches RCP} 2860 470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3600 420 0 0 {name=MTP l=0.45u w=20u ng=4 m=33 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3620 390 0 1 {name=l27 lab=EP}
 C {lab_pin.sym} 3580 420 0 0 {name=l28 lab=GN}
@@ -77,55 +78,55 @@ T {m=33: 3 mA, works down to 0.25 V at the slow corner} 60 790 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 800 740 0 0 {name=CC2P model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 710 0 1 {name=l35 lab=CP}
 C {lab_pin.sym} 800 770 0 1 {name=l36 lab=B2P}
-T {2 pF: 27 MHz high-pass with the 2 kohm bias} 760 790 0 0 0.2 0.2 {}
+T {2 pF: 40 MHz high-pass with the 2 kohm bias} 760 790 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1500 740 0 0 {name=CC2N model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 710 0 1 {name=l37 lab=CN}
 C {lab_pin.sym} 1500 770 0 1 {name=l38 lab=B2N}
-T {2 pF: 27 MHz high-pass with the 2 kohm bias} 1460 790 0 0 0.2 0.2 {}
+T {2 pF: 40 MHz high-pass with the 2 kohm bias} 1460 790 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2200 740 0 0 {name=RB2P w=1e-6 l=7.47e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2200 710 0 1 {name=l39 lab=VBO}
 C {lab_pin.sym} 2200 770 0 1 {name=l40 lab=B2P}
-T {2 kohm: 25x the stage-1 load} 2160 790 0 0 0.2 0.2 {}
+T {2 kohm from VBO: 25x the 80 ohm first-pair load} 2160 790 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2900 740 0 0 {name=RB2N w=1e-6 l=7.47e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2900 710 0 1 {name=l41 lab=VBO}
 C {lab_pin.sym} 2900 770 0 1 {name=l42 lab=B2N}
-T {2 kohm: 25x the stage-1 load} 2860 790 0 0 0.2 0.2 {}
+T {2 kohm from VBO: 25x the 80 ohm first-pair load} 2860 790 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 3600 740 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=4}
 C {lab_pin.sym} 3620 710 0 1 {name=l43 lab=C2P}
 C {lab_pin.sym} 3580 740 0 0 {name=l44 lab=B2P}
 C {lab_pin.sym} 3620 770 0 1 {name=l45 lab=E2P}
 C {lab_pin.sym} 3620 740 0 1 {name=l46 lab=VSS}
-T {second pair} 3560 790 0 0 0.2 0.2 {}
+T {Nx=4: half the Nx=8 input capacitance on the 80 ohm loads, 3 mA well under IKF} 3560 790 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 100 1060 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=4}
 C {lab_pin.sym} 120 1030 0 1 {name=l47 lab=C2N}
 C {lab_pin.sym} 80 1060 0 0 {name=l48 lab=B2N}
 C {lab_pin.sym} 120 1090 0 1 {name=l49 lab=E2N}
 C {lab_pin.sym} 120 1060 0 1 {name=l50 lab=VSS}
-T {second pair} 60 1110 0 0 0.2 0.2 {}
+T {Nx=4: matches Q4} 60 1110 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 800 1060 0 0 {name=RDEG2 w=4e-6 l=0.68e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 1030 0 1 {name=l51 lab=E2P}
 C {lab_pin.sym} 800 1090 0 1 {name=l52 lab=E2N}
-T {65 ohm} 760 1110 0 0 0.2 0.2 {}
+T {62 ohm between split tails: second pair gain 1.3, linear to the full output swing} 760 1110 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1500 1060 0 0 {name=RC2P w=5e-6 l=2.34e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 1030 0 1 {name=l53 lab=VCC}
 C {lab_pin.sym} 1500 1090 0 1 {name=l54 lab=C2P}
-T {133 ohm} 1460 1110 0 0 0.2 0.2 {}
+T {135 ohm, 3 mA: 0.4 V drop, 2.5x the swing at a -12 dBm input, Vcb 0.17 V at fast} 1460 1110 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2200 1060 0 0 {name=RC2N w=5e-6 l=2.34e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2200 1030 0 1 {name=l55 lab=VCC}
 C {lab_pin.sym} 2200 1090 0 1 {name=l56 lab=C2N}
-T {133 ohm} 2160 1110 0 0 0.2 0.2 {}
+T {135 ohm: Q5 at the Vce of Q4} 2160 1110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2900 1060 0 0 {name=MT2P l=0.45u w=20u ng=4 m=33 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2920 1030 0 1 {name=l57 lab=E2P}
 C {lab_pin.sym} 2880 1060 0 0 {name=l58 lab=GN}
 C {lab_pin.sym} 2920 1090 0 1 {name=l59 lab=VSS}
 C {lab_pin.sym} 2920 1060 0 1 {name=l60 lab=VSS}
-T {3 mA} 2860 1110 0 0 0.2 0.2 {}
+T {m=33: 3 mA, works down to 0.25 V at the slow corner} 2860 1110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3600 1060 0 0 {name=MT2N l=0.45u w=20u ng=4 m=33 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3620 1030 0 1 {name=l61 lab=E2N}
 C {lab_pin.sym} 3580 1060 0 0 {name=l62 lab=GN}
 C {lab_pin.sym} 3620 1090 0 1 {name=l63 lab=VSS}
 C {lab_pin.sym} 3620 1060 0 1 {name=l64 lab=VSS}
-T {3 mA} 3560 1110 0 0 0.2 0.2 {}
+T {m=33: 3 mA, works down to 0.25 V at the slow corner} 3560 1110 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 100 1380 0 0 {name=RB3 w=10e-6 l=0.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 1350 0 1 {name=l65 lab=C2P}
 C {lab_pin.sym} 100 1410 0 1 {name=l66 lab=B3}

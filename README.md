@@ -7,8 +7,8 @@ sensor chip. It gives 400 ps of linear group-delay variation from 1.5 to 4.5 GHz
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), is the user guide: pins, operating conditions, programming
 the weights, the electrical characteristics over the corners and the curves of each view.
 
-The line is a backward-wave transversal filter. An npn13G2 input pair drives a lumped 50 ohm base line from its
-collector, which is terminated in 48 ohm so that a wave returning from the line is absorbed. Eight tap cells with
+The line is a backward-wave transversal filter. An npn13G2 emitter follower drives a lumped 50 ohm base line through
+a series rppd that matches it to the line, so that a wave returning from the line is absorbed. Eight tap cells with
 signed 4-bit weights inject current into a differential 50 ohm collector line, and the output is taken at the
 backward port of the collector line, so tap k arrives k x 89 ps after tap 0. Each tap is an npn13G2 quad steered by a
 split-unit tail DAC. The weights are synthesized in Tcl by complex least squares against a linear-chirp group-delay
