@@ -334,8 +334,12 @@ Whole line with the follower and two output pairs
    impedance printed), and the output buffer's gain at 14.3 GHz sits 0.8 dB above its 3 GHz gain against 1.7 dB
    for the single pair. The loss follows the output buffer. With the follower and the single output pair the
    ``stability`` bench at fast reads -18.2 dB, and with the input pair and the two output pairs -12.5 dB (both on
-   copies of commit e702eb7 with one schematic put back, mu 5.64 and 5.75). Its cause inside the buffer was not
-   traced. The group-delay figures move because of the common mode of the collector lines below.
+   copies of commit e702eb7 with one schematic put back, mu 5.64 and 5.75). The line itself rings as before. The
+   Range B kick of the fast ``stability`` deck, cut down to that set and run by ngspice alone, reads -10.8 dB at
+   the collector lines' backward port (INP - INN) with either output buffer, while RFOUT reads -20.6 dB behind the
+   single pair and -13.4 dB behind the two pairs. The single pair had filtered the late tone harder than the early
+   energy, so the row's figure at RFOUT depends on the buffer's response well above the band. The group-delay
+   figures move because of the common mode of the collector lines below.
 
 Common mode of the collector lines
    With the new output buffer the Range A variation rose from 402.2 to 416.4 ps at typical, although the line up
@@ -368,7 +372,12 @@ Common mode of the collector lines
 
    The weight centres in the synthesis were set 2.5 and 3 % low against the line with the single pair, so Range A
    now reads 4.1 % and Range B 2.5 % above the targets at typical. They were not moved here, since moving them
-   regenerates the weights.
+   regenerates the weights. The slow end of the Range A window is the nearer one. ``signoff sim signoff/ddl.toml
+   line_a --corner slow --samples 20`` on commit e702eb7 gives 427.8 to 450.0 ps (sigma 6.6 ps) with at most
+   21.0 ps of ripple, 10 ps from the 460 ps limit. Range B at slow (``line_b``, the same run) gives 211.1 to
+   233.4 ps (sigma 6.5 ps), 6.6 ps from its 240 ps limit, and both ends come from sample 3. Both margins are
+   thinner than the 17 to 26 ps of commit 161a055, so the weight centres should be moved down before the mismatch
+   rows at slow are relied on.
 
 Input compression with the gain after the taps
    The taps see 4.2 dB less swing behind the follower, and the gain is made up after them, where the two pairs
