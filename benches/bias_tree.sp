@@ -50,13 +50,24 @@ rbo2 vbo bo2 2k
 xqo2 vccl bo2 eo2 0 npn13G2 Nx=8
 ieo2 eo2 0 3m
 
-* drive VBB with a test current
-izbb 0 vbb dc 0 ac 1
+* drive VBB with a test current, and step 20 uA of extra base current out of it at 200 ns
+izbb 0 vbb dc 0 ac 1 pwl(0 0 200n 0 201n -20u 400n -20u 401n 0)
+
+* second tree with the line's VBB decoupling (tap cells and far-end termination, 63 pF) for its step
+iref2 vccl iref2 100u
+xbias2 vcc 0 iref2 iball iball iball iball iball iball iball iball iball iball vbb2 vbin2 vbo2 bias_tree
+xdall iball iball 0 0 sg13_hv_nmos w=10u l=0.45u ng=2 m=10
+xcline2 vbb2 0 cap_cmim w=72e-6 l=72e-6 m=8
+vmbb2 vbb2 bbb2 0
+xqbb2 cline bbb2 ebb2 0 npn13G2 Nx=8
+iebb2 ebb2 0 1.56m
+fbb2 vbb2 0 vmbb2 15
+izbb2 0 vbb2 pwl(0 0 200n 0 201n -20u 400n -20u 401n 0)
 
 .control
 set num_threads=1
 save i(vcc) i(vm0) i(vm1) i(vm2) i(vm3) i(vm4) i(vm5) i(vm6) i(vm7) i(vmin) i(vmout) i(vmbb)
-save v(vcc) v(vbb) v(vbin) v(vbo) v(ebb) v(iref)
+save v(vcc) v(vbb) v(vbin) v(vbo) v(ebb) v(iref) v(cline) v(vbb2)
 echo "bias_tree: operating point"
 op
 
@@ -76,11 +87,13 @@ print ib_tap0_ua ib_tap1_ua ib_tap2_ua ib_tap3_ua ib_tap4_ua ib_tap5_ua ib_tap6_
 * read the generated voltages
 let vbb_v = v(vbb)
 let vbb_load_ua = 16e6*i(vmbb)
+let vbb_drop_v = v(vcc) - v(vbb)
 let vtap_emitter_v = v(ebb)
+let vtap_vcb_v = v(cline) - v(vbb)
 let vbin_drop_v = v(vcc) - v(vbin)
 let vbo_drop_v = v(vcc) - v(vbo)
 let viref_v = v(iref)
-print vbb_v vbb_load_ua vtap_emitter_v vbin_drop_v vbo_drop_v viref_v
+print vbb_v vbb_load_ua vbb_drop_v vtap_emitter_v vtap_vcb_v vbin_drop_v vbo_drop_v viref_v
 
 * read the tree supply
 let i_vcc_ma = -1000*i(vcc)
@@ -94,5 +107,32 @@ ac dec 50 1e6 20e9
 let zbb = real(v(vbb))
 meas ac vbb_rout_1meg_ohm find zbb at=1e6
 meas ac vbb_rout_min_ohm min zbb from=1e6 to=20e9
+let zbb_mag = abs(v(vbb))
+meas ac vbb_zout_max_ohm max zbb_mag from=1e3 to=20e9
+
+echo "bias_tree: VBB load step"
+tran 0.1n 600n
+
+* read the dip, the settled drop and the overshoot past the settled level on each edge
+meas tran vbb_before find v(vbb) at=199n
+meas tran vbb_on find v(vbb) at=399n
+meas tran vbb_off find v(vbb) at=599n
+meas tran vbb_low min v(vbb) from=200n to=399n
+meas tran vbb_on_high max v(vbb) from=220n to=399n
+meas tran vbb_off_high max v(vbb) from=400n to=599n
+meas tran vbb_off_low min v(vbb) from=420n to=599n
+let vbb_step_dip_mv = 1000*(vbb_before - vbb_low)
+let vbb_step_drop_mv = 1000*(vbb_before - vbb_on)
+let vbb_step_overshoot_pct = 100*max(vbb_on_high - vbb_on, vbb_off - vbb_off_low)/max(vbb_before - vbb_low, 1e-6)
+print vbb_step_dip_mv vbb_step_drop_mv vbb_step_overshoot_pct
+meas tran line_before find v(vbb2) at=199n
+meas tran line_on find v(vbb2) at=399n
+meas tran line_off find v(vbb2) at=599n
+meas tran line_low min v(vbb2) from=200n to=399n
+meas tran line_on_high max v(vbb2) from=220n to=399n
+meas tran line_off_low min v(vbb2) from=420n to=599n
+let vbb_line_step_dip_mv = 1000*(line_before - line_low)
+let vbb_line_step_overshoot_pct = 100*max(line_on_high - line_on, line_off - line_off_low)/max(line_before - line_low, 1e-6)
+print vbb_line_step_dip_mv vbb_line_step_overshoot_pct
 .endc
 .end

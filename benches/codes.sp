@@ -225,10 +225,6 @@ let vce = vecmax(v(vcc) - v(xdut.xout.fout))
 if vce gt vce_max
   let vce_max = vce
 end
-let vce = vecmax(v(xdut.vbb) - 0)
-if vce gt vce_max
-  let vce_max = vce
-end
 
 * mean supply power over the last 0.5 ns of each code
 let power_max = 0

@@ -83,8 +83,6 @@ let vcb = v(xdut.xout.cn) - v(xdut.xout.bn)
 echo "vcb of output pair q2: $&vcb V"
 let vcb = v(vcc) - v(xdut.xout.b3)
 echo "vcb of output follower q3: $&vcb V"
-let vcb = v(xdut.vbb) - v(xdut.xbias.dbb)
-echo "vcb of bias vbb q: $&vcb V"
 * sweep 1.3 to 4.8 GHz in 10 MHz steps
 sp lin 351 1.3e9 4.8e9 0
 set wr_singlescale

@@ -1,5 +1,5 @@
 * tap_gain: tap cell differential gain against code at 3 GHz
-.param vbb_start = 1.15
+.param vbb_start = 1.35
 .param load_drop = 0.039
 .csparam vdd_v = {vdd}
 .csparam vdig_v = {vdig}
@@ -11,9 +11,9 @@ VCC vcc 0 {vdd}
 VDIG vdig 0 {vdig}
 IBIAS vcc ibias DC 100u
 
-* VBB through the bias tree's estimated output resistance
-VVBB vbb_source 0 DC {vbb_start}
-RVBB vbb_source vbb 200
+* VBB from the bias tree, its mirror outputs idle
+IREF vcc iref DC 100u
+xbias vcc 0 iref vcc vcc vcc vcc vcc vcc vcc vcc vcc vcc vbb vbin vbo bias_tree
 
 * base line seen from the tap, 50 ohm at the VBB level
 VIN base_source 0 DC {vbb_start} AC 1
@@ -56,7 +56,6 @@ set num_threads=1
 * keep loop state in the const plot, since every analysis is destroyed
 setplot const
 let omega = 2 * pi * 3e9
-let ve_target = 0.35
 let vcol_target = vdd_v - 0.30
 let vbb_set = vbb_start_v
 let vcol_set = vcol_target + load_drop_v
@@ -72,31 +71,29 @@ let vsink_min = 10
 let sign_bit = 0
 let mag = 0
 
-* set VBB for a 0.35 V emitter at full scale, and the collectors to VCC - 0.30 V
+* set the base line to VBB at full scale, and the collectors to VCC - 0.30 V
 alter VMAG3 dc = $&vdig_v
 alter VMAG2 dc = $&vdig_v
 alter VMAG1 dc = $&vdig_v
 alter VMAG0 dc = $&vdig_v
 while pass < 6
-  alter VVBB dc = $&vbb_set
   alter VIN dc = $&vbb_set
   alter VCOLP dc = $&vcol_set
   alter VCOLN dc = $&vcol_set
   destroy all
   op
-  let const.vbb_set = vbb_set + ve_target - v(xdut.ep)
+  let const.vbb_set = v(vbb)
   let const.vcol_set = vcol_set + vcol_target - v(outp)
   let const.pass = pass + 1
 end
-alter VVBB dc = $&vbb_set
 alter VIN dc = $&vbb_set
 alter VCOLP dc = $&vcol_set
 alter VCOLN dc = $&vcol_set
 destroy all
 op
-let ve_found = v(xdut.ep)
-if abs(ve_found - ve_target) > 1e-3
-  echo "tap_gain: VBB search left the emitter at $&ve_found V"
+let base_error = v(base) - v(vbb)
+if abs(base_error) > 1e-3
+  echo "tap_gain: the base line sits $&base_error V off VBB"
   quit 1
 end
 let vbb_v = v(vbb)
