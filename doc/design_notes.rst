@@ -26,8 +26,8 @@ Tap polarity
 
 Tap bench lost its loop state
    ``destroy all``, used so that a failed analysis cannot reuse old vectors, also deleted the accumulators made with
-   ``let``. The loop state is kept in the const plot. The bench exits non-zero if the VBB search misses or fewer
-   than 32 codes ran.
+   ``let``. The loop state is kept in the const plot. The bench exits non-zero if the base line is left off VBB or
+   fewer than 32 codes ran.
 
 Gain tables
    The ``tap_gain`` bench gives (OUTP - OUTN)/BASE at 3 GHz into 25 ohm per side. Sign 1 is the exact negation of
@@ -108,6 +108,103 @@ VBB generator headroom
 Bench load replica in avalanche
    With its collector at VCC (Vcb 0.85 V) the VBB load replica in the bias bench showed 4.4 times less base current
    through avalanche. The replica collector now sits at VCC - 0.3 V, where the collector line sits.
+
+Tap Vce growing with VCC
+   With VBB made as a diode shifted up by 0.35 V, the tap emitters sat near 0.35 V at every corner, while the
+   collector lines sit about 0.34 V below VCC at tap 4 and 0.30 V at the ends. The tap Vce was VCC less about
+   0.65 V, and Vcb ran from 0.30 V at slow to 0.73 V at fast. ``signoff sim signoff/ddl.toml codes --corner fast
+   --samples 0 -j 2`` on commit e032dab read a largest Vce of 1.564 V at -40 C and 1.542 V at 105 C, against
+   1.6 V, and the crossing with fast passives and slow transistors read 1.593 V (see Crossed corners).
+
+   VBB now follows VCC. RREP, a 6.6 kohm rppd that carries 100 uA from IREF, sets VREF at VCC less the
+   collector-line drop at tap 4 and about 0.3 V of Vcb. The terminations are rppd as well and their current also
+   comes from IREF, so VREF follows them over process and temperature. MPFB, a thin-oxide PMOS at 100 uA, and the
+   shunt MNSH form a flipped follower that holds VBB at VREF. MPREP is a copy of MPFB at the same current and sets
+   its gate. The tap Vce is then Vcb + Vbe, which no longer depends on VCC. MPBB still feeds 300 uA into VBB. The
+   old npn13G2 shunt would have its collector on VBB, which reaches 1.52 V, so the shunt is an sg13_hv_nmos. Both
+   PMOS are sg13_lv_pmos with their wells on their sources, whose low threshold keeps VG, the drain of MNREP, at
+   0.55 V or more at ss and -40 C. They see under 0.7 V across any two terminals.
+
+   The loop has two poles, VBB with its decoupling and the MPFB drain (DFB). RCMP and CCMP (5.2 kohm and 7.8 pF
+   from DFB to VSS) set the crossover and put a zero at 4 MHz, under the crossover that the line's 70 pF on VBB
+   gives. A hand deck of the generator's own devices, with the loop broken at the MNSH gate, gave a phase margin
+   of 65 to 87 degrees with the tree's 7.8 pF alone (typical, slow, fast, and ss and ff each taken to the other
+   temperature end) and 71 to 82 degrees with 63 pF more (typical, slow, fast). The ``bias_tree`` bench shows it
+   as a step. It draws 20 uA more from VBB for 200 ns,
+   once from the tree alone and once from a second tree with the line's 63 pF. A first attempt with 2.6 kohm
+   in RCMP had 58 degrees with the line load at typical (same hand deck) and was not kept.
+
+   The figures below are from ``signoff sim signoff/ddl.toml bias_tree --corner typical,slow,fast --samples 0``
+   and ``signoff sim signoff/ddl.toml codes --corner typical,slow,fast --samples 0 -j 2`` on commit 50c3aba
+   (schematic bias tree, extracted tap cell in ``codes``). The replica collector in the bias bench sits at
+   VCC - 0.30 V, where the line's end taps sit.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Typical
+        - Slow
+        - Fast
+      * - VBB (V)
+        - 1.357
+        - 1.223
+        - 1.494
+      * - VCC - VBB (V)
+        - 0.643
+        - 0.677
+        - 0.606
+      * - Replica tap Vcb (V)
+        - 0.343
+        - 0.377
+        - 0.306
+      * - Replica tap emitter (V)
+        - 0.547
+        - 0.347
+        - 0.768
+      * - VBB source resistance at 1 MHz (ohm)
+        - 36.6
+        - 52.0
+        - 35.5
+      * - VBB dip for a 20 uA step, tree alone and with 63 pF (mV)
+        - 4.5 and 3.0
+        - 3.9 and 2.7
+        - 5.4 and 3.7
+      * - VBB drop settled after the step (mV)
+        - 0.5
+        - 0.8
+        - 0.5
+      * - Overshoot past the settled level (%)
+        - 0
+        - 0
+        - 0.6
+      * - Largest Vce at 2.1 V, -40 C (V)
+        - 1.345
+        - 1.367
+        - 1.313
+      * - Largest Vce at 2.1 V, 105 C (V)
+        - 1.234
+        - 1.269
+        - 1.200
+
+   In ``line_a`` at slow (``signoff sim signoff/ddl.toml line_a --corner slow --samples 0``, commit 50c3aba) the
+   smallest tap Vcb is 0.319 V at tap 4 (0.358 V at tap 0), and 0.321 V at slow taken to 105 C. The supply power
+   at typical reads 108.9 mW (108.1 mW before), because the tap sources see more Vds and RREP draws 0.1 mA.
+
+   The tap emitters now sit at 0.57 V at typical instead of 0.36 V, so the DAC sources (sized for 0.3 V of Vds,
+   see Mirror ratio short by 7 %) give more current. The ``tap_gain`` table at typical (``signoff sim
+   signoff/ddl.toml tap_gain --corner typical --samples 0``) is 2.5 to 2.8 % larger in magnitude than the committed
+   one, with under 0.2 degrees of phase change, so the tables must be regenerated. The line rows move as follows
+   (``signoff sim signoff/ddl.toml line_a line_b --corner typical,fast --samples 0``, commit 50c3aba, with the
+   committed tables and codes). Range A variation reads 405.9 ps at typical and 375.5 ps at fast (402.2 and
+   373.2 ps before), Range B 197.1 and 189.4 ps (193.7 and 189.0 ps), Range A ripple 11.1 and 13.6 ps (13.1 and
+   16.5 ps), and Range A S21 minimum -0.82 and -2.07 dB (-0.82 and -2.33 dB). S11 and S22 move by under 0.1 dB.
+   At slow (``signoff sim signoff/ddl.toml line_a --corner slow --samples 0`` and the same for ``line_b``) Range A
+   reads 428.6 ps (428.9 ps before) and Range B 209.4 ps (209.9 ps). Range A S21 at slow taken to 105 C reads -5.92 dB
+   (-5.88 dB before), so the row ``s21_min_a_slow_hot`` keeps 0.08 dB of margin, and Range B reads -5.95 dB there.
+   ``burst`` at fast (``signoff sim signoff/ddl.toml burst --corner fast --samples 0``) gives an arrival difference
+   of 252.6 ps (253.1 ps before). ``stability`` at fast (``signoff sim signoff/ddl.toml stability --corner fast
+   --samples 0``) gives mu of 5.64 and a ring-down of -21.4 dB (5.64 and -17.5 dB before).
 
 Sink current lost at low Vds (open)
    The L = 0.45 um sg13_hv sinks lose about 10 % of their current at the slow corner (5.43 mA instead of 6 in the
@@ -395,8 +492,10 @@ during ``stability`` when the degeneration was changed, and ``output_buffer``, `
 ring-down column is from a later run of ``stability`` alone (``make crossed JOBS=2 BENCHES=stability``), made after
 the base line's odd caps got their damping rppd (see Ring-down with fast passives and slow transistors), and its mu
 figures equal the second run's. The line columns predate that damping, which lowers Range A S21 by about 0.1 dB and
-moves the delay figures by 1 ps or less. The degeneration carries no DC, so the first run's operating points and ``codes`` figures stand. Rerun the target after
-any change to a block.
+moves the delay figures by 1 ps or less. The degeneration carries no DC, so the first run's operating points stand.
+The Vce column is from a later run of ``codes`` alone (``make crossed BENCHES=codes JOBS=2``) on commit 50c3aba,
+after VBB was made to follow VCC (see Tap Vce growing with VCC). The other columns predate that change. Rerun the
+target after any change to a block.
 
 .. list-table:: Whole line, extracted tap cell
    :header-rows: 1
@@ -422,7 +521,7 @@ any change to a block.
      - 0.25
      - -22.8
      - -31.1
-     - 1.481
+     - 1.363
      - 6.06
      - -20.2
    * - ``ff_hot_low``
@@ -434,7 +533,7 @@ any change to a block.
      - -3.20
      - -22.8
      - -25.7
-     - 1.560
+     - 1.200
      - 5.67
      - -20.2
    * - ``ss_hot_low``
@@ -446,7 +545,7 @@ any change to a block.
      - -6.17
      - -22.5
      - -25.8
-     - 1.490
+     - 1.269
      - 6.00
      - -24.3
    * - ``slow_passives``
@@ -458,7 +557,7 @@ any change to a block.
      - 1.13
      - -23.0
      - -36.4
-     - 1.452
+     - 1.320
      - 6.11
      - -20.4
    * - ``slow_passives_hot``
@@ -470,7 +569,7 @@ any change to a block.
      - -2.25
      - -22.8
      - -31.6
-     - 1.437
+     - 1.261
      - 6.11
      - -20.9
    * - ``fast_passives``
@@ -482,7 +581,7 @@ any change to a block.
      - -3.39
      - -22.3
      - -27.6
-     - 1.589
+     - 1.266
      - 5.73
      - -20.3
    * - ``fast_passives_cold``
@@ -494,14 +593,16 @@ any change to a block.
      - -0.63
      - -22.5
      - -26.3
-     - 1.593
+     - 1.316
      - 5.66
      - -15.0
 
 The blocks keep working at every crossing. Every operating point converges and every bench prints all its figures.
-The mirror outputs of the bias tree stay between 96.0 and 99.2 uA and the tap emitter replica between 0.300 and
-0.378 V. The input pair carries 11.1 to 12.3 mA with S11 at most -22.2 dB. The output pair keeps a Vcb of 0.22 V or
-more (``ff_hot_low``). The extracted tap cell presents 409 to 492 fF at its ports, which follows cap_cmim.
+The mirror outputs of the bias tree stay between 96.0 and 99.2 uA. With VBB following VCC, the tap emitter replica
+reads 0.463 to 0.603 V and the replica Vcb 0.272 to 0.421 V at the crossings (``make crossed BENCHES=bias_tree
+JOBS=2`` on commit 50c3aba). The input pair carries 11.1 to 12.3 mA with S11 at most -22.2 dB. The output pair
+keeps a Vcb of 0.22 V or more (``ff_hot_low``). The extracted tap cell presents 409 to 492 fF at its ports, which
+follows cap_cmim.
 
 Range A S21 at ss, 1.9 V and 105 C
    The first run read -6.23 dB of Range A S21 at ``ss_hot_low``, below the -6 dB of the specification, and -6.62 dB
@@ -524,6 +625,15 @@ Largest Vce with fast passives and slow transistors
    collector terminations' drop and the tap emitters (0.300 V). At DC the line read 1.508 V there. A steering drive
    in which the switch that turns on leads the one that turns off would remove the carry transient. It was not
    made, because no row is missed and it needs a transient of the tap cell across a carry first.
+
+   VBB now follows VCC (see Tap Vce growing with VCC), so the tap Vce is Vcb + Vbe at every supply. The same
+   ``make crossed BENCHES=codes JOBS=2`` run on commit 50c3aba reads 1.316 V at ``fast_passives_cold`` and
+   1.266 V at ``fast_passives``, and 1.200 to 1.363 V over the seven crossings, the highest at ``ss_cold_high``.
+   The locked ``vce_max`` row reads 1.313 V at fast, 1.367 V at slow and 1.345 V at typical, each at -40 C. The
+   deck of the ``ss_cold_high`` run, rerun by ngspice with each device's peak and operating-point Vce printed,
+   shows that the output follower now sets the figure (1.363 V, 1.317 V at the operating point). The taps peak at
+   1.323 V on 1.219 V, so the carry transient still adds about 0.1 V, on a lower DC Vce. The steering drive was
+   not made.
 
 Ring-down with fast passives and slow transistors
    ``fast_passives_cold`` read -5.2 dB against the -6 dB of the project's ``ring_down`` row, while the locked fast
@@ -603,7 +713,10 @@ Slow settling after a carry at VDIG = 1.08 V
 VBB load at ss and 105 C
    The wcs npn13G2 at 105 C draws 86.5 uA of base current from VBB in the ``bias_tree`` bench, against 14 to 53 uA
    at the other crossings, so the VBB source resistance rises to 409 ohm. VBB still holds the tap emitters at
-   0.355 V, and no line figure moves.
+   0.355 V, and no line figure moves. With VBB following VCC (see Tap Vce growing with VCC) the load at
+   ``ss_hot_low`` is 87.6 uA and leaves the shunt about 110 uA, and the source resistance at 1 MHz is 100.8 ohm
+   (26.9 to 51.8 ohm at the other crossings). A 20 uA step then dips VBB by 6.6 mV with no overshoot
+   (``make crossed BENCHES=bias_tree JOBS=2``, commit 50c3aba).
 
 Model
 -----
