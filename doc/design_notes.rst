@@ -193,8 +193,9 @@ Tap Vce growing with VCC
 
    The tap emitters now sit at 0.57 V at typical instead of 0.36 V, so the DAC sources (sized for 0.3 V of Vds,
    see Mirror ratio short by 7 %) give more current. The ``tap_gain`` table at typical (``signoff sim
-   signoff/ddl.toml tap_gain --corner typical --samples 0``) is 2.5 to 2.8 % larger in magnitude than the committed
-   one, with under 0.2 degrees of phase change, so the tables must be regenerated. The line rows move as follows
+   signoff/ddl.toml tap_gain --corner typical,slow,fast --samples 0``) is 2.5 to 2.8 % larger in magnitude than
+   the committed one at typical, 0.3 to 0.5 % at slow and 4.7 to 4.9 % at fast, with under 0.25 degrees of phase
+   change, so the tables must be regenerated. The line rows move as follows
    (``signoff sim signoff/ddl.toml line_a line_b --corner typical,fast --samples 0``, commit 50c3aba, with the
    committed tables and codes). Range A variation reads 405.9 ps at typical and 375.5 ps at fast (402.2 and
    373.2 ps before), Range B 197.1 and 189.4 ps (193.7 and 189.0 ps), Range A ripple 11.1 and 13.6 ps (13.1 and
