@@ -207,7 +207,8 @@ Tap Vce growing with VCC
    of 252.6 ps (253.1 ps before). ``stability`` at fast (``signoff sim signoff/ddl.toml stability --corner fast
    --samples 0``) gives mu of 5.64 and a ring-down of -21.4 dB (5.64 and -17.5 dB before), and at
    ``fast_passives_cold`` (``signoff sim build/crossed/crossed.toml stability --corner fast_passives_cold
-   --samples 0``) mu of 5.66 and -20.6 dB (5.66 and -15.0 dB before).
+   --samples 0``) mu of 5.66 and -20.6 dB (5.66 and -15.0 dB before). At typical and slow it gives mu of 5.98 and
+   6.07 and a ring-down of -27.8 and -19.8 dB (-24.8 and -19.1 dB before).
 
 Sink current lost at low Vds (open)
    The L = 0.45 um sg13_hv sinks lose about 10 % of their current at the slow corner (5.43 mA instead of 6 in the
