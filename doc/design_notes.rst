@@ -130,9 +130,9 @@ Tap Vce growing with VCC
    gives. A hand deck of the generator's own devices, with the loop broken at the MNSH gate, gave a phase margin
    of 65 to 87 degrees with the tree's 7.8 pF alone (typical, slow, fast, and ss and ff each taken to the other
    temperature end) and 71 to 82 degrees with 63 pF more (typical, slow, fast). The ``bias_tree`` bench shows it
-   as a step. It draws 20 uA more from VBB for 200 ns,
-   once from the tree alone and once from a second tree with the line's 63 pF. A first attempt with 2.6 kohm
-   in RCMP had 58 degrees with the line load at typical (same hand deck) and was not kept.
+   as a step. It draws 20 uA more from VBB for 200 ns, once from the tree alone and once from a second tree with
+   the line's 63 pF. A first attempt with 2.6 kohm in RCMP had 58 degrees with the line load at typical (same
+   hand deck) and was not kept.
 
    The figures below are from ``signoff sim signoff/ddl.toml bias_tree --corner typical,slow,fast --samples 0``
    and ``signoff sim signoff/ddl.toml codes --corner typical,slow,fast --samples 0 -j 2`` on commit 50c3aba
@@ -192,23 +192,22 @@ Tap Vce growing with VCC
    at typical reads 108.9 mW (108.1 mW before), because the tap sources see more Vds and RREP draws 0.1 mA.
 
    The tap emitters now sit at 0.57 V at typical instead of 0.36 V, so the DAC sources (sized for 0.3 V of Vds,
-   see Mirror ratio short by 7 %) give more current. The ``tap_gain`` table at typical (``signoff sim
-   signoff/ddl.toml tap_gain --corner typical,slow,fast --samples 0``) is 2.5 to 2.8 % larger in magnitude than
-   the committed one at typical, 0.3 to 0.5 % at slow and 4.7 to 4.9 % at fast, with under 0.25 degrees of phase
-   change, so the tables must be regenerated. The line rows move as follows
-   (``signoff sim signoff/ddl.toml line_a line_b --corner typical,fast --samples 0``, commit 50c3aba, with the
-   committed tables and codes). Range A variation reads 405.9 ps at typical and 375.5 ps at fast (402.2 and
+   see Mirror ratio short by 7 %) give more current. The ``tap_gain`` tables (``signoff sim signoff/ddl.toml
+   tap_gain --corner typical,slow,fast --samples 0``) are 2.5 to 2.8 % larger in magnitude than the committed ones
+   at typical, 0.3 to 0.5 % at slow and 4.7 to 4.9 % at fast, with under 0.25 degrees of phase change, so the
+   tables must be regenerated. The line figures below come from ``signoff sim signoff/ddl.toml line_a line_b
+   --corner typical,fast --samples 0`` on commit 50c3aba, with the committed tables and codes. Range A variation reads 405.9 ps at typical and 375.5 ps at fast (402.2 and
    373.2 ps before), Range B 197.1 and 189.4 ps (193.7 and 189.0 ps), Range A ripple 11.1 and 13.6 ps (13.1 and
    16.5 ps), and Range A S21 minimum -0.82 and -2.07 dB (-0.82 and -2.33 dB). S11 and S22 move by under 0.1 dB.
    At slow (``signoff sim signoff/ddl.toml line_a --corner slow --samples 0`` and the same for ``line_b``) Range A
-   reads 428.6 ps (428.9 ps before) and Range B 209.4 ps (209.9 ps). Range A S21 at slow taken to 105 C reads -5.92 dB
-   (-5.88 dB before), so the row ``s21_min_a_slow_hot`` keeps 0.08 dB of margin, and Range B reads -5.95 dB there.
+   reads 428.6 ps (428.9 ps before) and Range B 209.4 ps (209.9 ps). Range A S21 at slow taken to 105 C reads
+   -5.92 dB (-5.88 dB before), so the row ``s21_min_a_slow_hot`` keeps 0.08 dB of margin, and Range B reads -5.95 dB there.
    ``burst`` at fast (``signoff sim signoff/ddl.toml burst --corner fast --samples 0``) gives an arrival difference
    of 252.6 ps (253.1 ps before). ``stability`` at fast (``signoff sim signoff/ddl.toml stability --corner fast
    --samples 0``) gives mu of 5.64 and a ring-down of -21.4 dB (5.64 and -17.5 dB before), and at
    ``fast_passives_cold`` (``signoff sim build/crossed/crossed.toml stability --corner fast_passives_cold
-   --samples 0``) mu of 5.66 and -20.6 dB (5.66 and -15.0 dB before). At typical and slow it gives mu of 5.98 and
-   6.07 and a ring-down of -27.8 and -19.8 dB (-24.8 and -19.1 dB before).
+   --samples 0``) mu of 5.66 and -20.6 dB (5.66 and -15.0 dB before). At typical and slow ``stability`` gives mu
+   of 5.98 and 6.07 and a ring-down of -27.8 and -19.8 dB (-24.8 and -19.1 dB before).
 
 Sink current lost at low Vds (open)
    The L = 0.45 um sg13_hv sinks lose about 10 % of their current at the slow corner (5.43 mA instead of 6 in the
