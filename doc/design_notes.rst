@@ -196,12 +196,13 @@ Tap Vce growing with VCC
    tap_gain --corner typical,slow,fast --samples 0``) are 2.5 to 2.8 % larger in magnitude than the committed ones
    at typical, 0.3 to 0.5 % at slow and 4.7 to 4.9 % at fast, with under 0.25 degrees of phase change, so the
    tables must be regenerated. The line figures below come from ``signoff sim signoff/ddl.toml line_a line_b
-   --corner typical,fast --samples 0`` on commit 50c3aba, with the committed tables and codes. Range A variation reads 405.9 ps at typical and 375.5 ps at fast (402.2 and
-   373.2 ps before), Range B 197.1 and 189.4 ps (193.7 and 189.0 ps), Range A ripple 11.1 and 13.6 ps (13.1 and
-   16.5 ps), and Range A S21 minimum -0.82 and -2.07 dB (-0.82 and -2.33 dB). S11 and S22 move by under 0.1 dB.
-   At slow (``signoff sim signoff/ddl.toml line_a --corner slow --samples 0`` and the same for ``line_b``) Range A
-   reads 428.6 ps (428.9 ps before) and Range B 209.4 ps (209.9 ps). Range A S21 at slow taken to 105 C reads
-   -5.92 dB (-5.88 dB before), so the row ``s21_min_a_slow_hot`` keeps 0.08 dB of margin, and Range B reads -5.95 dB there.
+   --corner typical,fast --samples 0`` on commit 50c3aba, with the committed tables and codes. Range A variation
+   reads 405.9 ps at typical and 375.5 ps at fast (402.2 and 373.2 ps before), Range B 197.1 and 189.4 ps (193.7
+   and 189.0 ps), Range A ripple 11.1 and 13.6 ps (13.1 and 16.5 ps), and Range A S21 minimum -0.82 and -2.07 dB
+   (-0.82 and -2.33 dB). S11 and S22 move by under 0.1 dB. At slow (``signoff sim signoff/ddl.toml line_a
+   --corner slow --samples 0`` and the same for ``line_b``) Range A reads 428.6 ps (428.9 ps before) and Range B
+   209.4 ps (209.9 ps). Range A S21 at slow taken to 105 C reads -5.92 dB (-5.88 dB before), so the row
+   ``s21_min_a_slow_hot`` keeps 0.08 dB of margin, and Range B reads -5.95 dB there.
    ``burst`` at fast (``signoff sim signoff/ddl.toml burst --corner fast --samples 0``) gives an arrival difference
    of 252.6 ps (253.1 ps before). ``stability`` at fast (``signoff sim signoff/ddl.toml stability --corner fast
    --samples 0``) gives mu of 5.64 and a ring-down of -21.4 dB (5.64 and -17.5 dB before), and at
