@@ -35,10 +35,11 @@ namespace eval weights {
     variable gammas {0.0 0.1 -0.1}
 
     # Targets and windows in ps of variation over 1.5 to 4.5 GHz
-    # The centres sit 2.5 and 3 % below the targets because the extracted line reads that much above this model at
-    # typical; they leave the line about 30 ps to each end of its window at the slow and fast corners.
+    # The centres sit 3.3 and 3 % below the targets because the extracted line reads about 5 and 6 % above this
+    # model at typical. Range A is centred between the slow and fast corners; Range B may not go lower, since its
+    # quantized set must stay within 5 % of the target.
     variable ranges {
-        a {target 400.0 centre 390.0 low 340.0 high 460.0}
+        a {target 400.0 centre 387.0 low 340.0 high 460.0}
         b {target 200.0 centre 194.0 low 160.0 high 240.0}
     }
     variable slope_tolerance 0.05
