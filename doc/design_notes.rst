@@ -524,6 +524,18 @@ Centres on the extracted line
    401.4, 428.9 and 371.7 ps and 193.1, 210.2 and 188.9 ps, about 30 ps from each end of both windows. All figures
    are ``signoff sim`` runs with ``--samples 0`` on the extracted tap cell.
 
+Centres after the two output pairs
+   The two output pairs no longer pass the collector lines' common mode (see Common mode of the collector lines),
+   and VBB now follows VCC, which raised the tap gain tables by 0.3 to 4.9 %. With the former codes and the
+   regenerated tables, ``line_a`` read 415.2, 438.9 and 378.3 ps at typical, slow and fast, and ``line_b`` 204.2,
+   221.8 and 188.2 ps, so the line reads 5.1 and 6.0 % above the synthesis model. The Range A centre moved from
+   390 to 387 ps, which picks the set 1 2 6 5 -3 -15 11 -7 (384.7 ps in the model, 13.0 ps of worst ripple), and
+   ``line_a`` now reads 403.6, 430.1 and 367.1 ps, about 28 ps from each end of the window. Range B keeps its set.
+   A centre of 191 ps gave the set 0 1 3 6 2 -15 4 -2 at 190.4 ps, 4.8 % from the target and so 0.2 % inside the
+   ``weights_slope_b`` row, for 2.4 ps more room at slow, and a centre of 188 ps gave a set 6.6 % from the target,
+   which the synthesis refuses. All figures are ``signoff sim signoff/ddl.toml line_a line_b --corner
+   typical,slow,fast --samples 0`` runs on the extracted tap cell, before and after commit 30634b8.
+
 Delay scales do not act alike
    With fixed codes a delay scale of 1.049 raises the Range A slope by 6 to 8 % while 0.949 lowers it by 11 %, so
    the short-delay corner sets the margin (359.5 ps against 340 ps in the synthesis model).

@@ -7,8 +7,9 @@ cards, and reported only faults they could show with a failing case. A second re
 specification added the cases C1 and C2. The first circuit was then read as at a design review (netlists, benches,
 sweeps at each corner, 20-sample mismatch runs at slow and fast, and runs that set one corner parameter back to
 typical), which added the cases D1 to D5. Building the weight bank into the line benches and the Verilog-A model
-added E1 to E4, and the crossed corners added E5. The table keeps each finding with its fix and the test or run that covers it. No limit of the
-specification was eased.
+added E1 to E4, and the crossed corners added E5. A review of the signed-off line, aimed at its margins at the
+edges (convergence, breakdown, gain and linearity), added F1 to F6. The table keeps each finding with its fix and the
+test or run that covers it. No limit of the specification was eased.
 
 .. list-table::
    :header-rows: 1
@@ -119,7 +120,8 @@ specification was eased.
        the set is chosen by its worst ripple over the three corners' gain tables and delay scales.
      - ``line_a`` ripple at every corner and under mismatch; the printed stretch row. The input stage is now a pair
        whose collector drives the line into a 48 ohm near-end termination. On the extracted tap cell the Range A
-       ripple reads 13.4, 14.2 and 16.9 ps at typical, slow and fast, and at most 21.6 ps under mismatch.
+       ripple reads 13.4, 14.2 and 16.9 ps at typical, slow and fast, and at most 21.6 ps under mismatch. The pair was
+       later replaced by the specification's follower with a series match (F6), which absorbs the wave as well.
    * - D4
      - CI compared the rebuilt generated files with the committed ones by hand, which repeats the sign-off
        ``rebuilt`` check.
