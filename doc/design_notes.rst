@@ -841,19 +841,13 @@ most. Slow passives with fast transistors run hot as well, where the npn13G2 gai
 transistors run cold as well, where the ss MOS sinks have the least overdrive. The ``burst`` and ``compression``
 benches and the mismatch samples are not part of the target.
 
-The figures in this section are from the ``make crossed`` runs of 2026-12-20 on the extracted tap cell and the
-schematic view of the other blocks (kit models, estimated wire loads, lumped inductor models), with the centred
-codes (Range A 1 2 6 4 -3 -14 10 -6, Range B 0 1 3 6 4 -15 4 -3) and the output pair's degeneration at 2 ohm. The
-``bias_tree``, ``input_buffer``, ``tap_gain`` and ``codes`` benches come from the first run, which was stopped
-during ``stability`` when the degeneration was changed, and ``output_buffer``, ``line_a``, ``line_b`` and
-``stability`` from a second run (``make crossed JOBS=8 BENCHES="output_buffer line_a line_b stability"``). The
-ring-down column is from a later run of ``stability`` alone (``make crossed JOBS=2 BENCHES=stability``), made after
-the base line's odd caps got their damping rppd (see Ring-down with fast passives and slow transistors), and its mu
-figures equal the second run's. The line columns predate that damping, which lowers Range A S21 by about 0.1 dB and
-moves the delay figures by 1 ps or less. The degeneration carries no DC, so the first run's operating points stand.
-The Vce column is from a later run of ``codes`` alone (``make crossed BENCHES=codes JOBS=2``) on commit 50c3aba,
-after VBB was made to follow VCC (see Tap Vce growing with VCC). The other columns predate that change. Rerun the
-target after any change to a block.
+The table below is from one ``make crossed JOBS=8`` run on commit 30634b8 (18 min 21 s, 115 CPU-minutes), with the
+extracted tap cell and the schematic view of the other blocks (kit models, estimated wire loads, lumped inductor
+models). That commit has the input follower with its series match, the two output pairs, VBB following VCC, the
+shared MAG foot of the steering logic and the codes Range A 1 2 6 5 -3 -15 11 -7 and Range B 0 1 3 6 4 -15 4 -3.
+S11 and S22 are the larger of the two ranges. Rerun the target after any change to a block. Earlier runs, quoted in
+the entries below, had the input pair, the single output pair, the former VBB and the Range A set
+1 2 6 4 -3 -14 10 -6.
 
 .. list-table:: Whole line, extracted tap cell
    :header-rows: 1
@@ -871,96 +865,99 @@ target after any change to a block.
      - Smallest mu
      - Ring-down (dB)
    * - ``ss_cold_high``
-     - 426.7
-     - 208.3
-     - 14.6
-     - 0.45
-     - 1.48
-     - 0.25
-     - -22.8
-     - -31.1
-     - 1.363
-     - 6.06
-     - -20.2
+     - 429.1
+     - 221.0
+     - 14.4
+     - 3.64
+     - 0.96
+     - 2.29
+     - -23.9
+     - -27.7
+     - 1.429
+     - 6.14
+     - -22.5
    * - ``ff_hot_low``
-     - 371.6
-     - 188.1
-     - 16.2
-     - -2.91
-     - 1.25
-     - -3.20
-     - -22.8
-     - -25.7
-     - 1.200
-     - 5.67
-     - -20.2
+     - 367.1
+     - 188.4
+     - 12.4
+     - -0.25
+     - 1.22
+     - -1.38
+     - -23.4
+     - -26.6
+     - 1.252
+     - 5.77
+     - -23.4
    * - ``ss_hot_low``
-     - 427.7
-     - 205.7
+     - 434.3
+     - 224.3
      - 14.8
-     - -5.80
-     - 1.61
-     - -6.17
-     - -22.5
-     - -25.8
-     - 1.269
-     - 6.00
-     - -24.3
+     - -2.74
+     - 1.06
+     - -4.06
+     - -23.5
+     - -23.4
+     - 1.359
+     - 6.04
+     - -28.5
    * - ``slow_passives``
-     - 427.6
-     - 208.2
-     - 13.7
-     - 1.29
-     - 1.58
-     - 1.13
-     - -23.0
-     - -36.4
-     - 1.320
-     - 6.11
-     - -20.4
-   * - ``slow_passives_hot``
-     - 425.9
-     - 205.2
-     - 14.1
-     - -1.96
-     - 1.57
-     - -2.25
-     - -22.8
-     - -31.6
-     - 1.261
-     - 6.11
-     - -20.9
-   * - ``fast_passives``
-     - 374.6
-     - 187.5
-     - 16.1
-     - -3.10
-     - 1.19
-     - -3.39
+     - 428.6
+     - 220.0
+     - 13.2
+     - 4.61
+     - 0.98
+     - 3.22
+     - -24.2
+     - -32.0
+     - 1.387
+     - 6.18
      - -22.3
-     - -27.6
-     - 1.266
-     - 5.73
-     - -20.3
+   * - ``slow_passives_hot``
+     - 430.2
+     - 221.2
+     - 13.6
+     - 1.39
+     - 0.98
+     - -0.02
+     - -23.9
+     - -28.5
+     - 1.322
+     - 6.16
+     - -22.4
+   * - ``fast_passives``
+     - 370.3
+     - 188.4
+     - 12.0
+     - -0.62
+     - 1.19
+     - -1.75
+     - -23.2
+     - -29.1
+     - 1.309
+     - 5.86
+     - -22.0
    * - ``fast_passives_cold``
-     - 375.2
-     - 186.9
-     - 14.7
-     - -0.29
-     - 1.08
-     - -0.63
-     - -22.5
-     - -26.3
-     - 1.316
-     - 5.66
-     - -15.0
+     - 368.6
+     - 186.7
+     - 12.0
+     - 2.03
+     - 1.21
+     - 0.95
+     - -23.4
+     - -27.5
+     - 1.364
+     - 5.79
+     - -22.9
 
-The blocks keep working at every crossing. Every operating point converges and every bench prints all its figures.
-The mirror outputs of the bias tree stay between 96.0 and 99.2 uA. With VBB following VCC, the tap emitter replica
-reads 0.463 to 0.603 V and the replica Vcb 0.272 to 0.421 V at the crossings (``make crossed BENCHES=bias_tree
-JOBS=2`` on commit 50c3aba). The input pair carries 11.1 to 12.3 mA with S11 at most -22.2 dB. The output pair
-keeps a Vcb of 0.22 V or more (``ff_hot_low``). The extracted tap cell presents 409 to 492 fF at its ports, which
-follows cap_cmim.
+Nothing failed in this run. The blocks keep working at every crossing, every operating point converges and every
+bench prints all its figures. The mirror outputs of the bias tree stay between 96.0 and 99.3 uA. VBB reads 1.209 to
+1.428 V, the tap emitter replica 0.463 to 0.603 V and the replica Vcb 0.272 to 0.421 V. The input follower carries
+5.80 to 6.32 mA with S11 at most -23.3 dB, a reflection of at most -22.2 dB toward the line and a Vce of at most
+1.364 V. The output buffer gives 6.87 to 10.87 dB, lowest at ``ss_hot_low``, and its smallest Vcb is 0.195 V (the
+second pair at ``ff_hot_low``). The extracted tap cell presents 406 to 490 fF at its ports, which follows cap_cmim.
+The lowest S21 of both ranges is at ``ss_hot_low``, which the rows ``s21_min_a_slow_hot`` and
+``s21_min_b_slow_hot`` hold in every sign-off run. The largest Vce, 1.429 V at ``ss_cold_high``, and the smallest
+ring-down margin, -22.0 dB at ``fast_passives``, are far from their limits.
 
 Range A S21 at ss, 1.9 V and 105 C
    The first run read -6.23 dB of Range A S21 at ``ss_hot_low``, below the -6 dB of the specification, and -6.62 dB
@@ -991,7 +988,8 @@ Largest Vce with fast passives and slow transistors
    deck of the ``ss_cold_high`` run, rerun by ngspice with each device's peak and operating-point Vce printed,
    shows that the output follower now sets the figure (1.363 V, 1.317 V at the operating point). The taps peak at
    1.323 V on 1.219 V, so the carry transient still adds about 0.1 V, on a lower DC Vce. The steering drive was
-   not made.
+   not made. With the input follower and the two output pairs the whole ``make crossed`` run on commit 30634b8
+   reads 1.252 to 1.429 V, the highest again at ``ss_cold_high``. The device that sets it there was not printed.
 
 Ring-down with fast passives and slow transistors
    ``fast_passives_cold`` read -5.2 dB against the -6 dB of the project's ``ring_down`` row, while the locked fast
