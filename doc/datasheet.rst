@@ -254,15 +254,16 @@ co-simulates the bank with ngspice's d_cosim through reset and its first clock e
 
 Power is the largest of the 32 codes at typical. The Vce figure is the largest of every npn13G2 over all codes at
 2.1 V at both temperature ends of each corner. The ring-down row is the output energy in the sixth ns after a
-20 ps input kick against the second ns, and the row for Range A S21 at slow taken to 105 C holds the crossing where
-the gain of the line is lowest. Both are the project's own rows.
+20 ps input kick against the second ns, and the rows for Range A and Range B S21 at slow taken to 105 C hold the
+crossing where the gain of the line is lowest. All three are the project's own rows. The mismatch rows run 20
+fixed-seed samples, at typical for Range A and at slow and fast for both ranges.
 
 Characteristic curves
 ---------------------
 
 ``make plots`` draws the curves with ``scripts/plots.tcl`` and gnuplot from the sweeps that the benches write into a
 run folder (``RUNS``, by default the folder of ``signoff run signoff/ddl.toml``). The curves below come from the
-run of the table above, the sign-off run that CI made on commit af98cad, drawn by ``make plots``. Every curve of
+run of the table above, the sign-off run that CI made on commit c17af4b, drawn by ``make plots``. Every curve of
 the line is extracted (extracted tap cell, other blocks schematic), and the model curves are marked model.
 
 Group delay
@@ -336,12 +337,14 @@ Tap cell layout
 The tap cell is drawn by a Magic script from the kit's own devices. ``make layout`` writes its GDS, and ``make
 layout-png`` draws this picture from it with ``scripts/layout_png.py``. The 32 npn13G2 units of the quad form a 4 by 8
 common-centroid array in which the two devices whose bases are on BASE sit on one diagonal of every 2 by 2 group.
-The 30 DAC units lie in one row, mirrored in pairs about the mirror diode and closed by a dummy at each end. BASE
-leaves the cell on the west edge, and OUTP and OUTN on the north edge, for the lumped lines.
+The 30 DAC units lie in one row, mirrored in pairs about the mirror diode and closed by a dummy at each end. The two
+steering gates of each bit share their MAG foot, so that no node between series transistors is held by leakage
+alone. BASE leaves the cell on the west edge, and OUTP and OUTN on the north edge, for the lumped lines.
 
-``signoff run signoff/tap_cell.toml`` judges the cell alone. In the run that CI made on commit af98cad (extracted, typical) it
-found no DRC error with the kit's KLayout deck, matched 140 devices and 12 ports in LVS, and read 449.79, 450.20 and
-450.13 fF on BASE, OUTP and OUTN at 3 GHz against 450 fF within 3 %. The cell is 30185 um2.
+``signoff run signoff/tap_cell.toml`` judges the cell alone. In the run that CI made on commit c17af4b (extracted,
+typical) it found no DRC error with the kit's KLayout deck, matched 140 devices and 12 ports in LVS, and read
+449.78, 450.20 and 450.13 fF on BASE, OUTP and OUTN at 3 GHz against 450 fF within 3 %. The cell is 30536 um2, with
+1709 fF of extracted wiring capacitance.
 
 Verilog-A model
 ---------------
@@ -357,7 +360,10 @@ the line terminations stay transistor cells in the model line. The agreement row
 variations within 8 % of each other at every corner, and the model line must hold Range A itself (340 to 460 ps).
 
 You can use the model for runs that are too long for the transistors. Two such records were run at typical on
-the model line, ``make model-compression`` (model view, commit e775e15) and ``make chirp``.
+the model line, ``make model-compression`` (model view, commit e775e15) and ``make chirp``. Both records, and the
+transistor compression across the band below, were made with the earlier input pair and single output pair, and were
+not rerun after the input follower and the two output pairs replaced them. The 3 GHz compression of the table above
+is from the current circuit.
 
 .. list-table:: Input 1 dB compression across the band, Range A, typical
    :header-rows: 1
@@ -400,19 +406,13 @@ codes from the weight bank after reset). The chirp was not run on the transistor
 Known limits
 ------------
 
-Input compression
-   The stretch row for the input 1 dB compression point at 3 GHz asks for -12 dBm or more. The line reads
-   -12.7 dBm at typical, -13.3 dBm at slow and -11.6 dBm at fast (``compression``, extracted tap cell, in the run
-   of the table above), so the row is missed at typical and slow. It gates nothing. The taps set the compression,
-   and doubling their linear range would cost about twice the tap current, which the 130 mW power row does not
-   allow. Across the band the transistor line meets -12 dBm only near 4.5 GHz (see Verilog-A model).
-
-Thin S21 margin at slow and 105 C
-   Range A S21 at the slow corner taken to 105 C reads about -5.9 dB against -6 dB (the project's row
-   ``s21_min_a_slow_hot``). The base-line damping that holds the ring-down at a crossed corner costs 0.08 dB there.
-   Range B has no S21 row and reads about -6.2 dB at that crossing.
+Range B at the slow corner under mismatch
+   Range B reads 221.8 ps at slow, and the 20 mismatch samples there reach 233.0 ps, 7.0 ps from the 240 ps limit
+   (in the run of the table above). The line reads about 6 % above the synthesis model, and the Range B set cannot
+   be centred lower, because the quantized set must land within 5 % of its 200 ps target.
 
 Large signals in the model
    The model's compression follows a tanh fitted to each block's 1 dB point at 3 GHz, so it reads the input
-   compression 0.4 to 0.8 dB low across the band. The model's buffers draw no supply current, so the model line
-   gives no power figure.
+   compression 0.4 to 0.8 dB low across the band (a record of the earlier buffers). The model's buffers draw no
+   supply current, so the model line gives no power figure, and the model has no common-mode path on the collector
+   lines.

@@ -180,3 +180,71 @@ test or run that covers it. No limit of the specification was eased.
        capacitance. A 2 ohm and a 1 ohm rppd damped more but took Range A S21 at slow and 105 C below -6 dB.
      - ``stability`` at every corner (row ``ring_down``) and ``make crossed``. The crossing reads -15.0 dB and the
        fast corner -17.5 dB. Row ``s21_min_a_slow_hot`` keeps 0.12 dB.
+   * - F1
+     - Sample 15 of ``signoff sim signoff/ddl.toml line_a --corner fast --samples 20`` lost its operating point.
+       Dynamic and true gmin stepping and source stepping failed, and the transient operating point had not finished
+       after 30 minutes, so the row read "not measured". With ``.option rshunt=1e12`` the same deck converged and read
+       370.4 ps.
+     - Voids a mismatch row at fast
+     - In the tap cell's steering NANDs a clear bit whose SIGN foot was also off left the node between the two series
+       nMOS between two off devices, set by leakage alone, and the last step of dynamic gmin stepping failed there.
+       The two NANDs of each bit now share a foot on MAG, so that every such node conducts to VSS or to a gate output
+       for every code. Schematic and layout changed together, and the logic is unchanged.
+     - The rows ``gd_variation_a_mismatch_ends``, ``gd_variation_b_mismatch_ends`` and ``gd_ripple_a_mismatch_ends``
+       (80 runs at slow and fast) and the mismatch rows at typical, each run in dynamic gmin stepping without the
+       transient fallback. Sample 15 at fast reads 370.4 ps, as the rshunt run did. In the CI run of commit c17af4b
+       all 80 runs converge, and Range A reads 417.6 to 440.0 ps at slow and 358.6 to 374.8 ps at fast.
+   * - F2
+     - The largest Vce read 1.564 V at fast taken to -40 C and 2.1 V, and 1.593 V at the crossing of fast passives
+       with slow transistors at -40 C. VBB was a Vbe shifted up by 0.35 V, which pinned the tap emitters near 0.35 V,
+       so the tap Vce was VCC less about 0.65 V, and the carry transient of the tap tails added about 0.1 V.
+     - Thin margin to the Vce row
+     - VBB follows VCC. An rppd replica of the collector-line drop carrying 100 uA from IREF sets the reference, and a
+       flipped follower of thin-oxide PMOS with an sg13_hv_nmos shunt holds VBB there, with an RC that sets its
+       crossover. The tap Vce is then Vcb + Vbe and no longer grows with VCC, while the tap Vcb stays 0.32 V or more
+       at slow.
+     - Row ``vce_max`` (``codes`` at 2.1 V and both temperature ends of every corner), ``make crossed`` with ``codes``
+       at the seven crossings, and the ``bias_tree`` bench's 20 uA load step on VBB alone and with the line's 63 pF.
+       In the CI run of commit c17af4b the largest Vce is 1.412, 1.427 and 1.397 V at typical, slow and fast, and
+       ``make crossed`` on commit 30634b8 reads 1.252 to 1.429 V over the seven crossings.
+   * - F3
+     - Range A S21 at the slow corner taken to 105 C read -5.88 dB (row ``s21_min_a_slow_hot``, 0.12 dB of margin) and
+       Range B about -6.2 dB, with no row. Drawing the buffers will add wiring on the signal path.
+     - Gain row at a crossing, and an unguarded range
+     - The gain is placed after the taps. The output buffer has a second AC-coupled, degenerated pair between the
+       first pair and the follower, paid for by the current that the input follower frees (F6), and the first pair's
+       loads are cut for headroom. The new row ``s21_min_b_slow_hot`` holds Range B at that crossing.
+     - Rows ``s21_min_a_slow_hot`` and ``s21_min_b_slow_hot``, and ``s21_min_a`` at every corner. In the CI run of
+       commit c17af4b they read -2.74 and -4.06 dB, 3.26 and 1.94 dB inside the row, and ``make crossed`` finds no
+       lower S21 at another crossing.
+   * - F4
+     - The stretch row ``input_p1db`` read -12.7 dBm at typical and -13.3 dBm at slow against -12 dBm, because the
+       taps compressed first.
+     - Stretch row missed
+     - The input follower puts 0.48 of RFIN on the base line instead of 0.75 (F6), so the taps see 4.2 dB less swing,
+       and the gain is made up after them in the output buffer, whose heavily degenerated second pair stays linear at
+       that level. The power row is unchanged (108.9 mW at typical).
+     - ``compression`` at every corner (stretch row ``input_p1db``). In the CI run of commit c17af4b it reads -10.27,
+       -10.80 and -9.14 dBm at typical, slow and fast.
+   * - F5
+     - CI ran mismatch at typical only, and the slow and fast mismatch figures were from an older commit. On 161a055
+       Range A read 418.6 to 438.3 ps at slow and 366.3 to 384.0 ps at fast, so a change that moved the line by 20 ps
+       would pass CI and fail at a corner.
+     - Unguarded ends of the delay windows
+     - Rows of 20 fixed-seed samples at slow and fast for the Range A and Range B variation and the Range A ripple,
+       with the specification's limits, in CI. The cheaper ``compression`` bench pays for part of their time.
+     - Rows ``gd_variation_a_mismatch_ends``, ``gd_variation_b_mismatch_ends`` and ``gd_ripple_a_mismatch_ends``. In
+       the CI run of commit c17af4b Range B reads 213.3 to 233.0 ps at slow and 180.9 to 195.3 ps at fast, and the
+       Range A ripple at most 17.2 ps.
+   * - F6
+     - The specification's input is a 50 ohm rppd shunt termination and an npn13G2 emitter follower. The fix of D3 had
+       replaced it by a collector-driven pair into a 48 ohm near-end termination, with two 6 mA tails, which put 0.75
+       of RFIN on the line.
+     - Differs from the specification
+     - The follower is back, on one 6 mA sink, with a 40 ohm rppd in series with its emitter that brings its source
+       impedance to the line's, so that the near end still absorbs a wave returning from the line (-22.0 dB or less
+       from 1.5 to 4.5 GHz at every corner in the ``input_buffer`` bench). VBIN moved to VCC - 0.4 V to keep the
+       follower's Vce at 1.36 V or less.
+     - D3's case (Range A ripple at fast and under mismatch), the S21 rows and ``compression``. In the CI run of
+       commit c17af4b the Range A ripple reads 10.0, 14.4 and 12.4 ps at typical, slow and fast, and at most 17.2 ps
+       under mismatch.

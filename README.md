@@ -30,76 +30,74 @@ resistors rppd.
 
 ## Results
 
-Every figure in the table is from the sign-off run `signoff run signoff/ddl.toml` of 2026-12-20 that CI makes,
-run on commit af98cad in a fresh clone, which ended in SIGNOFF PASS. `signoff run signoff/ddl.toml --release` on
-the same clone and commit also ended in SIGNOFF PASS. Every line bench places the extracted tap cell
-(Magic, capacitance only) eight times between the lumped lines, and the other blocks are simulated from their
-schematics (kit models, estimated wire loads, lumped inductor models), so the line rows' view is extracted. The
-line benches take their codes from the weight bank after reset. The model rows come from the Verilog-A model line,
-whose parameters the model bench takes from the extracted tap cell and the schematic buffers at the same corner.
-The logic rows come from Icarus and the OpenROAD flow. Slow is ss, 1.9 V, -40 C with worst-case passives and
-bipolars, and fast is ff, 2.1 V, 105 C with best-case ones. The margin is the distance to the limit at the worst
-corner. All figures are untrimmed.
+Every figure in the tables below is from the sign-off run `signoff run signoff/ddl.toml` of 2026-12-20 that CI
+made on commit c17af4b in a fresh clone, which ended in SIGNOFF PASS (38 of 38 specification items, 3 of 3 planted
+faults). The commits after it change documents and the CPU-time line of `.ci/run` only. Every line bench places the
+extracted tap cell (Magic, capacitance only) eight times between the lumped lines, and the other blocks are
+simulated from their schematics (kit models, estimated wire loads, lumped inductor models). The View column says
+"extracted tap cell" for such rows. The line benches take their codes from the weight bank after reset. The model
+rows come from the Verilog-A model line, whose parameters the model bench takes from the extracted tap cell and the
+schematic buffers at the same corner. The logic rows come from Icarus and the OpenROAD flow. Slow is ss, 1.9 V,
+-40 C with worst-case passives and bipolars, and fast is ff, 2.1 V, 105 C with best-case ones. The margin is the
+distance to the limit at the worst corner. All figures are untrimmed.
 
 | Figure | Limit | View | Typical | Slow | Fast | Margin at the worst corner | Unit |
 |---|---|---|---|---|---|---|---|
-| Range A group-delay variation, 1.5 to 4.5 GHz | 340 to 460 | extracted | 402.2 | 428.9 | 373.2 | 31.1 | ps |
-| Range B group-delay variation, 1.5 to 4.5 GHz | 160 to 240 | extracted | 193.7 | 209.9 | 189.0 | 29.0 | ps |
-| Range A burst arrival difference, 4.0 minus 2.0 GHz | 210 min | extracted | 269.8 | 297.0 | 253.1 | 43.1 | ps |
-| Range A group-delay ripple, rms | 40 max | extracted | 13.1 | 13.8 | 16.5 | 23.5 | ps |
-| Range A S21 minimum | -6 min | extracted | -0.82 | -0.38 | -2.33 | 3.67 | dB |
-| Range A S21 spread | 6 max | extracted | 1.35 | 1.76 | 1.25 | 4.24 | dB |
-| S11 maximum, Range A | -8 max | extracted | -24.5 | -22.7 | -22.7 | 14.7 | dB |
-| S11 maximum, Range B | -8 max | extracted | -24.5 | -22.7 | -22.7 | 14.7 | dB |
-| S22 maximum, Range A | -8 max | extracted | -36.1 | -30.4 | -25.3 | 17.3 | dB |
-| S22 maximum, Range B | -8 max | extracted | -36.1 | -30.4 | -25.3 | 17.3 | dB |
-| Supply power, worst of 32 codes | 130 max | extracted | 108.1 |  |  | 21.9 | mW |
-| Largest Vce at 2.1 V, -40 and 105 C, all codes | 1.6 max | extracted | 1.534 | 1.497 | 1.564 | 0.036 | V |
-| Smallest mu up to 20 GHz | 1 min | extracted | 5.98 | 6.07 | 5.64 | 4.64 |  |
-| Model against transistors, Range A variation | 8 max | model | 1.43 | 0.04 | 0.27 | 6.57 | % |
-| Model line, Range A variation (project row) | 340 to 460 | model | 408.0 | 429.1 | 372.2 | 30.9 | ps |
+| Range A group-delay variation, 1.5 to 4.5 GHz | 340 to 460 | extracted tap cell | 403.6 | 430.1 | 367.1 | 27.1 (fast) | ps |
+| Range B group-delay variation, 1.5 to 4.5 GHz | 160 to 240 | extracted tap cell | 204.2 | 221.8 | 188.2 | 18.2 (slow) | ps |
+| Range A burst arrival difference, 4.0 minus 2.0 GHz | 210 min | extracted tap cell | 270.0 | 290.9 | 247.3 | 37.3 (fast) | ps |
+| Range A group-delay ripple, rms | 40 max | extracted tap cell | 10.0 | 14.4 | 12.4 | 25.6 (slow) | ps |
+| Range A S21 minimum | -6 min | extracted tap cell | 2.11 | 2.93 | 0.51 | 6.51 (fast) | dB |
+| Range A S21 spread | 6 max | extracted tap cell | 1.09 | 0.97 | 1.22 | 4.78 (fast) | dB |
+| S11 maximum, Range A | -8 max | extracted tap cell | -26.7 | -23.9 | -23.4 | 15.4 (fast) | dB |
+| S11 maximum, Range B | -8 max | extracted tap cell | -26.7 | -23.9 | -23.4 | 15.4 (fast) | dB |
+| S22 maximum, Range A | -8 max | extracted tap cell | -40.1 | -27.1 | -26.1 | 18.1 (fast) | dB |
+| S22 maximum, Range B | -8 max | extracted tap cell | -40.1 | -27.1 | -26.1 | 18.1 (fast) | dB |
+| Supply power, worst of 32 codes | 130 max | extracted tap cell | 108.9 |  |  | 21.1 | mW |
+| Largest Vce at 2.1 V, -40 and 105 C, all codes | 1.6 max | extracted tap cell | 1.412 | 1.427 | 1.397 | 0.173 (slow) | V |
+| Smallest mu up to 20 GHz | 1 min | extracted tap cell | 6.09 | 6.14 | 5.75 | 4.75 (fast) |  |
+| Model against transistors, Range A variation | 8 max | model | 1.80 | 2.15 | 1.71 | 5.85 (slow) | % |
+| Model line, Range A variation (project row) | 340 to 460 | model | 396.3 | 420.9 | 360.8 | 20.8 (fast) | ps |
 | Weight bank testbench, failed checks | 0 max | RTL | 0 |  |  | 0 |  |
 | Weight bank outputs unknown after reset | 0 max | RTL | 0 |  |  | 0 |  |
 | Weight bank routing violations | 0 max | routed | 0 |  |  | 0 |  |
-| Weight bank setup slack at 50 MHz, 5 % derate | 0 min | routed |  | 9.93 | 11.02 | 9.93 | ns |
-| Weight bank hold slack, 5 % derate | 0 min | routed |  | 0.80 | 0.22 | 0.22 | ns |
-| Ring-down 4 ns after a 20 ps kick (project row) | -6 max | extracted | -24.8 | -19.1 | -17.5 | 11.5 | dB |
-| Range A S21 minimum at slow taken to 105 C (project row) | -6 min | extracted |  | -5.88 |  | 0.12 | dB |
-| Code pins off the weight bank's levels, Range A, Range B and burst (project rows) | 0 max | extracted | 0 | 0 | 0 | 0 |  |
-| Input 1 dB compression at 3 GHz (stretch) | -12 min | extracted | -12.7 | -13.3 | -11.6 | -1.3 | dBm |
-| Range A ripple, rms (stretch) | 25 max | extracted | 13.1 | 13.8 | 16.5 | 8.5 | ps |
+| Weight bank setup slack at 50 MHz, 5 % derate | 0 min | routed |  | 9.69 | 10.91 | 9.69 (slow) | ns |
+| Weight bank hold slack, 5 % derate | 0 min | routed |  | 0.81 | 0.22 | 0.22 (fast) | ns |
+| Ring-down 4 ns after a 20 ps kick (project row) | -6 max | extracted tap cell | -28.8 | -22.3 | -23.4 | 16.3 (slow) | dB |
+| Range A S21 minimum at slow taken to 105 C (project row) | -6 min | extracted tap cell |  | -2.74 |  | 3.26 | dB |
+| Range B S21 minimum at slow taken to 105 C (project row) | -6 min | extracted tap cell |  | -4.06 |  | 1.94 | dB |
+| Code pins off the weight bank's levels, Range A, Range B and burst (project rows) | 0 max | extracted tap cell | 0 | 0 | 0 | 0 |  |
+| Input 1 dB compression at 3 GHz (stretch) | -12 min | extracted tap cell | -10.27 | -10.80 | -9.14 | 1.20 (slow) | dBm |
+| Range A ripple, rms (stretch) | 25 max | extracted tap cell | 10.0 | 14.4 | 12.4 | 10.6 (slow) | ps |
 
 The supply power is the largest over the 32 codes at typical. The Vce figure is the largest of every npn13G2 over all
 codes at 2.1 V at both temperature ends of each corner. The ring-down is the output energy in the sixth ns after a
-20 ps kick against the second ns, and the project's row `s21_min_a_slow_hot` holds Range A S21 at the slow corner
-taken to 105 C, the crossing where the gain is lowest. The weight bank's slacks are read from the routed design one
-Liberty corner at a time, so they sit in the slow and fast columns although the row runs once.
+20 ps kick against the second ns. The project's rows `s21_min_a_slow_hot` and `s21_min_b_slow_hot` hold both ranges'
+S21 at the slow corner taken to 105 C, the crossing where the gain is lowest. The weight bank's slacks are read from
+the routed design one Liberty corner at a time, so they sit in the slow and fast columns although the row runs once.
 
-Mismatch was run with 20 fixed seeds. The sign-off run gives Range A 394.1 to 412.6 ps at typical, with at most
-20.0 ps of ripple. Outside CI, `signoff sim signoff/ddl.toml line_a line_b --corner slow,fast --samples 20` (extracted tap cell, commit
-a3ef7ea) gives the ranges below. That run came before the output pair's degeneration was halved, which raises S21
-by about 0.5 dB, and before the base-line damping, which lowers it by about 0.1 dB. Neither moves a delay figure by
-more than 1.1 ps at the locked corners.
+Mismatch is run with 20 fixed seeds in every sign-off run, at typical for Range A and at the slow and fast corners
+for both ranges, where the delay sits at the ends of its windows. Every sample converges and holds. The ranges below
+are from the same CI run (extracted tap cell).
 
-| Figure | Limit | View | Slow | Fast | Unit |
-|---|---|---|---|---|---|
-| Range A group-delay variation | 340 to 460 | extracted | 419.8 to 433.7 (sigma 4.4) | 359.4 to 380.6 (sigma 5.1) | ps |
-| Range B group-delay variation | 160 to 240 | extracted | 201.0 to 217.8 (sigma 4.2) | 177.6 to 196.0 (sigma 4.7) | ps |
-| Range A group-delay ripple, rms | 40 max | extracted | 11.6 to 18.9 | 14.8 to 21.6 | ps |
-| Range A S21 minimum | -6 min | extracted | -1.69 to -0.01 | -3.65 to -2.04 | dB |
+| Figure | Limit | View | Typical | Slow | Fast | Unit |
+|---|---|---|---|---|---|---|
+| Range A group-delay variation | 340 to 460 | extracted tap cell | 391.9 to 410.4 (sigma 5.0) | 417.6 to 440.0 (sigma 5.7) | 358.6 to 374.8 (sigma 4.4) | ps |
+| Range B group-delay variation | 160 to 240 | extracted tap cell |  | 213.3 to 233.0 (sigma 5.0) | 180.9 to 195.3 (sigma 3.8) | ps |
+| Range A group-delay ripple, rms | 40 max | extracted tap cell | 9.3 to 12.1 | 12.3 to 17.2 | 11.9 to 13.4 | ps |
 
-The synthesized codes are Range A 1 2 6 4 -3 -14 10 -6 and Range B 0 1 3 6 4 -15 4 -3 for taps 0 to 7. In the
-synthesis model of the line they land 1.3 % and 3.7 % from their 400 and 200 ps targets, with at most 14.4 and
-9.4 ps of rms ripple over the gain tables of the three corners and the three delay scales. They are centred 2.5 and
-3 % low on purpose, because the extracted line reads that much above the model, so that both ranges keep about
-30 ps to each end of their windows at the slow and fast corners.
+The slow end of the Range B window is the nearest mismatch margin, 7.0 ps. The synthesized codes are Range A
+1 2 6 5 -3 -15 11 -7 and Range B 0 1 3 6 4 -15 4 -3 for taps 0 to 7. In the synthesis model of the line they land
+3.8 % and 3.6 % below their 400 and 200 ps targets, with at most 13.0 and 9.4 ps of rms ripple over the gain tables
+of the three corners and the three delay scales. They are centred low on purpose, because the extracted line reads
+about 5 and 6 % above the model. Range A sits between its slow and fast corners, and Range B cannot go lower, since
+its quantized set must land within 5 % of its target.
 
-The stretch row for input compression is missed at typical and slow (-12.7 and -13.3 dBm against -12 dBm). The
-blocks were also run at seven crossings of process, supply, temperature and passives that CI does not run
-(`make crossed`, described under "Crossed corners" in `doc/design_notes.rst`). The ring-down at fast passives with
-slow transistors and -40 C first missed the project's row there (-5.2 dB against -6 dB). It came from a base-line
-mode at 14.6 GHz, and each odd cap of the base line now sits behind a 0.5 ohm rppd, which gives -15.0 dB at that
-crossing (extracted tap cell, `signoff sim build/crossed/crossed.toml stability --corner fast_passives_cold`).
+The blocks were also run at seven crossings of process, supply, temperature and passives that CI does not run
+(`make crossed`, described under "Crossed corners" in `doc/design_notes.rst`). On commit 30634b8, which has the
+circuit of c17af4b, every crossing holds every limit. The lowest S21 is at ss, 1.9 V and 105 C (-2.74 dB for
+Range A, -4.06 dB for Range B), the largest Vce is 1.429 V at ss, 2.1 V and -40 C, and the ring-down reads -22.0 dB
+or less.
 
 ## Tap cell layout
 
@@ -109,20 +107,22 @@ The tap cell is drawn by a Magic script from the kit's own devices (`make layout
 and `make layout-png` draws the picture above from it). The 32 npn13G2 units of the quad form a 4 by 8 common-centroid
 array in which QPB and QNB, whose bases are on BASE, sit on one diagonal of every 2 by 2 group and each device's eight
 units are point-symmetric about the centre. The 30 DAC units lie in one row, mirrored in pairs about the mirror diode
-and closed by a dummy at each end. BASE leaves the cell on the west edge and OUTP and OUTN on the north edge. The
+and closed by a dummy at each end. Below them, the two steering gates of each bit share their MAG foot, so that no
+node between series transistors is ever held by leakage alone. BASE leaves the cell on the west edge and OUTP and
+OUTN on the north edge. The
 padding capacitors were trimmed on the extracted cell, whose wiring adds 44 fF to BASE and 60 fF to OUTP and OUTN.
 The tail and collector currents run on 1 um tracks and 1.5 um spines.
 
 `signoff run signoff/tap_cell.toml` judges the cell alone and ends in SIGNOFF PASS. The figures below are from the
-run that CI made on commit af98cad (extracted, typical).
+run that CI made on commit c17af4b (extracted, typical).
 
 | Check | Result |
 |---|---|
 | DRC, kit KLayout deck | 0 errors |
 | LVS | 140 devices and 12 ports match |
-| Area | 30185 um2 |
-| Extracted wiring capacitance | 1692 fF |
-| BASE, OUTP, OUTN at 3 GHz | 449.79, 450.20, 450.13 fF (0.05 % from 450 fF, limit 3 %) |
+| Area | 30536 um2 |
+| Extracted wiring capacitance | 1709 fF |
+| BASE, OUTP, OUTN at 3 GHz | 449.78, 450.20, 450.13 fF (0.05 % from 450 fF, limit 3 %) |
 | Planted fault (a pair of DAC units drawn on the wrong bit) | refused by LVS |
 
 ## Pins
