@@ -32,7 +32,9 @@ resistors rppd.
 
 Every figure in the tables below is from the sign-off run `signoff run signoff/ddl.toml` of 2026-12-20 that CI
 made on commit c17af4b in a fresh clone, which ended in SIGNOFF PASS (38 of 38 specification items, 3 of 3 planted
-faults). The commits after it change documents and the CPU-time line of `.ci/run` only. Every line bench places the
+faults). The commits after it change documents and the CPU-time line of `.ci/run`, and add the two VBB overshoot
+rows, whose figures come from `signoff sim signoff/ddl.toml bias_tree --corner typical,slow,fast` on the same
+circuit. Every line bench places the
 extracted tap cell (Magic, capacitance only) eight times between the lumped lines, and the other blocks are
 simulated from their schematics (kit models, estimated wire loads, lumped inductor models). The View column says
 "extracted tap cell" for such rows. The line benches take their codes from the weight bank after reset. The model
@@ -66,6 +68,7 @@ distance to the limit at the worst corner. All figures are untrimmed.
 | Ring-down 4 ns after a 20 ps kick (project row) | -6 max | extracted tap cell | -28.8 | -22.3 | -23.4 | 16.3 (slow) | dB |
 | Range A S21 minimum at slow taken to 105 C (project row) | -6 min | extracted tap cell |  | -2.74 |  | 3.26 | dB |
 | Range B S21 minimum at slow taken to 105 C (project row) | -6 min | extracted tap cell |  | -4.06 |  | 1.94 | dB |
+| VBB overshoot after a 20 uA load step, tree alone and with the line's 63 pF (project rows) | 10 max | schematic bias tree | 0 and 0 | 0 and 0 | 0 and 0.60 | 9.40 (fast) | % |
 | Code pins off the weight bank's levels, Range A, Range B and burst (project rows) | 0 max | extracted tap cell | 0 | 0 | 0 | 0 |  |
 | Input 1 dB compression at 3 GHz (stretch) | -12 min | extracted tap cell | -10.27 | -10.80 | -9.14 | 1.20 (slow) | dBm |
 | Range A ripple, rms (stretch) | 25 max | extracted tap cell | 10.0 | 14.4 | 12.4 | 10.6 (slow) | ps |
@@ -73,7 +76,8 @@ distance to the limit at the worst corner. All figures are untrimmed.
 The supply power is the largest over the 32 codes at typical. The Vce figure is the largest of every npn13G2 over all
 codes at 2.1 V at both temperature ends of each corner. The ring-down is the output energy in the sixth ns after a
 20 ps kick against the second ns. The project's rows `s21_min_a_slow_hot` and `s21_min_b_slow_hot` hold both ranges'
-S21 at the slow corner taken to 105 C, the crossing where the gain is lowest. The weight bank's slacks are read from
+S21 at the slow corner taken to 105 C, the crossing where the gain is lowest. VBB is held by a feedback loop in the
+bias tree, and its two overshoot rows show that loop's stability. The weight bank's slacks are read from
 the routed design one Liberty corner at a time, so they sit in the slow and fast columns although the row runs once.
 
 Mismatch is run with 20 fixed seeds in every sign-off run, at typical for Range A and at the slow and fast corners
