@@ -204,9 +204,9 @@ test or run that covers it. No limit of the specification was eased.
        crossover. The tap Vce is then Vcb + Vbe and no longer grows with VCC, while the tap Vcb stays 0.32 V or more
        at slow.
      - Row ``vce_max`` (``codes`` at 2.1 V and both temperature ends of every corner), ``make crossed`` with ``codes``
-       at the seven crossings, and the ``bias_tree`` bench's 20 uA load step on VBB alone and with the line's 63 pF, held by the rows
-       ``vbb_step_overshoot`` and ``vbb_line_step_overshoot`` (10 % or less, about 60 degrees of phase margin).
-       In the CI run of commit c17af4b the largest Vce is 1.412, 1.427 and 1.397 V at typical, slow and fast, and
+       at the seven crossings, and the ``bias_tree`` bench's 20 uA load step on VBB alone and with the line's 63 pF,
+       held by the rows ``vbb_step_overshoot`` and ``vbb_line_step_overshoot`` (10 % or less, about 60 degrees of
+       phase margin). In the CI run of commit c17af4b the largest Vce is 1.412, 1.427 and 1.397 V at typical, slow and fast, and
        ``make crossed`` on commit 30634b8 reads 1.252 to 1.429 V over the seven crossings.
    * - F3
      - Range A S21 at the slow corner taken to 105 C read -5.88 dB (row ``s21_min_a_slow_hot``, 0.12 dB of margin) and
