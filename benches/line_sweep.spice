@@ -85,8 +85,8 @@ let vcb = v(xdut.xout.c2n) - v(xdut.xout.b2n)
 echo "vcb of output second pair q5: $&vcb V"
 let vcb = v(vcc) - v(xdut.xout.b3)
 echo "vcb of output follower q3: $&vcb V"
-* sweep 1.3 to 4.8 GHz in 10 MHz steps
-sp lin 351 1.3e9 4.8e9 0
+* sweep 1.3 to 4.8 GHz in 20 MHz steps
+sp lin 176 1.3e9 4.8e9 0
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

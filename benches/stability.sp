@@ -86,6 +86,7 @@ destroy all
 * ring-down after a 0.2 V, 20 ps kick into each input: terminal mu cannot see a mode inside the lines
 * trapezoidal steps: gear's numerical damping made the ring-down read 4 dB better at typical (-18.4 against -14.4 dB)
 option method=trap reltol=1e-3
+save v(a_load) v(b_load) v(f_load)
 tran 4p 6n 0 4p
 linearize v(a_load) v(b_load) v(f_load)
 let early = (time ge 1e-9) * (time lt 2e-9)

@@ -583,6 +583,19 @@ Shorter compression steps
    that the step size is good for (``signoff sim signoff/ddl.toml compression --corner typical`` and
    ``--corner slow,fast``, extracted tap cell, on commit e032dab with each of the two decks).
 
+
+CI past its CPU budget
+   With the 80 mismatch runs at slow and fast, ``.ci/run`` on commit 44b0e85 took 27 min on 8 cores and
+   182.7 CPU-minutes, against 180. The 108 line runs took 77 of them, about 42 s each under the load of seven other
+   runs (25 s alone, of which the S-parameter sweep is 10 s, the operating point 6 s and reading the kit's models
+   9 s). The line sweep now takes 20 MHz steps instead of 10 MHz. ``signoff sim signoff/ddl.toml line_a line_b
+   --corner typical,slow,fast --samples 0`` reads Range A 403.05, 429.32 and 366.61 ps (403.60, 430.14 and
+   367.09 ps with 10 MHz steps in the CI run of commit c17af4b), Range B 203.81, 221.39 and 187.86 ps (204.17,
+   221.83 and 188.23 ps), and the Range A ripple 0.1 to 0.2 ps higher. Every S-parameter figure moves by under
+   0.001 dB. The variation moves by 0.4 to 0.8 ps, less than the 1 ps to which the group-delay extractor is
+   specified. The ring-down of the ``stability`` bench now saves only the three outputs it reads, which leaves
+   ring_decay_db at -28.8336 dB at typical. Raising reltol of the ``burst`` bench to 1e-3 read the same arrival
+   difference to 0.01 ps but saved nothing, because its 3 ps step sets the run time, so it was not kept.
 Operating point lost under mismatch at the fast corner
    On commit e032dab, sample 15 of ``signoff sim signoff/ddl.toml line_a --corner fast --samples 20`` (extracted
    tap cell) lost its operating point. Direct Newton iteration, dynamic and true gmin stepping and source stepping
