@@ -596,6 +596,9 @@ CI past its CPU budget
    specified. The ring-down of the ``stability`` bench now saves only the three outputs it reads, which leaves
    ring_decay_db at -28.8336 dB at typical. Raising reltol of the ``burst`` bench to 1e-3 read the same arrival
    difference to 0.01 ps but saved nothing, because its 3 ps step sets the run time, so it was not kept.
+   The first CI run with the new step (commit 4df2afa) failed the model rows, because the model bench wrote its own
+   copy of the sweep with the old step and refused two lines on different frequencies. The model line now takes its
+   ``sp`` line from ``benches/line_sweep.spice``. That run took 25 min and 170.1 CPU-minutes.
 Operating point lost under mismatch at the fast corner
    On commit e032dab, sample 15 of ``signoff sim signoff/ddl.toml line_a --corner fast --samples 20`` (extracted
    tap cell) lost its operating point. Direct Newton iteration, dynamic and true gmin stepping and source stepping

@@ -666,21 +666,27 @@ proc line_deck {bench cells_path sweep_path} {
 }
 
 # Sweep for the model line: no probes inside the transistor cells
+# Take the frequencies from the transistor line's sweep, so that the two lines always match.
 proc model_sweep {} {
-    return {* Model line sweep
+    global root
+    set line_sweep [read_text [file join $root benches line_sweep.spice]]
+    if {![regexp -line {^sp lin .*$} $line_sweep analysis]} {
+        fail "benches/line_sweep.spice has no sp lin line"
+    }
+    return "* Model line sweep
 
 vport1 src 0 dc 0 ac 1 portnum 1 z0 50
 vport2 load 0 dc 0 ac 0 portnum 2 z0 50
 
 .control
 set num_threads=1
-sp lin 351 1.3e9 4.8e9 0
+$analysis
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
 wrdata sparams.dat S_1_1 S_2_1 S_1_2 S_2_2
 .endc
-}
+"
 }
 
 # Run a deck in a folder of its own under SIGNOFF_DIR and return the folder
