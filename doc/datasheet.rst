@@ -263,7 +263,7 @@ Characteristic curves
 
 ``make plots`` draws the curves with ``scripts/plots.tcl`` and gnuplot from the sweeps that the benches write into a
 run folder (``RUNS``, by default the folder of ``signoff run signoff/ddl.toml``). The curves below come from the
-run of the table above, the sign-off run that CI made on commit c17af4b, drawn by ``make plots``. Every curve of
+run of the table above, the sign-off run that CI made on commit 2ba07e9, drawn by ``make plots``. Every curve of
 the line is extracted (extracted tap cell, other blocks schematic), and the model curves are marked model.
 
 Group delay
@@ -341,7 +341,7 @@ The 30 DAC units lie in one row, mirrored in pairs about the mirror diode and cl
 steering gates of each bit share their MAG foot, so that no node between series transistors is held by leakage
 alone. BASE leaves the cell on the west edge, and OUTP and OUTN on the north edge, for the lumped lines.
 
-``signoff run signoff/tap_cell.toml`` judges the cell alone. In the run that CI made on commit c17af4b (extracted,
+``signoff run signoff/tap_cell.toml`` judges the cell alone. In the run that CI made on commit 2ba07e9 (extracted,
 typical) it found no DRC error with the kit's KLayout deck, matched 140 devices and 12 ports in LVS, and read
 449.78, 450.20 and 450.13 fF on BASE, OUTP and OUTN at 3 GHz against 450 fF within 3 %. The cell is 30536 um2, with
 1709 fF of extracted wiring capacitance.
@@ -407,7 +407,7 @@ Known limits
 ------------
 
 Range B at the slow corner under mismatch
-   Range B reads 221.8 ps at slow, and the 20 mismatch samples there reach 233.0 ps, 7.0 ps from the 240 ps limit
+   Range B reads 221.4 ps at slow, and the 20 mismatch samples there reach 232.5 ps, 7.5 ps from the 240 ps limit
    (in the run of the table above). The line reads about 6 % above the synthesis model, and the Range B set cannot
    be centred lower, because the quantized set must land within 5 % of its 200 ps target.
 

@@ -598,7 +598,9 @@ CI past its CPU budget
    difference to 0.01 ps but saved nothing, because its 3 ps step sets the run time, so it was not kept.
    The first CI run with the new step (commit 4df2afa) failed the model rows, because the model bench wrote its own
    copy of the sweep with the old step and refused two lines on different frequencies. The model line now takes its
-   ``sp`` line from ``benches/line_sweep.spice``. That run took 25 min and 170.1 CPU-minutes.
+   ``sp`` line from ``benches/line_sweep.spice``. That run took 25 min and 170.1 CPU-minutes. ``.ci/run`` on the
+   fixed commit 2ba07e9 passed in 20 min and 142.7 CPU-minutes. The CPU time grows with the load that the other runs
+   put on the machine (a line run takes 25 s alone and up to 42 s among seven others), so the two runs differ.
 Operating point lost under mismatch at the fast corner
    On commit e032dab, sample 15 of ``signoff sim signoff/ddl.toml line_a --corner fast --samples 20`` (extracted
    tap cell) lost its operating point. Direct Newton iteration, dynamic and true gmin stepping and source stepping

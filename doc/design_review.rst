@@ -192,8 +192,8 @@ test or run that covers it. No limit of the specification was eased.
        for every code. Schematic and layout changed together, and the logic is unchanged.
      - The rows ``gd_variation_a_mismatch_ends``, ``gd_variation_b_mismatch_ends`` and ``gd_ripple_a_mismatch_ends``
        (80 runs at slow and fast) and the mismatch rows at typical, each run in dynamic gmin stepping without the
-       transient fallback. Sample 15 at fast reads 370.4 ps, as the rshunt run did. In the CI run of commit c17af4b
-       all 80 runs converge, and Range A reads 417.6 to 440.0 ps at slow and 358.6 to 374.8 ps at fast.
+       transient fallback. Sample 15 at fast reads 370.4 ps, as the rshunt run did. In the CI run of commit 2ba07e9
+       all 80 runs converge, and Range A reads 416.8 to 439.1 ps at slow and 358.1 to 374.3 ps at fast.
    * - F2
      - The largest Vce read 1.564 V at fast taken to -40 C and 2.1 V, and 1.593 V at the crossing of fast passives
        with slow transistors at -40 C. VBB was a Vbe shifted up by 0.35 V, which pinned the tap emitters near 0.35 V,
@@ -206,7 +206,7 @@ test or run that covers it. No limit of the specification was eased.
      - Row ``vce_max`` (``codes`` at 2.1 V and both temperature ends of every corner), ``make crossed`` with ``codes``
        at the seven crossings, and the ``bias_tree`` bench's 20 uA load step on VBB alone and with the line's 63 pF,
        held by the rows ``vbb_step_overshoot`` and ``vbb_line_step_overshoot`` (10 % or less, about 60 degrees of
-       phase margin). In the CI run of commit c17af4b the largest Vce is 1.412, 1.427 and 1.397 V at typical, slow and fast, and
+       phase margin). In the CI run of commit 2ba07e9 the largest Vce is 1.412, 1.427 and 1.397 V at typical, slow and fast, and
        ``make crossed`` on commit 30634b8 reads 1.252 to 1.429 V over the seven crossings.
    * - F3
      - Range A S21 at the slow corner taken to 105 C read -5.88 dB (row ``s21_min_a_slow_hot``, 0.12 dB of margin) and
@@ -216,7 +216,7 @@ test or run that covers it. No limit of the specification was eased.
        first pair and the follower, paid for by the current that the input follower frees (F6), and the first pair's
        loads are cut for headroom. The new row ``s21_min_b_slow_hot`` holds Range B at that crossing.
      - Rows ``s21_min_a_slow_hot`` and ``s21_min_b_slow_hot``, and ``s21_min_a`` at every corner. In the CI run of
-       commit c17af4b they read -2.74 and -4.06 dB, 3.26 and 1.94 dB inside the row, and ``make crossed`` finds no
+       commit 2ba07e9 they read -2.74 and -4.06 dB, 3.26 and 1.94 dB inside the row, and ``make crossed`` finds no
        lower S21 at another crossing.
    * - F4
      - The stretch row ``input_p1db`` read -12.7 dBm at typical and -13.3 dBm at slow against -12 dBm, because the
@@ -225,7 +225,7 @@ test or run that covers it. No limit of the specification was eased.
      - The input follower puts 0.48 of RFIN on the base line instead of 0.75 (F6), so the taps see 4.2 dB less swing,
        and the gain is made up after them in the output buffer, whose heavily degenerated second pair stays linear at
        that level. The power row is unchanged (108.9 mW at typical).
-     - ``compression`` at every corner (stretch row ``input_p1db``). In the CI run of commit c17af4b it reads -10.27,
+     - ``compression`` at every corner (stretch row ``input_p1db``). In the CI run of commit 2ba07e9 it reads -10.27,
        -10.80 and -9.14 dBm at typical, slow and fast.
    * - F5
      - CI ran mismatch at typical only, and the slow and fast mismatch figures were from an older commit. On 161a055
@@ -235,8 +235,8 @@ test or run that covers it. No limit of the specification was eased.
      - Rows of 20 fixed-seed samples at slow and fast for the Range A and Range B variation and the Range A ripple,
        with the specification's limits, in CI. The cheaper ``compression`` bench pays for part of their time.
      - Rows ``gd_variation_a_mismatch_ends``, ``gd_variation_b_mismatch_ends`` and ``gd_ripple_a_mismatch_ends``. In
-       the CI run of commit c17af4b Range B reads 213.3 to 233.0 ps at slow and 180.9 to 195.3 ps at fast, and the
-       Range A ripple at most 17.2 ps.
+       the CI run of commit 2ba07e9 Range B reads 212.9 to 232.5 ps at slow and 180.6 to 194.9 ps at fast, and the
+       Range A ripple at most 17.4 ps.
    * - F6
      - The specification's input is a 50 ohm rppd shunt termination and an npn13G2 emitter follower. The fix of D3 had
        replaced it by a collector-driven pair into a 48 ohm near-end termination, with two 6 mA tails, which put 0.75
@@ -247,5 +247,5 @@ test or run that covers it. No limit of the specification was eased.
        from 1.5 to 4.5 GHz at every corner in the ``input_buffer`` bench). VBIN moved to VCC - 0.4 V to keep the
        follower's Vce at 1.36 V or less.
      - D3's case (Range A ripple at fast and under mismatch), the S21 rows and ``compression``. In the CI run of
-       commit c17af4b the Range A ripple reads 10.0, 14.4 and 12.4 ps at typical, slow and fast, and at most 17.2 ps
+       commit 2ba07e9 the Range A ripple reads 10.1, 14.5 and 12.5 ps at typical, slow and fast, and at most 17.4 ps
        under mismatch.

@@ -31,10 +31,8 @@ resistors rppd.
 ## Results
 
 Every figure in the tables below is from the sign-off run `signoff run signoff/ddl.toml` of 2026-12-20 that CI
-made on commit c17af4b in a fresh clone, which ended in SIGNOFF PASS (38 of 38 specification items, 3 of 3 planted
-faults). The commits after it change documents and the CPU-time line of `.ci/run`, and add the two VBB overshoot
-rows, whose figures come from `signoff sim signoff/ddl.toml bias_tree --corner typical,slow,fast` on the same
-circuit. Every line bench places the
+made on commit 2ba07e9 in a fresh clone, which ended in SIGNOFF PASS (40 of 40 specification items, 3 of 3 planted
+faults). The commits after it change documents only. Every line bench places the
 extracted tap cell (Magic, capacitance only) eight times between the lumped lines, and the other blocks are
 simulated from their schematics (kit models, estimated wire loads, lumped inductor models). The View column says
 "extracted tap cell" for such rows. The line benches take their codes from the weight bank after reset. The model
@@ -45,10 +43,10 @@ distance to the limit at the worst corner. All figures are untrimmed.
 
 | Figure | Limit | View | Typical | Slow | Fast | Margin at the worst corner | Unit |
 |---|---|---|---|---|---|---|---|
-| Range A group-delay variation, 1.5 to 4.5 GHz | 340 to 460 | extracted tap cell | 403.6 | 430.1 | 367.1 | 27.1 (fast) | ps |
-| Range B group-delay variation, 1.5 to 4.5 GHz | 160 to 240 | extracted tap cell | 204.2 | 221.8 | 188.2 | 18.2 (slow) | ps |
+| Range A group-delay variation, 1.5 to 4.5 GHz | 340 to 460 | extracted tap cell | 403.0 | 429.3 | 366.6 | 26.6 (fast) | ps |
+| Range B group-delay variation, 1.5 to 4.5 GHz | 160 to 240 | extracted tap cell | 203.8 | 221.4 | 187.9 | 18.6 (slow) | ps |
 | Range A burst arrival difference, 4.0 minus 2.0 GHz | 210 min | extracted tap cell | 270.0 | 290.9 | 247.3 | 37.3 (fast) | ps |
-| Range A group-delay ripple, rms | 40 max | extracted tap cell | 10.0 | 14.4 | 12.4 | 25.6 (slow) | ps |
+| Range A group-delay ripple, rms | 40 max | extracted tap cell | 10.1 | 14.5 | 12.5 | 25.5 (slow) | ps |
 | Range A S21 minimum | -6 min | extracted tap cell | 2.11 | 2.93 | 0.51 | 6.51 (fast) | dB |
 | Range A S21 spread | 6 max | extracted tap cell | 1.09 | 0.97 | 1.22 | 4.78 (fast) | dB |
 | S11 maximum, Range A | -8 max | extracted tap cell | -26.7 | -23.9 | -23.4 | 15.4 (fast) | dB |
@@ -58,8 +56,8 @@ distance to the limit at the worst corner. All figures are untrimmed.
 | Supply power, worst of 32 codes | 130 max | extracted tap cell | 108.9 |  |  | 21.1 | mW |
 | Largest Vce at 2.1 V, -40 and 105 C, all codes | 1.6 max | extracted tap cell | 1.412 | 1.427 | 1.397 | 0.173 (slow) | V |
 | Smallest mu up to 20 GHz | 1 min | extracted tap cell | 6.09 | 6.14 | 5.75 | 4.75 (fast) |  |
-| Model against transistors, Range A variation | 8 max | model | 1.80 | 2.15 | 1.71 | 5.85 (slow) | % |
-| Model line, Range A variation (project row) | 340 to 460 | model | 396.3 | 420.9 | 360.8 | 20.8 (fast) | ps |
+| Model against transistors, Range A variation | 8 max | model | 1.79 | 2.13 | 1.70 | 5.87 (slow) | % |
+| Model line, Range A variation (project row) | 340 to 460 | model | 395.8 | 420.2 | 360.4 | 20.4 (fast) | ps |
 | Weight bank testbench, failed checks | 0 max | RTL | 0 |  |  | 0 |  |
 | Weight bank outputs unknown after reset | 0 max | RTL | 0 |  |  | 0 |  |
 | Weight bank routing violations | 0 max | routed | 0 |  |  | 0 |  |
@@ -71,7 +69,7 @@ distance to the limit at the worst corner. All figures are untrimmed.
 | VBB overshoot after a 20 uA load step, tree alone and with the line's 63 pF (project rows) | 10 max | schematic bias tree | 0 and 0 | 0 and 0 | 0 and 0.60 | 9.40 (fast) | % |
 | Code pins off the weight bank's levels, Range A, Range B and burst (project rows) | 0 max | extracted tap cell | 0 | 0 | 0 | 0 |  |
 | Input 1 dB compression at 3 GHz (stretch) | -12 min | extracted tap cell | -10.27 | -10.80 | -9.14 | 1.20 (slow) | dBm |
-| Range A ripple, rms (stretch) | 25 max | extracted tap cell | 10.0 | 14.4 | 12.4 | 10.6 (slow) | ps |
+| Range A ripple, rms (stretch) | 25 max | extracted tap cell | 10.1 | 14.5 | 12.5 | 10.5 (slow) | ps |
 
 The supply power is the largest over the 32 codes at typical. The Vce figure is the largest of every npn13G2 over all
 codes at 2.1 V at both temperature ends of each corner. The ring-down is the output energy in the sixth ns after a
@@ -86,11 +84,11 @@ are from the same CI run (extracted tap cell).
 
 | Figure | Limit | View | Typical | Slow | Fast | Unit |
 |---|---|---|---|---|---|---|
-| Range A group-delay variation | 340 to 460 | extracted tap cell | 391.9 to 410.4 (sigma 5.0) | 417.6 to 440.0 (sigma 5.7) | 358.6 to 374.8 (sigma 4.4) | ps |
-| Range B group-delay variation | 160 to 240 | extracted tap cell |  | 213.3 to 233.0 (sigma 5.0) | 180.9 to 195.3 (sigma 3.8) | ps |
-| Range A group-delay ripple, rms | 40 max | extracted tap cell | 9.3 to 12.1 | 12.3 to 17.2 | 11.9 to 13.4 | ps |
+| Range A group-delay variation | 340 to 460 | extracted tap cell | 391.3 to 409.8 (sigma 5.0) | 416.8 to 439.1 (sigma 5.7) | 358.1 to 374.3 (sigma 4.4) | ps |
+| Range B group-delay variation | 160 to 240 | extracted tap cell |  | 212.9 to 232.5 (sigma 4.9) | 180.6 to 194.9 (sigma 3.7) | ps |
+| Range A group-delay ripple, rms | 40 max | extracted tap cell | 9.4 to 12.2 | 12.5 to 17.4 | 12.0 to 13.5 | ps |
 
-The slow end of the Range B window is the nearest mismatch margin, 7.0 ps. The synthesized codes are Range A
+The slow end of the Range B window is the nearest mismatch margin, 7.5 ps. The synthesized codes are Range A
 1 2 6 5 -3 -15 11 -7 and Range B 0 1 3 6 4 -15 4 -3 for taps 0 to 7. In the synthesis model of the line they land
 3.8 % and 3.6 % below their 400 and 200 ps targets, with at most 13.0 and 9.4 ps of rms ripple over the gain tables
 of the three corners and the three delay scales. They are centred low on purpose, because the extracted line reads
@@ -99,7 +97,7 @@ its quantized set must land within 5 % of its target.
 
 The blocks were also run at seven crossings of process, supply, temperature and passives that CI does not run
 (`make crossed`, described under "Crossed corners" in `doc/design_notes.rst`). On commit 30634b8, which has the
-circuit of c17af4b, every crossing holds every limit. The lowest S21 is at ss, 1.9 V and 105 C (-2.74 dB for
+circuit of 2ba07e9 and sweeps the lines in 10 MHz steps, every crossing holds every limit. The lowest S21 is at ss, 1.9 V and 105 C (-2.74 dB for
 Range A, -4.06 dB for Range B), the largest Vce is 1.429 V at ss, 2.1 V and -40 C, and the ring-down reads -22.0 dB
 or less.
 
@@ -118,7 +116,7 @@ padding capacitors were trimmed on the extracted cell, whose wiring adds 44 fF t
 The tail and collector currents run on 1 um tracks and 1.5 um spines.
 
 `signoff run signoff/tap_cell.toml` judges the cell alone and ends in SIGNOFF PASS. The figures below are from the
-run that CI made on commit c17af4b (extracted, typical).
+run that CI made on commit 2ba07e9 (extracted, typical).
 
 | Check | Result |
 |---|---|
