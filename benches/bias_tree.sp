@@ -125,7 +125,6 @@ meas tran vbb_on find v(vbb) at=399n
 meas tran vbb_off find v(vbb) at=599n
 meas tran vbb_low min v(vbb) from=200n to=399n
 meas tran vbb_on_high max v(vbb) from=220n to=399n
-meas tran vbb_off_high max v(vbb) from=400n to=599n
 meas tran vbb_off_low min v(vbb) from=420n to=599n
 let vbb_step_dip_mv = 1000*(vbb_before - vbb_low)
 let vbb_step_drop_mv = 1000*(vbb_before - vbb_on)
