@@ -1,6 +1,7 @@
 burst: Range A arrival of 2.0 and 4.0 GHz bursts
 
 .include $ROOT/spice/inductor.spice
+.include $ROOT/spice/tap_interval.spice
 .include $ROOT/spice/ddl_core.spice
 .include $ROOT/spice/ddl.spice
 .include $ROOT/benches/harness.spice

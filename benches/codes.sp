@@ -1,6 +1,7 @@
 codes: supply power and Vce of every npn13G2 through all 32 codes
 
 .include $ROOT/spice/inductor.spice
+.include $ROOT/spice/tap_interval.spice
 .include $ROOT/spice/ddl_core.spice
 .include $ROOT/spice/ddl.spice
 .include $ROOT/benches/harness.spice
@@ -60,13 +61,13 @@ rload load 0 50
 
 * default reltol: the bench reads DC levels, and 1e-4 costs twenty times the steps
 .option method=gear reltol=1e-3
-.save i(vcc) i(vdig) v(vcc) v(vdig) v(xdut.vbb) v(xdut.xcore.n0) v(xdut.xcore.n10) v(xdut.xcore.n12) v(xdut.xcore.n14)
-+ v(xdut.xcore.n2) v(xdut.xcore.n4) v(xdut.xcore.n6) v(xdut.xcore.n8) v(xdut.xcore.p0) v(xdut.xcore.p10)
-+ v(xdut.xcore.p12) v(xdut.xcore.p14) v(xdut.xcore.p2) v(xdut.xcore.p4) v(xdut.xcore.p6) v(xdut.xcore.p8)
-+ v(xdut.xcore.xtap0.en) v(xdut.xcore.xtap0.ep) v(xdut.xcore.xtap1.en) v(xdut.xcore.xtap1.ep)
-+ v(xdut.xcore.xtap2.en) v(xdut.xcore.xtap2.ep) v(xdut.xcore.xtap3.en) v(xdut.xcore.xtap3.ep)
-+ v(xdut.xcore.xtap4.en) v(xdut.xcore.xtap4.ep) v(xdut.xcore.xtap5.en) v(xdut.xcore.xtap5.ep)
-+ v(xdut.xcore.xtap6.en) v(xdut.xcore.xtap6.ep) v(xdut.xcore.xtap7.en) v(xdut.xcore.xtap7.ep) v(xdut.xin.emit)
+.save i(vcc) i(vdig) v(vcc) v(vdig) v(xdut.vbb) v(xdut.xcore.xint0.n) v(xdut.xcore.xint5.n) v(xdut.xcore.xint6.n) v(xdut.xcore.xint7.n)
++ v(xdut.xcore.xint1.n) v(xdut.xcore.xint2.n) v(xdut.xcore.xint3.n) v(xdut.xcore.xint4.n) v(xdut.xcore.xint0.p) v(xdut.xcore.xint5.p)
++ v(xdut.xcore.xint6.p) v(xdut.xcore.xint7.p) v(xdut.xcore.xint1.p) v(xdut.xcore.xint2.p) v(xdut.xcore.xint3.p) v(xdut.xcore.xint4.p)
++ v(xdut.xcore.xint0.xtap.en) v(xdut.xcore.xint0.xtap.ep) v(xdut.xcore.xint1.xtap.en) v(xdut.xcore.xint1.xtap.ep)
++ v(xdut.xcore.xint2.xtap.en) v(xdut.xcore.xint2.xtap.ep) v(xdut.xcore.xint3.xtap.en) v(xdut.xcore.xint3.xtap.ep)
++ v(xdut.xcore.xint4.xtap.en) v(xdut.xcore.xint4.xtap.ep) v(xdut.xcore.xint5.xtap.en) v(xdut.xcore.xint5.xtap.ep)
++ v(xdut.xcore.xint6.xtap.en) v(xdut.xcore.xint6.xtap.ep) v(xdut.xcore.xint7.xtap.en) v(xdut.xcore.xint7.xtap.ep) v(xdut.xin.emit)
 + v(xdut.xout.cn) v(xdut.xout.cp) v(xdut.xout.en) v(xdut.xout.ep) v(xdut.xout.c2n) v(xdut.xout.c2p)
 + v(xdut.xout.e2n) v(xdut.xout.e2p) v(xdut.xout.fout)
 
@@ -81,131 +82,131 @@ let vce = vecmax(v(vcc) - v(xdut.xin.emit))
 if vce gt vce_max
   let vce_max = vce
 end
-let vce = vecmax(v(xdut.xcore.p0) - v(xdut.xcore.xtap0.ep))
+let vce = vecmax(v(xdut.xcore.xint0.p) - v(xdut.xcore.xint0.xtap.ep))
 if vce gt vce_max
   let vce_max = vce
 end
-let vce = vecmax(v(xdut.xcore.n0) - v(xdut.xcore.xtap0.ep))
+let vce = vecmax(v(xdut.xcore.xint0.n) - v(xdut.xcore.xint0.xtap.ep))
 if vce gt vce_max
   let vce_max = vce
 end
-let vce = vecmax(v(xdut.xcore.n0) - v(xdut.xcore.xtap0.en))
+let vce = vecmax(v(xdut.xcore.xint0.n) - v(xdut.xcore.xint0.xtap.en))
 if vce gt vce_max
   let vce_max = vce
 end
-let vce = vecmax(v(xdut.xcore.p0) - v(xdut.xcore.xtap0.en))
+let vce = vecmax(v(xdut.xcore.xint0.p) - v(xdut.xcore.xint0.xtap.en))
 if vce gt vce_max
   let vce_max = vce
 end
-let vce = vecmax(v(xdut.xcore.p2) - v(xdut.xcore.xtap1.ep))
+let vce = vecmax(v(xdut.xcore.xint1.p) - v(xdut.xcore.xint1.xtap.ep))
 if vce gt vce_max
   let vce_max = vce
 end
-let vce = vecmax(v(xdut.xcore.n2) - v(xdut.xcore.xtap1.ep))
+let vce = vecmax(v(xdut.xcore.xint1.n) - v(xdut.xcore.xint1.xtap.ep))
 if vce gt vce_max
   let vce_max = vce
 end
-let vce = vecmax(v(xdut.xcore.n2) - v(xdut.xcore.xtap1.en))
+let vce = vecmax(v(xdut.xcore.xint1.n) - v(xdut.xcore.xint1.xtap.en))
 if vce gt vce_max
   let vce_max = vce
 end
-let vce = vecmax(v(xdut.xcore.p2) - v(xdut.xcore.xtap1.en))
+let vce = vecmax(v(xdut.xcore.xint1.p) - v(xdut.xcore.xint1.xtap.en))
 if vce gt vce_max
   let vce_max = vce
 end
-let vce = vecmax(v(xdut.xcore.p4) - v(xdut.xcore.xtap2.ep))
+let vce = vecmax(v(xdut.xcore.xint2.p) - v(xdut.xcore.xint2.xtap.ep))
 if vce gt vce_max
   let vce_max = vce
 end
-let vce = vecmax(v(xdut.xcore.n4) - v(xdut.xcore.xtap2.ep))
+let vce = vecmax(v(xdut.xcore.xint2.n) - v(xdut.xcore.xint2.xtap.ep))
 if vce gt vce_max
   let vce_max = vce
 end
-let vce = vecmax(v(xdut.xcore.n4) - v(xdut.xcore.xtap2.en))
+let vce = vecmax(v(xdut.xcore.xint2.n) - v(xdut.xcore.xint2.xtap.en))
 if vce gt vce_max
   let vce_max = vce
 end
-let vce = vecmax(v(xdut.xcore.p4) - v(xdut.xcore.xtap2.en))
+let vce = vecmax(v(xdut.xcore.xint2.p) - v(xdut.xcore.xint2.xtap.en))
 if vce gt vce_max
   let vce_max = vce
 end
-let vce = vecmax(v(xdut.xcore.p6) - v(xdut.xcore.xtap3.ep))
+let vce = vecmax(v(xdut.xcore.xint3.p) - v(xdut.xcore.xint3.xtap.ep))
 if vce gt vce_max
   let vce_max = vce
 end
-let vce = vecmax(v(xdut.xcore.n6) - v(xdut.xcore.xtap3.ep))
+let vce = vecmax(v(xdut.xcore.xint3.n) - v(xdut.xcore.xint3.xtap.ep))
 if vce gt vce_max
   let vce_max = vce
 end
-let vce = vecmax(v(xdut.xcore.n6) - v(xdut.xcore.xtap3.en))
+let vce = vecmax(v(xdut.xcore.xint3.n) - v(xdut.xcore.xint3.xtap.en))
 if vce gt vce_max
   let vce_max = vce
 end
-let vce = vecmax(v(xdut.xcore.p6) - v(xdut.xcore.xtap3.en))
+let vce = vecmax(v(xdut.xcore.xint3.p) - v(xdut.xcore.xint3.xtap.en))
 if vce gt vce_max
   let vce_max = vce
 end
-let vce = vecmax(v(xdut.xcore.p8) - v(xdut.xcore.xtap4.ep))
+let vce = vecmax(v(xdut.xcore.xint4.p) - v(xdut.xcore.xint4.xtap.ep))
 if vce gt vce_max
   let vce_max = vce
 end
-let vce = vecmax(v(xdut.xcore.n8) - v(xdut.xcore.xtap4.ep))
+let vce = vecmax(v(xdut.xcore.xint4.n) - v(xdut.xcore.xint4.xtap.ep))
 if vce gt vce_max
   let vce_max = vce
 end
-let vce = vecmax(v(xdut.xcore.n8) - v(xdut.xcore.xtap4.en))
+let vce = vecmax(v(xdut.xcore.xint4.n) - v(xdut.xcore.xint4.xtap.en))
 if vce gt vce_max
   let vce_max = vce
 end
-let vce = vecmax(v(xdut.xcore.p8) - v(xdut.xcore.xtap4.en))
+let vce = vecmax(v(xdut.xcore.xint4.p) - v(xdut.xcore.xint4.xtap.en))
 if vce gt vce_max
   let vce_max = vce
 end
-let vce = vecmax(v(xdut.xcore.p10) - v(xdut.xcore.xtap5.ep))
+let vce = vecmax(v(xdut.xcore.xint5.p) - v(xdut.xcore.xint5.xtap.ep))
 if vce gt vce_max
   let vce_max = vce
 end
-let vce = vecmax(v(xdut.xcore.n10) - v(xdut.xcore.xtap5.ep))
+let vce = vecmax(v(xdut.xcore.xint5.n) - v(xdut.xcore.xint5.xtap.ep))
 if vce gt vce_max
   let vce_max = vce
 end
-let vce = vecmax(v(xdut.xcore.n10) - v(xdut.xcore.xtap5.en))
+let vce = vecmax(v(xdut.xcore.xint5.n) - v(xdut.xcore.xint5.xtap.en))
 if vce gt vce_max
   let vce_max = vce
 end
-let vce = vecmax(v(xdut.xcore.p10) - v(xdut.xcore.xtap5.en))
+let vce = vecmax(v(xdut.xcore.xint5.p) - v(xdut.xcore.xint5.xtap.en))
 if vce gt vce_max
   let vce_max = vce
 end
-let vce = vecmax(v(xdut.xcore.p12) - v(xdut.xcore.xtap6.ep))
+let vce = vecmax(v(xdut.xcore.xint6.p) - v(xdut.xcore.xint6.xtap.ep))
 if vce gt vce_max
   let vce_max = vce
 end
-let vce = vecmax(v(xdut.xcore.n12) - v(xdut.xcore.xtap6.ep))
+let vce = vecmax(v(xdut.xcore.xint6.n) - v(xdut.xcore.xint6.xtap.ep))
 if vce gt vce_max
   let vce_max = vce
 end
-let vce = vecmax(v(xdut.xcore.n12) - v(xdut.xcore.xtap6.en))
+let vce = vecmax(v(xdut.xcore.xint6.n) - v(xdut.xcore.xint6.xtap.en))
 if vce gt vce_max
   let vce_max = vce
 end
-let vce = vecmax(v(xdut.xcore.p12) - v(xdut.xcore.xtap6.en))
+let vce = vecmax(v(xdut.xcore.xint6.p) - v(xdut.xcore.xint6.xtap.en))
 if vce gt vce_max
   let vce_max = vce
 end
-let vce = vecmax(v(xdut.xcore.p14) - v(xdut.xcore.xtap7.ep))
+let vce = vecmax(v(xdut.xcore.xint7.p) - v(xdut.xcore.xint7.xtap.ep))
 if vce gt vce_max
   let vce_max = vce
 end
-let vce = vecmax(v(xdut.xcore.n14) - v(xdut.xcore.xtap7.ep))
+let vce = vecmax(v(xdut.xcore.xint7.n) - v(xdut.xcore.xint7.xtap.ep))
 if vce gt vce_max
   let vce_max = vce
 end
-let vce = vecmax(v(xdut.xcore.n14) - v(xdut.xcore.xtap7.en))
+let vce = vecmax(v(xdut.xcore.xint7.n) - v(xdut.xcore.xint7.xtap.en))
 if vce gt vce_max
   let vce_max = vce
 end
-let vce = vecmax(v(xdut.xcore.p14) - v(xdut.xcore.xtap7.en))
+let vce = vecmax(v(xdut.xcore.xint7.p) - v(xdut.xcore.xint7.xtap.en))
 if vce gt vce_max
   let vce_max = vce
 end

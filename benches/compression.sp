@@ -1,6 +1,7 @@
 compression: Range A input 1 dB compression at 3 GHz
 
 .include $ROOT/spice/inductor.spice
+.include $ROOT/spice/tap_interval.spice
 .include $ROOT/spice/ddl_core.spice
 .include $ROOT/spice/ddl.spice
 .include $ROOT/benches/harness.spice

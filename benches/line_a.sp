@@ -1,6 +1,7 @@
 line_a: Range A S-parameters of the delay line
 
 .include $ROOT/spice/inductor.spice
+.include $ROOT/spice/tap_interval.spice
 .include $ROOT/spice/ddl_core.spice
 .include $ROOT/spice/ddl.spice
 .include $ROOT/benches/harness.spice

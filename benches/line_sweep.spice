@@ -15,69 +15,69 @@ set num_threads=1
 echo "npn13G2 Vcb at the operating point (V):"
 let vcb = v(vcc) - v(xdut.xin.base)
 echo "vcb of input follower q1: $&vcb V"
-let vcb = v(xdut.xcore.p0) - v(xdut.xcore.b0)
+let vcb = v(xdut.xcore.xint0.p) - v(xdut.xcore.xint0.b)
 echo "vcb of tap 0 qpb: $&vcb V"
-let vcb = v(xdut.xcore.n0) - v(xdut.vbb)
+let vcb = v(xdut.xcore.xint0.n) - v(xdut.vbb)
 echo "vcb of tap 0 qpv: $&vcb V"
-let vcb = v(xdut.xcore.n0) - v(xdut.xcore.b0)
+let vcb = v(xdut.xcore.xint0.n) - v(xdut.xcore.xint0.b)
 echo "vcb of tap 0 qnb: $&vcb V"
-let vcb = v(xdut.xcore.p0) - v(xdut.vbb)
+let vcb = v(xdut.xcore.xint0.p) - v(xdut.vbb)
 echo "vcb of tap 0 qnv: $&vcb V"
-let vcb = v(xdut.xcore.p2) - v(xdut.xcore.b2)
+let vcb = v(xdut.xcore.xint1.p) - v(xdut.xcore.xint1.b)
 echo "vcb of tap 1 qpb: $&vcb V"
-let vcb = v(xdut.xcore.n2) - v(xdut.vbb)
+let vcb = v(xdut.xcore.xint1.n) - v(xdut.vbb)
 echo "vcb of tap 1 qpv: $&vcb V"
-let vcb = v(xdut.xcore.n2) - v(xdut.xcore.b2)
+let vcb = v(xdut.xcore.xint1.n) - v(xdut.xcore.xint1.b)
 echo "vcb of tap 1 qnb: $&vcb V"
-let vcb = v(xdut.xcore.p2) - v(xdut.vbb)
+let vcb = v(xdut.xcore.xint1.p) - v(xdut.vbb)
 echo "vcb of tap 1 qnv: $&vcb V"
-let vcb = v(xdut.xcore.p4) - v(xdut.xcore.b4)
+let vcb = v(xdut.xcore.xint2.p) - v(xdut.xcore.xint2.b)
 echo "vcb of tap 2 qpb: $&vcb V"
-let vcb = v(xdut.xcore.n4) - v(xdut.vbb)
+let vcb = v(xdut.xcore.xint2.n) - v(xdut.vbb)
 echo "vcb of tap 2 qpv: $&vcb V"
-let vcb = v(xdut.xcore.n4) - v(xdut.xcore.b4)
+let vcb = v(xdut.xcore.xint2.n) - v(xdut.xcore.xint2.b)
 echo "vcb of tap 2 qnb: $&vcb V"
-let vcb = v(xdut.xcore.p4) - v(xdut.vbb)
+let vcb = v(xdut.xcore.xint2.p) - v(xdut.vbb)
 echo "vcb of tap 2 qnv: $&vcb V"
-let vcb = v(xdut.xcore.p6) - v(xdut.xcore.b6)
+let vcb = v(xdut.xcore.xint3.p) - v(xdut.xcore.xint3.b)
 echo "vcb of tap 3 qpb: $&vcb V"
-let vcb = v(xdut.xcore.n6) - v(xdut.vbb)
+let vcb = v(xdut.xcore.xint3.n) - v(xdut.vbb)
 echo "vcb of tap 3 qpv: $&vcb V"
-let vcb = v(xdut.xcore.n6) - v(xdut.xcore.b6)
+let vcb = v(xdut.xcore.xint3.n) - v(xdut.xcore.xint3.b)
 echo "vcb of tap 3 qnb: $&vcb V"
-let vcb = v(xdut.xcore.p6) - v(xdut.vbb)
+let vcb = v(xdut.xcore.xint3.p) - v(xdut.vbb)
 echo "vcb of tap 3 qnv: $&vcb V"
-let vcb = v(xdut.xcore.p8) - v(xdut.xcore.b8)
+let vcb = v(xdut.xcore.xint4.p) - v(xdut.xcore.xint4.b)
 echo "vcb of tap 4 qpb: $&vcb V"
-let vcb = v(xdut.xcore.n8) - v(xdut.vbb)
+let vcb = v(xdut.xcore.xint4.n) - v(xdut.vbb)
 echo "vcb of tap 4 qpv: $&vcb V"
-let vcb = v(xdut.xcore.n8) - v(xdut.xcore.b8)
+let vcb = v(xdut.xcore.xint4.n) - v(xdut.xcore.xint4.b)
 echo "vcb of tap 4 qnb: $&vcb V"
-let vcb = v(xdut.xcore.p8) - v(xdut.vbb)
+let vcb = v(xdut.xcore.xint4.p) - v(xdut.vbb)
 echo "vcb of tap 4 qnv: $&vcb V"
-let vcb = v(xdut.xcore.p10) - v(xdut.xcore.b10)
+let vcb = v(xdut.xcore.xint5.p) - v(xdut.xcore.xint5.b)
 echo "vcb of tap 5 qpb: $&vcb V"
-let vcb = v(xdut.xcore.n10) - v(xdut.vbb)
+let vcb = v(xdut.xcore.xint5.n) - v(xdut.vbb)
 echo "vcb of tap 5 qpv: $&vcb V"
-let vcb = v(xdut.xcore.n10) - v(xdut.xcore.b10)
+let vcb = v(xdut.xcore.xint5.n) - v(xdut.xcore.xint5.b)
 echo "vcb of tap 5 qnb: $&vcb V"
-let vcb = v(xdut.xcore.p10) - v(xdut.vbb)
+let vcb = v(xdut.xcore.xint5.p) - v(xdut.vbb)
 echo "vcb of tap 5 qnv: $&vcb V"
-let vcb = v(xdut.xcore.p12) - v(xdut.xcore.b12)
+let vcb = v(xdut.xcore.xint6.p) - v(xdut.xcore.xint6.b)
 echo "vcb of tap 6 qpb: $&vcb V"
-let vcb = v(xdut.xcore.n12) - v(xdut.vbb)
+let vcb = v(xdut.xcore.xint6.n) - v(xdut.vbb)
 echo "vcb of tap 6 qpv: $&vcb V"
-let vcb = v(xdut.xcore.n12) - v(xdut.xcore.b12)
+let vcb = v(xdut.xcore.xint6.n) - v(xdut.xcore.xint6.b)
 echo "vcb of tap 6 qnb: $&vcb V"
-let vcb = v(xdut.xcore.p12) - v(xdut.vbb)
+let vcb = v(xdut.xcore.xint6.p) - v(xdut.vbb)
 echo "vcb of tap 6 qnv: $&vcb V"
-let vcb = v(xdut.xcore.p14) - v(xdut.xcore.b14)
+let vcb = v(xdut.xcore.xint7.p) - v(xdut.xcore.xint7.b)
 echo "vcb of tap 7 qpb: $&vcb V"
-let vcb = v(xdut.xcore.n14) - v(xdut.vbb)
+let vcb = v(xdut.xcore.xint7.n) - v(xdut.vbb)
 echo "vcb of tap 7 qpv: $&vcb V"
-let vcb = v(xdut.xcore.n14) - v(xdut.xcore.b14)
+let vcb = v(xdut.xcore.xint7.n) - v(xdut.xcore.xint7.b)
 echo "vcb of tap 7 qnb: $&vcb V"
-let vcb = v(xdut.xcore.p14) - v(xdut.vbb)
+let vcb = v(xdut.xcore.xint7.p) - v(xdut.vbb)
 echo "vcb of tap 7 qnv: $&vcb V"
 let vcb = v(xdut.xout.cp) - v(xdut.xout.bp)
 echo "vcb of output pair q1: $&vcb V"

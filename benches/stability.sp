@@ -1,6 +1,7 @@
 stability: mu to 20 GHz and ring-down of the delay line, Range A, Range B and full-scale codes
 
 .include $ROOT/spice/inductor.spice
+.include $ROOT/spice/tap_interval.spice
 .include $ROOT/spice/ddl_core.spice
 .include $ROOT/spice/ddl.spice
 .include $ROOT/benches/weights_range_a.spice

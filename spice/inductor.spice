@@ -6,8 +6,16 @@ L1 a m 1.1n
 R1 m b 2.07
 .ends line_inductor
 
-* end half section of a mid-series line
+* half of a section, so that two halves make one line_inductor
 .subckt line_inductor_half a b
 L1 a m 0.55n
-R1 m b 1.04
+R1 m b 1.035
 .ends line_inductor_half
+
+* collector DC feed of the 16-tap line, 20 nH with Q = 9.4 at 3 GHz
+* Its 40 ohm drops the feed about as far as the 48 ohm ends drop theirs, so the middle taps keep the Vce of
+* the end taps.
+.subckt line_choke a b
+L1 a m 20n
+R1 m b 40
+.ends line_choke
