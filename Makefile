@@ -4,7 +4,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 PYTHON_EXE ?= python3
 
-CELLS := input_buffer tap_cell line_caps line_termination output_buffer bias_tree
+CELLS := input_buffer tap_cell line_caps line_termination output_buffer bias_tree bias16
 NETLISTS := $(patsubst %,build/netlists/%.spice,$(CELLS))
 CONFIG := signoff/ddl.toml
 JOBS ?= 3
