@@ -1,12 +1,15 @@
 # Weight bank Icarus runs
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-set usage "usage: tclsh scripts/logic_bench.tcl bench|reset ?FOLDER?"
+set usage "usage: tclsh scripts/logic_bench.tcl bench|reset|bench16|reset16 ?FOLDER?"
 
 if {[llength $argv] < 1 || [llength $argv] > 2} {
     puts stderr $usage
     exit 2
 }
+set rtl [list weight_bank.sv]
+set defaults weight_defaults.svh
+set weights_file weights.tsv
 switch -- [lindex $argv 0] {
     bench {
         set testbench weight_bank_tb
@@ -16,10 +19,25 @@ switch -- [lindex $argv 0] {
         set testbench weight_bank_reset_tb
         set figure unknown_outputs
     }
+    bench16 {
+        set testbench weight_bank16_tb
+        set figure failures
+    }
+    reset16 {
+        set testbench weight_bank16_reset_tb
+        set figure unknown_outputs
+    }
     default {
         puts stderr $usage
         exit 2
     }
+}
+
+# the 16-tap bank is the same RTL under its own reset sets
+if {[string match *16 [lindex $argv 0]]} {
+    lappend rtl weight_bank16.sv
+    set defaults weight_defaults16.svh
+    set weights_file weights16.tsv
 }
 
 # work in the given folder, else the sign-off run's, else build/logic
@@ -33,9 +51,9 @@ if {[llength $argv] == 2} {
 file mkdir $folder
 
 # check the inputs
-set sources [list [file join $root benches $testbench.sv] [file join $root rtl weight_bank.sv]]
-set weights [file join $root data weights.tsv]
-foreach path [list {*}$sources [file join $root rtl weight_defaults.svh] $weights] {
+set sources [list [file join $root benches $testbench.sv] {*}[lmap name $rtl {file join $root rtl $name}]]
+set weights [file join $root data $weights_file]
+foreach path [list {*}$sources [file join $root rtl $defaults] $weights] {
     if {![file readable $path]} {
         puts stderr "logic_bench: missing $path"
         exit 1
