@@ -1,7 +1,8 @@
 * Code pins from the weight bank after reset
 
-* Each deck sets vdig_level with .csparam, places weight_bank_pins as xcodes,
-* and includes benches/weight_bank_levels.spice first.
+* Each deck sets vdig_level with .csparam, places weight_bank_pins (or
+* weight_bank_pins16) as xcodes, and includes benches/weight_bank_levels.spice
+* (or weight_bank_levels16.spice) first, which sets bank_taps.
 .control
 set num_threads=1
 
@@ -25,12 +26,13 @@ end
 echo "code_pin_errors = $&code_pin_errors"
 
 * decode the bank's codes, tap 0 first
-let codes = vector(8)
+let codes = vector($bank_taps)
 let tap = 0
-while tap < 8
+while tap < $bank_taps
   let codes[tap] = bank_bits[4*tap] + 2*bank_bits[4*tap + 1] + 4*bank_bits[4*tap + 2] + 8*bank_bits[4*tap + 3]
-  let codes[tap] = codes[tap] * (1 - 2*bank_bits[32 + tap])
+  let codes[tap] = codes[tap] * (1 - 2*bank_bits[4*$bank_taps + tap])
   let tap = tap + 1
 end
-echo weight bank codes from tap 0 to tap 7: $&codes
+let last_tap = $bank_taps - 1
+echo weight bank codes from tap 0 to tap $&last_tap: $&codes
 .endc

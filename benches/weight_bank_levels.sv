@@ -5,32 +5,52 @@
 // writes its code pins as an ngspice script, bank_levels.cir. The .ac benches
 // set their code pin sources from it, because d_cosim advances Icarus only in
 // a transient, and the burst bench checks its co-simulated pins against it.
+// TAPS = 16 (iverilog -P weight_bank_levels.TAPS=16) runs the 16-tap bank,
+// which needs rtl/weight_bank16.sv as well.
 module weight_bank_levels;
 
-    logic        clock = 1'b0;
-    logic        reset_n;
-    logic        range_level;
-    logic [7:0]  sign;
-    logic [31:0] mag;
-    integer      range_argument;
-    integer      file;
-    integer      unknown_bits;
+    parameter int TAPS = 8;
 
-    weight_bank bank (
-        .CLK        (clock),
-        .RST_N      (reset_n),
-        .RANGE      (range_level),
-        .LOAD       (1'b0),
-        .LOAD_RANGE (1'b0),
-        .WEIGHT     (40'd0),
-        .SIGN       (sign),
-        .MAG        (mag)
-    );
+    logic                clock = 1'b0;
+    logic                reset_n;
+    logic                range_level;
+    logic [TAPS-1:0]     sign;
+    logic [4*TAPS-1:0]   mag;
+    integer              range_argument;
+    integer              file;
+    integer              unknown_bits;
+
+    // 16 taps in their wrapper, else the 8-tap bank
+    if (TAPS == 16) begin : taps16
+        weight_bank16 bank (
+            .CLK        (clock),
+            .RST_N      (reset_n),
+            .RANGE      (range_level),
+            .LOAD       (1'b0),
+            .LOAD_RANGE (1'b0),
+            .WEIGHT     (80'd0),
+            .SIGN       (sign),
+            .MAG        (mag)
+        );
+    end else begin : taps8
+        weight_bank bank (
+            .CLK        (clock),
+            .RST_N      (reset_n),
+            .RANGE      (range_level),
+            .LOAD       (1'b0),
+            .LOAD_RANGE (1'b0),
+            .WEIGHT     (40'd0),
+            .SIGN       (sign),
+            .MAG        (mag)
+        );
+    end
 
     // 50 MHz clock
     always #10 clock = ~clock;
 
     initial begin
+        if (TAPS != 8 && TAPS != 16)
+            $fatal(1, "weight_bank_levels: no bank has %0d taps", TAPS);
         if (!$value$plusargs("range=%d", range_argument))
             $fatal(1, "weight_bank_levels: no +range=N given");
         range_level = range_argument[0];
@@ -50,9 +70,9 @@ module weight_bank_levels;
         $fdisplay(file, "* written by benches/weight_bank_levels.sv at RANGE = %0d", range_level);
         $fdisplay(file, ".control");
         $fwrite(file, "compose bank_bits values");
-        for (int bit_index = 0; bit_index < 32; bit_index++)
+        for (int bit_index = 0; bit_index < 4 * TAPS; bit_index++)
             $fwrite(file, " %0d", mag[bit_index]);
-        for (int bit_index = 0; bit_index < 8; bit_index++)
+        for (int bit_index = 0; bit_index < TAPS; bit_index++)
             $fwrite(file, " %0d", sign[bit_index]);
         $fdisplay(file, "");
         $fdisplay(file, "let bank_unknown_bits = %0d", unknown_bits);
