@@ -14,6 +14,7 @@ export SDC_FILE = $(CONFIG_DIR)constraint.sdc
 # repair and report at both corners
 export CORNERS = slow fast
 export HOLD_SLACK_MARGIN = 0.1
+export PRE_CTS_TCL = $(CONFIG_DIR)pre_cts.tcl
 
 # twice the 8-tap core area, at the same density
 export DIE_AREA = 0 0 210 210
