@@ -171,6 +171,42 @@ In SPICE the buses are flattened to SIGN0 to SIGN7 and MAG0 to MAG31. The synthe
 `data/weights.tsv`, and as the 40-bit words WEIGHT_RANGE_A and WEIGHT_RANGE_B in `rtl/weight_defaults.svh`
 (bit 5k+4 is the sign of tap k and bits 5k+3 to 5k its magnitude).
 
+## 16-tap weight bank
+
+The 16-tap line `ddl16` takes its codes from the same RTL. `rtl/weight_bank.sv` has the parameter TAPS (8 by
+default) and the reset sets RESET_RANGE_A and RESET_RANGE_B, which default to the 8-tap sets of
+`rtl/weight_defaults.svh`. Any other tap count must set both reset sets, or its pins stay unknown after reset.
+`rtl/weight_bank16.sv` is the 16-tap bank, with TAPS = 16 and the sets WEIGHT16_RANGE_A and WEIGHT16_RANGE_B
+of `rtl/weight_defaults16.svh`, whose codes are in `data/weights16.tsv` under the ranges a16 and b16. Its ports
+are those of the 8-tap bank with WEIGHT[79:0], SIGN[15:0] and MAG[63:0], and tap k keeps WEIGHT[5k+4:5k].
+
+| Command | Runs | Prints |
+|---|---|---|
+| `tclsh scripts/logic_bench.tcl bench16` | self-checking testbench of the 16-tap bank in Icarus, seed 1 | `failures = N` |
+| `tclsh scripts/logic_bench.tcl reset16` | power-up reset test of the 16-tap bank | `unknown_outputs = N` |
+| `tclsh tests/weight_bank_pins.tcl` | code pin includes of both banks in ngspice, both RANGE levels | `failures = N` |
+| `tclsh scripts/flow.tcl --design weight_bank16 --record data/flow_weight_bank16.tsv` | the 16-tap bank through the OpenROAD flow on 2 cores | the flow figures |
+
+The testbench loads each of the sixteen taps of both banks, walks a one through all 80 WEIGHT bits, changes
+RANGE, resets at both RANGE levels and runs 4000 random cycles, against a model that reads `data/weights16.tsv`.
+A 16-tap line bench places `weight_bank_pins16` (from `benches/weight_bank_pins16.spice`) as `xcodes`, then
+includes `benches/weight_bank_levels16.spice` and `benches/weight_bank_codes.spice`, and prints
+`code_pin_errors` and the sixteen decoded codes.
+
+CI does not run the 16-tap flow. The figures of its last run, with the commit that it ran on, are written to
+`data/flow_weight_bank16.tsv`, which you commit after each run. The run on commit 82b6112 read the following, with
+reset sets that were not yet committed.
+
+| Figure | Limit | Slow | Fast | Unit |
+|---|---|---|---|---|
+| Routing violations | 0 max | 0 | | |
+| Setup slack at 50 MHz, 5 % derate | 0 min | 9.72 | 10.93 | ns |
+| Hold slack, 5 % derate | 0 min | 0.80 | 0.22 | ns |
+
+The routed bank has 933 cells on a core of 170 um by 170 um. Hold repair places a delay cell on each of its 160
+register loops, which is more than the resizer's default cap of 20 % of the instances, so
+`flow/weight_bank16/pre_cts.tcl` raises the cap to 40 %.
+
 ## Repository
 
 | Folder | Contents |
@@ -181,9 +217,9 @@ In SPICE the buses are flattened to SIGN0 to SIGN7 and MAG0 to MAG31. The synthe
 | `benches/` | ngspice testbenches, one for each figure of the specification and one for each block |
 | `scripts/` | netlisting, weight synthesis (`weights.tcl`), group-delay measurement (`group_delay.tcl`), the tap gain and line model tables (`tap_table.tcl`, `line_model_table.tcl`), the VBB loop probe (`loop_probe.tcl`), crossed-corner runs (`crossed.tcl`), the model bench and records (`model.tcl`, `model_records.tcl`), the weight bank's benches and flow (`logic_bench.tcl`, `flow.tcl`), the datasheet curves and table (`plots.tcl`, `datasheet_table.tcl`) |
 | `data/` | generated tap gain and line model tables (one of each for each corner) and weight codes |
-| `rtl/` | the weight bank (`weight_bank.sv`) and its generated reset codes |
+| `rtl/` | the weight bank (`weight_bank.sv`), its 16-tap wrapper (`weight_bank16.sv`) and their generated reset codes |
 | `veriloga/` | Verilog-A model of `tap_cell`, `input_buffer` and `output_buffer` for OpenVAF |
-| `flow/` | OpenROAD flow settings and constraints of the weight bank |
+| `flow/` | OpenROAD flow settings and constraints of the 8-tap and 16-tap weight banks |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | tests of the scripts, their inputs, and the planted faults |
 | `doc/` | datasheet with its generated table and curves (`plots/`), design review and design notes |
