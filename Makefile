@@ -17,7 +17,7 @@ GENERATED_FILES := $(patsubst %,data/tap_gain_%.tsv,$(CORNERS)) $(patsubst %,dat
 
 .PHONY: all netlists weights tap-table regenerate sim crossed test unit signoff layout layout-png clean \
 	plots plots-test plot-tools datasheet-table
-.PHONY: model-typical model-compression compression-band-transistors chirp
+.PHONY: model-typical model-compression compression-band-transistors chirp ddl16-records
 
 all: netlists tap-table weights
 
@@ -94,9 +94,23 @@ compression-band-transistors: model-typical
 chirp: model-typical
 	$(RECORD_INIT) tclsh scripts/model_records.tcl chirp $(MODEL_RUN) $(RECORDS)
 
+# 16-tap line benches that CI has no CPU time for: both ranges at slow and fast, 20 mismatch samples of
+# Range A16 at typical, and the codes, burst and stability benches at every corner, into build/records/ddl16;
+# the datasheet quotes their figures with the commit that made them, failures too
+ddl16-records: netlists layout
+	signoff sim $(CONFIG) line_a16 line_b16 --corner slow,fast -j $(JOBS) --samples 0 --out $(RECORDS)/ddl16/corners
+	signoff sim $(CONFIG) line_a16 --corner typical -j $(JOBS) --samples 20 --out $(RECORDS)/ddl16/mismatch
+	signoff sim $(CONFIG) codes16 --corner typical -j $(JOBS) --samples 0 --out $(RECORDS)/ddl16/power
+	signoff sim $(CONFIG) codes16 --corner typical,slow,fast --at vdd=2.1 --at temp=-40,105 -j $(JOBS) --samples 0 \
+		--out $(RECORDS)/ddl16/vce
+	signoff sim $(CONFIG) codes16 --corner slow --at temp=-40,105 -j $(JOBS) --samples 0 --out $(RECORDS)/ddl16/vcb
+	signoff sim $(CONFIG) burst16 stability16 --corner typical,slow,fast -j $(JOBS) --samples 0 \
+		--out $(RECORDS)/ddl16/transient
+
 unit: plot-tools
 	tclsh tests/run.tcl
 	tclsh tests/plots.tcl
+	tclsh tests/weight_bank_pins.tcl
 
 # each drawn block alone, then the line on their extracted netlists; every configuration runs,
 # and the target fails if any did
@@ -108,14 +122,20 @@ signoff: netlists layout
 	exit $$status
 
 # weight bank testbench and reset test in Icarus, and the bank through the OpenROAD flow
-.PHONY: logic flow
+.PHONY: logic flow flow16
 
 logic:
 	tclsh scripts/logic_bench.tcl bench
 	tclsh scripts/logic_bench.tcl reset
+	tclsh scripts/logic_bench.tcl bench16
+	tclsh scripts/logic_bench.tcl reset16
 
 flow:
 	tclsh scripts/flow.tcl
+
+# the 16-tap bank through the OpenROAD flow on 2 cores, outside CI; commit the record it writes
+flow16:
+	tclsh scripts/flow.tcl --design weight_bank16 --record data/flow_weight_bank16.tsv
 
 test: unit signoff
 

@@ -30,6 +30,9 @@ rsource drive src 50
 rload load 0 50
 
 .option method=trap reltol=1e-4
+
+* straight to gmin stepping, as the line sweep does: Newton iteration from zero never converges on the whole line
+.option noopiter
 .save v(slewed) v(load)
 + v(mag0) v(mag1) v(mag2) v(mag3) v(mag4) v(mag5) v(mag6) v(mag7) v(mag8) v(mag9) v(mag10) v(mag11) v(mag12) v(mag13) v(mag14) v(mag15) v(mag16) v(mag17) v(mag18) v(mag19)
 + v(mag20) v(mag21) v(mag22) v(mag23) v(mag24) v(mag25) v(mag26) v(mag27) v(mag28) v(mag29) v(mag30) v(mag31) v(sign0) v(sign1) v(sign2) v(sign3) v(sign4) v(sign5) v(sign6) v(sign7)

@@ -61,6 +61,9 @@ rload load 0 50
 
 * default reltol: the bench reads DC levels, and 1e-4 costs twenty times the steps
 .option method=gear reltol=1e-3
+
+* straight to gmin stepping, as the line sweep does: Newton iteration from zero never converges on the whole line
+.option noopiter
 .save i(vcc) i(vdig) v(vcc) v(vdig) v(xdut.vbb) v(xdut.xcore.xint0.n) v(xdut.xcore.xint5.n) v(xdut.xcore.xint6.n) v(xdut.xcore.xint7.n)
 + v(xdut.xcore.xint1.n) v(xdut.xcore.xint2.n) v(xdut.xcore.xint3.n) v(xdut.xcore.xint4.n) v(xdut.xcore.xint0.p) v(xdut.xcore.xint5.p)
 + v(xdut.xcore.xint6.p) v(xdut.xcore.xint7.p) v(xdut.xcore.xint1.p) v(xdut.xcore.xint2.p) v(xdut.xcore.xint3.p) v(xdut.xcore.xint4.p)

@@ -32,6 +32,9 @@ rload load 0 50
 * amplitudes to 0.05 dB need no tighter reltol than the default
 * 8 ps trapezoidal steps read input_p1db_dbm within 0.05 dB of 4 ps gear steps at typical, in half the time
 .option method=trap reltol=1e-3
+
+* straight to gmin stepping, as the line sweep does: Newton iteration from zero never converges on the whole line
+.option noopiter
 .save v(slewed) v(load)
 
 .control

@@ -45,6 +45,9 @@ cf_out f_rfout f_load 1n
 vf_port1 f_src 0 dc 0 ac 1 pulse(0 0.2 0.1n 20p 20p 1p 100n) portnum 5 z0 50
 vf_port2 f_load 0 dc 0 ac 0 portnum 6 z0 50
 
+* straight to gmin stepping, as the line sweep does: Newton iteration from zero never converges on the whole line
+.option noopiter
+
 .control
 set num_threads=1
 sp dec 40 10e6 20e9 0

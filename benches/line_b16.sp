@@ -1,0 +1,22 @@
+line_b16: Range B16 S-parameters of the 16-tap delay line
+
+.include $ROOT/spice/inductor.spice
+.include $ROOT/spice/tap_interval.spice
+.include $ROOT/spice/ddl16_core.spice
+.include $ROOT/spice/ddl16.spice
+.include $ROOT/benches/harness16.spice
+.include $ROOT/benches/weight_bank_pins16.spice
+
+* Range B16 codes from the 16-tap weight bank after reset, RANGE = 1
+.csparam range_level = 1
+.csparam vdig_level = {vdig}
+xcodes 0 sign0 sign1 sign2 sign3 sign4 sign5 sign6 sign7 sign8 sign9 sign10 sign11 sign12 sign13 sign14 sign15 mag0
++ mag1 mag2 mag3 mag4 mag5 mag6 mag7 mag8 mag9 mag10 mag11 mag12 mag13 mag14 mag15 mag16 mag17 mag18 mag19 mag20
++ mag21 mag22 mag23 mag24 mag25 mag26 mag27 mag28 mag29 mag30 mag31 mag32 mag33 mag34 mag35 mag36 mag37 mag38 mag39
++ mag40 mag41 mag42 mag43 mag44 mag45 mag46 mag47 mag48 mag49 mag50 mag51 mag52 mag53 mag54 mag55 mag56 mag57 mag58
++ mag59 mag60 mag61 mag62 mag63 weight_bank_pins16
+.include $ROOT/benches/weight_bank_levels16.spice
+.include $ROOT/benches/weight_bank_codes.spice
+
+.include $ROOT/benches/line_sweep16.spice
+.end
