@@ -135,6 +135,7 @@ let power = -(v(vcc)*i(vcc) + v(vdig)*i(vdig))*1000
 
 * largest Vce of every npn13G2 over the whole run, and smallest tap Vcb
 let vce_max = vecmax(v(vcc) - v(xdut.xin.emit))
+echo "largest Vce of the input follower: $&vce_max V"
 let vcb_min = 1e9
 foreach tap 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let collector_p = v(xdut.xcore.xint{$tap}.p)
@@ -142,21 +143,22 @@ foreach tap 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let base = v(xdut.xcore.xint{$tap}.b)
   let emitter_p = v(xdut.xcore.xint{$tap}.xtap.ep)
   let emitter_n = v(xdut.xcore.xint{$tap}.xtap.en)
-  let vce = vecmax(collector_p - emitter_p)
-  if vce gt vce_max
-    let vce_max = vce
+  let vce_tap = vecmax(collector_p - emitter_p)
+  let vce_other = vecmax(collector_n - emitter_p)
+  if vce_other gt vce_tap
+    let vce_tap = vce_other
   end
-  let vce = vecmax(collector_n - emitter_p)
-  if vce gt vce_max
-    let vce_max = vce
+  let vce_other = vecmax(collector_n - emitter_n)
+  if vce_other gt vce_tap
+    let vce_tap = vce_other
   end
-  let vce = vecmax(collector_n - emitter_n)
-  if vce gt vce_max
-    let vce_max = vce
+  let vce_other = vecmax(collector_p - emitter_n)
+  if vce_other gt vce_tap
+    let vce_tap = vce_other
   end
-  let vce = vecmax(collector_p - emitter_n)
-  if vce gt vce_max
-    let vce_max = vce
+  echo "largest Vce of tap $tap: $&vce_tap V"
+  if vce_tap gt vce_max
+    let vce_max = vce_tap
   end
   let vcb = vecmin(collector_p - base)
   if vcb lt vcb_min
@@ -176,22 +178,27 @@ foreach tap 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   end
 end
 let vce = vecmax(v(xdut.xout.cp) - v(xdut.xout.ep))
+echo "largest Vce of output pair q1: $&vce V"
 if vce gt vce_max
   let vce_max = vce
 end
 let vce = vecmax(v(xdut.xout.cn) - v(xdut.xout.en))
+echo "largest Vce of output pair q2: $&vce V"
 if vce gt vce_max
   let vce_max = vce
 end
 let vce = vecmax(v(xdut.xout.c2p) - v(xdut.xout.e2p))
+echo "largest Vce of output second pair q4: $&vce V"
 if vce gt vce_max
   let vce_max = vce
 end
 let vce = vecmax(v(xdut.xout.c2n) - v(xdut.xout.e2n))
+echo "largest Vce of output second pair q5: $&vce V"
 if vce gt vce_max
   let vce_max = vce
 end
 let vce = vecmax(v(vcc) - v(xdut.xout.fout))
+echo "largest Vce of output follower q3: $&vce V"
 if vce gt vce_max
   let vce_max = vce
 end

@@ -6,7 +6,7 @@ S {}
 E {}
 T {Current bias of the 16-tap line} -400 -400 0 0 0.3 0.3 {}
 T {Mirrors of IREF for the sixteen taps and the two buffers. Cw capacitors are estimated wire loads, not devices.} -400 -360 0 0 0.3 0.3 {}
-T {The taps run at 62.5 uA and the input follower at 50 uA of the bias tree's 100 uA, which pays for 120 uA into the output buffer within 130 mW.} -400 -320 0 0 0.3 0.3 {}
+T {The taps run at 62.5 uA and the input follower at 50 uA of the bias tree's 100 uA, which pays for 110 uA into the output buffer within 130 mW.} -400 -320 0 0 0.3 0.3 {}
 C {iopin.sym} -300 0 0 0 {name=p1 lab=VCC}
 C {iopin.sym} -300 40 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -300 80 0 0 {name=p3 lab=IREF}
@@ -142,12 +142,12 @@ C {lab_pin.sym} 2180 1060 0 0 {name=l74 lab=PG}
 C {lab_pin.sym} 2220 1090 0 1 {name=l75 lab=IB_IN}
 C {lab_pin.sym} 2220 1060 0 1 {name=l76 lab=VCC}
 T {IB_IN: 50 uA, half the 8-tap follower current; it costs 0.15 dB of line gain against 2.4 mW} 2160 1110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2900 1060 0 0 {name=MPOUT l=1u w=24u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2900 1060 0 0 {name=MPOUT l=1u w=22u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2920 1030 0 1 {name=l77 lab=VCC}
 C {lab_pin.sym} 2880 1060 0 0 {name=l78 lab=PG}
 C {lab_pin.sym} 2920 1090 0 1 {name=l79 lab=IB_OUT}
 C {lab_pin.sym} 2920 1060 0 1 {name=l80 lab=VCC}
-T {IB_OUT: 120 uA, gain after the taps} 2860 1110 0 0 0.2 0.2 {}
+T {IB_OUT: 110 uA, about 0.6 dB more line gain at slow and 105 C than 100 uA; 120 uA gave 0.6 dB more again but left the output follower 16 mV under its Vce limit} 2860 1110 0 0 0.2 0.2 {}
 C {capa.sym} 100 1700 0 0 {name=CwPG m=1 value=60f}
 C {lab_pin.sym} 100 1670 0 1 {name=l81 lab=PG}
 C {lab_pin.sym} 100 1730 0 1 {name=l82 lab=VSS}
