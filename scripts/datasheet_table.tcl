@@ -181,7 +181,18 @@ proc datasheet::view {runs bench} {
         set name
     }]]
     set cells [lmap {line name} [regexp -all -line -inline {^\.subckt (\w+)} $text] {set name}]
-    set schematic [lsort -unique [lmap cell $cells {expr {$cell in $extracted ? [continue] : $cell}}]]
+
+    # Name only the cells that the run places, because signoff supplies every cell of the library
+    set deck [file join [lindex $folders 0] run.sp]
+    if {![file isfile $deck]} {
+        error "bench $bench has no run.sp in [lindex $folders 0]"
+    }
+    set placing "[read_file $deck "deck"]\n$text"
+    set placed [lmap cell $cells {
+        expr {[regexp -line "^\[xX+\].*\\s$cell\\s*\$" $placing] ? $cell : [continue]}
+    }]
+    set extracted [lmap cell $extracted {expr {$cell in $placed ? $cell : [continue]}}]
+    set schematic [lsort -unique [lmap cell $placed {expr {$cell in $extracted ? [continue] : $cell}}]]
     if {![llength $extracted]} {
         return "schematic"
     }

@@ -6,6 +6,7 @@ source [file join [file dirname [file normalize [info script]]] datasheet_table.
 namespace eval plots {
     variable corners {typical slow fast}
     variable ranges {a b}
+    variable s21_rows {a a16 b16}
     variable figures {group_delay sparameters burst tap_gain model}
     variable burst_header {time v(slewed) v(load)}
     variable model_header {frequency_hz gd_model_ps gd_transistor_ps s21_model_db s21_transistor_db}
@@ -121,6 +122,7 @@ proc plots::sparameters {runs data out} {
     variable corners
     variable ranges
     variable colours
+    variable s21_rows
 
     foreach range $ranges {
         foreach corner $corners {
@@ -130,10 +132,10 @@ proc plots::sparameters {runs data out} {
         }
 
         # sparameters_a.png and sparameters_b.png, drawn by scripts/plots.tcl (make plots)
-        # Draw the S21 limit on Range A only, the one range with an S21 row
+        # Draw the S21 limit on the ranges with an S21 row
         set dat $data/sparameters_${range}_[lindex $corners 0].dat
         set limits {-8 with lines dt 2 lc rgb "#c0392b" title "S11, S22 limit"}
-        if {$range eq "a"} {
+        if {$range in $s21_rows} {
             set limits "-6 with lines dt 2 lc rgb \"#1f4e9a\" title \"S21 limit\", \\\n    $limits"
         }
         set name sparameters_$range
@@ -160,7 +162,7 @@ plot '@DAT@' using 1:3 with lines lw 2 lc rgb "#1f4e9a" title "S21", \
             set colour [dict get $colours $corner]
             lappend series "'$data/sparameters_${range}_$corner.dat' using 1:3 with lines lw 2 lc rgb '$colour' title '$corner'"
         }
-        set limits [expr {$range eq "a" ? ", \\\n    -6 with lines dt 2 lc rgb 'gray30' title 'limit'" : ""}]
+        set limits [expr {$range in $s21_rows ? ", \\\n    -6 with lines dt 2 lc rgb 'gray30' title 'limit'" : ""}]
         set name s21_corners_$range
         gnuplot $data/$name.gp $out/$name.png [string map [list @RANGE@ [string toupper $range] \
                 @SERIES@ [join $series ", \\\n    "] @LIMITS@ $limits @VIEW@ [datasheet::view $runs line_$range]] {
@@ -288,6 +290,7 @@ plot @SERIES@
 
 proc plots::main {arguments} {
     variable corners
+    variable ranges
     variable figures
 
     set runs build/signoff/ddl
@@ -298,7 +301,7 @@ proc plots::main {arguments} {
     while {[llength $arguments]} {
         set arguments [lassign $arguments option]
         switch -- $option {
-            --runs - --data - --out - --tables - --corners {
+            --runs - --data - --out - --tables - --corners - --ranges {
                 if {![llength $arguments]} {
                     error "$option needs a value"
                 }

@@ -115,7 +115,8 @@ foreach f $band_freqs point [chirp $band_freqs 300e-12 400e-12] {
     puts $handle [format " %.8e 0.05 0.0 %.8e %.8e %.8e %.8e 0.05 0.0" $f {*}$point {*}$point]
 }
 close $handle
-write_text $partial/spec/line_a/typical/cells.spice "* tap_cell, extracted by Magic\n"
+write_text $partial/spec/line_a/typical/cells.spice "* tap_cell, extracted by Magic\n.subckt tap_cell BASE\n.ends\n"
+write_text $partial/spec/line_a/typical/run.sp "* line\nxtap base tap_cell\n"
 
 test missing_sweep_fails {
     set result [run $plots_script --runs $partial --data $scratch/data --out $scratch/png group_delay]
@@ -127,6 +128,7 @@ test titles_name_the_view_of_the_run {
     file mkdir $partial/spec/line_b/typical
     file copy -force $partial/spec/line_a/typical/sparams.dat $partial/spec/line_b/typical/sparams.dat
     write_text $partial/spec/line_b/typical/cells.spice "* tap_cell\n.subckt tap_cell BASE\n.ends\n"
+    write_text $partial/spec/line_b/typical/run.sp "* line\nxtap base tap_cell\n"
     set result [run $plots_script --runs $partial --data $scratch/data --out $scratch/png --corners typical group_delay]
     expect {[dict get $result status] == 0} "exit status [dict get $result status]: [dict get $result errors]"
     expect {[string match "*Range A group delay, extracted tap cell (*" [read_text $scratch/data/group_delay_a.gp]]} \
@@ -136,14 +138,47 @@ test titles_name_the_view_of_the_run {
     file delete -force $partial/spec/line_b
 }
 
+test ranges_option_draws_the_16_tap_ranges {
+    file mkdir $partial/spec/line_a16/typical
+    file copy -force $partial/spec/line_a/typical/sparams.dat $partial/spec/line_a16/typical/sparams.dat
+    file copy -force $partial/spec/line_a/typical/cells.spice $partial/spec/line_a16/typical/cells.spice
+    file copy -force $partial/spec/line_a/typical/run.sp $partial/spec/line_a16/typical/run.sp
+    set result [run $plots_script --runs $partial --data $scratch/data --out $scratch/png --corners typical \
+        --ranges a16 group_delay sparameters]
+    expect {[dict get $result status] == 0} "exit status [dict get $result status]: [dict get $result errors]"
+    expect {[file size $scratch/png/group_delay_a16.png] > 0} "group_delay_a16.png was not drawn"
+    expect {[string match "*Range A16 S21 at each corner*" [read_text $scratch/data/s21_corners_a16.gp]]} \
+        "the A16 title is wrong"
+    expect {[string match "*title 'limit'*" [read_text $scratch/data/s21_corners_a16.gp]]} \
+        "the A16 S21 limit is not drawn"
+    file delete -force $partial/spec/line_a16
+}
+
 test view_names_the_extracted_cells {
     set views $scratch/views
     write_text $views/spec/whole/typical/cells.spice "* tap_cell, extracted by Magic\n.subckt tap_cell BASE\n.ends\n* line_caps, extracted by Magic\n.subckt line_caps B\n.ends\n"
     write_text $views/spec/mixed/typical/cells.spice "* input_buffer\n.subckt input_buffer RFIN\n.ends\n* tap_cell, extracted by Magic\n.subckt tap_cell BASE\n.ends\n"
+    write_text $views/spec/whole/typical/run.sp "* line\nxtap base tap_cell\nxcaps\n+ b line_caps\n"
+    write_text $views/spec/mixed/typical/run.sp "* line\nxin rfin input_buffer\nxtap base tap_cell\n"
     set whole [datasheet::view $views whole]
     set mixed [datasheet::view $views mixed]
     expect {$whole eq "extracted core"} "whole reads \"$whole\""
     expect {$mixed eq "extracted tap cell; input buffer schematic"} "mixed reads \"$mixed\""
+}
+
+test view_leaves_out_cells_that_the_run_does_not_place {
+    set views $scratch/views
+    write_text $views/spec/unplaced/typical/cells.spice "* bias16\n.subckt bias16 IREF\n.ends\n* tap_cell, extracted by Magic\n.subckt tap_cell BASE\n.ends\n* line_caps, extracted by Magic\n.subckt line_caps B\n.ends\n"
+    write_text $views/spec/unplaced/typical/run.sp "* line\nxtap base tap_cell\nxcaps b line_caps\n"
+    set unplaced [datasheet::view $views unplaced]
+    expect {$unplaced eq "extracted core"} "unplaced reads \"$unplaced\""
+}
+
+test view_without_a_deck_fails {
+    set views $scratch/views
+    write_text $views/spec/nodeck/typical/cells.spice "* tap_cell, extracted by Magic\n.subckt tap_cell BASE\n.ends\n"
+    expect {[catch {datasheet::view $views nodeck} message] && [string match "*no run.sp*" $message]} \
+        "a run folder without run.sp gave \"$message\""
 }
 
 test missing_run_folder_fails {
@@ -244,8 +279,11 @@ about = "Input compression"
 }
 set table_runs $scratch/table/runs
 write_text $table_runs/spec/line_a/typical/cells.spice "* tap_cell, extracted by Magic\n.subckt tap_cell BASE\n.ends\n"
+write_text $table_runs/spec/line_a/typical/run.sp "* line\nxtap base tap_cell\n"
 write_text $table_runs/spec/compression/typical/cells.spice "* input_buffer\n.subckt input_buffer RFIN\n.ends\n"
+write_text $table_runs/spec/compression/typical/run.sp "* line\nxin rfin input_buffer\n"
 write_text $table_runs/spec/weights/typical/cells.spice "* tap_cell, extracted by Magic\n"
+write_text $table_runs/spec/weights/typical/run.sp "* weights\n"
 write_text $table_runs/spec/table.md [join {
     "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"
     "|---|---|---|---|---|---|---|---|"
