@@ -17,7 +17,7 @@ GENERATED_FILES := $(patsubst %,data/tap_gain_%.tsv,$(CORNERS)) $(patsubst %,dat
 
 .PHONY: all netlists weights tap-table regenerate sim crossed test unit signoff layout layout-png clean \
 	plots plots-test plot-tools datasheet-table
-.PHONY: model-typical model-compression compression-band-transistors chirp ddl16-records
+.PHONY: model-typical model-compression compression-band-transistors chirp ddl16-records plots16
 
 all: netlists tap-table weights
 
@@ -94,11 +94,11 @@ compression-band-transistors: model-typical
 chirp: model-typical
 	$(RECORD_INIT) tclsh scripts/model_records.tcl chirp $(MODEL_RUN) $(RECORDS)
 
-# 16-tap line benches that CI has no CPU time for: both ranges at slow and fast, 20 mismatch samples of
+# 16-tap line benches that CI has no CPU time for: both ranges at every corner, 20 mismatch samples of
 # Range A16 at typical, and the codes, burst and stability benches at every corner, into build/records/ddl16;
 # the datasheet quotes their figures with the commit that made them, failures too
 ddl16-records: netlists layout
-	signoff sim $(CONFIG) line_a16 line_b16 --corner slow,fast -j $(JOBS) --samples 0 --out $(RECORDS)/ddl16/corners
+	signoff sim $(CONFIG) line_a16 line_b16 --corner typical,slow,fast -j $(JOBS) --samples 0 --out $(RECORDS)/ddl16/corners
 	signoff sim $(CONFIG) line_a16 --corner typical -j $(JOBS) --samples 20 --out $(RECORDS)/ddl16/mismatch
 	signoff sim $(CONFIG) codes16 --corner typical -j $(JOBS) --samples 0 --out $(RECORDS)/ddl16/power
 	signoff sim $(CONFIG) codes16 --corner typical,slow,fast --at vdd=2.1 --at temp=-40,105 -j $(JOBS) --samples 0 \
@@ -106,6 +106,11 @@ ddl16-records: netlists layout
 	signoff sim $(CONFIG) codes16 --corner slow --at temp=-40,105 -j $(JOBS) --samples 0 --out $(RECORDS)/ddl16/vcb
 	signoff sim $(CONFIG) burst16 stability16 --corner typical,slow,fast -j $(JOBS) --samples 0 \
 		--out $(RECORDS)/ddl16/transient
+
+# datasheet curves of the 16-tap line from the records above
+plots16: plot-tools
+	tclsh scripts/plots.tcl --runs $(RECORDS)/ddl16/corners --data build/plots16 --out doc/plots --ranges "a16 b16" \
+		group_delay sparameters
 
 unit: plot-tools
 	tclsh tests/run.tcl
