@@ -12,10 +12,14 @@ CORNERS := typical slow fast
 GENERATED := build/generated
 TAP_RUNS := build/signoff/tap_gain/spec/tap_gain
 LINE_MODEL_RUNS := build/signoff/tap_gain/spec/line_model
+TAP16_RUNS := build/signoff/tap_gain16/spec/tap_gain16
+LINE_MODEL16_RUNS := build/signoff/tap_gain16/spec/line_model16
 GENERATED_FILES := $(patsubst %,data/tap_gain_%.tsv,$(CORNERS)) $(patsubst %,data/line_model_%.tsv,$(CORNERS)) data/weights.tsv \
-	benches/weights_range_a.spice benches/weights_range_b.spice rtl/weight_defaults.svh
+	benches/weights_range_a.spice benches/weights_range_b.spice rtl/weight_defaults.svh \
+	$(patsubst %,data/tap_gain16_%.tsv,$(CORNERS)) $(patsubst %,data/line_model16_%.tsv,$(CORNERS)) data/weights16.tsv \
+	benches/weights_range_a16.spice benches/weights_range_b16.spice rtl/weight_defaults16.svh
 
-.PHONY: all netlists weights tap-table regenerate sim crossed test unit signoff layout layout-png clean \
+.PHONY: all netlists weights tap-table tap-table16 regenerate sim crossed test unit signoff layout layout-png clean \
 	plots plots-test plot-tools datasheet-table
 .PHONY: model-typical model-compression compression-band-transistors chirp
 
@@ -48,8 +52,8 @@ layout-png: layout
 	done
 
 # simulated gain of the extracted tap cell against code, and the line model of the extracted cells,
-# at each corner, into build/generated
-tap-table: netlists layout
+# at each corner, into build/generated; the 16-tap line's tables are built first
+tap-table: netlists layout tap-table16
 	signoff sim $(CONFIG) tap_gain line_model --corner typical,slow,fast -j $(JOBS) --samples 0 \
 		--out build/signoff/tap_gain
 	for corner in $(CORNERS); do \
@@ -57,7 +61,17 @@ tap-table: netlists layout
 		tclsh scripts/line_model_table.tcl $(LINE_MODEL_RUNS)/$$corner $(GENERATED)/data/line_model_$$corner.tsv || exit 1; \
 	done
 
-# synthesized Range A and B codes from the built tables
+# the same tables of the 16-tap line, with its taps at 62.5 uA and its buffers at 70 and 120 uA
+tap-table16: netlists layout
+	signoff sim $(CONFIG) tap_gain16 line_model16 --corner typical,slow,fast -j $(JOBS) --samples 0 \
+		--out build/signoff/tap_gain16
+	for corner in $(CORNERS); do \
+		tclsh scripts/tap_table.tcl $(TAP16_RUNS)/$$corner/run.log $(GENERATED)/data/tap_gain16_$$corner.tsv || exit 1; \
+		tclsh scripts/line_model_table.tcl $(LINE_MODEL16_RUNS)/$$corner $(GENERATED)/data/line_model16_$$corner.tsv \
+			|| exit 1; \
+	done
+
+# synthesized codes of Range A and B and of Range A16 and B16 from the built tables
 weights:
 	tclsh scripts/weights.tcl --write --tables $(GENERATED)/data --out $(GENERATED)
 

@@ -11,7 +11,6 @@ namespace eval weights {
     variable inductance 1.1e-9
     variable resistance 2.07
     variable tap_sections 2
-    variable echo_sections 16
     variable line_models {}
 
     # Sweep of 1.3 to 4.8 GHz in 10 MHz steps, fitted on every fourth point
@@ -27,19 +26,69 @@ namespace eval weights {
     variable scales {0.949 1.0 1.049}
     variable gammas {0.0 0.1 -0.1}
 
-    # Targets and windows in ps of variation over 1.5 to 4.5 GHz
-    # The centre is where the typical slope is wanted. Each corner margin is taken less the spread that 20
-    # fixed-seed mismatch samples showed at that end of the window on the drawn core (the largest sample above
-    # the slow corner's slope, and the smallest below the fast corner's), so that the margins left under
-    # mismatch are balanced.
-    variable ranges {
-        a {target 400.0 centre 404.0 low 340.0 high 460.0 low_spread 9.0 high_spread 11.0}
-        b {target 200.0 centre 197.0 low 160.0 high 240.0 low_spread 7.0 high_spread 10.0}
+    # Lines
+    #
+    # Ranges give the target and window in ps of variation over 1.5 to 4.5 GHz. The centre is where the
+    # typical slope is wanted. Each corner margin is taken less the spread that 20 fixed-seed mismatch
+    # samples showed at that end of the window on the drawn core (the largest sample above the slow corner's
+    # slope, and the smallest below the fast corner's), so that the margins left under mismatch are
+    # balanced. ripple_max is the requirement on the worst model ripple and ripple_scale the ripple at which
+    # the score reaches 1.
+    #
+    # The 16-tap line has no mismatch runs yet, so its spreads are zero. Its lower tap current costs about
+    # 3 dB of response, so its score also weighs the smallest in-band response (see assess).
+    variable lines {
+        ddl {
+            taps 8
+            echo_sections 16
+            choke {}
+            tap_table tap_gain
+            model_table line_model
+            weight_table weights
+            defaults weight_defaults
+            word WEIGHT
+            response_floor_db -2.0
+            rounding_taps 8
+            descent_starts 16
+            delay_first 200.0
+            delay_last 550.0
+            ranges {
+                a {target 400.0 centre 404.0 low 340.0 high 460.0 low_spread 9.0 high_spread 11.0
+                    ripple_max 25.0 ripple_scale 25.0}
+                b {target 200.0 centre 197.0 low 160.0 high 240.0 low_spread 7.0 high_spread 10.0
+                    ripple_max 25.0 ripple_scale 25.0}
+            }
+        }
+        ddl16 {
+            taps 16
+            echo_sections 32
+            choke {after 7 inductance 20e-9 resistance 40.0}
+            tap_table tap_gain16
+            model_table line_model16
+            weight_table weights16
+            defaults weight_defaults16
+            word WEIGHT16
+            response_floor_db -2.0
+            response_goal_db 3.0
+            response_scale_db 6.0
+            rounding_taps 8
+            fit_slack 0.002
+            ripple_relaxed 1.2
+            polish_sets 4
+            descent_starts 8
+            delay_first 300.0
+            delay_last 1000.0
+            ranges {
+                a16 {target 800.0 centre 800.0 low 680.0 high 920.0 low_spread 0.0 high_spread 0.0
+                    ripple_max 20.0 ripple_scale 14.0}
+                b16 {target 400.0 centre 400.0 low 340.0 high 460.0 low_spread 0.0 high_spread 0.0
+                    ripple_max 15.0 ripple_scale 10.0}
+            }
+        }
     }
+    variable line {}
     variable slope_tolerance 0.05
     variable centre_tolerance 0.02
-    variable ripple_limit 25.0
-    variable response_floor_db -2.0
     variable balance_limit 10.0
     variable sum_limit 0.2
 
@@ -47,8 +96,6 @@ namespace eval weights {
     variable sum_weight 1e4
 
     # Scan of tau0 in ps and of the fitted slope against the range centre
-    variable delay_first 200.0
-    variable delay_last 550.0
     variable delay_step 5.0
     variable slope_factors {0.90 0.91 0.92 0.93 0.94 0.95 0.96 0.97 0.98 0.99 1.00 1.01 1.02 1.03 1.04 1.05 1.06 1.07 1.08 1.09 1.10}
     variable delays_kept 8
@@ -59,7 +106,6 @@ namespace eval weights {
     # Sets whose cost is within this of the best count as equally good
     variable tie_cost 0.01
     variable descent_rounds 12
-    variable descent_starts 16
     variable rounding_fits 4
 
     variable table_dir [file join $root data]
@@ -112,6 +158,40 @@ proc weights::section_gamma {omega cap {conductance 0.0}} {
     return [list [expr {2 * log(hypot($v_re, $v_im))}] [expr {2 * atan2($v_im, $v_re)}]]
 }
 
+# Transmission and reflection of a choke on each collector line, for a wave arriving at its junction
+#
+# The junction lies halfway along a section, where the line's image impedance is sqrt(Z/Y + Z^2/4). A shunt
+# admittance Y_s there passes T = 2 / (2 + Z_T Y_s) and reflects -Z_T Y_s / (2 + Z_T Y_s).
+proc weights::choke_waves {omega cap conductance} {
+    variable inductance
+    variable resistance
+    variable choke
+    set z_re $resistance
+    set z_im [expr {$omega * $inductance}]
+    set y_re $conductance
+    set y_im [expr {$omega * $cap}]
+    set y_mag2 [expr {$y_re * $y_re + $y_im * $y_im}]
+    set s_re [expr {($z_re * $y_re + $z_im * $y_im) / $y_mag2 + ($z_re * $z_re - $z_im * $z_im) / 4}]
+    set s_im [expr {($z_im * $y_re - $z_re * $y_im) / $y_mag2 + $z_re * $z_im / 2}]
+    set radius [expr {sqrt(hypot($s_re, $s_im))}]
+    set angle [expr {atan2($s_im, $s_re) / 2}]
+    set zt_re [expr {$radius * cos($angle)}]
+    set zt_im [expr {$radius * sin($angle)}]
+
+    set choke_re [dict get $choke resistance]
+    set choke_im [expr {$omega * [dict get $choke inductance]}]
+    set choke_mag2 [expr {$choke_re * $choke_re + $choke_im * $choke_im}]
+    set x_re [expr {($zt_re * $choke_re + $zt_im * $choke_im) / $choke_mag2}]
+    set x_im [expr {($zt_im * $choke_re - $zt_re * $choke_im) / $choke_mag2}]
+    set d_re [expr {2 + $x_re}]
+    set d_mag2 [expr {$d_re * $d_re + $x_im * $x_im}]
+    set t_re [expr {2 * $d_re / $d_mag2}]
+    set t_im [expr {-2 * $x_im / $d_mag2}]
+    set r_re [expr {-($x_re * $d_re + $x_im * $x_im) / $d_mag2}]
+    set r_im [expr {-($x_im * $d_re - $x_re * $x_im) / $d_mag2}]
+    return [list $t_re $t_im $r_re $r_im]
+}
+
 # Tap columns and echo column of one corner's line model at one delay scale
 #
 # Each line's section takes the mean admittance of its tap node and its odd
@@ -119,15 +199,27 @@ proc weights::section_gamma {omega cap {conductance 0.0}} {
 # mostly cap_cmim, so a delay scale s multiplies each of them by s squared.
 # Column k is the tap's propagation through 2k sections of the base line and
 # 2k of the collector line times both buffer responses, which the bench takes
-# at node 0 through the half sections, and the echo column is the same for 16
-# sections of each.
-proc weights::columns {scale corner} {
+# at node 0 through the half sections, and the echo column is the same for the
+# whole length of each line.
+#
+# A line with a collector choke passes the taps beyond it, and the echo, through
+# the choke's transmission. A tap before it also sends its forward wave to the
+# choke, which reflects part of it back to node 0. With plain set the choke is
+# left out.
+proc weights::columns {scale corner {plain 0}} {
     variable tap_sections
     variable echo_sections
+    variable taps
+    variable choke
     variable pi
     set model [line_model $corner]
+    set with_choke [expr {!$plain && [llength $choke]}]
+    if {$with_choke} {
+        set after [dict get $choke after]
+        set junction [expr {$tap_sections * ($after + 1) - 0.5}]
+    }
 
-    for {set k 0} {$k <= 8} {incr k} {
+    for {set k 0} {$k <= $taps} {incr k} {
         set re($k) {}
         set im($k) {}
     }
@@ -141,6 +233,9 @@ proc weights::columns {scale corner} {
         lassign [section_gamma $omega [expr {$c_collector * $scale * $scale}] $g_collector] alpha_collector beta_collector
         set alpha [expr {$alpha_base + $alpha_collector}]
         set beta [expr {$beta_base + $beta_collector}]
+        if {$with_choke} {
+            lassign [choke_waves $omega [expr {$c_collector * $scale * $scale}] $g_collector] t_re t_im r_re r_im
+        }
 
         # Take both buffers with their half sections to node 0, and the tap's own response about 3 GHz,
         # where the gain tables hold it
@@ -149,36 +244,52 @@ proc weights::columns {scale corner} {
         set c_re [expr {$a_re * $h_tap_re - $a_im * $h_tap_im}]
         set c_im [expr {$a_re * $h_tap_im + $a_im * $h_tap_re}]
 
-        for {set k 0} {$k <= 8} {incr k} {
-            set n [expr {$k < 8 ? $tap_sections * $k : $echo_sections}]
+        for {set k 0} {$k <= $taps} {incr k} {
+            set n [expr {$k < $taps ? $tap_sections * $k : $echo_sections}]
             set loss [expr {exp(-$n * $alpha)}]
             set p_re [expr {$loss * cos($n * $beta)}]
             set p_im [expr {-$loss * sin($n * $beta)}]
+            if {$with_choke} {
+                # Add the choke's echo of a tap before it, or pass a later tap through it
+                if {$k <= $after} {
+                    set n [expr {2 * ($junction - $tap_sections * $k)}]
+                    set loss [expr {exp(-$n * $alpha_collector)}]
+                    set e_re [expr {1 + $loss * ($r_re * cos($n * $beta_collector) + $r_im * sin($n * $beta_collector))}]
+                    set e_im [expr {$loss * ($r_im * cos($n * $beta_collector) - $r_re * sin($n * $beta_collector))}]
+                } else {
+                    set e_re $t_re
+                    set e_im $t_im
+                }
+                set q_re [expr {$p_re * $e_re - $p_im * $e_im}]
+                set p_im [expr {$p_re * $e_im + $p_im * $e_re}]
+                set p_re $q_re
+            }
             lappend re($k) [expr {$p_re * $c_re - $p_im * $c_im}]
             lappend im($k) [expr {$p_re * $c_im + $p_im * $c_re}]
         }
     }
 
     set result {}
-    for {set k 0} {$k <= 8} {incr k} {
+    for {set k 0} {$k <= $taps} {incr k} {
         lappend result [list $re($k) $im($k)]
     }
     return $result
 }
 
 # Cached columns of a corner and delay scale, the taps by frequency and the echo
-proc weights::cached_columns {scale {corner typical}} {
+proc weights::cached_columns {scale {corner typical} {plain 0}} {
     variable cache
-    if {![info exists cache($corner,$scale)]} {
-        set cache($corner,$scale) [columns $scale $corner]
+    if {![info exists cache($corner,$scale,$plain)]} {
+        set cache($corner,$scale,$plain) [columns $scale $corner $plain]
     }
-    return $cache($corner,$scale)
+    return $cache($corner,$scale,$plain)
 }
 
 proc weights::cached_rows {scale {corner typical} {stride 1}} {
     variable row_cache
+    variable taps
     if {![info exists row_cache($corner,$scale,$stride)]} {
-        set columns [lrange [cached_columns $scale $corner] 0 7]
+        set columns [lrange [cached_columns $scale $corner] 0 $taps-1]
         set rows {}
         set count [llength [lindex $columns 0 0]]
         for {set i 0} {$i < $count} {incr i $stride} {
@@ -352,13 +463,15 @@ proc weights::read_table {path} {
 # Read the gain table of every corner from one folder, then its line models
 proc weights::read_tables {dir} {
     variable corners
+    variable tap_table
+    variable model_table
     set tables {}
     foreach corner $corners {
-        dict set tables $corner [read_table [file join $dir tap_gain_$corner.tsv]]
+        dict set tables $corner [read_table [file join $dir ${tap_table}_$corner.tsv]]
     }
     set models {}
     foreach corner $corners {
-        dict set models $corner [read_line_model [file join $dir line_model_$corner.tsv]]
+        dict set models $corner [read_line_model [file join $dir ${model_table}_$corner.tsv]]
     }
     set_line_models $models
     return $tables
@@ -382,10 +495,11 @@ proc weights::unit_gain {table} {
 proc weights::fit_setup {table use_sum} {
     variable fit_stride
     variable sum_weight
+    variable taps
 
     lassign [unit_gain $table] g_re g_im
     set columns {}
-    foreach column [lrange [cached_columns 1.0] 0 7] {
+    foreach column [lrange [cached_columns 1.0] 0 $taps-1] {
         lassign $column re im
         set fit_re {}
         set fit_im {}
@@ -399,10 +513,10 @@ proc weights::fit_setup {table use_sum} {
     }
 
     set normal {}
-    for {set j 0} {$j < 8} {incr j} {
+    for {set j 0} {$j < $taps} {incr j} {
         lassign [lindex $columns $j] j_re j_im
         set row {}
-        for {set k 0} {$k < 8} {incr k} {
+        for {set k 0} {$k < $taps} {incr k} {
             lassign [lindex $columns $k] k_re k_im
             set total 0.0
             foreach a $j_re b $j_im c $k_re d $k_im {
@@ -414,17 +528,17 @@ proc weights::fit_setup {table use_sum} {
     }
     if {$use_sum} {
         set diagonal 0.0
-        for {set k 0} {$k < 8} {incr k} {
-            set diagonal [expr {$diagonal + [lindex $normal $k $k] / 8}]
+        for {set k 0} {$k < $taps} {incr k} {
+            set diagonal [expr {$diagonal + [lindex $normal $k $k] / $taps}]
         }
         set lambda2 [expr {$sum_weight * $diagonal}]
-        for {set j 0} {$j < 8} {incr j} {
-            for {set k 0} {$k < 8} {incr k} {
+        for {set j 0} {$j < $taps} {incr j} {
+            for {set k 0} {$k < $taps} {incr k} {
                 lset normal $j $k [expr {[lindex $normal $j $k] + $lambda2}]
             }
         }
     }
-    set inverse [math::linearalgebra::solvePGauss $normal [math::linearalgebra::mkIdentity 8]]
+    set inverse [math::linearalgebra::solvePGauss $normal [math::linearalgebra::mkIdentity $taps]]
     return [dict create columns $columns inverse $inverse]
 }
 
@@ -507,7 +621,12 @@ proc weights::quantize {weights table} {
 }
 
 # Every set that takes one of the two nearest codes of each scaled weight
+#
+# On a line with more taps than rounding_taps, only that many taps, those
+# whose weights lie nearest a half step, take both codes, and the rest are
+# rounded, to keep the number of sets in bounds.
 proc weights::rounding_choices {weights table} {
+    variable rounding_taps
     set largest 0.0
     foreach w $weights {
         set largest [expr {max($largest, abs($w))}]
@@ -515,11 +634,28 @@ proc weights::rounding_choices {weights table} {
     if {$largest == 0.0} {
         error "all weights are zero"
     }
+
+    # Pick the taps that take both codes
+    set nearness {}
+    set k 0
+    foreach w $weights {
+        set scaled [expr {15.0 * $w / $largest}]
+        lappend nearness [list $k [expr {abs($scaled - floor($scaled) - 0.5)}]]
+        incr k
+    }
+    set both [lmap entry [lrange [lsort -real -index 1 $nearness] 0 $rounding_taps-1] {lindex $entry 0}]
+
     set sets [list {}]
+    set k 0
     foreach w $weights {
         set scaled [expr {15.0 * $w / $largest}]
         set low [expr {max(-15, min(15, int(floor($scaled))))}]
         set high [expr {max(-15, min(15, int(ceil($scaled))))}]
+        if {$k ni $both} {
+            set low [expr {max(-15, min(15, int(round($scaled))))}]
+            set high $low
+        }
+        incr k
         set options [lsort -unique -integer [list $low $high]]
         set grown {}
         foreach partial $sets {
@@ -562,6 +698,7 @@ proc weights::response {codes table scale {corner typical} {stride 1}} {
 # Both far ends are given the same Gamma, since their rppd terminations move
 # together over corners, so the echo is 2 Gamma sum(w g) through 32 sections.
 proc weights::add_echo {response codes table scale gamma {corner typical}} {
+    variable taps
     set sum_re 0.0
     set sum_im 0.0
     foreach code $codes {
@@ -571,7 +708,7 @@ proc weights::add_echo {response codes table scale gamma {corner typical}} {
     }
     set echo_re [expr {2 * $gamma * $sum_re}]
     set echo_im [expr {2 * $gamma * $sum_im}]
-    lassign [lindex [cached_columns $scale $corner] 8] e_re e_im
+    lassign [lindex [cached_columns $scale $corner] $taps] e_re e_im
     return [lmap point $response a $e_re b $e_im {
         lassign $point re im
         list [expr {$re + $echo_re * $a - $echo_im * $b}] [expr {$im + $echo_re * $b + $echo_im * $a}]
@@ -584,13 +721,14 @@ proc weights::measure {response {stride 1}} {
     return [list [dict get $result gd_var_ps] [dict get $result gd_ripple_ps]]
 }
 
-# Echo sum against the response at 3 GHz, both without coupling networks
+# Echo sum against the response at 3 GHz, both without coupling networks or choke
 proc weights::sum_ratio {codes table} {
     variable centre_freq
     variable step
     variable first_step
+    variable taps
     set index [expr {round($centre_freq / $step) - $first_step}]
-    set columns [cached_columns 1.0]
+    set columns [cached_columns 1.0 typical 1]
     set sum_re 0.0
     set sum_im 0.0
     set h_re 0.0
@@ -599,7 +737,7 @@ proc weights::sum_ratio {codes table} {
     set c0_re [lindex $re $index]
     set c0_im [lindex $im $index]
     set c0_mag2 [expr {$c0_re * $c0_re + $c0_im * $c0_im}]
-    foreach code $codes column [lrange $columns 0 7] {
+    foreach code $codes column [lrange $columns 0 $taps-1] {
         lassign [dict get $table [join $code ,]] g_re g_im
         lassign $column re im
 
@@ -642,12 +780,13 @@ proc weights::check_sum {codes table} {
 # typical corner at scale 1.
 proc weights::assess {codes tables range} {
     variable response_floor_db
+    variable response_goal_db
+    variable response_scale_db
     variable balance_limit
     variable ranges
     variable scales
     variable gammas
     variable centre_tolerance
-    variable ripple_limit
 
     set limits [dict get $ranges $range]
     dict with limits {}
@@ -662,6 +801,7 @@ proc weights::assess {codes tables range} {
     set slope_low Inf
     set slope_high -Inf
     set response_low Inf
+    set relative_low Inf
     dict for {corner table} $tables {
         foreach scale [expr {$corner eq "typical" ? $scales : {1.0}}] {
             set plain [response $codes $table $scale $corner]
@@ -688,10 +828,12 @@ proc weights::assess {codes tables range} {
                     }
                 }
                 if {$scale == 1.0} {
+                    dict set figures slope_$corner $slope
                     set window [expr {max($window, abs($slope - $middle) / $half)}]
                     set slope_low [expr {min($slope_low, $slope)}]
                     set slope_high [expr {max($slope_high, $slope)}]
                     set response_low [expr {min($response_low, [smallest_in_band $plain])}]
+                    set relative_low [expr {min($relative_low, [smallest_relative $plain $table $corner])}]
                 }
             }
         }
@@ -710,6 +852,12 @@ proc weights::assess {codes tables range} {
     # 2.5 to 5 dB below the model's smallest response over the corners, above
     # the specification's -6 dB.
     #
+    # A line with a response goal scores the response in place of the ripple:
+    # its shortfall from the goal is 1 at response_scale_db below it, and a
+    # ripple above ripple_scale is a gate. Such a line keeps less response
+    # than its ripple allows, so among sets within the ripple aim the higher
+    # response is taken.
+    #
     # Sets differ in how far the slow and fast corners move their slopes, so
     # the smaller of the two margins to the window is scored: 0 with every
     # corner at the window's middle, 1 with one at its edge. The two margins
@@ -721,15 +869,23 @@ proc weights::assess {codes tables range} {
     set margin [expr {min($margin_high, $margin_low)}]
     set edge [expr {1.0 - $margin / $half}]
     set balance [expr {abs($margin_high - $margin_low) / $balance_limit}]
-    set spread [expr {$ripple_worst / $ripple_limit}]
+    set spread [expr {$ripple_worst / $ripple_scale}]
     set response_db [expr {20 * log10($response_low)}]
     dict set figures window $window
     dict set figures margin $margin
     dict set figures response_db $response_db
+    dict set figures response_relative_db [expr {20 * log10($relative_low)}]
     if {$window > 1.0} {
         dict set figures cost [expr {1.0 + $window}]
     } elseif {$response_db < $response_floor_db} {
         dict set figures cost [expr {1.0 + ($response_floor_db - $response_db) / 6.0}]
+    } elseif {[info exists response_goal_db]} {
+        set shortfall [expr {($response_goal_db - $response_db) / $response_scale_db}]
+        if {$spread > 1.0} {
+            dict set figures cost $spread
+        } else {
+            dict set figures cost [expr {max($edge, $balance, $shortfall)}]
+        }
     } else {
         dict set figures cost [expr {max($edge, $spread, $balance)}]
     }
@@ -739,24 +895,27 @@ proc weights::assess {codes tables range} {
 }
 
 # Score of a code set at the nominal delay scale: the worse of centring and ripple, each 1 at its limit
-proc weights::nominal_score {codes table centre target_slope} {
+proc weights::nominal_score {codes table centre target_slope ripple_scale} {
     variable centre_tolerance
-    variable ripple_limit
     lassign [measure [response $codes $table 1.0]] slope ripple
-    return [expr {max(abs($slope - $centre) / ($centre_tolerance * $target_slope), $ripple / $ripple_limit)}]
+    return [expr {max(abs($slope - $centre) / ($centre_tolerance * $target_slope), $ripple / $ripple_scale)}]
 }
 
 # Score of a code set from its three corners at the nominal delay scale on every second point of the
-# grid, scored as assess scores it
-proc weights::corner_score {codes tables range} {
+# grid, scored as assess scores it, with the ripple aim taken relax times wider
+proc weights::corner_score {codes tables range {relax 1.0}} {
     variable screen_stride
     variable sum_limit
     variable ranges
-    variable ripple_limit
     variable response_floor_db
+    variable response_goal_db
+    variable response_scale_db
     variable balance_limit
     set limits [dict get $ranges $range]
     dict with limits {}
+    if {$relax != 1.0} {
+        set ripple_scale [expr {$ripple_scale * $relax}]
+    }
     set half [expr {($high - $low) / 2}]
     set slopes {}
     set ripple_worst 0.0
@@ -785,13 +944,83 @@ proc weights::corner_score {codes tables range} {
     set margin_low [expr {$slope_low - $low - $low_spread}]
     set margin [expr {min($margin_high, $margin_low)}]
     set balance [expr {abs($margin_high - $margin_low) / $balance_limit}]
-    return [expr {max(1.0 - $margin / $half, $ripple_worst / $ripple_limit, $balance)}]
+    if {[info exists response_goal_db]} {
+        set shortfall [expr {($response_goal_db - $response_db) / $response_scale_db}]
+        if {$ripple_worst > $ripple_scale} {
+            return [expr {$ripple_worst / $ripple_scale}]
+        }
+        return [expr {max(1.0 - $margin / $half, $balance, $shortfall)}]
+    }
+    return [expr {max(1.0 - $margin / $half, $ripple_worst / $ripple_scale, $balance)}]
+}
+
+# Walk from a set to its best neighbour while that lowers the corner score, and return where it ends
+#
+# Each round tries every one-LSB change, and every change of two taps by one
+# LSB each where none of those helps. Every set scored is kept in the
+# caller's dict, with the fit of the set it was reached from.
+proc weights::descend {current scored_name tables range {relax 1.0}} {
+    variable descent_rounds
+    upvar 1 $scored_name scored
+    for {set round 0} {$round < $descent_rounds} {incr round} {
+        set best_score [lindex [dict get $scored $current] 0]
+        set moved {}
+        foreach width {1 2} {
+            foreach neighbour [neighbours $current $width] {
+                if {![dict exists $scored $neighbour]} {
+                    if {[catch {corner_score $neighbour $tables $range $relax} score]} {
+                        continue
+                    }
+                    dict set scored $neighbour [lreplace [dict get $scored $current] 0 0 $score]
+                }
+                set score [lindex [dict get $scored $neighbour] 0]
+                if {$score < $best_score} {
+                    set best_score $score
+                    set moved $neighbour
+                }
+            }
+            if {$moved ne ""} {
+                break
+            }
+        }
+        if {$moved eq ""} {
+            break
+        }
+        set current $moved
+    }
+    return $current
+}
+
+# Fits that explain nearly as much of the target as the best, ranked by their response
+#
+# On the 16-tap line nearly every tau0 is fitted equally well, but the fits
+# that place the chirp on the far taps need their largest weight several times
+# the others to make up the line loss, and after scaling to 15 they respond
+# several dB lower. Each fit's rank becomes the inverse of its largest weight,
+# and fits that explain less than 1 - slack of the best are dropped.
+proc weights::by_response {found slack} {
+    set best [tcl::mathfunc::max {*}[lmap entry $found {lindex $entry 0}]]
+    set result {}
+    foreach entry $found {
+        lassign $entry quality tau0 slope theta kp kq
+        if {$quality < (1.0 - $slack) * $best} {
+            continue
+        }
+        set largest 0.0
+        foreach a $kp b $kq {
+            set largest [expr {max($largest, abs(cos($theta) * $a + sin($theta) * $b))}]
+        }
+        lappend result [lreplace $entry 0 0 [expr {1.0 / $largest}]]
+    }
+    return $result
 }
 
 # Fit, quantize and select the code set of one range
 proc weights::synthesize {range tables {verbose 0}} {
+    variable fit_slack
+    variable ripple_relaxed
+    variable polish_sets
     variable tie_cost
-    variable descent_rounds
     variable rounding_fits
     variable screened_sets
     variable descent_starts
@@ -809,6 +1038,8 @@ proc weights::synthesize {range tables {verbose 0}} {
     set limits [dict get $ranges $range]
     set centre [dict get $limits centre]
     set target_slope [dict get $limits target]
+    set relax [expr {[info exists ripple_relaxed] ? $ripple_relaxed : 1.0}]
+    set ripple_scale [expr {[dict get $limits ripple_scale] * $relax}]
     set table [dict get $tables typical]
     set setup [fit_setup $table 1]
     set inverse [dict get $setup inverse]
@@ -834,6 +1065,9 @@ proc weights::synthesize {range tables {verbose 0}} {
             set theta [expr {atan2($pq, ($pp - $rr) / 2) / 2}]
             set quality [expr {($pp + $rr) / 2 + hypot(($pp - $rr) / 2, $pq)}]
             lappend found [list $quality $tau0 $slope $theta $kp $kq]
+        }
+        if {[info exists fit_slack]} {
+            set found [by_response $found $fit_slack]
         }
         foreach entry [lrange [lsort -real -decreasing -index 0 $found] 0 $delays_kept-1] {
             lappend candidates $entry
@@ -863,7 +1097,7 @@ proc weights::synthesize {range tables {verbose 0}} {
                     continue
                 }
                 dict set seen $codes 1
-                if {[catch {nominal_score $codes $table $centre $target_slope} score]} {
+                if {[catch {nominal_score $codes $table $centre $target_slope $ripple_scale} score]} {
                     continue
                 }
                 lappend ranked [list $score $codes $tau0 $slope $offset]
@@ -882,7 +1116,7 @@ proc weights::synthesize {range tables {verbose 0}} {
                 continue
             }
             dict set seen $neighbour 1
-            if {[catch {nominal_score $neighbour $table $centre $target_slope} neighbour_score]} {
+            if {[catch {nominal_score $neighbour $table $centre $target_slope $ripple_scale} neighbour_score]} {
                 continue
             }
             lappend ranked [list $neighbour_score $neighbour $tau0 $slope $offset]
@@ -896,7 +1130,7 @@ proc weights::synthesize {range tables {verbose 0}} {
     set scored {}
     foreach entry [lrange [lsort -real -index 0 $ranked] 0 $screened_sets-1] {
         lassign $entry score codes tau0 slope offset
-        if {[catch {corner_score $codes $tables $range} score]} {
+        if {[catch {corner_score $codes $tables $range $relax} score]} {
             continue
         }
         dict set scored $codes [list $score $tau0 $slope $offset]
@@ -905,38 +1139,33 @@ proc weights::synthesize {range tables {verbose 0}} {
     # Step from each of the leading sets to its best neighbour while that lowers the corner score
     #
     # The first ranking sees only the typical corner, so a better set can lie
-    # a few LSBs from every one that the fits gave. Each round tries every
-    # one-LSB change, and every change of two taps by one LSB each where none
-    # of those helps.
-    set starts [lrange [lsort -real -index 1 [lmap {codes entry} $scored {list $codes [lindex $entry 0]}]] 0 $descent_starts-1]
+    # a few LSBs from every one that the fits gave.
+    set starts [lmap entry [lrange [lsort -real -index 1 [lmap {codes entry} $scored {list $codes [lindex $entry 0]}]] \
+        0 $descent_starts-1] {lindex $entry 0}]
     foreach start $starts {
-        set current [lindex $start 0]
-        for {set round 0} {$round < $descent_rounds} {incr round} {
-            set best_score [lindex [dict get $scored $current] 0]
-            set moved {}
-            foreach width {1 2} {
-                foreach neighbour [neighbours $current $width] {
-                    if {![dict exists $scored $neighbour]} {
-                        if {[catch {corner_score $neighbour $tables $range} score]} {
-                            continue
-                        }
-                        dict set scored $neighbour [lreplace [dict get $scored $current] 0 0 $score]
-                    }
-                    set score [lindex [dict get $scored $neighbour] 0]
-                    if {$score < $best_score} {
-                        set best_score $score
-                        set moved $neighbour
-                    }
+        descend $start scored $tables $range $relax
+    }
+
+    # Score the leading sets and their neighbours with the ripple aim itself
+    #
+    # A line scored on its response searches with its ripple aim relaxed,
+    # because the ripple gate leaves the search no way between basins. The
+    # sets of highest response lie just past the aim, and one or two LSBs from
+    # them lie sets inside it.
+    if {$relax != 1.0} {
+        set polished {}
+        set leading [lrange [lsort -real -index 1 [lmap {codes entry} $scored {list $codes [lindex $entry 0]}]] \
+            0 $polish_sets-1]
+        foreach entry $leading {
+            set codes [lindex $entry 0]
+            foreach candidate [concat [list $codes] [neighbours $codes 1] [neighbours $codes 2]] {
+                if {[dict exists $polished $candidate] || [catch {corner_score $candidate $tables $range} score]} {
+                    continue
                 }
-                if {$moved ne ""} {
-                    break
-                }
+                dict set polished $candidate [lreplace [dict get $scored $codes] 0 0 $score]
             }
-            if {$moved eq ""} {
-                break
-            }
-            set current $moved
         }
+        set scored $polished
     }
     if {$verbose} {
         puts "weights: range $range, [dict size $scored] sets scored on the three corners"
@@ -979,15 +1208,16 @@ proc weights::synthesize {range tables {verbose 0}} {
 
 # Sets that differ from a set by one LSB on one tap (width 1) or on each of two taps (width 2)
 proc weights::neighbours {codes width} {
+    variable taps
     set values [lmap code $codes {signed $code}]
     set moves {}
-    for {set j 0} {$j < 8} {incr j} {
+    for {set j 0} {$j < $taps} {incr j} {
         foreach step {-1 1} {
             if {$width == 1} {
                 lappend moves [list [list $j $step]]
                 continue
             }
-            for {set k [expr {$j + 1}]} {$k < 8} {incr k} {
+            for {set k [expr {$j + 1}]} {$k < $taps} {incr k} {
                 foreach other {-1 1} {
                     lappend moves [list [list $j $step] [list $k $other]]
                 }
@@ -1020,11 +1250,26 @@ proc weights::smallest_in_band {response {stride 1}} {
     return $smallest
 }
 
+# Smallest in-band response against one full-scale tap at node 0, the choke left out
+proc weights::smallest_relative {response table corner} {
+    lassign [dict get $table 1,15] g_re g_im
+    set gain [expr {hypot($g_re, $g_im)}]
+    lassign [lindex [cached_columns 1.0 $corner 1] 0] c_re c_im
+    set smallest Inf
+    foreach point $response f [frequencies] a $c_re b $c_im {
+        if {$f >= 1.5e9 * (1 - 1e-9) && $f <= 4.5e9 * (1 + 1e-9)} {
+            set smallest [expr {min($smallest, hypot([lindex $point 0], [lindex $point 1]) / ($gain * hypot($a, $b)))}]
+        }
+    }
+    return $smallest
+}
+
 # Largest move of the typical slope for a one-LSB error on any tap
 proc weights::lsb_sensitivity {codes table} {
+    variable taps
     lassign [measure [response $codes $table 1.0]] slope
     set largest 0.0
-    for {set k 0} {$k < 8} {incr k} {
+    for {set k 0} {$k < $taps} {incr k} {
         set value [signed [lindex $codes $k]]
         foreach step {-1 1} {
             set moved [expr {$value + $step}]
@@ -1063,7 +1308,7 @@ proc weights::canonical {codes} {
     }]
 }
 
-# Codes as a 40-bit word, tap k in bits 5k+4 (sign) to 5k (magnitude)
+# Codes as a word of 5 bits a tap, tap k in bits 5k+4 (sign) to 5k (magnitude)
 proc weights::word {codes} {
     set word 0
     set k 0
@@ -1072,7 +1317,7 @@ proc weights::word {codes} {
         set word [expr {$word | ((($sign << 4) | $mag) << (5 * $k))}]
         incr k
     }
-    return [format %010llX $word]
+    return [format %0*llX [expr {(5 * [llength $codes] + 3) / 4}] $word]
 }
 
 # First line of every generated file
@@ -1081,8 +1326,10 @@ proc weights::word {codes} {
 # under build/ reads the same as the committed one.
 proc weights::banner {prefix} {
     variable corners
-    set names [lmap corner $corners {string cat data/tap_gain_$corner.tsv}]
-    lappend names {*}[lmap corner $corners {string cat data/line_model_$corner.tsv}]
+    variable tap_table
+    variable model_table
+    set names [lmap corner $corners {string cat data/${tap_table}_$corner.tsv}]
+    lappend names {*}[lmap corner $corners {string cat data/${model_table}_$corner.tsv}]
     return "$prefix Generated by scripts/weights.tcl from [join $names {, }]. Do not edit."
 }
 
@@ -1115,20 +1362,44 @@ proc weights::figure_names {} {
     }
 }
 
+# Files that write_outputs writes, relative to its folder
+proc weights::output_paths {} {
+    variable ranges
+    variable weight_table
+    variable defaults
+    set paths [lmap range [dict keys $ranges] {string cat benches/weights_range_$range.spice}]
+    lappend paths rtl/$defaults.svh data/$weight_table.tsv
+    return $paths
+}
+
 # Write the bench parameters, the RTL defaults and the weight table
 proc weights::write_outputs {results out} {
     variable ranges
+    variable taps
+    variable weight_table
+    variable defaults
+    variable word
+    set last [expr {$taps - 1}]
+    set bits [expr {5 * $taps}]
 
-    foreach range {a b} {
+    foreach range [dict keys $ranges] {
         lassign [dict get $results $range] codes figures
         set text "[banner *]\n"
-        append text "* Range [string toupper $range] signed codes, tap 0 to 7: [lmap code $codes {signed $code}]\n"
+        append text "* Range [string toupper $range] signed codes, tap 0 to $last: [lmap code $codes {signed $code}]\n"
         append text "* Each code pin is tied to VDIG or VSS through 1 kohm.\n"
-        set pins [lmap k {0 1 2 3 4 5 6 7} {string cat SIGN $k}]
-        for {set bit 0} {$bit < 32} {incr bit} {
+        set pins {}
+        for {set k 0} {$k < $taps} {incr k} {
+            lappend pins SIGN$k
+        }
+        for {set bit 0} {$bit < 4 * $taps} {incr bit} {
             lappend pins MAG$bit
         }
-        append text ".subckt weights_range_$range VDIG VSS [join [lrange $pins 0 7]]\n+ [join [lrange $pins 8 end]]\n"
+
+        # Continue the port list with 32 magnitude pins a line
+        append text ".subckt weights_range_$range VDIG VSS [join [lrange $pins 0 $last]]\n"
+        for {set first $taps} {$first < [llength $pins]} {incr first 32} {
+            append text "+ [join [lrange $pins $first [expr {$first + 31}]]]\n"
+        }
         set k 0
         foreach code $codes {
             lassign $code sign mag
@@ -1144,18 +1415,19 @@ proc weights::write_outputs {results out} {
     }
 
     set text "[banner //]\n"
-    foreach range {a b} {
+    foreach range [dict keys $ranges] {
         set codes [lindex [dict get $results $range] 0]
-        append text "// Range [string toupper $range] signed codes, tap 0 to 7: [lmap code $codes {signed $code}]\n"
+        append text "// Range [string toupper $range] signed codes, tap 0 to $last: [lmap code $codes {signed $code}]\n"
     }
-    foreach range {a b} {
+    foreach range [dict keys $ranges] {
         set codes [lindex [dict get $results $range] 0]
-        append text "localparam logic \[39:0\] WEIGHT_RANGE_[string toupper $range] = 40'h[word $codes];\n"
+        set name ${word}_RANGE_[string toupper [string trimright $range 0123456789]]
+        append text "localparam logic \[[expr {$bits - 1}]:0\] $name = $bits'h[word $codes];\n"
     }
-    write_file [file join $out rtl weight_defaults.svh] $text
+    write_file [file join $out rtl $defaults.svh] $text
 
     set text "[banner #]\n"
-    foreach range {a b} {
+    foreach range [dict keys $ranges] {
         set figures [lindex [dict get $results $range] 1]
         set line "# range $range target_ps [dict get $ranges $range target]"
         foreach {key name} [figure_names] {
@@ -1166,25 +1438,29 @@ proc weights::write_outputs {results out} {
         append text $line\n
     }
     append text "range\ttap\tsign\tmag\tcode\n"
-    foreach range {a b} {
+    foreach range [dict keys $ranges] {
         set k 0
         foreach code [lindex [dict get $results $range] 0] {
             append text "$range\t$k\t[join $code \t]\t[signed $code]\n"
             incr k
         }
     }
-    write_file [file join $out data weights.tsv] $text
+    write_file [file join $out data $weight_table.tsv] $text
 }
 
-# Read the committed codes of both ranges
+# Read the committed codes of every range
 proc weights::read_weights {path} {
+    variable ranges
+    variable taps
     set found {}
     foreach {row fields} [table_rows $path "weight table" {range tap sign mag code}] {
         lassign $fields range tap sign mag code
-        if {[llength $fields] != 5 || $range ni {a b} || $tap ni {0 1 2 3 4 5 6 7} || $sign ni {0 1}
-                || ![string is digit -strict $mag] || $mag > 15 || $code ne [signed [list $sign [scan $mag %d]]]} {
+        if {[llength $fields] != 5 || $range ni [dict keys $ranges] || ![string is digit -strict $tap] || $tap >= $taps
+                || $sign ni {0 1} || ![string is digit -strict $mag] || $mag > 15
+                || $code ne [signed [list $sign [scan $mag %d]]]} {
             error "weight table [relative $path] line $row is garbled"
         }
+        set tap [scan $tap %d]
         if {[dict exists $found $range,$tap]} {
             error "weight table [relative $path] has range $range tap $tap twice"
         }
@@ -1192,9 +1468,9 @@ proc weights::read_weights {path} {
     }
 
     set result {}
-    foreach range {a b} {
+    foreach range [dict keys $ranges] {
         set codes {}
-        for {set k 0} {$k < 8} {incr k} {
+        for {set k 0} {$k < $taps} {incr k} {
             if {![dict exists $found $range,$k]} {
                 error "weight table [relative $path] has no range $range tap $k"
             }
@@ -1208,12 +1484,12 @@ proc weights::read_weights {path} {
 # Check a synthesized set against its own requirement
 proc weights::check_set {range figures} {
     variable slope_tolerance
-    variable ripple_limit
+    variable ranges
     set problems {}
     if {[dict get $figures slope_error_pct] > 100 * $slope_tolerance} {
         lappend problems [format "slope error %.2f%%" [dict get $figures slope_error_pct]]
     }
-    if {[dict get $figures ripple] >= $ripple_limit} {
+    if {[dict get $figures ripple] >= [dict get $ranges $range ripple_max]} {
         lappend problems [format "ripple %.2f ps" [dict get $figures ripple]]
     }
     if {[llength $problems]} {
@@ -1221,33 +1497,51 @@ proc weights::check_set {range figures} {
     }
 }
 
-# Synthesize both ranges and write every generated file
+# Synthesize every range of the line and write its generated files
 proc weights::write {table_dir out} {
+    variable ranges
+    variable line
+    set started [clock milliseconds]
     set tables [read_tables $table_dir]
-    puts "weights: tap gain tables in [relative $table_dir]"
+    puts "weights: $line, tap gain tables in [relative $table_dir]"
     set results {}
-    foreach range {a b} {
+    foreach range [dict keys $ranges] {
         lassign [synthesize $range $tables 1] codes figures
         puts [format "weights: range %s codes %s, slope %.1f ps (%.1f to %.1f), worst ripple %.1f ps, sum ratio %.3f" \
             $range [lmap code $codes {signed $code}] [dict get $figures slope] [dict get $figures slope_low] \
             [dict get $figures slope_high] [dict get $figures ripple] [dict get $figures sum_ratio]]
+        describe $range $figures
         check_set $range $figures
         dict set results $range [list $codes $figures]
     }
     write_outputs $results $out
-    foreach path {benches/weights_range_a.spice benches/weights_range_b.spice rtl/weight_defaults.svh data/weights.tsv} {
+    foreach path [output_paths] {
         puts "weights: wrote [relative [file join $out $path]]"
     }
+    puts [format "weights: %s took %.0f s" $line [expr {([clock milliseconds] - $started) / 1000.0}]]
 }
 
-# Re-evaluate the committed codes and check that they are current
+# Print the figures of a chosen set at each corner and delay scale
+proc weights::describe {range figures} {
+    puts [format "weights: range %s slopes %.1f, %.1f and %.1f ps at typical, slow and fast, %.1f and %.1f ps at\
+        delay scales 0.949 and 1.049" $range [dict get $figures slope_typical] [dict get $figures slope_slow] \
+        [dict get $figures slope_fast] [dict get $figures slope_0949] [dict get $figures slope_1049]]
+    puts [format "weights: range %s ripple %.1f ps worst, %.1f ps nominal, %.1f ps with the echo, smallest response\
+        %.2f dB, %.2f dB against one full-scale tap, margin balance %.1f ps, cost %.3f" $range [dict get $figures ripple] \
+        [dict get $figures ripple_nominal] [dict get $figures ripple_echo] [dict get $figures response_db] \
+        [dict get $figures response_relative_db] [dict get $figures balance_ps] [dict get $figures cost]]
+}
+
+# Re-evaluate the committed codes of the line and check that they are current
 proc weights::report {table_dir weights_path} {
     variable sum_limit
+    variable ranges
 
     set tables [read_tables $table_dir]
     set committed [read_weights $weights_path]
+    set names [dict keys $ranges]
     set problems {}
-    foreach range {a b} {
+    foreach range $names {
         set codes [dict get $committed $range]
         puts "weights: range $range committed codes [lmap code $codes {signed $code}]"
         set figures($range) [assess $codes $tables $range]
@@ -1266,30 +1560,67 @@ proc weights::report {table_dir weights_path} {
     }
 
     foreach {key name} {slope_error_pct slope_error ripple ripple} {
-        foreach range {a b} {
+        foreach range $names {
             set unit [expr {$key eq "ripple" ? "ps" : "pct"}]
             puts [format "%s_%s_%s = %.4f" $name $range $unit [dict get $figures($range) $key]]
         }
     }
-    foreach range {a b} {
+    foreach range $names {
         puts [format "ripple_nominal_%s_ps = %.4f" $range [dict get $figures($range) ripple_nominal]]
     }
-    foreach range {a b} {
+    foreach range $names {
         puts [format "sum_ratio_%s = %.4f" $range [dict get $figures($range) sum_ratio]]
     }
-    foreach range {a b} {
+    foreach range $names {
         foreach scale {0949 1000 1049} {
             puts [format "slope_%s_scale_%s_ps = %.4f" $range $scale [dict get $figures($range) slope_$scale]]
         }
         puts [format "slope_%s_low_ps = %.4f" $range [dict get $figures($range) slope_low]]
         puts [format "slope_%s_high_ps = %.4f" $range [dict get $figures($range) slope_high]]
     }
-    foreach range {a b} {
+    foreach range $names {
         puts [format "ripple_echo_%s_ps = %.4f" $range [dict get $figures($range) ripple_echo]]
     }
-    foreach range {a b} {
+    foreach range $names {
         puts [format "lsb_sensitivity_%s_ps = %.4f" $range [lsb_sensitivity [dict get $committed $range] [dict get $tables typical]]]
     }
+
+    # Corner slopes and responses of a line scored on its response
+    if {![info exists [namespace current]::response_goal_db]} {
+        return
+    }
+    foreach range $names {
+        puts [format "slope_%s_ps = %.4f" $range [dict get $figures($range) slope]]
+        foreach corner {typical slow fast} {
+            puts [format "slope_%s_%s_ps = %.4f" $range $corner [dict get $figures($range) slope_$corner]]
+        }
+    }
+    foreach range $names {
+        puts [format "response_min_%s_db = %.4f" $range [dict get $figures($range) response_db]]
+        puts [format "response_relative_%s_db = %.4f" $range [dict get $figures($range) response_relative_db]]
+        puts [format "margin_balance_%s_ps = %.4f" $range [dict get $figures($range) balance_ps]]
+    }
+}
+
+# Take the description of one line, dropping the tables and columns of the last one
+proc weights::use_line {name} {
+    variable lines
+    variable line
+    if {![dict exists $lines $name]} {
+        error "no line $name, expected one of [join [dict keys $lines] {, }]"
+    }
+    dict for {other description} $lines {
+        foreach key [dict keys $description] {
+            variable $key
+            unset -nocomplain $key
+        }
+    }
+    dict for {key value} [dict get $lines $name] {
+        variable $key
+        set $key $value
+    }
+    set line $name
+    set_line_models {}
 }
 
 # Command line
@@ -1297,11 +1628,14 @@ proc weights::main {arguments} {
     variable root
     variable table_dir
     variable provisional_file
+    variable lines
+    variable weight_table
 
-    set usage "usage: tclsh scripts/weights.tcl --write | --report | --provisional \[--tables DIR\] \[--out DIR\]"
+    set usage "usage: tclsh scripts/weights.tcl --write | --report | --provisional \[--line NAME\] \[--tables DIR\] \[--out DIR\]"
     set mode {}
     set tables $table_dir
     set out $root
+    set chosen {}
     while {[llength $arguments]} {
         set arguments [lassign $arguments option]
         switch -- $option {
@@ -1318,18 +1652,39 @@ proc weights::main {arguments} {
                 set arguments [lassign $arguments folder]
                 set [string range $option 2 end] [file normalize $folder]
             }
+            --line {
+                if {![llength $arguments]} {
+                    error "--line needs one of [join [dict keys $lines] {, }]"
+                }
+                set arguments [lassign $arguments name]
+                if {![dict exists $lines $name]} {
+                    error "no line $name, expected one of [join [dict keys $lines] {, }]"
+                }
+                lappend chosen $name
+            }
             default {
                 error $usage
             }
         }
     }
 
+    # Take every line unless some are named
+    if {![llength $chosen]} {
+        set chosen [dict keys $lines]
+    }
+
     switch -- $mode {
         --write {
-            write $tables $out
+            foreach name $chosen {
+                use_line $name
+                write $tables $out
+            }
         }
         --report {
-            report $tables [file join $root data weights.tsv]
+            foreach name $chosen {
+                use_line $name
+                report $tables [file join $root data $weight_table.tsv]
+            }
         }
         --provisional {
             write_provisional $provisional_file
@@ -1340,6 +1695,8 @@ proc weights::main {arguments} {
         }
     }
 }
+
+weights::use_line ddl
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     if {[catch {weights::main $::argv} message]} {
