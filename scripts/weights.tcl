@@ -73,7 +73,7 @@ namespace eval weights {
             response_scale_db 6.0
             rounding_taps 8
             fit_slack 0.002
-            ripple_relaxed 1.2
+            ripple_relaxed 1.25
             polish_sets 4
             descent_starts 8
             delay_first 300.0
@@ -696,7 +696,7 @@ proc weights::response {codes table scale {corner typical} {stride 1}} {
 # Add the far-end echo to a response
 #
 # Both far ends are given the same Gamma, since their rppd terminations move
-# together over corners, so the echo is 2 Gamma sum(w g) through 32 sections.
+# together over corners, so the echo is 2 Gamma sum(w g) out to both far ends and back.
 proc weights::add_echo {response codes table scale gamma {corner typical}} {
     variable taps
     set sum_re 0.0
@@ -876,18 +876,27 @@ proc weights::assess {codes tables range} {
     dict set figures response_db $response_db
     dict set figures response_relative_db [expr {20 * log10($relative_low)}]
     if {$window > 1.0} {
-        dict set figures cost [expr {1.0 + $window}]
+        set terms [dict create window [expr {1.0 + $window}]]
     } elseif {$response_db < $response_floor_db} {
-        dict set figures cost [expr {1.0 + ($response_floor_db - $response_db) / 6.0}]
+        set terms [dict create "response floor" [expr {1.0 + ($response_floor_db - $response_db) / 6.0}]]
     } elseif {[info exists response_goal_db]} {
         set shortfall [expr {($response_goal_db - $response_db) / $response_scale_db}]
         if {$spread > 1.0} {
-            dict set figures cost $spread
+            set terms [dict create "ripple aim" $spread]
         } else {
-            dict set figures cost [expr {max($edge, $balance, $shortfall)}]
+            set terms [dict create "corner margin" $edge "margin balance" $balance "response" $shortfall]
         }
     } else {
-        dict set figures cost [expr {max($edge, $spread, $balance)}]
+        set terms [dict create "corner margin" $edge ripple $spread "margin balance" $balance]
+    }
+
+    # Name the term that sets the cost
+    dict set figures cost [tcl::mathfunc::max {*}[dict values $terms]]
+    dict for {name value} $terms {
+        if {$value == [dict get $figures cost]} {
+            dict set figures binding $name
+            break
+        }
     }
     dict set figures balance_ps [expr {$balance * $balance_limit}]
     dict set figures cost_sum [expr {$edge + $spread + $balance + $centring}]
@@ -1455,7 +1464,7 @@ proc weights::read_weights {path} {
     set found {}
     foreach {row fields} [table_rows $path "weight table" {range tap sign mag code}] {
         lassign $fields range tap sign mag code
-        if {[llength $fields] != 5 || $range ni [dict keys $ranges] || ![string is digit -strict $tap] || $tap >= $taps
+        if {[llength $fields] != 5 || $range ni [dict keys $ranges] || ![string is digit -strict $tap] || [scan $tap %d] >= $taps
                 || $sign ni {0 1} || ![string is digit -strict $mag] || $mag > 15
                 || $code ne [signed [list $sign [scan $mag %d]]]} {
             error "weight table [relative $path] line $row is garbled"
@@ -1527,9 +1536,11 @@ proc weights::describe {range figures} {
         delay scales 0.949 and 1.049" $range [dict get $figures slope_typical] [dict get $figures slope_slow] \
         [dict get $figures slope_fast] [dict get $figures slope_0949] [dict get $figures slope_1049]]
     puts [format "weights: range %s ripple %.1f ps worst, %.1f ps nominal, %.1f ps with the echo, smallest response\
-        %.2f dB, %.2f dB against one full-scale tap, margin balance %.1f ps, cost %.3f" $range [dict get $figures ripple] \
-        [dict get $figures ripple_nominal] [dict get $figures ripple_echo] [dict get $figures response_db] \
-        [dict get $figures response_relative_db] [dict get $figures balance_ps] [dict get $figures cost]]
+        %.2f dB, %.2f dB against one full-scale tap" $range [dict get $figures ripple] [dict get $figures ripple_nominal] \
+        [dict get $figures ripple_echo] [dict get $figures response_db] [dict get $figures response_relative_db]]
+    puts [format "weights: range %s margins %.1f ps to the window at its nearer end, balanced within %.1f ps, sum ratio\
+        %.3f, cost %.3f set by the %s" $range [dict get $figures margin] [dict get $figures balance_ps] \
+        [dict get $figures sum_ratio] [dict get $figures cost] [dict get $figures binding]]
 }
 
 # Re-evaluate the committed codes of the line and check that they are current
@@ -1591,7 +1602,7 @@ proc weights::report {table_dir weights_path} {
     }
     foreach range $names {
         puts [format "slope_%s_ps = %.4f" $range [dict get $figures($range) slope]]
-        foreach corner {typical slow fast} {
+        foreach corner {slow fast} {
             puts [format "slope_%s_%s_ps = %.4f" $range $corner [dict get $figures($range) slope_$corner]]
         }
     }
