@@ -36,7 +36,9 @@ namespace eval weights {
     # the score reaches 1.
     #
     # The 16-tap line has no mismatch runs yet, so its spreads are zero. Its lower tap current costs about
-    # 3 dB of response, so its score also weighs the smallest in-band response (see assess).
+    # 3 dB of response, so its score weighs the smallest in-band response (see assess), and fit_slack,
+    # ripple_relaxed and polish_sets steer its search toward sets of higher response (see by_response and
+    # synthesize). Its chokes sit after tap 7, halfway along the section to tap 8.
     variable lines {
         ddl {
             taps 8
