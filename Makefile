@@ -53,7 +53,7 @@ layout-png: layout
 
 # simulated gain of the extracted tap cell against code, and the line model of the extracted cells,
 # at each corner, into build/generated; the 16-tap line's tables are built first
-tap-table: netlists layout tap-table16
+tap-table: netlists layout
 	signoff sim $(CONFIG) tap_gain line_model --corner typical,slow,fast -j $(JOBS) --samples 0 \
 		--out build/signoff/tap_gain
 	for corner in $(CORNERS); do \
@@ -72,11 +72,17 @@ tap-table16: netlists layout
 	done
 
 # synthesized codes of Range A and B and of Range A16 and B16 from the built tables
+# The 16-tap sets come from the committed 16-tap tables unless TABLES16 names others, because CI has no CPU
+# time to rebuild those tables; make regenerate rebuilds them first.
+TABLES16 ?= data
+
 weights:
-	tclsh scripts/weights.tcl --write --tables $(GENERATED)/data --out $(GENERATED)
+	tclsh scripts/weights.tcl --write --line ddl --tables $(GENERATED)/data --out $(GENERATED)
+	tclsh scripts/weights.tcl --write --line ddl16 --tables $(TABLES16) --out $(GENERATED)
 
 # copy the built files over the committed ones, on purpose only
-regenerate: tap-table weights
+regenerate: tap-table tap-table16
+	$(MAKE) weights TABLES16=$(GENERATED)/data
 	for file in $(GENERATED_FILES); do cp $(GENERATED)/$$file $$file || exit 1; done
 
 # whole line at typical, both ranges

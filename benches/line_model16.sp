@@ -18,7 +18,7 @@ xbias3 vcc 0 iref3 0 0 0 0 0 0 0 0 0 0 vbb3 vbin3 vbo3 bias_tree
 xbias4 vcc 0 iref4 0 0 0 0 0 0 0 0 0 0 vbb4 vbin4 vbo4 bias_tree
 xbias5 vcc 0 iref5 0 0 0 0 0 0 0 0 0 0 vbb5 vbin5 vbo5 bias_tree
 
-* currents from bias16 on the first tree's reference: 70 uA into the input follower, 120 uA into the output
+* currents from bias16 on the first tree's reference: 50 uA into the input follower, 110 uA into the output
 * buffer and 62.5 uA into each tap
 xbias16 vcc 0 iref1 0 0 0 ib_tap3 ib_tap4 ib_tap5 0 0 0 0 0 0 0 0 0 0 ib_in ib_out bias16
 

@@ -70,7 +70,7 @@ namespace eval weights {
             weight_table weights16
             defaults weight_defaults16
             word WEIGHT16
-            response_floor_db -2.0
+            response_floor_db -3.0
             response_goal_db 3.0
             response_scale_db 6.0
             rounding_taps 8
