@@ -9,7 +9,8 @@ The line is a backward-wave transversal filter. An npn13G2 emitter follower driv
 cells, each an npn13G2 quad with a signed 4-bit tail DAC, inject current into a differential 50 ohm collector line,
 and the output buffer takes the backward port of the collector line. Tap k therefore reaches RFOUT about k x 89 ps
 after tap 0, and the signed weights set the group delay against frequency. The inductors of both lines are lumped
-models (1.1 nH, Q of 10 at 3 GHz) outside the drawn core. Every figure in this datasheet is untrimmed.
+models (1.1 nH, Q of 10 at 3 GHz) outside the drawn core. Every figure in this datasheet is untrimmed. The
+16-tap line ``ddl16``, with 800 or 400 ps of variation, has a section of its own near the end.
 
 Block diagram
 -------------
@@ -470,6 +471,255 @@ radar front end sees. Counted from the output's zero crossings and fitted from 1
 curves, and Range B by 194.3 ps against 192.3 ps, with 4.6 ps rms (``make chirp`` on commit fba2720, model view,
 codes from the weight bank after reset). The chirp was not run on the transistors.
 
+16-tap line
+-----------
+
+``ddl16`` is the same line with sixteen taps: sixteen tap intervals on 32 sections a line, the drawn tap cell,
+``line_caps``, terminations and buffers of ``ddl``, and the same weight bank RTL with sixteen taps. It gives
+800 ps of linear group-delay variation from 1.5 to 4.5 GHz (Range A16), or 400 ps (Range B16), selected by RANGE.
+The taps span 15 x 89 = 1335 ps.
+
+Sixteen taps would put twice the 8-tap line's collector current through the terminations, so a choke of 20 nH with
+40 ohm in series (``line_choke``, a lumped model outside the drawn core like the line inductors) feeds each
+collector line from VCC halfway along it, and each end carries about 4.5 mA. To keep the supply power within
+130 mW, the current bias ``bias16`` runs each tap at 62.5 uA of IBIAS (about 2 mA of tail), the input follower at
+50 uA of IB_IN (3 mA) and the output buffer at 110 uA of IB_OUT. The bias tree still sets VBB, VBIN and VBO, and
+its own tap and buffer outputs stay open. ``bias16`` is simulated from its schematic with estimated wire loads and
+is not drawn yet.
+
+::
+
+    RFIN --[input_buffer]--||-- base line: 16 x (L/2, L, L/2) ---------------------------- [line_termination] -- VBB
+                                   |tap 0  |tap 1 ... |tap 7     |tap 8 ... |tap 15
+    RFOUT --[output_buffer]== collector lines P and N: 16 x (L/2, L, L/2) ================ [line_termination] -- VCC
+                                                                 |
+                                                 VCC --[line_choke]-- each collector line, between taps 7 and 8
+
+    IREF --[bias_tree]-- VBB, VBIN, VBO        IREF --[bias16]-- IB_TAP[15:0], IB_IN, IB_OUT
+
+    CLK RST_N RANGE LOAD LOAD_RANGE WEIGHT[79:0] --[weight_bank16]-- SIGN[15:0], MAG[63:0] (VDIG levels)
+
+Pins and programming
+~~~~~~~~~~~~~~~~~~~~
+
+The analog top ``ddl16`` has the pins of ``ddl`` with SIGN[15:0] and MAG[63:0] (SIGN0 to SIGN15 and MAG0 to MAG63
+in SPICE), and tap k takes SIGN[k] and MAG[4k+3:4k]. The weight bank ``weight_bank16`` is ``weight_bank`` with
+TAPS = 16: WEIGHT[79:0], tap k on WEIGHT[5k+4:5k] with its sign on bit 5k+4, and the reset sets below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 50 36
+
+   * - Bank
+     - Signed codes, tap 0 to 15
+     - Reset word
+   * - Range A16
+     - -3 -8 -15 -10 0 4 -15 15 2 0 14 -1 11 1 4 1
+     - 80'h0902B8B8027FC80D7F13
+   * - Range B16
+     - -1 -7 -15 -15 14 -8 0 9 -2 9 1 8 2 5 1 1
+     - 80'h084A2405324830EFFEF1
+
+The sets were synthesized as the 8-tap sets were, on a model of the 16-tap line with its chokes at the three
+corners, and chosen for their smallest in-band response as well as their slope and ripple. The bank goes through
+the kit's OpenROAD flow at 50 MHz (``make flow16``, recorded in ``data/flow_weight_bank16.tsv``): on commit e5ed0f4 it routed with no violation in 941 cells, with setup
+slacks of 9.29 and 10.75 ns and hold slacks of 0.79 and 0.22 ns at the slow and fast Liberty corners.
+
+Electrical characteristics of the 16-tap line
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+CI judges the rows of Range A16 and Range B16 at typical and S21 at slow taken to 105 C, because it has no CPU
+time left for the rest. The table gives the records of ``make ddl16-records`` on commit e5ed0f4, which ran
+every row below at the corners shown; the View is the extracted core with ``bias16`` as schematic. Slow and fast
+are the corners of the 8-tap line.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 12 10 10 10 14 8
+
+   * - Figure
+     - Limit
+     - Typical
+     - Slow
+     - Fast
+     - Margin
+     - Unit
+   * - Range A16 group-delay variation, 1.5 to 4.5 GHz
+     - 680 to 920
+     - 794.6
+     - 864.5
+     - 731.5
+     - 51.5 (fast)
+     - ps
+   * - Range B16 group-delay variation, 1.5 to 4.5 GHz
+     - 340 to 460
+     - 398.6
+     - 431.1
+     - 359.6
+     - 19.6 (fast)
+     - ps
+   * - Range A16 group-delay ripple, rms
+     - 20 max
+     - 10.3
+     - 18.5
+     - 9.9
+     - 1.5 (slow)
+     - ps
+   * - Range B16 group-delay ripple, rms
+     - 15 max
+     - 12.2
+     - 13.5
+     - 14.2
+     - 0.8 (fast)
+     - ps
+   * - Range A16 burst arrival difference, 4.0 minus 2.0 GHz
+     - 420 min
+     - 523.5
+     - 569.1
+     - 484.9
+     - 64.9 (fast)
+     - ps
+   * - Range A16 S21 minimum
+     - -6 min
+     - 0.17
+     - 1.68
+     - -1.92
+     - 4.08 (fast)
+     - dB
+   * - Range B16 S21 minimum
+     - -6 min
+     - 2.42
+     - 3.81
+     - 0.35
+     - 6.35 (fast)
+     - dB
+   * - Range A16 S21 minimum at slow taken to 105 C
+     - -6 min
+     - 
+     - -4.55
+     - 
+     - 1.45
+     - dB
+   * - Range B16 S21 minimum at slow taken to 105 C
+     - -6 min
+     - 
+     - -2.54
+     - 
+     - 3.46
+     - dB
+   * - Range A16 S21 spread
+     - 6 max
+     - 2.02
+     - 1.42
+     - 2.55
+     - 3.45 (fast)
+     - dB
+   * - Range B16 S21 spread
+     - 6 max
+     - 1.20
+     - 0.88
+     - 1.36
+     - 4.64 (fast)
+     - dB
+   * - S11 maximum, Range A16 and B16
+     - -8 max
+     - -27.0
+     - -24.2
+     - -23.7
+     - 15.7 (fast)
+     - dB
+   * - S22 maximum, Range A16 and B16
+     - -8 max
+     - -37.7
+     - -25.8
+     - -25.5
+     - 17.5 (fast)
+     - dB
+   * - Supply power, worst of 32 codes
+     - 130 max
+     - 123.9
+     - 
+     - 
+     - 6.1
+     - mW
+   * - Largest Vce at 2.1 V, -40 and 105 C, all codes
+     - 1.6 max
+     - 1.490
+     - 1.533
+     - 1.446
+     - 0.067 (slow)
+     - V
+   * - Smallest tap Vcb at slow, -40 and 105 C, all codes
+     - 0.30 min
+     - 
+     - 0.339
+     - 
+     - 0.039
+     - V
+   * - Smallest mu up to 20 GHz
+     - 1 min
+     - 6.00
+     - 6.13
+     - 5.59
+     - 4.59 (fast)
+     - 
+   * - Ring-down, eighth ns after a kick against the second
+     - -6 max
+     - -22.9
+     - -31.4
+     - -21.8
+     - 15.8 (fast)
+     - dB
+   * - Range A16 variation, 20 mismatch samples at typical
+     - 680 to 920
+     - 784.9 to 802.1
+     - 
+     - 
+     - 104.9
+     - ps
+   * - Range A16 ripple, 20 mismatch samples at typical
+     - 20 max
+     - 8.8 to 15.3
+     - 
+     - 
+     - 4.7
+     - ps
+   * - Code pins against the bank after reset, both ranges
+     - 0 max
+     - 0
+     - 0
+     - 0
+     - 0
+     - 
+
+``codes16`` ran on commit ad397cf, whose circuit is the one above. Power is the largest of the 32 codes at typical,
+and the Vce and tap Vcb figures are over all codes, at 2.1 V at both temperature ends for Vce and at slow at both
+temperature ends for Vcb. The ring-down of ``stability16`` compares the eighth ns after a 20 ps kick with the
+second, because the lines of 32 sections take two round trips to reach the eighth ns.
+
+Curves of the 16-tap line
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make plots16`` draws these curves from the records of ``make ddl16-records`` on commit e5ed0f4 (extracted
+core, ``bias16`` schematic).
+
+.. image:: plots/group_delay_a16.png
+
+.. image:: plots/group_delay_b16.png
+
+Group delay of Range A16 and Range B16 against frequency at the typical, slow and fast corners, with the
+least-squares lines whose slope times 3 GHz is the variation.
+
+.. image:: plots/sparameters_a16.png
+
+.. image:: plots/sparameters_b16.png
+
+.. image:: plots/s21_corners_a16.png
+
+.. image:: plots/s21_corners_b16.png
+
+S21, S11 and S22 of both ranges at typical, and S21 of both ranges at each corner.
+
 Known limits
 ------------
 
@@ -483,3 +733,20 @@ Large signals in the model
    compression 0.7 to 0.9 dB low across the band (``make compression-band-transistors`` on commit fba2720). The model's buffers draw no
    supply current, so the model line gives no power figure, and the model has no common-mode path on the collector
    lines.
+
+16-tap line outside CI
+   CI judges the 16-tap line only at typical and at slow taken to 105 C. Its slow and fast corners, mismatch,
+   power, Vce, Vcb, burst, mu and ring-down come from ``make ddl16-records``, which you should run again after
+   any change to the line. ``bias16`` is simulated from its schematic with estimated wire loads and is not drawn.
+
+Ripple of the 16-tap line
+   Range A16 reads 18.5 ps of ripple at slow and Range B16 14.2 ps at fast, within 1.5 and 0.8 ps of their rows,
+   and the synthesis model reads 5 to 7 ps less. A set that you synthesize for the 16-tap line should be checked
+   on the transistor line at the three corners.
+
+Collector chokes
+   ``line_choke`` is a lumped inductor with series resistance and no capacitance or corner spread. The 16-tap
+   sets lean on the choke's reflection for their low ripple, and a 10 % change of its 20 nH moves the Range A16
+   model ripple by up to 2.3 ps, so a drawn choke must hold its inductance and resistance and keep its
+   self-resonance well above 4.5 GHz.
+

@@ -1537,3 +1537,148 @@ Chirp through both ranges
    the group delay within 4 ps rms in both ranges. The chirp was not run on the transistors. ``make chirp`` was run
    again on commit af98cad, with the codes from the weight bank after reset and the damped base line, and read
    425.7 against 424.8 ps for Range A and 208.8 against 213.3 ps for Range B, with the same rms differences.
+
+16-tap line
+-----------
+
+The budgets of the 16-tap line were settled on paper and with a block run before the line was built. Unless a
+figure names another view, it is from the extracted drawn cells with the schematic of ``bias16``.
+
+Tap interval
+   The core is now one tap interval placed eight or sixteen times (``spice/tap_interval.spice``): half a
+   section, the tap node, a whole section, the odd node and half a section on each of the three lines. Two half
+   inductors meet at each junction, so ``line_inductor_half`` now carries exactly half of the 2.07 ohm (1.035
+   instead of 1.04 ohm). The 8-tap line reads the same: ``line_a`` at typical gives 403.56 ps, as in the CI run
+   of fba2720, and ``stability`` and ``burst`` at typical read a mu of 6.021, a ring-down of -24.74 dB and an
+   arrival difference of 270.66 ps, as before. The planted fault ``tap3_collectors_swapped`` now places tap 3's
+   interval with its collector-line ports in the wrong order, which swaps that tap's collectors and no other.
+
+Collector DC of sixteen taps
+   Sixteen taps put 24 mA on each collector line at 3 mA a tap. A DC solve of the ladder (two 52.8 ohm ends at
+   slow, 31 inductors of 2.07 ohm, VBB 1.226 V) gives the middle collectors 1.068 V, a forward-biased Vcb of
+   -0.16 V, and 12.1 mA in each end. At the 16-tap line's tap current (0.98 mA on each line a tap) the ends still
+   carry 8.0 mA and the middle Vcb is 0.13 V. A choke from VCC halfway along each collector line
+   (``line_choke``, 20 nH with 40 ohm, a Q of 9.4 at 3 GHz, outside the drawn core) takes the rest. The ladder then
+   gives 4.6 mA in each end and a Vcb of 0.386 V or more. Its 40 ohm drops the feed about as far as the ends
+   drop theirs, so the middle taps keep the Vce of the end taps. The operating point of ``ddl16`` confirms it:
+   at slow and -40 C the near end drops 0.233 V (4.4 mA), the choke carries 6.2 mA and the smallest tap Vcb is
+   0.370 V, and ``codes16`` reads a smallest tap Vcb over all codes of 0.350 and 0.339 V at slow, -40 and
+   105 C.
+
+Supply power of sixteen taps
+   Sixteen taps at the 8-tap line's 3.2 mA would draw about 160 mW. The taps of ``ddl16`` take their bias from
+   their own leaf, ``bias16`` (schematic only), which mirrors IREF into each tap at 62.5 uA instead of 100 uA, so
+   each tap draws about 2.1 mA. The bias tree's own tap and buffer outputs stay open, where a PMOS mirror output
+   carries no current. With 70 uA into the input follower and 120 uA into the output buffer the operating point
+   drew 129.5 mW at code 0, and ``codes16`` read 129.86 mW at its largest code, 0.14 mW under the limit, because
+   the carry transient of the tail DACs adds 2 to 3 mW to the mean of some codes. The follower was cut to 50 uA
+   (3 mA), which costs about 0.15 dB of line gain for 2.4 mW, and the largest code read 127.58 mW. With the
+   output buffer at 110 uA (see below) ``codes16`` reads 123.85 mW.
+
+Gain of sixteen taps at slow and 105 C
+   The ``tap_gain`` bench at slow and 105 C gives a full-scale gain (real part, 3 GHz) of -0.815 at 100 uA,
+   -0.614 at 70 uA (-2.5 dB) and -0.578 at 65 uA. Runs of the 8-tap ``line_a`` at slow and 105 C with the buffers
+   fed from ideal sources gave -3.49 dB as built, -3.74 dB with the follower at 67 uA, -2.19 dB with the output
+   buffer at 120 uA and -1.15 dB at 140 uA. More output current is the cheapest gain, but it lowers the second
+   pair's collectors and raises the output follower's Vce. With the output buffer at 120 uA, Range A16 read
+   -4.34 dB and Range B16 -2.47 dB at slow and 105 C, and the output follower's Vce reached 1.584 V at slow, -40 C
+   and 2.1 V, 16 mV under its limit. At 110 uA Range A16 read -4.98 dB and the follower 1.533 V. The 16-tap sets
+   are chosen for their smallest response as well as their slope and ripple, which gave back most of the 0.3 to
+   1.8 dB that the longer line was expected to lose, and the sets synthesized for this bias read -4.55 dB
+   (Range A16) and -2.54 dB (Range B16) at slow and 105 C.
+
+Run time of the 16-tap benches
+   Measured alone on this machine at typical: ``line_a16`` 42 s (the 8-tap ``line_a`` about 25 s in the CI log),
+   ``codes16`` 300 s (``codes`` 149 s), ``burst16`` 983 s and ``stability16`` 1023 s with six other runs beside them (``burst`` 511 s and
+   ``stability`` 490 s). CI used 174.8 of its 180 CPU-minutes on fba2720, so it runs only ``line_a16`` and
+   ``line_b16`` at typical and at slow and 105 C, and the 16-tap bank's Icarus benches. The rest runs by
+   ``make ddl16-records``, whose results the datasheet quotes with their commit.
+
+Operating points from gmin stepping
+   ``codes``, ``burst``, ``stability`` and ``compression`` now start their operating point at gmin stepping, as the
+   line sweep does. ``codes`` at typical took 124 s instead of 149 s with the same figures, and ``burst`` and
+   ``stability`` at typical read the same arrival difference, mu and ring-down (to 0.003 dB).
+
+16-tap weight bank
+   ``rtl/weight_bank.sv`` takes TAPS and its two reset sets as parameters, and ``rtl/weight_bank16.sv`` sets
+   them for sixteen taps. Including ``weight_defaults.svh`` ahead of the module gave an Icarus warning that the
+   compilation unit has no time unit in every 8-tap run, so the include sits inside the module and the ports are
+   declared after the parameters. Icarus 13 refuses subroutine ports with unpacked dimensions, so the 16-tap
+   testbench packs its codes from a module-level list. ngspice cannot test whether a ``.csparam`` vector exists,
+   so the bench includes take the tap count from the variable ``bank_taps``, which
+   ``weight_bank_levels16.spice`` sets to 16. The co-simulated bank of ``burst16`` splits WEIGHT into four
+   ports and MAG into two, because the ngspice shim maps at most 32 bits a port.
+
+Hold repair of the 16-tap bank
+   ``make flow16`` stopped at CTS with RSZ-0060 after 155 hold buffers. The bank has 160 register loops and the
+   resizer's default cap is 20 % of the instances. The flow has no setting for the cap, so
+   ``flow/weight_bank16/pre_cts.tcl`` raises it to 40 %, which places 160 delay cells.
+
+Cells that a run does not place
+   signoff supplies every cell of the library to every run, so once ``bias16`` joined the library the curve titles
+   of the 8-tap line would have named it as schematic. The view of a run now names only the cells that its deck
+   places.
+
+16-tap synthesis
+   The 16-tap sets come from the same procedures as the 8-tap sets, with a line description of their own in
+   ``scripts/weights.tcl`` (``--line ddl16``). ``make tap-table16`` runs ``tap_gain16`` and ``line_model16`` at
+   the three corners with the currents that ``bias16`` sets, and ``make weights`` writes the sets of both lines.
+   CI builds the 16-tap sets from the committed 16-tap tables, because it has no CPU time to rebuild the tables;
+   ``make regenerate`` rebuilds them first. Against the 8-tap tables the full-scale tap gain is 3.2 dB lower at
+   typical (-0.722 + j0.167 against -1.051 + j0.242).
+
+   Each collector line carries its choke halfway along the section from tap 7's odd node to tap 8's node. The
+   model treats it as a shunt to an AC ground across the line's image impedance there. Taps 8 to 15 and the
+   far-end echo pass through its transmission, and taps 0 to 7 gain the echo of their forward waves, which the
+   choke reflects back to node 0 (0.12 of the wave at 1.5 GHz, 0.04 at 4.5 GHz). On a lumped line of 450 fF
+   sections with 48 ohm ends, the response with the choke over the response without it agreed with the model
+   within 0.008 in magnitude and 0.2 degrees for taps 0, 4, 7, 8 and 12 from 1.5 to 4.5 GHz.
+
+   The model ripple is aimed at 14 ps (Range A16) and 10 ps (Range B16), inside the line rows of 20 and 15 ps,
+   and a set whose model ripple reaches its row is refused. Inside the aim a set is scored by the worst of its
+   corner margin, the balance of its slow and fast margins, and the shortfall of its smallest in-band response
+   from 3 dB. Both ranges are centred on their targets, because ``ddl16`` has no mismatch spread measured at its
+   ends.
+
+Fits ranked by the power they explain
+   The first synthesis kept the eight best fits of each slope, as the 8-tap line does. On sixteen taps every
+   tau0 from 350 to 1000 ps explains its target within 0.5 %, and the best ones (625 to 875 ps) place the chirp
+   on the far taps, whose 5 to 11 dB of line loss the fit makes up with a few large weights. Scaled to 15, every
+   set responded 4 to 6 dB below one full-scale tap, all fell under the response floor, the floor took over the
+   score, and the set chosen (1 1 7 8 6 -6 -7 4 3 -15 14 -14 5 -6 1 -4) read 65 ps of ripple. Among the fits
+   within 0.2 % of the best, the one with the smallest largest weight is now ranked first. That places the chirp
+   at a tau0 of 450 to 500 ps and raises the response by about 4 dB.
+
+Ripple traded against the response
+   Scored by the worst of its margin, its ripple over the aim and its response shortfall, Range A16 stopped at
+   the ripple aim with 13.8 ps and -1.71 dB. The response is what holds the line's S21 at slow taken to 105 C,
+   so the ripple aim is now a gate, and inside it the response is scored in place of the ripple.
+
+Search held inside the ripple gate
+   With the gate, a descent cannot leave the basin it starts in, and Range A16 stayed between -1.3 and -1.7 dB.
+   A set found with the aim at 17 ps (14.3 ps, -0.76 dB) had neighbours one LSB away at 11 to 13 ps and -0.9
+   to -1.2 dB. The search now runs with the aim relaxed by 1.25, then scores the four leading sets and all of
+   their one- and two-LSB neighbours against the aim itself. Sixteen taps also make the 8-tap rounding search
+   65536 sets a fit, so only the eight taps nearest a half step take both codes. Both ranges take about 90 s.
+
+Response floor after the bias moved
+   The sets above were found with the input follower at 70 uA and the output buffer at 120 uA. With the tables of
+   the final bias (50 and 110 uA) every Range A16 set of low ripple fell about 0.7 dB, under the -2 dB floor,
+   the floor took over the score again, and the synthesis chose a set with 51 ps of model ripple and refused it.
+   The 16-tap floor is now -3 dB. The line's S21 at slow taken to 105 C reads about 2 dB below the model's
+   smallest response, and its own row, not the floor, holds it.
+
+DC of the output buffer in the line model bench
+   The ``line_model`` bench feeds its 6.24 mA a line into node 0, so the output buffer's inputs sit 0.16 V above
+   VCC in that bench, where the line holds them about 0.30 V below it. ``line_model16`` draws its 5.0 mA a line
+   out of node 0 through sources of its own. The 8-tap bench was left as it is, since its tables and sets are
+   committed and signed off.
+
+Ripple at the slow corner
+   The line reads more ripple than the model, most at slow, by an amount that belongs to the set. Four Range A16
+   sets with 10.3 to 13.8 ps of model ripple read 14.9 to 22.0 ps at slow, in an order the model does not give.
+   The excess repeats about every 0.9 GHz, an echo about 1.1 ns late that no path of the model holds. It is not
+   the choke: with the choke made 1 uH one set reads 30.6 ps at slow against 27.1 ps in the model without the
+   choke, and 14.9 against 12.2 ps with it. The 8-tap line shows the same excess (17.3 ps at slow against
+   11.9 ps). The cause is open. The committed Range A16 set reads 18.5 ps at slow against 11.1 ps in the model,
+   and Range B16 14.2 ps at fast against 8.5 ps.

@@ -9,7 +9,8 @@ sweeps at each corner, 20-sample mismatch runs at slow and fast, and runs that s
 typical), which added the cases D1 to D5. Building the weight bank into the line benches and the Verilog-A model
 added E1 to E4, and the crossed corners added E5. A review of the signed-off line, aimed at its margins at the
 edges (convergence, breakdown, gain and linearity), added F1 to F6. A review of the line after its margins, before
-the rest of the core was drawn, added H1 to H4. The table keeps each finding with its fix and the test or run that
+the rest of the core was drawn, added H1 to H4, and a review of the plan for the 16-tap line, before it was
+built, added G1 to G4. The table keeps each finding with its fix and the test or run that
 covers it. No limit of the specification was eased.
 
 .. list-table::
@@ -286,3 +287,39 @@ covers it. No limit of the specification was eased.
        (commit fba2720), recorded in the datasheet: input compression -10.98 to -9.91 dBm on the model and -10.33,
        -10.01 and -8.97 dBm on the transistors at 1.5, 3.0 and 4.5 GHz, and the chirp within 5.7 and 2.0 ps of the
        model line's group delay for Range A and Range B.
+   * - G1
+     - Sixteen taps put 24 mA on each collector line. Through the 48 ohm ends and 31 inductors the middle
+       collectors sit at 1.07 V at slow against VBB of 1.23 V (Vcb -0.16 V), and each end carries 12.4 mA.
+     - Forward-biases the middle taps at slow
+     - The taps run at 62.5 uA of bias (about 2 mA of tail), and a choke of 20 nH and 40 ohm from VCC halfway
+       along each collector line, outside the drawn core, takes what the ends do not. A DC solve of the ladder
+       gives 4.6 mA in each end and a Vcb of 0.386 V or more at slow.
+     - ``codes16`` at slow, -40 and 105 C (``make ddl16-records``, commit ad397cf): smallest tap Vcb over all
+       codes 0.350 and 0.339 V; the operating point of ``ddl16`` at slow puts 4.4 mA in the near end and 6.2 mA
+       in the choke. ``line_a16`` prints every tap's Vcb at its operating point in CI.
+   * - G2
+     - The 8-tap line draws 54 mA at typical and each tap adds 3.2 mA, so sixteen taps would draw 160 mW.
+     - Breaks the 130 mW row
+     - A current bias of its own, ``bias16`` (schematic), gives each tap 62.5 uA, the input follower 50 uA and
+       the output buffer 110 uA; the bias tree's own outputs for them stay open.
+     - ``codes16`` at typical (``make ddl16-records``, commit ad397cf): 123.85 mW at the largest of the 32
+       codes. A first bias with the follower at 70 uA and the output buffer at 120 uA read 129.86 mW.
+   * - G3
+     - With lossy sections and 2.3 mA a tap, the 16-tap response is 0.3 to 1.8 dB below the 8-tap set's and the
+       taps lose 2.5 dB of gain, so S21 would read about -9 dB at slow and 105 C.
+     - Risks S21 at slow and hot
+     - The synthesis scores each set by its smallest in-band response as well as its slope and ripple, and the
+       output buffer takes 110 uA instead of 100 uA, paid for by the follower's current.
+     - Rows ``s21_min_a16_slow_hot`` and ``s21_min_b16_slow_hot`` in CI, and ``s21_min_a16`` and
+       ``s21_min_b16``: -4.55 and -2.54 dB at slow taken to 105 C and at least -1.92 dB at the
+       three corners (``make ddl16-records`` on commit e5ed0f4), where a first bias with the output buffer at
+       120 uA read -4.34 dB for Range A16 but left the output follower's Vce 16 mV under its limit.
+   * - G4
+     - At twice the 8-tap line's run times, the 16-tap stability and burst benches at three corners would add
+       74 CPU-minutes, past CI's 30 minutes.
+     - Budgets
+     - Each 16-tap bench was timed before it landed. CI runs ``line_a16`` and ``line_b16`` at typical and at slow
+       and 105 C, and ``make ddl16-records`` runs the rest (both ranges at slow and fast, 20 mismatch samples,
+       ``codes16``, ``burst16``, ``stability16``), whose figures the datasheet quotes with their commit.
+     - The CI log's total time: @@G4@@
+

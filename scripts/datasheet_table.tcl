@@ -199,6 +199,9 @@ proc datasheet::view {runs bench} {
     if {![llength $schematic]} {
         return [expr {[llength $extracted] == 1 ? "extracted [cell_words $extracted]" : "extracted core"}]
     }
+    if {[llength $extracted] > 1} {
+        return "extracted core, [cell_words $schematic] schematic"
+    }
     return "extracted [cell_words $extracted]; [cell_words $schematic] schematic"
 }
 

@@ -174,6 +174,14 @@ test view_leaves_out_cells_that_the_run_does_not_place {
     expect {$unplaced eq "extracted core"} "unplaced reads \"$unplaced\""
 }
 
+test view_names_a_schematic_cell_beside_the_extracted_core {
+    set views $scratch/views
+    write_text $views/spec/core16/typical/cells.spice "* bias16\n.subckt bias16 IREF\n.ends\n* tap_cell, extracted by Magic\n.subckt tap_cell BASE\n.ends\n* line_caps, extracted by Magic\n.subckt line_caps B\n.ends\n"
+    write_text $views/spec/core16/typical/run.sp "* line\nxbias iref bias16\nxtap base tap_cell\nxcaps b line_caps\n"
+    set core16 [datasheet::view $views core16]
+    expect {$core16 eq "extracted core, bias16 schematic"} "core16 reads \"$core16\""
+}
+
 test view_without_a_deck_fails {
     set views $scratch/views
     write_text $views/spec/nodeck/typical/cells.spice "* tap_cell, extracted by Magic\n.subckt tap_cell BASE\n.ends\n"

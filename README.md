@@ -2,7 +2,8 @@
 
 nuthatch-taps is a programmable analog dispersive delay line on IHP SG13G2 for the radar and spectral front end of a
 sensor chip. It gives 400 ps of linear group-delay variation from 1.5 to 4.5 GHz (Range A), or half that slope
-(Range B), selected by the RANGE pin of its weight bank.
+(Range B), selected by the RANGE pin of its weight bank. A 16-tap line from the same cells, `ddl16`, gives 800 ps
+(Range A16) or 400 ps (Range B16).
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), is the user guide: pins, operating conditions, programming
 the weights, the electrical characteristics over the corners and the curves of each view.
@@ -171,7 +172,61 @@ In SPICE the buses are flattened to SIGN0 to SIGN7 and MAG0 to MAG31. The synthe
 `data/weights.tsv`, and as the 40-bit words WEIGHT_RANGE_A and WEIGHT_RANGE_B in `rtl/weight_defaults.svh`
 (bit 5k+4 is the sign of tap k and bits 5k+3 to 5k its magnitude).
 
-## 16-tap weight bank
+## 16-tap line
+
+`ddl16` (`spice/ddl16.spice`) is the same line with sixteen taps, 800 ps of linear group-delay variation from 1.5
+to 4.5 GHz (Range A16) or 400 ps (Range B16). Both cores are one tap interval placed end to end
+(`spice/tap_interval.spice`: half a section, the tap node, a whole section, the odd node and half a section on each
+line), eight times in `ddl_core` and sixteen in `ddl16_core`, so the 16-tap line has 32 sections a line from the
+same drawn cells. Sixteen taps would put 24 mA on each collector line, so a choke of 20 nH and 40 ohm (`line_choke`,
+a lumped model outside the drawn core) feeds each collector line from VCC halfway along it. The schematic leaf
+`bias16` mirrors IREF into each tap at 62.5 uA, the input follower at 50 uA and the output buffer at 110 uA, which
+keeps the supply power within 130 mW. The bias tree still sets VBB, VBIN and VBO.
+
+```
+ RFIN --[input_buffer]--||-- base line: 16 x (L/2, L, L/2) ---------------------------- [line_termination] -- VBB
+                                |tap 0  |tap 1 ... |tap 7     |tap 8 ... |tap 15
+ RFOUT --[output_buffer]== collector lines P and N: 16 x (L/2, L, L/2) ================ [line_termination] -- VCC
+                                                              |
+                                              VCC --[line_choke]-- each collector line, between taps 7 and 8
+ IREF --[bias_tree]-- VBB, VBIN, VBO        IREF --[bias16]-- IB_TAP[15:0], IB_IN, IB_OUT
+```
+
+CI runs `line_a16` and `line_b16` at typical and at slow taken to 105 C, and the 16-tap bank's Icarus benches,
+because it has no CPU time left for more. `make ddl16-records` runs every other 16-tap row, and `make plots16`
+draws the datasheet's 16-tap curves from those records. The figures below are from `make ddl16-records` on commit
+e5ed0f4 (`codes16` on commit ad397cf, whose circuit is the same); the View is the extracted core with `bias16` as
+schematic. Their rows are listed in `signoff/pending` as judged outside CI.
+
+| Figure | Limit | Typical | Slow | Fast | Margin at the worst corner | Unit |
+|---|---|---|---|---|---|---|
+| Range A16 group-delay variation, 1.5 to 4.5 GHz | 680 to 920 | 794.6 | 864.5 | 731.5 | 51.5 (fast) | ps |
+| Range B16 group-delay variation, 1.5 to 4.5 GHz | 340 to 460 | 398.6 | 431.1 | 359.6 | 19.6 (fast) | ps |
+| Range A16 group-delay ripple, rms | 20 max | 10.3 | 18.5 | 9.9 | 1.5 (slow) | ps |
+| Range B16 group-delay ripple, rms | 15 max | 12.2 | 13.5 | 14.2 | 0.8 (fast) | ps |
+| Range A16 burst arrival difference, 4.0 minus 2.0 GHz | 420 min | 523.5 | 569.1 | 484.9 | 64.9 (fast) | ps |
+| Range A16 S21 minimum | -6 min | 0.17 | 1.68 | -1.92 | 4.08 (fast) | dB |
+| Range B16 S21 minimum | -6 min | 2.42 | 3.81 | 0.35 | 6.35 (fast) | dB |
+| Range A16 S21 minimum at slow taken to 105 C | -6 min |  | -4.55 |  | 1.45 | dB |
+| Range B16 S21 minimum at slow taken to 105 C | -6 min |  | -2.54 |  | 3.46 | dB |
+| Range A16 S21 spread | 6 max | 2.02 | 1.42 | 2.55 | 3.45 (fast) | dB |
+| Range B16 S21 spread | 6 max | 1.20 | 0.88 | 1.36 | 4.64 (fast) | dB |
+| S11 maximum, Range A16 and B16 | -8 max | -27.0 | -24.2 | -23.7 | 15.7 (fast) | dB |
+| S22 maximum, Range A16 and B16 | -8 max | -37.7 | -25.8 | -25.5 | 17.5 (fast) | dB |
+| Supply power, worst of 32 codes | 130 max | 123.9 |  |  | 6.1 | mW |
+| Largest Vce at 2.1 V, -40 and 105 C, all codes | 1.6 max | 1.490 | 1.533 | 1.446 | 0.067 (slow) | V |
+| Smallest tap Vcb at slow, -40 and 105 C, all codes | 0.30 min |  | 0.339 |  | 0.039 | V |
+| Smallest mu up to 20 GHz | 1 min | 6.00 | 6.13 | 5.59 | 4.59 (fast) |  |
+| Ring-down, eighth ns after a kick against the second | -6 max | -22.9 | -31.4 | -21.8 | 15.8 (fast) | dB |
+| Range A16 variation, 20 mismatch samples at typical | 680 to 920 | 784.9 to 802.1 |  |  | 104.9 | ps |
+| Range A16 ripple, 20 mismatch samples at typical | 20 max | 8.8 to 15.3 |  |  | 4.7 | ps |
+| Code pins against the bank after reset, both ranges | 0 max | 0 | 0 | 0 | 0 |  |
+
+The ripple rows have the least margin: Range A16 reads 18.5 ps at slow and Range B16 14.2 ps at fast, against 20
+and 15 ps. The line reads 5 to 7 ps more ripple than the synthesis model at those corners, as the 8-tap line does at
+slow, and the design notes give what is known of it.
+
+### Weight bank of the 16-tap line
 
 The 16-tap line `ddl16` takes its codes from the same RTL. `rtl/weight_bank.sv` has the parameter TAPS (8 by
 default) and the reset sets RESET_RANGE_A and RESET_RANGE_B, which default to the 8-tap sets of
@@ -194,16 +249,16 @@ includes `benches/weight_bank_levels16.spice` and `benches/weight_bank_codes.spi
 `code_pin_errors` and the sixteen decoded codes.
 
 CI does not run the 16-tap flow. The figures of its last run, with the commit that it ran on, are written to
-`data/flow_weight_bank16.tsv`, which you commit after each run. The run on commit 82b6112 read the following, with
-reset sets that were not yet committed.
+`data/flow_weight_bank16.tsv`, which you commit after each run. The run on commit e5ed0f4, with the committed reset
+sets, read the following.
 
 | Figure | Limit | Slow | Fast | Unit |
 |---|---|---|---|---|
 | Routing violations | 0 max | 0 | | |
-| Setup slack at 50 MHz, 5 % derate | 0 min | 9.72 | 10.93 | ns |
-| Hold slack, 5 % derate | 0 min | 0.80 | 0.22 | ns |
+| Setup slack at 50 MHz, 5 % derate | 0 min | 9.29 | 10.75 | ns |
+| Hold slack, 5 % derate | 0 min | 0.79 | 0.22 | ns |
 
-The routed bank has 933 cells on a core of 170 um by 170 um. Hold repair places a delay cell on each of its 160
+The routed bank has 941 cells on a core of 170 um by 170 um. Hold repair places a delay cell on each of its 160
 register loops, which is more than the resizer's default cap of 20 % of the instances, so
 `flow/weight_bank16/pre_cts.tcl` raises the cap to 40 %.
 
@@ -211,9 +266,9 @@ register loops, which is more than the resizer's default cap of 20 % of the inst
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf cells: `input_buffer`, `tap_cell`, `line_caps`, `line_termination`, `output_buffer`, `bias_tree`, every one also drawn |
+| `xschem/` | leaf cells: `input_buffer`, `tap_cell`, `line_caps`, `line_termination`, `output_buffer`, `bias_tree`, every one also drawn, and `bias16`, the current bias of the 16-tap line, not drawn yet |
 | `layout/` | one Magic script for each drawn leaf, the procedures they share (`common.tcl`), the LEF abstracts (`lef.tcl`, `port_labels.py`), EXTBlock (`add_extblock.py`) and the layout pictures (`layout_png.py`) |
-| `spice/` | hand-written levels above them: `inductor.spice`, `ddl_core.spice`, `ddl.spice` |
+| `spice/` | hand-written levels above them: `inductor.spice` (line inductors and the collector choke), `tap_interval.spice`, `ddl_core.spice`, `ddl.spice`, `ddl16_core.spice`, `ddl16.spice` |
 | `benches/` | ngspice testbenches, one for each figure of the specification and one for each block |
 | `scripts/` | netlisting, weight synthesis (`weights.tcl`), group-delay measurement (`group_delay.tcl`), the tap gain and line model tables (`tap_table.tcl`, `line_model_table.tcl`), the VBB loop probe (`loop_probe.tcl`), crossed-corner runs (`crossed.tcl`), the model bench and records (`model.tcl`, `model_records.tcl`), the weight bank's benches and flow (`logic_bench.tcl`, `flow.tcl`), the datasheet curves and table (`plots.tcl`, `datasheet_table.tcl`) |
 | `data/` | generated tap gain and line model tables (one of each for each corner) and weight codes |
@@ -254,7 +309,10 @@ takes the bank through the OpenROAD flow at the slow and fast corners. `make plo
 draw the datasheet's curves and table from a sign-off run (`RUNS=build/signoff/ddl` by default). The model
 records run the Verilog-A model line at typical: `make model-compression` (input compression across the band),
 `make chirp` (a 20 ns chirp through both ranges) and `make compression-band-transistors` (the transistor line at
-three frequencies, about 15 minutes). `make crossed` runs the block benches and the line benches at seven crossings of process, supply,
+three frequencies, about 15 minutes). For the 16-tap line, `make tap-table16` builds its tap gain and line model
+tables, which CI does not rebuild, `make ddl16-records` runs the 16-tap benches that CI does not run (about 240
+CPU-minutes), `make plots16` draws their curves and `make flow16` takes the 16-tap bank through the flow.
+`make crossed` runs the block benches and the line benches at seven crossings of process, supply,
 temperature and passives that CI does not run, as described under "Crossed corners" in the design notes.
 
 A single bench can be run at one corner while you work on it:
