@@ -1,8 +1,9 @@
 // Weight bank power-up reset test
 `timescale 1ns / 1ps
 
-module weight_bank_reset_tb;
+module weight_bank_reset_tb #(parameter int TAPS = 8);
 
+    localparam int PINS = 5 * TAPS;
     localparam real PERIOD = 20.0;
     localparam int POWER_UPS = 3;
 
@@ -13,32 +14,46 @@ module weight_bank_reset_tb;
     logic [POWER_UPS-1:0] range_level;
     logic [POWER_UPS-1:0] load;
     logic [POWER_UPS-1:0] load_range;
-    logic [39:0] weight [POWER_UPS];
-    wire  [7:0]  sign [POWER_UPS];
-    wire  [31:0] mag [POWER_UPS];
+    logic [PINS-1:0]   weight [POWER_UPS];
+    wire  [TAPS-1:0]   sign [POWER_UPS];
+    wire  [4*TAPS-1:0] mag [POWER_UPS];
 
     string state_name [POWER_UPS] = '{"unknown inputs", "floating inputs", "random inputs"};
     integer seed = 1;
     int unknown_outputs = 0;
     int checks = 0;
 
+    // the 16-tap bank is its own top, with its own reset sets
     for (genvar i = 0; i < POWER_UPS; i++) begin : power_up
-        weight_bank dut (
-            .CLK(clock[i]),
-            .RST_N(reset_n[i]),
-            .RANGE(range_level[i]),
-            .LOAD(load[i]),
-            .LOAD_RANGE(load_range[i]),
-            .WEIGHT(weight[i]),
-            .SIGN(sign[i]),
-            .MAG(mag[i])
-        );
+        if (TAPS == 16) begin : bank16
+            weight_bank16 dut (
+                .CLK(clock[i]),
+                .RST_N(reset_n[i]),
+                .RANGE(range_level[i]),
+                .LOAD(load[i]),
+                .LOAD_RANGE(load_range[i]),
+                .WEIGHT(weight[i]),
+                .SIGN(sign[i]),
+                .MAG(mag[i])
+            );
+        end else begin : bank
+            weight_bank #(.TAPS(TAPS)) dut (
+                .CLK(clock[i]),
+                .RST_N(reset_n[i]),
+                .RANGE(range_level[i]),
+                .LOAD(load[i]),
+                .LOAD_RANGE(load_range[i]),
+                .WEIGHT(weight[i]),
+                .SIGN(sign[i]),
+                .MAG(mag[i])
+            );
+        end
     end
 
-    function automatic int unknown_bits(input logic [39:0] pins);
+    function automatic int unknown_bits(input logic [PINS-1:0] pins);
         int count;
         count = 0;
-        for (int b = 0; b < 40; b++)
+        for (int b = 0; b < PINS; b++)
             if (pins[b] !== 1'b0 && pins[b] !== 1'b1) count++;
         return count;
     endfunction
@@ -52,7 +67,8 @@ module weight_bank_reset_tb;
             count = unknown_bits({sign[i], mag[i]});
             unknown_outputs += count;
             checks++;
-            $display("logic_reset: %s, %s, RANGE %b: %0d of 40 output bits unknown", state_name[i], label, level, count);
+            $display("logic_reset: %s, %s, RANGE %b: %0d of %0d output bits unknown", state_name[i], label, level,
+                     count, PINS);
         end
     endtask
 
@@ -65,7 +81,7 @@ module weight_bank_reset_tb;
 
     initial begin
         void'($value$plusargs("seed=%d", seed));
-        $display("logic_reset: seed %0d", seed);
+        $display("logic_reset: %0d-tap bank, seed %0d", TAPS, seed);
 
         // power up with no clock edge
         clock = {1'b0, 1'bz, 1'bx};
@@ -78,7 +94,8 @@ module weight_bank_reset_tb;
         load_range[2] = $random(seed);
         weight[0] = 'x;
         weight[1] = 'z;
-        weight[2] = {$random(seed), $random(seed)};
+        if (PINS > 64) weight[2] = {$random(seed), $random(seed), $random(seed)};
+        else weight[2] = {$random(seed), $random(seed)};
         #(PERIOD);
 
         // assert RST_N with the clock still
@@ -100,7 +117,7 @@ module weight_bank_reset_tb;
         clock_cycles(4);
         check_all("reset released, clock running", 1'b1);
 
-        $display("logic_reset: %0d checks of 40 output bits", checks);
+        $display("logic_reset: %0d checks of %0d output bits", checks, PINS);
         $display("unknown_outputs = %0d", unknown_outputs);
         $finish;
     end

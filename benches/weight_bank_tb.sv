@@ -1,28 +1,34 @@
 // Weight bank testbench
 `timescale 1ns / 1ps
 
-module weight_bank_tb;
+module weight_bank_tb #(parameter int TAPS = 8);
 
+    localparam int WIDTH = 5 * TAPS;
     localparam real PERIOD = 20.0;
     localparam int RANDOM_CYCLES = 4000;
 
-    logic        CLK = 1'b0;
-    logic        RST_N;
-    logic        RANGE = 1'b0;
-    logic        LOAD = 1'b0;
-    logic        LOAD_RANGE = 1'b0;
-    logic [39:0] WEIGHT = '0;
-    wire  [7:0]  SIGN;
-    wire  [31:0] MAG;
+    logic               CLK = 1'b0;
+    logic               RST_N;
+    logic               RANGE = 1'b0;
+    logic               LOAD = 1'b0;
+    logic               LOAD_RANGE = 1'b0;
+    logic [WIDTH-1:0]   WEIGHT = '0;
+    wire  [TAPS-1:0]    SIGN;
+    wire  [4*TAPS-1:0]  MAG;
 
-    weight_bank dut (.*);
+    // the 16-tap bank is its own top, with its own reset sets
+    if (TAPS == 16) begin : bank16
+        weight_bank16 dut (.*);
+    end else begin : bank
+        weight_bank dut (.*);
+    end
 
     // Reference model, bank 0 is Range A and bank 1 is Range B. Sign and
     // magnitude are kept apart so that a negative zero survives.
-    int model_sign [2][8];
-    int model_mag  [2][8];
-    int reset_sign [2][8];
-    int reset_mag  [2][8];
+    int model_sign [2][TAPS];
+    int model_mag  [2][TAPS];
+    int reset_sign [2][TAPS];
+    int reset_mag  [2][TAPS];
 
     int checks = 0;
     int failures = 0;
@@ -45,7 +51,7 @@ module weight_bank_tb;
         int mag;
         int code;
         int bank;
-        int seen [2][8];
+        int seen [2][TAPS];
         string line;
         string range_name;
 
@@ -57,10 +63,10 @@ module weight_bank_tb;
             fields = $sscanf(line, "%s %d %d %d %d", range_name, tap, sign, mag, code);
             if (range_name == "range") continue;
             if (fields != 5) $fatal(1, "logic_bench: unreadable line in %s: %s", path, line);
-            if (range_name == "a") bank = 0;
-            else if (range_name == "b") bank = 1;
+            if (range_name == (TAPS == 16 ? "a16" : "a")) bank = 0;
+            else if (range_name == (TAPS == 16 ? "b16" : "b")) bank = 1;
             else $fatal(1, "logic_bench: unknown range %s in %s", range_name, path);
-            if (tap < 0 || tap > 7 || sign < 0 || sign > 1 || mag < 0 || mag > 15
+            if (tap < 0 || tap >= TAPS || sign < 0 || sign > 1 || mag < 0 || mag > 15
                     || code != (sign ? -mag : mag))
                 $fatal(1, "logic_bench: inconsistent code in %s: %s", path, line);
             reset_sign[bank][tap] = sign;
@@ -80,8 +86,8 @@ module weight_bank_tb;
     endtask
 
     // unpack a WEIGHT word into one bank of the model, bit by bit
-    task automatic model_load(input int bank, input logic [39:0] word);
-        for (int tap = 0; tap < 8; tap++) begin
+    task automatic model_load(input int bank, input logic [WIDTH-1:0] word);
+        for (int tap = 0; tap < TAPS; tap++) begin
             model_mag[bank][tap] = 0;
             for (int bit_index = 0; bit_index < 4; bit_index++)
                 if (word[5 * tap + bit_index]) model_mag[bank][tap] += 1 << bit_index;
@@ -89,34 +95,37 @@ module weight_bank_tb;
         end
     endtask
 
-    // pack signed codes, tap 0 first, into a WEIGHT word
-    function automatic logic [39:0] word_from_codes(input int c0, c1, c2, c3, c4, c5, c6, c7);
-        int codes [8];
-        int magnitude;
-        logic [39:0] word;
+    // Pack the signed codes of code_list, tap 0 first, into a WEIGHT word.
+    // Icarus takes no unpacked array argument, so the list is a variable. It
+    // holds sixteen codes, and a bank of fewer taps takes the first ones.
+    int code_list [16];
 
-        codes = '{c0, c1, c2, c3, c4, c5, c6, c7};
+    function automatic logic [WIDTH-1:0] word_from_list();
+        int magnitude;
+        logic [WIDTH-1:0] word;
+
         word = '0;
-        for (int tap = 0; tap < 8; tap++) begin
-            magnitude = codes[tap] < 0 ? -codes[tap] : codes[tap];
-            if (magnitude > 15) $fatal(1, "logic_bench: code %0d out of range", codes[tap]);
-            word[5 * tap + 4] = codes[tap] < 0;
+        for (int tap = 0; tap < TAPS; tap++) begin
+            magnitude = code_list[tap] < 0 ? -code_list[tap] : code_list[tap];
+            if (magnitude > 15) $fatal(1, "logic_bench: code %0d out of range", code_list[tap]);
+            word[5 * tap + 4] = code_list[tap] < 0;
             for (int bit_index = 0; bit_index < 4; bit_index++)
                 word[5 * tap + bit_index] = (magnitude >> bit_index) & 1;
         end
         return word;
     endfunction
 
-    function automatic logic [39:0] random_word();
-        logic [39:0] word;
-        word = {$random(seed), $random(seed)};
+    function automatic logic [WIDTH-1:0] random_word();
+        logic [WIDTH-1:0] word;
+        if (WIDTH > 64) word = {$random(seed), $random(seed), $random(seed)};
+        else word = {$random(seed), $random(seed)};
         return word;
     endfunction
 
-    function automatic string pin_codes(input logic [7:0] sign, input logic [31:0] mag);
+    function automatic string pin_codes(input logic [TAPS-1:0] sign, input logic [4*TAPS-1:0] mag);
         string text;
         text = "";
-        for (int tap = 0; tap < 8; tap++)
+        for (int tap = 0; tap < TAPS; tap++)
             text = {text, $sformatf(" %s%0d", sign[tap] === 1'b1 ? "-" : (sign[tap] === 1'b0 ? "+" : "?"), mag[4 * tap +: 4])};
         return text;
     endfunction
@@ -132,11 +141,11 @@ module weight_bank_tb;
     // compare the pins with the model bank that RANGE names
     task automatic check(input string label);
         int bank;
-        logic [7:0] expected_sign;
-        logic [31:0] expected_mag;
+        logic [TAPS-1:0] expected_sign;
+        logic [4*TAPS-1:0] expected_mag;
 
         bank = RANGE ? 1 : 0;
-        for (int tap = 0; tap < 8; tap++) begin
+        for (int tap = 0; tap < TAPS; tap++) begin
             expected_sign[tap] = model_sign[bank][tap] != 0;
             for (int bit_index = 0; bit_index < 4; bit_index++)
                 expected_mag[4 * tap + bit_index] = (model_mag[bank][tap] >> bit_index) & 1;
@@ -164,7 +173,7 @@ module weight_bank_tb;
     // One clock cycle. Inputs change a quarter period after the falling
     // edge, and the pins are checked before and after the rising edge.
     task automatic cycle(input string label, input logic range_level, input logic load,
-                         input logic load_range, input logic [39:0] word);
+                         input logic load_range, input logic [WIDTH-1:0] word);
         @(negedge CLK);
         #(PERIOD / 4);
         RANGE = range_level;
@@ -198,18 +207,19 @@ module weight_bank_tb;
         #1 check({label, ", reset released"});
     endtask
 
-    logic [39:0] first_a;
-    logic [39:0] first_b;
-    logic [39:0] word;
+    logic [WIDTH-1:0] first_a;
+    logic [WIDTH-1:0] first_b;
+    logic [WIDTH-1:0] word;
     int reset_count;
 
     initial begin
         string path;
 
+        if (TAPS != 8 && TAPS != 16) $fatal(1, "logic_bench: the bank has 8 or 16 taps, not %0d", TAPS);
         if (!$value$plusargs("weights=%s", path)) $fatal(1, "logic_bench: no +weights=FILE");
         void'($value$plusargs("seed=%d", seed));
         read_reset_codes(path);
-        $display("logic_bench: reset sets from %s, seed %0d", path, seed);
+        $display("logic_bench: %0d-tap bank, reset sets from %s, seed %0d", TAPS, path, seed);
 
         // Reset values at both levels, before any clock. RST_N starts unknown
         // and falls at 1 ns, because an always_ff never sees a reset that
@@ -237,27 +247,49 @@ module weight_bank_tb;
 
         // load each bank and look at both levels
         start_section();
-        first_a = word_from_codes(-7, 3, 0, 15, -15, 8, -1, 5);
-        first_b = word_from_codes(9, -12, 4, -4, 2, 0, 11, -6);
+        code_list = '{-7, 3, 0, 15, -15, 8, -1, 5, 14, -9, 6, -2, 12, -13, 1, -10};
+        first_a = word_from_list();
+        code_list = '{9, -12, 4, -4, 2, 0, 11, -6, -3, 7, -14, 10, -5, 13, -8, 15};
+        first_b = word_from_list();
         cycle("load Range A bank", 1'b0, 1'b1, 1'b0, first_a);
         hold("Range B bank untouched", 1'b1);
         hold("Range A bank kept", 1'b0);
         cycle("load Range B bank", 1'b0, 1'b1, 1'b1, first_b);
         hold("Range B bank loaded", 1'b1);
-        cycle("load Range B bank while selected", 1'b1, 1'b1, 1'b1, word_from_codes(1, 2, 3, 4, 5, 6, 7, 8));
-        cycle("load Range A bank while B selected", 1'b1, 1'b1, 1'b0, word_from_codes(-1, -2, -3, -4, -5, -6, -7, -8));
+        code_list = '{1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15, 0};
+        cycle("load Range B bank while selected", 1'b1, 1'b1, 1'b1, word_from_list());
+        code_list = '{-1, -2, -3, -4, -5, -6, -7, -8, -9, -10, -11, -12, -13, -14, -15, 0};
+        cycle("load Range A bank while B selected", 1'b1, 1'b1, 1'b0, word_from_list());
         hold("Range A bank loaded", 1'b0);
         end_section("loads into each bank");
+
+        // Load one tap at a time into each bank, the other taps holding
+        // their own distinct codes, so that a tap driving another's pins shows
+        start_section();
+        for (int bank = 0; bank < 2; bank++)
+            for (int tap = 0; tap < TAPS; tap++) begin
+                for (int other = 0; other < TAPS; other++)
+                    code_list[other] = (other % 2 ? -1 : 1) * (other % 15 + 1);
+                code_list[tap] = bank ? -(15 - tap % 15) : 15 - tap % 15;
+                cycle($sformatf("tap %0d", tap), bank, 1'b1, bank, word_from_list());
+                hold($sformatf("tap %0d, other bank", tap), !bank);
+                for (int other = 0; other < TAPS; other++)
+                    code_list[other] = 0;
+                code_list[tap] = bank ? 5 : -10;
+                cycle($sformatf("tap %0d alone", tap), bank, 1'b1, bank, word_from_list());
+                hold($sformatf("tap %0d alone, other bank", tap), !bank);
+            end
+        end_section("loads into each tap");
 
         // walk a single one through every WEIGHT bit of each bank
         start_section();
         for (int bank = 0; bank < 2; bank++)
-            for (int bit_index = 0; bit_index < 40; bit_index++) begin
-                cycle("walking one", bank, 1'b1, bank, 40'b1 << bit_index);
+            for (int bit_index = 0; bit_index < WIDTH; bit_index++) begin
+                cycle("walking one", bank, 1'b1, bank, {{WIDTH - 1{1'b0}}, 1'b1} << bit_index);
                 hold("walking one, other bank", !bank);
             end
-        cycle("negative zero", 1'b0, 1'b1, 1'b0, 40'h84_2108_4210);
-        cycle("all set", 1'b0, 1'b1, 1'b1, {40{1'b1}});
+        cycle("negative zero", 1'b0, 1'b1, 1'b0, {TAPS{5'b10000}});
+        cycle("all set", 1'b0, 1'b1, 1'b1, {WIDTH{1'b1}});
         hold("all set", 1'b1);
         end_section("walking one");
 
@@ -274,10 +306,14 @@ module weight_bank_tb;
 
         // load in the same cycle as a RANGE change, into either bank
         start_section();
-        cycle("RANGE 0 to 1, load B", 1'b1, 1'b1, 1'b1, word_from_codes(2, -2, 2, -2, 2, -2, 2, -2));
-        cycle("RANGE 1 to 0, load A", 1'b0, 1'b1, 1'b0, word_from_codes(3, 3, -3, -3, 3, 3, -3, -3));
-        cycle("RANGE 0 to 1, load A", 1'b1, 1'b1, 1'b0, word_from_codes(-9, 0, 9, 0, -9, 0, 9, 0));
-        cycle("RANGE 1 to 0, load B", 1'b0, 1'b1, 1'b1, word_from_codes(0, 13, 0, -13, 0, 13, 0, -13));
+        code_list = '{2, -2, 2, -2, 2, -2, 2, -2, -2, 2, -2, 2, -2, 2, -2, 2};
+        cycle("RANGE 0 to 1, load B", 1'b1, 1'b1, 1'b1, word_from_list());
+        code_list = '{3, 3, -3, -3, 3, 3, -3, -3, -3, -3, 3, 3, -3, -3, 3, 3};
+        cycle("RANGE 1 to 0, load A", 1'b0, 1'b1, 1'b0, word_from_list());
+        code_list = '{-9, 0, 9, 0, -9, 0, 9, 0, 0, 9, 0, -9, 0, 9, 0, -9};
+        cycle("RANGE 0 to 1, load A", 1'b1, 1'b1, 1'b0, word_from_list());
+        code_list = '{0, 13, 0, -13, 0, 13, 0, -13, 13, 0, -13, 0, 13, 0, -13, 0};
+        cycle("RANGE 1 to 0, load B", 1'b0, 1'b1, 1'b1, word_from_list());
         hold("after", 1'b1);
         hold("after", 1'b0);
         end_section("load during a RANGE change");

@@ -234,9 +234,10 @@ while the bank was designed, three with the same figures), and the worst slacks 
 the clock, 0.2 ns of clock uncertainty and a 50 fF load on each code pin.
 
 The weight bank has a self-checking Icarus testbench (``make logic``), with a reference model of its own, that
-runs reset at both RANGE levels, loads into each bank, RANGE changes, loads during a RANGE change, back-to-back
-loads, a reset within a sequence and seeded random sequences (8,521 checks), and a reset test that starts every
-input unknown and counts the output bits left unknown after reset at both RANGE levels.
+runs reset at both RANGE levels, loads into each bank and into each tap, RANGE changes, loads during a RANGE
+change, back-to-back loads, a reset within a sequence and seeded random sequences (8,649 checks for eight taps and
+9,102 for sixteen), and a reset test that starts every input unknown and counts the output bits left unknown after
+reset at both RANGE levels. The same testbench and reset test run both banks, with the tap count as a parameter.
 
 Electrical characteristics
 --------------------------

@@ -7,24 +7,15 @@ if {[llength $argv] < 1 || [llength $argv] > 2} {
     puts stderr $usage
     exit 2
 }
-set rtl [list weight_bank.sv]
-set defaults weight_defaults.svh
-set weights_file weights.tsv
+set rtl [list weight_bank.sv weight_bank16.sv]
+set defaults [list weight_defaults.svh weight_defaults16.svh]
 switch -- [lindex $argv 0] {
-    bench {
+    bench - bench16 {
         set testbench weight_bank_tb
         set figure failures
     }
-    reset {
+    reset - reset16 {
         set testbench weight_bank_reset_tb
-        set figure unknown_outputs
-    }
-    bench16 {
-        set testbench weight_bank16_tb
-        set figure failures
-    }
-    reset16 {
-        set testbench weight_bank16_reset_tb
         set figure unknown_outputs
     }
     default {
@@ -33,11 +24,13 @@ switch -- [lindex $argv 0] {
     }
 }
 
-# the 16-tap bank is the same RTL under its own reset sets
+# the 16-tap bank is the same RTL and testbench under its own reset sets
 if {[string match *16 [lindex $argv 0]]} {
-    lappend rtl weight_bank16.sv
-    set defaults weight_defaults16.svh
+    set taps 16
     set weights_file weights16.tsv
+} else {
+    set taps 8
+    set weights_file weights.tsv
 }
 
 # work in the given folder, else the sign-off run's, else build/logic
@@ -53,7 +46,7 @@ file mkdir $folder
 # check the inputs
 set sources [list [file join $root benches $testbench.sv] {*}[lmap name $rtl {file join $root rtl $name}]]
 set weights [file join $root data $weights_file]
-foreach path [list {*}$sources [file join $root rtl $defaults] $weights] {
+foreach path [list {*}$sources {*}[lmap name $defaults {file join $root rtl $name}] $weights] {
     if {![file readable $path]} {
         puts stderr "logic_bench: missing $path"
         exit 1
@@ -70,7 +63,7 @@ foreach tool {iverilog vvp} {
 set image [file join $folder $testbench.vvp]
 file delete -force $image
 puts "logic_bench: compiling $testbench into $folder"
-if {[catch {exec iverilog -g2012 -Wall -I [file join $root rtl] -o $image {*}$sources 2>@1} message]} {
+if {[catch {exec iverilog -g2012 -Wall -P$testbench.TAPS=$taps -I [file join $root rtl] -o $image {*}$sources 2>@1} message]} {
     puts $message
     puts stderr "logic_bench: iverilog failed"
     exit 1

@@ -242,7 +242,8 @@ are those of the 8-tap bank with WEIGHT[79:0], SIGN[15:0] and MAG[63:0], and tap
 | `tclsh tests/weight_bank_pins.tcl` | code pin includes of both banks in ngspice, both RANGE levels | `failures = N` |
 | `tclsh scripts/flow.tcl --design weight_bank16 --record data/flow_weight_bank16.tsv` | the 16-tap bank through the OpenROAD flow on 2 cores | the flow figures |
 
-The testbench loads each of the sixteen taps of both banks, walks a one through all 80 WEIGHT bits, changes
+`benches/weight_bank_tb.sv` and `benches/weight_bank_reset_tb.sv` take the tap count as a parameter and run both
+banks. For sixteen taps the testbench loads each tap of both banks, walks a one through all 80 WEIGHT bits, changes
 RANGE, resets at both RANGE levels and runs 4000 random cycles, against a model that reads `data/weights16.tsv`.
 A 16-tap line bench places `weight_bank_pins16` (from `benches/weight_bank_pins16.spice`) as `xcodes`, then
 includes `benches/weight_bank_levels16.spice` and `benches/weight_bank_codes.spice`, and prints
