@@ -1590,9 +1590,12 @@ Gain of sixteen taps at slow and 105 C
 Run time of the 16-tap benches
    Measured alone on this machine at typical: ``line_a16`` 42 s (the 8-tap ``line_a`` about 25 s in the CI log),
    ``codes16`` 300 s (``codes`` 149 s), ``burst16`` 983 s and ``stability16`` 1023 s with six other runs beside them (``burst`` 511 s and
-   ``stability`` 490 s). CI used 174.8 of its 180 CPU-minutes on fba2720, so it runs only ``line_a16`` and
-   ``line_b16`` at typical and at slow and 105 C, and the 16-tap bank's Icarus benches. The rest runs by
-   ``make ddl16-records``, whose results the datasheet quotes with their commit.
+   ``stability`` 490 s). CI used 174.8 of its 180 CPU-minutes on fba2720 with a model record beside it. With
+   the operating points below, CI on commit c8d583f took 26 minutes and 142.2 CPU-minutes with ``line_a16`` and
+   ``line_b16`` at typical and at slow and 105 C (43 and 98 s a run). ``line_a16`` and ``line_b16`` now run at
+   every corner in CI, and ``codes16`` at typical for the power row. Mismatch, ``codes16`` at the other corners,
+   ``burst16`` and ``stability16`` (about 200 CPU-minutes) run by ``make ddl16-records``, whose results the
+   datasheet quotes with their commit.
 
 Operating points from gmin stepping
    ``codes``, ``burst``, ``stability`` and ``compression`` now start their operating point at gmin stepping, as the
@@ -1603,8 +1606,13 @@ Operating points from gmin stepping
    ``rtl/weight_bank.sv`` takes TAPS and its two reset sets as parameters, and ``rtl/weight_bank16.sv`` sets
    them for sixteen taps. Including ``weight_defaults.svh`` ahead of the module gave an Icarus warning that the
    compilation unit has no time unit in every 8-tap run, so the include sits inside the module and the ports are
-   declared after the parameters. Icarus 13 refuses subroutine ports with unpacked dimensions, so the 16-tap
-   testbench packs its codes from a module-level list. ngspice cannot test whether a ``.csparam`` vector exists,
+   declared after the parameters. Icarus 13 refuses subroutine ports with unpacked dimensions, so the
+   testbench packs its codes from a module-level list of sixteen, of which the 8-tap bank takes the first eight.
+   The 16-tap bank first had a testbench and a reset test of its own, copies of the 8-tap ones. They are now one
+   testbench and one reset test with the tap count as a parameter (``-P`` in ``scripts/logic_bench.tcl``), and
+   the 8-tap bank also runs the loads into each tap (8,649 checks instead of 8,521). Icarus crashed compiling
+   that testbench at sixteen taps while the range names were built with ``$sformatf`` into a string, so they are
+   chosen by a conditional on the tap count. ngspice cannot test whether a ``.csparam`` vector exists,
    so the bench includes take the tap count from the variable ``bank_taps``, which
    ``weight_bank_levels16.spice`` sets to 16. The co-simulated bank of ``burst16`` splits WEIGHT into four
    ports and MAG into two, because the ngspice shim maps at most 32 bits a port.

@@ -11,6 +11,8 @@ namespace eval datasheet {
         model       "model against transistors"
         logic_bench "RTL"
         logic_reset "RTL"
+        logic_bench16 "RTL"
+        logic_reset16 "RTL"
         flow        "routed layout"
     }
 }
