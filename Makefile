@@ -114,10 +114,9 @@ compression-band-transistors: model-typical
 chirp: model-typical
 	$(RECORD_INIT) tclsh scripts/model_records.tcl chirp $(MODEL_RUN) $(RECORDS)
 
-# records of the 16-tap line into build/records/ddl16: both ranges at every corner for the curves, and the
-# benches that CI has no CPU time for, 20 mismatch samples of Range A16 at typical and the codes, burst and
-# stability benches at every corner; the datasheet quotes their figures with the commit that made them,
-# failures too
+# 16-tap line benches that CI has no CPU time for: both ranges at every corner, 20 mismatch samples of
+# Range A16 at typical, and the codes, burst and stability benches at every corner, into build/records/ddl16;
+# the datasheet quotes their figures with the commit that made them, failures too
 ddl16-records: netlists layout
 	signoff sim $(CONFIG) line_a16 line_b16 --corner typical,slow,fast -j $(JOBS) --samples 0 --out $(RECORDS)/ddl16/corners
 	signoff sim $(CONFIG) line_a16 --corner typical -j $(JOBS) --samples 20 --out $(RECORDS)/ddl16/mismatch

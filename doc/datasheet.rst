@@ -529,10 +529,10 @@ slacks of 9.29 and 10.75 ns and hold slacks of 0.79 and 0.22 ns at the slow and 
 Electrical characteristics of the 16-tap line
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-CI judges the rows of Range A16 and Range B16 at every corner, S21 at slow taken to 105 C and the power, and
-``make ddl16-records`` runs the rest, because CI has no CPU time left for it. The table gives the records of
-``make ddl16-records`` on commit e5ed0f4, which ran every row below at the corners shown; the View is the
-extracted core with ``bias16`` as schematic. Slow and fast are the corners of the 8-tap line.
+CI judges the rows of Range A16 and Range B16 at typical and S21 at slow taken to 105 C, because it has no
+time left for the rest within 30 minutes on 8 cores. The table gives the records of ``make ddl16-records`` on
+commit e5ed0f4, which ran every row below at the corners shown; the View is the extracted core with ``bias16``
+as schematic. Slow and fast are the corners of the 8-tap line.
 
 .. list-table::
    :header-rows: 1
@@ -736,8 +736,9 @@ Large signals in the model
    lines.
 
 16-tap line outside CI
-   CI judges the 16-tap line's S-parameter rows and its power. Its mismatch, Vce and Vcb over all codes, burst,
-   mu and ring-down come from ``make ddl16-records``, which you should run again after any change to the line. ``bias16`` is simulated from its schematic with estimated wire loads and is not drawn.
+   CI judges the 16-tap line only at typical and at slow taken to 105 C. Its slow and fast corners, mismatch,
+   power, Vce, Vcb, burst, mu and ring-down come from ``make ddl16-records``, which you should run again after
+   any change to the line. ``bias16`` is simulated from its schematic with estimated wire loads and is not drawn.
 
 Ripple of the 16-tap line
    Range A16 reads 18.5 ps of ripple at slow and Range B16 14.2 ps at fast, within 1.5 and 0.8 ps of their rows,

@@ -1592,10 +1592,12 @@ Run time of the 16-tap benches
    ``codes16`` 300 s (``codes`` 149 s), ``burst16`` 983 s and ``stability16`` 1023 s with six other runs beside them (``burst`` 511 s and
    ``stability`` 490 s). CI used 174.8 of its 180 CPU-minutes on fba2720 with a model record beside it. With
    the operating points below, CI on commit c8d583f took 26 minutes and 142.2 CPU-minutes with ``line_a16`` and
-   ``line_b16`` at typical and at slow and 105 C (43 and 98 s a run). ``line_a16`` and ``line_b16`` now run at
-   every corner in CI, and ``codes16`` at typical for the power row. Mismatch, ``codes16`` at the other corners,
-   ``burst16`` and ``stability16`` (about 200 CPU-minutes) run by ``make ddl16-records``, whose results the
-   datasheet quotes with their commit.
+   ``line_b16`` at typical and at slow and 105 C (43 and 98 s a run). Adding both lines at slow and fast and
+   ``codes16`` at typical for the power row (commit 8c7faaf) took CI to 30.5 minutes and 162.6 CPU-minutes, past
+   its 30 minutes on 8 cores, because those runs came last and ``codes16`` alone ran 2.7 minutes after the rest.
+   CI therefore keeps ``line_a16`` and ``line_b16`` at typical and at slow and 105 C. Slow and fast, mismatch,
+   ``codes16``, ``burst16`` and ``stability16`` (about 200 CPU-minutes) run by ``make ddl16-records``, whose
+   results the datasheet quotes with their commit.
 
 Operating points from gmin stepping
    ``codes``, ``burst``, ``stability`` and ``compression`` now start their operating point at gmin stepping, as the

@@ -318,9 +318,9 @@ covers it. No limit of the specification was eased.
      - At twice the 8-tap line's run times, the 16-tap stability and burst benches at three corners would add
        74 CPU-minutes, past CI's 30 minutes.
      - Budgets
-     - Each 16-tap bench was timed before it landed. CI runs ``line_a16`` and ``line_b16`` at every corner and at
-       slow and 105 C, and ``codes16`` at typical for power; ``make ddl16-records`` runs the rest (20 mismatch
-       samples, ``codes16`` at the other corners, ``burst16``, ``stability16``), whose figures the datasheet
-       quotes with their commit.
+     - Each 16-tap bench was timed before it landed. CI runs ``line_a16`` and ``line_b16`` at typical and at slow
+       and 105 C, and ``make ddl16-records`` runs the rest (both ranges at slow and fast, 20 mismatch samples,
+       ``codes16``, ``burst16``, ``stability16``), whose figures the datasheet quotes with their commit. Moving
+       slow, fast and power into CI took it to 30.5 minutes (commit 8c7faaf), so they stayed out.
      - The CI log's total time: @@G4@@
 
