@@ -264,7 +264,7 @@ Characteristic curves
 
 ``make plots`` draws the curves with ``scripts/plots.tcl`` and gnuplot from the sweeps that the benches write into a
 run folder (``RUNS``, by default the folder of ``signoff run signoff/ddl.toml``). The curves below come from the
-run of the table above, the sign-off run that CI made on commit fba2720, drawn by ``make plots``. Every curve of
+run of the table above, the sign-off run that CI made on commit 5b07407, drawn by ``make plots``. Every curve of
 the line is on the extracted core, and the model curves are marked model.
 
 Group delay
@@ -339,7 +339,7 @@ Only the lumped line inductors stay outside the drawn core. Each block is judged
 signoff/CELL.toml`` with the kit's KLayout DRC deck, LVS, extraction, the LEF abstract and its own row on the
 extracted netlist, and every figure of the line is simulated on the six extracted netlists together. The table
 gives each block's area, its extracted wiring capacitance and its own row, from the sign-off runs that CI made on
-commit fba2720 in a fresh clone.
+commit fba2720 in a fresh clone, which CI on commit 5b07407 gave again.
 
 .. list-table::
    :header-rows: 1

@@ -1624,6 +1624,14 @@ Hold repair of the 16-tap bank
    resizer's default cap is 20 % of the instances. The flow has no setting for the cap, so
    ``flow/weight_bank16/pre_cts.tcl`` raises it to 40 %, which places 160 delay cells.
 
+Mismatch samples drawn again
+   Placing the core as tap intervals renumbered its instances, and the fixed seeds of the mismatch rows now give
+   each device another draw. In CI on commit 5b07407, Range A reads 414.3 to 430.5 ps at slow and 361.6 to
+   378.7 ps at fast (29.5 and 21.6 ps inside its window) and Range B 200.9 to 223.5 and 179.3 to 194.6 ps (16.5
+   and 19.3 ps), where the draw of commit fba2720 gave 24.2 and 23.8 ps and 21.0 and 18.2 ps. Range A's two
+   margins now differ by 7.9 ps against the 5 ps that the sets were centred for. The nominal figures did not move,
+   so the sets were kept, and the difference is the spread between two draws of 20 samples.
+
 Cells that a run does not place
    signoff supplies every cell of the library to every run, so once ``bias16`` joined the library the curve titles
    of the 8-tap line would have named it as schematic. The view of a run now names only the cells that its deck

@@ -322,5 +322,7 @@ covers it. No limit of the specification was eased.
        and 105 C, and ``make ddl16-records`` runs the rest (both ranges at slow and fast, 20 mismatch samples,
        ``codes16``, ``burst16``, ``stability16``), whose figures the datasheet quotes with their commit. Moving
        slow, fast and power into CI took it to 30.5 minutes (commit 8c7faaf), so they stayed out.
-     - The CI log's total time: @@G4@@
+     - The CI log's total time: commit 5b07407 took 28 minutes and 151.0 CPU-minutes on 8 cores with ``line_a16``
+       and ``line_b16`` at typical and at slow and 105 C (about 0.7 and 1.6 minutes a run); commit 8c7faaf, with
+       both lines at every corner and ``codes16`` at typical, took 30.5 minutes.
 

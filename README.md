@@ -35,8 +35,10 @@ of all six leaf cells.
 ## Results
 
 Every figure in the tables below is from the sign-off run `signoff run signoff/ddl.toml` that CI made on commit
-fba2720 in a fresh clone, which ended in SIGNOFF PASS (40 of 40 specification items, 3 of 3 planted faults), as
-did the six block configurations. CI took 27 minutes and 174.8 CPU-minutes on 8 cores, with a model record running beside it at low priority. Every line bench
+5b07407 in a fresh clone, which ended in SIGNOFF PASS (64 of 64 specification items with the 16-tap rows, 4 of 4
+planted faults), as did the six block configurations. CI took 28 minutes and 151.0 CPU-minutes on 8 cores. The
+8-tap figures are those of the earlier CI run on commit fba2720 to their last digit, except the mismatch ranges,
+which are new draws (see below). Every line bench
 places the extracted netlists of all six drawn leaf cells (Magic, capacitance only) between the lumped line
 inductors, so the View column says "extracted core". The line benches take their codes from the weight bank after
 reset. The model rows come from the Verilog-A model line, whose parameters the model bench takes from the extracted
@@ -84,15 +86,16 @@ they sit in the slow and fast columns although the row runs once.
 
 Mismatch is run with 20 fixed seeds in every sign-off run, at typical for Range A and at the slow and fast corners
 for both ranges, where the delay sits at the ends of its windows. Every sample converges and holds. The ranges below
-are from the same CI run.
+are from the same CI run. Placing the core as tap intervals renumbered its instances, so the same seeds now draw
+other samples than on commit fba2720, where Range A kept 24.2 and 23.8 ps and Range B 21.0 and 18.2 ps.
 
 | Figure | Limit | View | Typical | Slow | Fast | Unit |
 |---|---|---|---|---|---|---|
-| Range A group-delay variation | 340 to 460 | extracted core | 392.6 to 414.4 (sigma 5.1) | 410.7 to 435.8 (sigma 6.3) | 363.8 to 379.9 (sigma 4.1) | ps |
-| Range B group-delay variation | 160 to 240 | extracted core |  | 201.3 to 219.0 (sigma 4.8) | 178.2 to 192.8 (sigma 3.8) | ps |
-| Range A group-delay ripple, rms | 40 max | extracted core | 7.8 to 12.2 | 15.7 to 20.9 | 8.8 to 10.6 | ps |
-| Margin to the window, Range A | | | | 24.2 | 23.8 | ps |
-| Margin to the window, Range B | | | | 21.0 | 18.2 | ps |
+| Range A group-delay variation | 340 to 460 | extracted core | 393.4 to 409.6 (sigma 4.0) | 414.3 to 430.5 (sigma 4.0) | 361.6 to 378.7 (sigma 4.6) | ps |
+| Range B group-delay variation | 160 to 240 | extracted core |  | 200.9 to 223.5 (sigma 6.8) | 179.3 to 194.6 (sigma 4.2) | ps |
+| Range A group-delay ripple, rms | 40 max | extracted core | 7.4 to 12.3 | 14.4 to 21.2 | 9.0 to 10.8 | ps |
+| Margin to the window, Range A | | | | 29.5 | 21.6 | ps |
+| Margin to the window, Range B | | | | 16.5 | 19.3 | ps |
 
 The synthesized codes are Range A 1 2 6 4 -3 -15 11 -6 and Range B 1 3 6 5 -15 4 -2 0 for taps 0 to 7. The synthesis models
 the drawn line from the extracted cells at each corner and chooses each set for equal margins at the two ends of
@@ -112,7 +115,8 @@ Every leaf is drawn by a Magic script of its own under `layout/`, from the kit's
 from the GDS with `layout/layout_png.py`). Each block is judged alone by `signoff run signoff/CELL.toml`, with
 DRC in the kit's KLayout deck, LVS, extraction, the LEF abstract and its own locked row on the extracted netlist,
 and every line bench places the extracted netlists of all six. Only the lumped line inductors stay outside the
-drawn core. The figures below are from the sign-off runs that CI made on commit fba2720 in a fresh clone.
+drawn core. The figures below are from the sign-off runs that CI made on commit fba2720 in a fresh clone, and CI on
+commit 5b07407 gave the same block figures.
 
 | Block | Area (um2) | Extracted wiring (fF) | Locked row, typical / slow / fast | Limit |
 |---|---|---|---|---|
