@@ -1151,9 +1151,7 @@ proc weights::synthesize {range tables {verbose 0}} {
     #
     # The first ranking sees only the typical corner, so a better set can lie
     # a few LSBs from every one that the fits gave.
-    set starts [lmap entry [lrange [lsort -real -index 1 [lmap {codes entry} $scored {list $codes [lindex $entry 0]}]] \
-        0 $descent_starts-1] {lindex $entry 0}]
-    foreach start $starts {
+    foreach start [leading_sets $scored $descent_starts] {
         descend $start scored $tables $range $relax
     }
 
@@ -1165,10 +1163,7 @@ proc weights::synthesize {range tables {verbose 0}} {
     # them lie sets inside it.
     if {$relax != 1.0} {
         set polished {}
-        set leading [lrange [lsort -real -index 1 [lmap {codes entry} $scored {list $codes [lindex $entry 0]}]] \
-            0 $polish_sets-1]
-        foreach entry $leading {
-            set codes [lindex $entry 0]
+        foreach codes [leading_sets $scored $polish_sets] {
             foreach candidate [concat [list $codes] [neighbours $codes 1] [neighbours $codes 2]] {
                 if {[dict exists $polished $candidate] || [catch {corner_score $candidate $tables $range} score]} {
                     continue
@@ -1184,9 +1179,7 @@ proc weights::synthesize {range tables {verbose 0}} {
 
     # Assess the best of them at every corner, delay scale and echo
     set assessed {}
-    set leading [lrange [lsort -real -index 1 [lmap {codes entry} $scored {list $codes [lindex $entry 0]}]] 0 $finalists-1]
-    foreach entry $leading {
-        set codes [lindex $entry 0]
+    foreach codes [leading_sets $scored $finalists] {
         lassign [dict get $scored $codes] score tau0 slope offset
         if {[catch {check_sum $codes $table}] || [catch {assess $codes $tables $range} figures]} {
             continue
@@ -1215,6 +1208,12 @@ proc weights::synthesize {range tables {verbose 0}} {
         }
     }
     return $best
+}
+
+# The count code sets of lowest score in a dict of scored sets, best first
+proc weights::leading_sets {scored count} {
+    set ranked [lsort -real -index 1 [lmap {codes entry} $scored {list $codes [lindex $entry 0]}]]
+    return [lmap entry [lrange $ranked 0 $count-1] {lindex $entry 0}]
 }
 
 # Sets that differ from a set by one LSB on one tap (width 1) or on each of two taps (width 2)
