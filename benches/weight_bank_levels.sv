@@ -6,10 +6,12 @@
 // set their code pin sources from it, because d_cosim advances Icarus only in
 // a transient, and the burst bench checks its co-simulated pins against it.
 // TAPS = 16 (iverilog -P weight_bank_levels.TAPS=16) runs the 16-tap bank,
-// which needs rtl/weight_bank16.sv as well.
+// which needs rtl/weight_bank16.sv as well, and HIGH_BAND = 1 the hb line's,
+// which needs rtl/weight_bank_hb.sv.
 module weight_bank_levels;
 
     parameter int TAPS = 8;
+    parameter bit HIGH_BAND = 0;
 
     logic                clock = 1'b0;
     logic                reset_n;
@@ -20,7 +22,7 @@ module weight_bank_levels;
     integer              file;
     integer              unknown_bits;
 
-    // 16 taps in their wrapper, else the 8-tap bank
+    // 16 taps or the hb line in their wrappers, else the 8-tap bank
     if (TAPS == 16) begin : taps16
         weight_bank16 bank (
             .CLK        (clock),
@@ -29,6 +31,17 @@ module weight_bank_levels;
             .LOAD       (1'b0),
             .LOAD_RANGE (1'b0),
             .WEIGHT     (80'd0),
+            .SIGN       (sign),
+            .MAG        (mag)
+        );
+    end else if (HIGH_BAND) begin : taps8_hb
+        weight_bank_hb bank (
+            .CLK        (clock),
+            .RST_N      (reset_n),
+            .RANGE      (range_level),
+            .LOAD       (1'b0),
+            .LOAD_RANGE (1'b0),
+            .WEIGHT     (40'd0),
             .SIGN       (sign),
             .MAG        (mag)
         );
@@ -49,7 +62,7 @@ module weight_bank_levels;
     always #10 clock = ~clock;
 
     initial begin
-        if (TAPS != 8 && TAPS != 16)
+        if (TAPS != 8 && TAPS != 16 || HIGH_BAND && TAPS != 8)
             $fatal(1, "weight_bank_levels: no bank has %0d taps", TAPS);
         if (!$value$plusargs("range=%d", range_argument))
             $fatal(1, "weight_bank_levels: no +range=N given");

@@ -1,7 +1,7 @@
 // Weight bank power-up reset test
 `timescale 1ns / 1ps
 
-module weight_bank_reset_tb #(parameter int TAPS = 8);
+module weight_bank_reset_tb #(parameter int TAPS = 8, parameter bit HIGH_BAND = 0);
 
     localparam int PINS = 5 * TAPS;
     localparam real PERIOD = 20.0;
@@ -23,10 +23,21 @@ module weight_bank_reset_tb #(parameter int TAPS = 8);
     int unknown_outputs = 0;
     int checks = 0;
 
-    // the 16-tap bank is its own top, with its own reset sets
+    // the 16-tap bank and the hb line's are their own tops, with their own reset sets
     for (genvar i = 0; i < POWER_UPS; i++) begin : power_up
         if (TAPS == 16) begin : bank16
             weight_bank16 dut (
+                .CLK(clock[i]),
+                .RST_N(reset_n[i]),
+                .RANGE(range_level[i]),
+                .LOAD(load[i]),
+                .LOAD_RANGE(load_range[i]),
+                .WEIGHT(weight[i]),
+                .SIGN(sign[i]),
+                .MAG(mag[i])
+            );
+        end else if (HIGH_BAND) begin : bank_hb
+            weight_bank_hb dut (
                 .CLK(clock[i]),
                 .RST_N(reset_n[i]),
                 .RANGE(range_level[i]),
@@ -81,7 +92,7 @@ module weight_bank_reset_tb #(parameter int TAPS = 8);
 
     initial begin
         void'($value$plusargs("seed=%d", seed));
-        $display("logic_reset: %0d-tap bank, seed %0d", TAPS, seed);
+        $display("logic_reset: %0d-tap %sbank, seed %0d", TAPS, HIGH_BAND ? "hb " : "", seed);
 
         // power up with no clock edge
         clock = {1'b0, 1'bz, 1'bx};

@@ -1,7 +1,7 @@
 // Weight bank testbench
 `timescale 1ns / 1ps
 
-module weight_bank_tb #(parameter int TAPS = 8);
+module weight_bank_tb #(parameter int TAPS = 8, parameter bit HIGH_BAND = 0);
 
     localparam int WIDTH = 5 * TAPS;
     localparam real PERIOD = 20.0;
@@ -16,9 +16,11 @@ module weight_bank_tb #(parameter int TAPS = 8);
     wire  [TAPS-1:0]    SIGN;
     wire  [4*TAPS-1:0]  MAG;
 
-    // the 16-tap bank is its own top, with its own reset sets
+    // the 16-tap bank and the hb line's are their own tops, with their own reset sets
     if (TAPS == 16) begin : bank16
         weight_bank16 dut (.*);
+    end else if (HIGH_BAND) begin : bank_hb
+        weight_bank_hb dut (.*);
     end else begin : bank
         weight_bank dut (.*);
     end
@@ -63,8 +65,8 @@ module weight_bank_tb #(parameter int TAPS = 8);
             fields = $sscanf(line, "%s %d %d %d %d", range_name, tap, sign, mag, code);
             if (range_name == "range") continue;
             if (fields != 5) $fatal(1, "logic_bench: unreadable line in %s: %s", path, line);
-            if (range_name == (TAPS == 16 ? "a16" : "a")) bank = 0;
-            else if (range_name == (TAPS == 16 ? "b16" : "b")) bank = 1;
+            if (range_name == (TAPS == 16 ? "a16" : HIGH_BAND ? "h" : "a")) bank = 0;
+            else if (range_name == (TAPS == 16 ? "b16" : HIGH_BAND ? "h2" : "b")) bank = 1;
             else $fatal(1, "logic_bench: unknown range %s in %s", range_name, path);
             if (tap < 0 || tap >= TAPS || sign < 0 || sign > 1 || mag < 0 || mag > 15
                     || code != (sign ? -mag : mag))
@@ -216,10 +218,11 @@ module weight_bank_tb #(parameter int TAPS = 8);
         string path;
 
         if (TAPS != 8 && TAPS != 16) $fatal(1, "logic_bench: the bank has 8 or 16 taps, not %0d", TAPS);
+        if (HIGH_BAND && TAPS != 8) $fatal(1, "logic_bench: the hb bank has 8 taps, not %0d", TAPS);
         if (!$value$plusargs("weights=%s", path)) $fatal(1, "logic_bench: no +weights=FILE");
         void'($value$plusargs("seed=%d", seed));
         read_reset_codes(path);
-        $display("logic_bench: %0d-tap bank, reset sets from %s, seed %0d", TAPS, path, seed);
+        $display("logic_bench: %0d-tap %sbank, reset sets from %s, seed %0d", TAPS, HIGH_BAND ? "hb " : "", path, seed);
 
         // Reset values at both levels, before any clock. RST_N starts unknown
         // and falls at 1 ns, because an always_ff never sees a reset that

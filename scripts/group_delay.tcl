@@ -254,6 +254,22 @@ proc group_delay::figures {path} {
 
 # Run from the command line or after a line bench
 proc group_delay::main {arguments} {
+    variable band_low
+    variable band_high
+    variable span
+
+    # take another band first
+    if {[lindex $arguments 0] eq "--band"} {
+        lassign [lrange $arguments 1 2] low high
+        if {![string is double -strict $low] || ![string is double -strict $high] || !($high > $low && $low > 0)} {
+            error "--band needs two rising frequencies in Hz"
+        }
+        set band_low [expr {double($low)}]
+        set band_high [expr {double($high)}]
+        set span [expr {$band_high - $band_low}]
+        set arguments [lrange $arguments 3 end]
+    }
+
     if {$arguments eq "--bench"} {
         if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
             error "--bench needs SIGNOFF_DIR"
@@ -262,7 +278,7 @@ proc group_delay::main {arguments} {
     } elseif {[llength $arguments] == 1 && ![string match -* [lindex $arguments 0]]} {
         set path [lindex $arguments 0]
     } else {
-        error "usage: tclsh scripts/group_delay.tcl FILE | --bench"
+        error "usage: tclsh scripts/group_delay.tcl ?--band LOW HIGH? FILE | --bench"
     }
 
     puts "group_delay: reading $path"

@@ -1,20 +1,20 @@
 # Weight bank Icarus runs
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-set usage "usage: tclsh scripts/logic_bench.tcl bench|reset|bench16|reset16 ?FOLDER?"
+set usage "usage: tclsh scripts/logic_bench.tcl bench|reset|bench16|reset16|bench_hb|reset_hb ?FOLDER?"
 
 if {[llength $argv] < 1 || [llength $argv] > 2} {
     puts stderr $usage
     exit 2
 }
-set rtl [list weight_bank.sv weight_bank16.sv]
-set defaults [list weight_defaults.svh weight_defaults16.svh]
+set rtl [list weight_bank.sv weight_bank16.sv weight_bank_hb.sv]
+set defaults [list weight_defaults.svh weight_defaults16.svh weight_defaults_hb.svh]
 switch -- [lindex $argv 0] {
-    bench - bench16 {
+    bench - bench16 - bench_hb {
         set testbench weight_bank_tb
         set figure failures
     }
-    reset - reset16 {
+    reset - reset16 - reset_hb {
         set testbench weight_bank_reset_tb
         set figure unknown_outputs
     }
@@ -24,10 +24,15 @@ switch -- [lindex $argv 0] {
     }
 }
 
-# the 16-tap bank is the same RTL and testbench under its own reset sets
+# the 16-tap bank and the hb line's are the same RTL and testbench under their own reset sets
+set high_band 0
 if {[string match *16 [lindex $argv 0]]} {
     set taps 16
     set weights_file weights16.tsv
+} elseif {[string match *_hb [lindex $argv 0]]} {
+    set taps 8
+    set high_band 1
+    set weights_file weights_hb.tsv
 } else {
     set taps 8
     set weights_file weights.tsv
@@ -63,7 +68,7 @@ foreach tool {iverilog vvp} {
 set image [file join $folder $testbench.vvp]
 file delete -force $image
 puts "logic_bench: compiling $testbench into $folder"
-if {[catch {exec iverilog -g2012 -Wall -P$testbench.TAPS=$taps -I [file join $root rtl] -o $image {*}$sources 2>@1} message]} {
+if {[catch {exec iverilog -g2012 -Wall -P$testbench.TAPS=$taps -P$testbench.HIGH_BAND=$high_band -I [file join $root rtl] -o $image {*}$sources 2>@1} message]} {
     puts $message
     puts stderr "logic_bench: iverilog failed"
     exit 1

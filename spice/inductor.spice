@@ -19,3 +19,15 @@ R1 m b 1.035
 L1 a m 20n
 R1 m b 40
 .ends line_choke
+
+* hb line section, 0.29 nH with Q = 15 at 15 GHz; outside the drawn core
+.subckt line_inductor_hb a b
+L1 a m 0.29n
+R1 m b 1.82
+.ends line_inductor_hb
+
+* half of a hb section
+.subckt line_inductor_hb_half a b
+L1 a m 0.145n
+R1 m b 0.91
+.ends line_inductor_hb_half
