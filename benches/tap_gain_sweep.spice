@@ -1,7 +1,7 @@
 * Tap gain sweep shared by the tap gain benches
 
-* Each bench sets ibias_tap (IBIAS), collector_drop (collector lines below VCC) and load_drop before it
-* includes this file.
+* Each bench sets ibias_tap (IBIAS), collector_drop (collector lines below VCC), load_drop and
+* gain_frequency, and places its tap cell as xdut, before it includes this file.
 .param vbb_start = 1.35
 .csparam vdd_v = {vdd}
 .csparam vdig_v = {vdig}
@@ -9,6 +9,7 @@
 .csparam load_drop_v = {load_drop}
 .csparam ibias_tap_a = {ibias_tap}
 .csparam collector_drop_v = {collector_drop}
+.csparam gain_frequency_hz = {gain_frequency}
 
 * supplies and bias
 VCC vcc 0 {vdd}
@@ -46,8 +47,6 @@ VMAG0 mag0_source 0 DC 0
 RMAG0 mag0_source mag0 1k
 CMAG0 mag0 0 20f
 
-xdut base outp outn vbb ibias sign mag3 mag2 mag1 mag0 vdig 0 tap_cell
-
 .option method=gear reltol=1e-4
 .save v(base) v(base_source) v(outp) v(outn) v(outp_source) v(outn_source) v(vbb) v(xdut.ep) v(xdut.en)
 + v(xdut.sink_a0) v(xdut.sink_b0) v(xdut.sink_a1) v(xdut.sink_b1)
@@ -59,7 +58,7 @@ set num_threads=1
 
 * keep loop state in the const plot, since every analysis is destroyed
 setplot const
-let omega = 2 * pi * 3e9
+let omega = 2 * pi * gain_frequency_hz
 let vcol_target = vdd_v - collector_drop_v
 let vbb_set = vbb_start_v
 let vcol_set = vcol_target + load_drop_v
@@ -104,6 +103,8 @@ let vbb_v = v(vbb)
 let vbe_full_scale_v = v(vbb) - v(xdut.ep)
 echo "vbb_v = $&vbb_v"
 echo "vbe_full_scale_v = $&vbe_full_scale_v"
+let gain_frequency_ghz = gain_frequency_hz / 1e9
+echo "gain_frequency_ghz = $&gain_frequency_ghz"
 
 * step every code
 while sign_bit < 2
@@ -143,9 +144,9 @@ while sign_bit < 2
     let vsink_b = min(min(v(xdut.sink_b0), v(xdut.sink_b1)), min(v(xdut.sink_b2), v(xdut.sink_b3)))
     let const.vsink_min = min(vsink_min, min(vsink_a, vsink_b))
 
-    * gain at 3 GHz
+    * gain at the table frequency
     destroy all
-    ac lin 1 3e9 3e9
+    ac lin 1 $&gain_frequency_hz $&gain_frequency_hz
     let gain = (v(outp) - v(outn)) / v(base)
     let gain_re = real(gain)
     let gain_im = imag(gain)
@@ -167,14 +168,14 @@ while sign_bit < 2
         alter VIN acmag = 0
         alter VCOLP acmag = 1
         destroy all
-        ac lin 1 3e9 3e9
+        ac lin 1 $&gain_frequency_hz $&gain_frequency_hz
         let admittance = (v(outp_source) - v(outp)) / (25 * v(outp))
         let c_outp_ff = imag(admittance) / omega * 1e15
         echo "c_outp_ff = $&c_outp_ff"
         alter VCOLP acmag = 0
         alter VCOLN acmag = 1
         destroy all
-        ac lin 1 3e9 3e9
+        ac lin 1 $&gain_frequency_hz $&gain_frequency_hz
         let admittance = (v(outn_source) - v(outn)) / (25 * v(outn))
         let c_outn_ff = imag(admittance) / omega * 1e15
         echo "c_outn_ff = $&c_outn_ff"
