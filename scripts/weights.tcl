@@ -5,21 +5,7 @@ package require math::linearalgebra
 namespace eval weights {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable pi [expr {acos(-1.0)}]
-
-    # Line section inductor; the node capacitances and the buffer responses come from the
-    # line_model bench on the extracted cells, one table for each corner
-    variable inductance 1.1e-9
-    variable resistance 2.07
-    variable tap_sections 2
     variable line_models {}
-
-    # Sweep of 1.3 to 4.8 GHz in 10 MHz steps, fitted on every fourth point
-    variable first_step 130
-    variable last_step 480
-    variable step 10e6
-    variable fit_stride 4
-    variable screen_stride 2
-    variable centre_freq 3.0e9
 
     # Gain tables, delay scales of the cap_cmim corners and far-end reflections
     variable corners {typical slow fast}
@@ -28,7 +14,15 @@ namespace eval weights {
 
     # Lines
     #
-    # Ranges give the target and window in ps of variation over 1.5 to 4.5 GHz. The centre is where the
+    # Each line has its own sections, band and sweep. The section inductor is a lumped model (inductance
+    # and series resistance), and the node capacitances and the buffer responses come from the line_model
+    # bench on the extracted cells, one table for each corner. The sweep runs from first_step to last_step
+    # times step, is fitted on every fit_stride-th point and screened on every screen_stride-th, and the
+    # variation is read over the band from band_low to band_high. The gain tables hold each tap code at
+    # centre_freq. The capacitance, ideal_buffers and provisional_pair keys serve only the ideal line model
+    # and the provisional gain table (see provisional_table).
+    #
+    # Ranges give the target and window in ps of variation over the band. The centre is where the
     # typical slope is wanted. Each corner margin is taken less the spread that 20 fixed-seed mismatch
     # samples showed at that end of the window on the drawn core (the largest sample above the slow corner's
     # slope, and the smallest below the fast corner's), so that the margins left under mismatch are
@@ -39,21 +33,49 @@ namespace eval weights {
     # 3 dB of response, so its score weighs the smallest in-band response (see assess), and fit_slack,
     # ripple_relaxed and polish_sets steer its search toward sets of higher response (see by_response and
     # synthesize). Its chokes sit after tap 7, halfway along the section to tap 8.
+    #
+    # On the hb line the fold frequency 1/(2T) lies just above the band and moves with the delay scale, so
+    # the slopes at the delay scales of the cap_cmim corners decide its window. With judge_scales set, the
+    # typical corner at every delay scale counts as a corner of its own in the window, the margins, the
+    # ripple and the response. Each set is then screened at five points in place of three, so the hb line
+    # screens on every fourth frequency and starts half as many descents, to keep its run time near the
+    # line's. It has no mismatch runs yet, so its spreads are zero. Its windows are a quarter and a sixth of
+    # the line's, so its margins are balanced within 3 ps, and its response floor is 1 dB higher than the
+    # line's because its S21 must reach about 0 dB at typical to hold -6 dB at slow and 105 C.
     variable lines {
         ddl {
             taps 8
+            tap_sections 2
             echo_sections 16
             choke {}
+            inductance 1.1e-9
+            resistance 2.07
+            capacitance 450e-15
+            ideal_buffers {0.5 2.5}
+            provisional_pair {share 1.0 emitter 3.6 base 1.4}
+            band_low 1.5e9
+            band_high 4.5e9
+            centre_freq 3.0e9
+            first_step 130
+            last_step 480
+            step 10e6
+            fit_stride 4
+            screen_stride 2
             tap_table tap_gain
             model_table line_model
             weight_table weights
             defaults weight_defaults
             word WEIGHT
+            range_suffix {}
+            judge_scales 0
+            report_response 0
             response_floor_db -2.0
+            balance_limit 10.0
             rounding_taps 8
             descent_starts 16
             delay_first 200.0
             delay_last 550.0
+            delay_step 5.0
             ranges {
                 a {target 400.0 centre 404.0 low 340.0 high 460.0 low_spread 9.0 high_spread 11.0
                     ripple_max 25.0 ripple_scale 25.0}
@@ -63,16 +85,34 @@ namespace eval weights {
         }
         ddl16 {
             taps 16
+            tap_sections 2
             echo_sections 32
             choke {after 7 inductance 20e-9 resistance 40.0}
+            inductance 1.1e-9
+            resistance 2.07
+            capacitance 450e-15
+            ideal_buffers {0.5 2.5}
+            provisional_pair {share 1.0 emitter 3.6 base 1.4}
+            band_low 1.5e9
+            band_high 4.5e9
+            centre_freq 3.0e9
+            first_step 130
+            last_step 480
+            step 10e6
+            fit_stride 4
+            screen_stride 2
             tap_table tap_gain16
             model_table line_model16
             weight_table weights16
             defaults weight_defaults16
             word WEIGHT16
+            range_suffix 16
+            judge_scales 0
+            report_response 1
             response_floor_db -3.0
             response_goal_db 3.0
             response_scale_db 6.0
+            balance_limit 10.0
             rounding_taps 8
             fit_slack 0.002
             ripple_relaxed 1.25
@@ -80,6 +120,7 @@ namespace eval weights {
             descent_starts 8
             delay_first 300.0
             delay_last 1000.0
+            delay_step 5.0
             ranges {
                 a16 {target 800.0 centre 800.0 low 680.0 high 920.0 low_spread 0.0 high_spread 0.0
                     ripple_max 20.0 ripple_scale 14.0}
@@ -87,18 +128,59 @@ namespace eval weights {
                     ripple_max 15.0 ripple_scale 10.0}
             }
         }
+        ddl_hb {
+            taps 8
+            tap_sections 2
+            echo_sections 16
+            choke {}
+            inductance 0.29e-9
+            resistance 1.82
+            capacitance 115e-15
+            ideal_buffers {0.5 2.4}
+            provisional_pair {share 0.5 emitter 7.1 base 2.8}
+            band_low 10e9
+            band_high 20e9
+            centre_freq 15e9
+            first_step 320
+            last_step 680
+            step 30e6
+            fit_stride 4
+            screen_stride 4
+            tap_table tap_gain_hb
+            model_table line_model_hb
+            weight_table weights_hb
+            defaults weight_defaults_hb
+            word WEIGHT_HB
+            range_suffix {}
+            judge_scales 1
+            report_response 1
+            response_floor_db -1.0
+            balance_limit 3.0
+            rounding_taps 8
+            descent_starts 8
+            delay_first 50.0
+            delay_last 140.0
+            delay_step 1.25
+            ranges {
+                h {target 100.0 centre 102.5 low 85.0 high 115.0 low_spread 0.0 high_spread 0.0
+                    ripple_max 10.0 ripple_scale 10.0}
+                h2 {target 50.0 centre 51.0 low 40.0 high 60.0 low_spread 0.0 high_spread 0.0
+                    ripple_max 10.0 ripple_scale 10.0}
+            }
+        }
     }
+
+    # Lines taken when none is named, those whose simulated tables are committed
+    variable default_lines {ddl ddl16}
     variable line {}
     variable slope_tolerance 0.05
     variable centre_tolerance 0.02
-    variable balance_limit 10.0
     variable sum_limit 0.2
 
     # Weight of the sum(w) = 0 row against the mean diagonal of the normal matrix
     variable sum_weight 1e4
 
-    # Scan of tau0 in ps and of the fitted slope against the range centre
-    variable delay_step 5.0
+    # Scan of the fitted slope against the range centre (tau0 is scanned in delay_step)
     variable slope_factors {0.90 0.91 0.92 0.93 0.94 0.95 0.96 0.97 0.98 0.99 1.00 1.01 1.02 1.03 1.04 1.05 1.06 1.07 1.08 1.09 1.10}
     variable delays_kept 8
     variable neighbour_sets 16
@@ -111,7 +193,8 @@ namespace eval weights {
     variable rounding_fits 4
 
     variable table_dir [file join $root data]
-    variable provisional_file [file join $root build tap_gain_provisional.tsv]
+    variable provisional_dir [file join $root build provisional]
+    variable provisional_input 0
 }
 
 source [file join $weights::root scripts group_delay.tcl]
@@ -239,8 +322,8 @@ proc weights::columns {scale corner {plain 0}} {
             lassign [choke_waves $omega [expr {$c_collector * $scale * $scale}] $g_collector] t_re t_im r_re r_im
         }
 
-        # Take both buffers with their half sections to node 0, and the tap's own response about 3 GHz,
-        # where the gain tables hold it
+        # Take both buffers with their half sections to node 0, and the tap's own response about
+        # centre_freq, where the gain tables hold it
         set a_re [expr {$h_in_re * $h_out_re - $h_in_im * $h_out_im}]
         set a_im [expr {$h_in_re * $h_out_im + $h_in_im * $h_out_re}]
         set c_re [expr {$a_re * $h_tap_re - $a_im * $h_tap_im}]
@@ -325,13 +408,15 @@ proc weights::set_line_models {models} {
     array unset row_cache
 }
 
-# Line model of ideal 450 fF sections and flat buffers of the drawn buffers' gain, for tests
+# Line model of ideal sections and flat buffers of the buffers' planned gain, for tests and provisional tables
 proc weights::ideal_line_model {} {
+    variable capacitance
+    variable ideal_buffers
     set count [llength [frequencies]]
     set model {}
-    foreach {name value} {h_in_re 0.5 h_in_im 0.0 h_out_re 2.5 h_out_im 0.0 h_tap_re 1.0 h_tap_im 0.0
-            c_base 450e-15 c_collector 450e-15
-            g_base 0.0 g_collector 0.0} {
+    lassign $ideal_buffers input output
+    foreach {name value} [list h_in_re $input h_in_im 0.0 h_out_re $output h_out_im 0.0 h_tap_re 1.0 h_tap_im 0.0 \
+            c_base $capacitance c_collector $capacitance g_base 0.0 g_collector 0.0] {
         dict set model $name [lrepeat $count $value]
     }
     return $model
@@ -380,34 +465,77 @@ proc weights::read_line_model {path} {
 }
 
 # Provisional gain against code from the pair transconductance formula
+#
+# Each pair's gain is G = 1/(1/gm + RE + rb/beta), with gm taken at share times the pair current.
 proc weights::provisional_table {} {
+    variable provisional_pair
+    dict with provisional_pair {}
     set table {}
     foreach sign {0 1} {
         set s [expr {$sign ? -1 : 1}]
         for {set mag 0} {$mag < 16} {incr mag} {
             set positive [expr {0.06e-3 + 0.1e-3 * (15 + $s * $mag)}]
             set negative [expr {0.06e-3 + 0.1e-3 * (15 - $s * $mag)}]
-            set g_positive [expr {1.0 / (0.026 / $positive + 3.6 + 1.4)}]
-            set g_negative [expr {1.0 / (0.026 / $negative + 3.6 + 1.4)}]
+            set g_positive [expr {1.0 / (0.026 / ($share * $positive) + $emitter + $base)}]
+            set g_negative [expr {1.0 / (0.026 / ($share * $negative) + $emitter + $base)}]
             dict set table $sign,$mag [list [expr {25.0 * ($g_positive - $g_negative)}] 0.0]
         }
     }
     return $table
 }
 
-# Write the provisional table in the form of the simulated one
-proc weights::write_provisional {path} {
+# Write the provisional gain table and the ideal line model of every corner in the form of the simulated ones
+proc weights::write_provisional {dir} {
+    variable corners
+    variable tap_table
+    variable model_table
+    variable provisional_pair
+    variable line
     set table [provisional_table]
-    file mkdir [file dirname $path]
-    set handle [open $path w]
-    puts $handle "# Provisional tap gain table written by scripts/weights.tcl, not simulated."
-    puts $handle "# Gain is 25 ohm x (G(I_P) - G(I_N)) with G = 1/(1/gm + 3.6 + 1.4 ohm) per pair."
-    puts $handle "sign\tmag\tgain_re\tgain_im"
-    dict for {code gain} $table {
-        lassign [split $code ,] sign mag
-        puts $handle [format "%d\t%d\t%.6f\t%.6f" $sign $mag {*}$gain]
+    file mkdir $dir
+    foreach corner $corners {
+        set text "# Provisional tap gain table of $line written by scripts/weights.tcl, not simulated.\n"
+        append text [format "# Gain is 25 ohm x (G(I_P) - G(I_N)) with G = 1/(1/gm + %g + %g ohm) per pair, gm at %g of\
+            the pair current.\n" [dict get $provisional_pair emitter] [dict get $provisional_pair base] \
+            [dict get $provisional_pair share]]
+        append text "sign\tmag\tgain_re\tgain_im\n"
+        dict for {code gain} $table {
+            lassign [split $code ,] sign mag
+            append text [format "%d\t%d\t%.6f\t%.6f\n" $sign $mag {*}$gain]
+        }
+        write_file [file join $dir ${tap_table}_$corner.tsv] $text
     }
+
+    set model [ideal_line_model]
+    set text "# Provisional line model of $line written by scripts/weights.tcl, ideal sections and flat buffers, not simulated.\n"
+    append text "freq_hz\th_in_re\th_in_im\th_out_re\th_out_im\th_tap_re\th_tap_im\tc_tap_base_ff\tg_tap_base_ms\tc_tap_collector_ff"
+    append text "\tg_tap_collector_ms\tc_odd_base_ff\tg_odd_base_ms\tc_odd_collector_ff\tg_odd_collector_ms\n"
+    set index 0
+    foreach f [frequencies] {
+        set row [list [format %.6e $f]]
+        foreach name {h_in_re h_in_im h_out_re h_out_im h_tap_re h_tap_im} {
+            lappend row [format %.6g [lindex [dict get $model $name] $index]]
+        }
+        foreach node {tap odd} {
+            foreach side {base collector} {
+                lappend row [format %.6g [expr {[lindex [dict get $model c_$side] $index] * 1e15}]] \
+                    [format %.6g [expr {[lindex [dict get $model g_$side] $index] * 1e3}]]
+            }
+        }
+        append text [join $row \t]\n
+        incr index
+    }
+    foreach corner $corners {
+        write_file [file join $dir ${model_table}_$corner.tsv] $text
+    }
+}
+
+# Whether a table was written by write_provisional
+proc weights::provisional {path} {
+    set handle [open $path]
+    set first [gets $handle]
     close $handle
+    return [string match "# Provisional *" $first]
 }
 
 # Rows of a tab table after its comments and its header line, each as row number and fields
@@ -467,13 +595,19 @@ proc weights::read_tables {dir} {
     variable corners
     variable tap_table
     variable model_table
+    variable provisional_input
+    set provisional_input 0
     set tables {}
     foreach corner $corners {
-        dict set tables $corner [read_table [file join $dir ${tap_table}_$corner.tsv]]
+        set path [file join $dir ${tap_table}_$corner.tsv]
+        dict set tables $corner [read_table $path]
+        set provisional_input [expr {$provisional_input || [provisional $path]}]
     }
     set models {}
     foreach corner $corners {
-        dict set models $corner [read_line_model [file join $dir ${model_table}_$corner.tsv]]
+        set path [file join $dir ${model_table}_$corner.tsv]
+        dict set models $corner [read_line_model $path]
+        set provisional_input [expr {$provisional_input || [provisional $path]}]
     }
     set_line_models $models
     return $tables
@@ -571,13 +705,15 @@ proc weights::fit {setup target} {
 
 # Chirp target exp(-j phi) on the fit grid or the evaluation grid
 #
-# phi is 2 pi times the integral of tau(f) = tau0 + slope (f - 3 GHz) / 3 GHz,
+# phi is 2 pi times the integral of tau(f) = tau0 + slope (f - centre_freq) / (band_high - band_low),
 # so that the group delay d phi / d omega rises with frequency.
 proc weights::target {tau0_ps slope_ps {stride 1}} {
     variable pi
     variable centre_freq
+    variable band_low
+    variable band_high
     set tau0 [expr {$tau0_ps * 1e-12}]
-    set sigma [expr {$slope_ps * 1e-12 / 3.0e9}]
+    set sigma [expr {$slope_ps * 1e-12 / ($band_high - $band_low)}]
     set all [frequencies]
     set t_re {}
     set t_im {}
@@ -717,13 +853,18 @@ proc weights::add_echo {response codes table scale gamma {corner typical}} {
     }]
 }
 
+# Frequency in GHz for a message
+proc weights::gigahertz {freq} {
+    return "[format %g [expr {$freq / 1e9}]] GHz"
+}
+
 # Group-delay variation and ripple of a response
 proc weights::measure {response {stride 1}} {
     set result [group_delay::variation [frequencies $stride] $response]
     return [list [dict get $result gd_var_ps] [dict get $result gd_ripple_ps]]
 }
 
-# Echo sum against the response at 3 GHz, both without coupling networks or choke
+# Echo sum against the response at centre_freq, both without coupling networks or choke
 proc weights::sum_ratio {codes table} {
     variable centre_freq
     variable step
@@ -755,7 +896,7 @@ proc weights::sum_ratio {codes table} {
     }
     set response [expr {hypot($h_re, $h_im)}]
     if {$response == 0.0} {
-        error "code set has no response at 3 GHz"
+        error "code set has no response at [gigahertz $centre_freq]"
     }
     return [expr {hypot($sum_re, $sum_im) / $response}]
 }
@@ -763,10 +904,11 @@ proc weights::sum_ratio {codes table} {
 # Reject a set whose far-end echo would not cancel
 proc weights::check_sum {codes table} {
     variable sum_limit
+    variable centre_freq
     set ratio [sum_ratio $codes $table]
     if {$ratio > $sum_limit} {
-        error [format "sum(w g) is %.3f of the response at 3 GHz, above %.2f, so the far-end echo will not cancel" \
-            $ratio $sum_limit]
+        error [format "sum(w g) is %.3f of the response at %s, above %.2f, so the far-end echo will not cancel" \
+            $ratio [gigahertz $centre_freq] $sum_limit]
     }
     return $ratio
 }
@@ -789,6 +931,7 @@ proc weights::assess {codes tables range} {
     variable scales
     variable gammas
     variable centre_tolerance
+    variable judge_scales
 
     set limits [dict get $ranges $range]
     dict with limits {}
@@ -810,10 +953,10 @@ proc weights::assess {codes tables range} {
             foreach gamma $gammas {
                 set echoed [expr {$gamma == 0.0 ? $plain : [add_echo $plain $codes $table $scale $gamma $corner]}]
                 lassign [measure $echoed] slope ripple
-                if {$corner eq "typical" && $scale != 1.0} {
-                    if {$gamma == 0.0} {
-                        dict set figures slope_[format %04d [expr {round($scale * 1000)}]] $slope
-                    }
+                if {$corner eq "typical" && $gamma == 0.0} {
+                    dict set figures slope_[format %04d [expr {round($scale * 1000)}]] $slope
+                }
+                if {$scale != 1.0 && !$judge_scales} {
                     continue
                 }
                 set ripple_worst [expr {max($ripple_worst, $ripple)}]
@@ -822,21 +965,18 @@ proc weights::assess {codes tables range} {
                     continue
                 }
                 set plain_worst [expr {max($plain_worst, $ripple)}]
-                if {$corner eq "typical"} {
-                    dict set figures slope_[format %04d [expr {round($scale * 1000)}]] $slope
-                    if {$scale == 1.0} {
+                if {$scale == 1.0} {
+                    dict set figures slope_$corner $slope
+                    if {$corner eq "typical"} {
                         dict set figures slope $slope
                         dict set figures ripple_nominal $ripple
                     }
                 }
-                if {$scale == 1.0} {
-                    dict set figures slope_$corner $slope
-                    set window [expr {max($window, abs($slope - $middle) / $half)}]
-                    set slope_low [expr {min($slope_low, $slope)}]
-                    set slope_high [expr {max($slope_high, $slope)}]
-                    set response_low [expr {min($response_low, [smallest_in_band $plain])}]
-                    set relative_low [expr {min($relative_low, [smallest_relative $plain $table $corner])}]
-                }
+                set window [expr {max($window, abs($slope - $middle) / $half)}]
+                set slope_low [expr {min($slope_low, $slope)}]
+                set slope_high [expr {max($slope_high, $slope)}]
+                set response_low [expr {min($response_low, [smallest_in_band $plain])}]
+                set relative_low [expr {min($relative_low, [smallest_relative $plain $table $corner $scale])}]
             }
         }
     }
@@ -912,10 +1052,13 @@ proc weights::nominal_score {codes table centre target_slope ripple_scale} {
     return [expr {max(abs($slope - $centre) / ($centre_tolerance * $target_slope), $ripple / $ripple_scale)}]
 }
 
-# Score of a code set from its three corners at the nominal delay scale on every second point of the
-# grid, scored as assess scores it, with the ripple aim taken relax times wider
+# Score of a code set from its three corners at the nominal delay scale (and the typical corner at the
+# other delay scales where they are judged) on every screen_stride-th point of the grid, scored as assess
+# scores it, with the ripple aim taken relax times wider
 proc weights::corner_score {codes tables range {relax 1.0}} {
     variable screen_stride
+    variable judge_scales
+    variable scales
     variable sum_limit
     variable ranges
     variable response_floor_db
@@ -932,11 +1075,13 @@ proc weights::corner_score {codes tables range {relax 1.0}} {
     set ripple_worst 0.0
     set response_low Inf
     dict for {corner table} $tables {
-        set plain [response $codes $table 1.0 $corner $screen_stride]
-        lassign [measure $plain $screen_stride] slope ripple
-        lappend slopes $slope
-        set ripple_worst [expr {max($ripple_worst, $ripple)}]
-        set response_low [expr {min($response_low, [smallest_in_band $plain $screen_stride])}]
+        foreach scale [expr {$corner eq "typical" && $judge_scales ? $scales : {1.0}}] {
+            set plain [response $codes $table $scale $corner $screen_stride]
+            lassign [measure $plain $screen_stride] slope ripple
+            lappend slopes $slope
+            set ripple_worst [expr {max($ripple_worst, $ripple)}]
+            set response_low [expr {min($response_low, [smallest_in_band $plain $screen_stride])}]
+        }
     }
     if {[sum_ratio $codes [dict get $tables typical]] > $sum_limit} {
         return 3.0
@@ -1251,9 +1396,11 @@ proc weights::neighbours {codes width} {
 
 # Smallest magnitude of a response inside the band
 proc weights::smallest_in_band {response {stride 1}} {
+    variable band_low
+    variable band_high
     set smallest Inf
     foreach point $response f [frequencies $stride] {
-        if {$f >= 1.5e9 * (1 - 1e-9) && $f <= 4.5e9 * (1 + 1e-9)} {
+        if {$f >= $band_low * (1 - 1e-9) && $f <= $band_high * (1 + 1e-9)} {
             set smallest [expr {min($smallest, hypot([lindex $point 0], [lindex $point 1]))}]
         }
     }
@@ -1261,13 +1408,15 @@ proc weights::smallest_in_band {response {stride 1}} {
 }
 
 # Smallest in-band response against one full-scale tap at node 0, the choke left out
-proc weights::smallest_relative {response table corner} {
+proc weights::smallest_relative {response table corner {scale 1.0}} {
+    variable band_low
+    variable band_high
     lassign [dict get $table 1,15] g_re g_im
     set gain [expr {hypot($g_re, $g_im)}]
-    lassign [lindex [cached_columns 1.0 $corner 1] 0] c_re c_im
+    lassign [lindex [cached_columns $scale $corner 1] 0] c_re c_im
     set smallest Inf
     foreach point $response f [frequencies] a $c_re b $c_im {
-        if {$f >= 1.5e9 * (1 - 1e-9) && $f <= 4.5e9 * (1 + 1e-9)} {
+        if {$f >= $band_low * (1 - 1e-9) && $f <= $band_high * (1 + 1e-9)} {
             set smallest [expr {min($smallest, hypot([lindex $point 0], [lindex $point 1]) / ($gain * hypot($a, $b)))}]
         }
     }
@@ -1333,11 +1482,16 @@ proc weights::word {codes} {
 # First line of every generated file
 #
 # It names the tables by their place in the project, so that a copy built
-# under build/ reads the same as the committed one.
+# under build/ reads the same as the committed one. Files from provisional
+# tables say so, to keep them out of the project.
 proc weights::banner {prefix} {
     variable corners
     variable tap_table
     variable model_table
+    variable provisional_input
+    if {$provisional_input} {
+        return "$prefix Generated by scripts/weights.tcl from provisional tables, not simulated. Do not commit."
+    }
     set names [lmap corner $corners {string cat data/${tap_table}_$corner.tsv}]
     lappend names {*}[lmap corner $corners {string cat data/${model_table}_$corner.tsv}]
     return "$prefix Generated by scripts/weights.tcl from [join $names {, }]. Do not edit."
@@ -1389,6 +1543,7 @@ proc weights::write_outputs {results out} {
     variable weight_table
     variable defaults
     variable word
+    variable range_suffix
     set last [expr {$taps - 1}]
     set bits [expr {5 * $taps}]
 
@@ -1431,7 +1586,7 @@ proc weights::write_outputs {results out} {
     }
     foreach range [dict keys $ranges] {
         set codes [lindex [dict get $results $range] 0]
-        set name ${word}_RANGE_[string toupper [string trimright $range 0123456789]]
+        set name ${word}_RANGE_[string toupper [string range $range 0 end-[string length $range_suffix]]]
         append text "localparam logic \[[expr {$bits - 1}]:0\] $name = $bits'h[word $codes];\n"
     }
     write_file [file join $out rtl $defaults.svh] $text
@@ -1511,9 +1666,13 @@ proc weights::check_set {range figures} {
 proc weights::write {table_dir out} {
     variable ranges
     variable line
+    variable provisional_input
     set started [clock milliseconds]
     set tables [read_tables $table_dir]
     puts "weights: $line, tap gain tables in [relative $table_dir]"
+    if {$provisional_input} {
+        puts "weights: $line has provisional tables, so its sets are marked as not simulated"
+    }
     set results {}
     foreach range [dict keys $ranges] {
         lassign [synthesize $range $tables 1] codes figures
@@ -1597,8 +1756,9 @@ proc weights::report {table_dir weights_path} {
         puts [format "lsb_sensitivity_%s_ps = %.4f" $range [lsb_sensitivity [dict get $committed $range] [dict get $tables typical]]]
     }
 
-    # Corner slopes and responses of a line scored on its response
-    if {![info exists [namespace current]::response_goal_db]} {
+    # Corner slopes and responses of the lines that print them
+    variable report_response
+    if {!$report_response} {
         return
     }
     foreach range $names {
@@ -1614,10 +1774,14 @@ proc weights::report {table_dir weights_path} {
     }
 }
 
-# Take the description of one line, dropping the tables and columns of the last one
+# Take the description of one line, dropping the tables, grid and columns of the last one
 proc weights::use_line {name} {
     variable lines
     variable line
+    variable freq_cache
+    variable provisional_input
+    variable band_low
+    variable band_high
     if {![dict exists $lines $name]} {
         error "no line $name, expected one of [join [dict keys $lines] {, }]"
     }
@@ -1632,21 +1796,32 @@ proc weights::use_line {name} {
         set $key $value
     }
     set line $name
+    set provisional_input 0
+    array unset freq_cache
     set_line_models {}
+
+    # Read the group delay over this line's band
+    set group_delay::band_low $band_low
+    set group_delay::band_high $band_high
+    set group_delay::span [expr {$band_high - $band_low}]
 }
 
 # Command line
 proc weights::main {arguments} {
     variable root
     variable table_dir
-    variable provisional_file
+    variable provisional_dir
     variable lines
+    variable default_lines
     variable weight_table
+    variable tap_table
+    variable model_table
+    variable corners
 
-    set usage "usage: tclsh scripts/weights.tcl --write | --report | --provisional \[--line NAME\] \[--tables DIR\] \[--out DIR\]"
+    set usage "usage: tclsh scripts/weights.tcl --write | --report | --provisional \[--line NAME\]... \[--tables DIR\] \[--out DIR\]"
     set mode {}
     set tables $table_dir
-    set out $root
+    set out {}
     set chosen {}
     while {[llength $arguments]} {
         set arguments [lassign $arguments option]
@@ -1680,9 +1855,12 @@ proc weights::main {arguments} {
         }
     }
 
-    # Take every line unless some are named
+    # Take the default lines unless some are named
     if {![llength $chosen]} {
-        set chosen [dict keys $lines]
+        set chosen $default_lines
+    }
+    if {$out eq ""} {
+        set out [expr {$mode eq "--provisional" ? $provisional_dir : $root}]
     }
 
     switch -- $mode {
@@ -1699,8 +1877,17 @@ proc weights::main {arguments} {
             }
         }
         --provisional {
-            write_provisional $provisional_file
-            puts "weights: wrote [relative $provisional_file]"
+            if {$out eq $root} {
+                error "provisional tables never go into [relative [file join $root data]]"
+            }
+            foreach name $chosen {
+                use_line $name
+                write_provisional [file join $out data]
+                foreach corner $corners {
+                    puts "weights: wrote [relative [file join $out data ${tap_table}_$corner.tsv]]\
+                        and [relative [file join $out data ${model_table}_$corner.tsv]]"
+                }
+            }
         }
         default {
             error $usage

@@ -541,6 +541,185 @@ test sixteen_tap_outputs_name_their_own_files {
     expect {[llength $ports] == 82 && [lindex $ports 17] eq "SIGN15" && [lindex $ports end] eq "MAG63"} "ports read $ports"
 }
 
+puts "hb weight synthesis"
+weights::use_line ddl_hb
+set hb_table [weights::provisional_table]
+set hb_tables [dict create typical $hb_table slow $hb_table fast $hb_table]
+set hb_ideal [weights::ideal_line_model]
+weights::set_line_models [dict create typical $hb_ideal slow $hb_ideal fast $hb_ideal]
+
+test hb_grid_covers_its_band {
+    set freqs [weights::frequencies]
+    expect {[llength $freqs] == 361} "[llength $freqs] frequencies"
+    expect {[near [lindex $freqs 0] 9.6e9 1.0] && [near [lindex $freqs end] 20.4e9 1.0]} \
+        "grid runs from [lindex $freqs 0] to [lindex $freqs end] Hz"
+    expect {$group_delay::band_low == 10e9 && $group_delay::band_high == 20e9 && $group_delay::span == 10e9} \
+        "group delay band reads $group_delay::band_low to $group_delay::band_high Hz"
+}
+
+test hb_target_chirp_reads_100ps_over_10_to_20_ghz {
+    set target [weights::target 70.0 100.0]
+    set s21 [lmap re [lindex $target 0] im [lindex $target 1] {list $re $im}]
+    set delay [group_delay::variation [weights::frequencies] $s21]
+    expect {[near [dict get $delay gd_var_ps] 100.0 1.0]} "target chirp reads [dict get $delay gd_var_ps] ps"
+    expect {[near [dict get $delay gd_mean_ps] 70.0 1.0]} "target chirp is centred on [dict get $delay gd_mean_ps] ps"
+}
+
+# Tap 7 lies 28 sections of 0.29 nH and 115 fF out and back from node 0
+test hb_ideal_line_delays_tap_7_by_28_sections {
+    lassign [lindex [weights::cached_columns 1.0] 7] re im
+    set mean [dict get [group_delay::variation [weights::frequencies] [lmap a $re b $im {list $a $b}]] gd_mean_ps]
+    set section [expr {sqrt(0.29e-9 * 115e-15)}]
+    set cutoff [expr {1 / ($pi * $section)}]
+    set total 0.0
+    set count 0
+    foreach f [weights::frequencies] {
+        if {$f >= 10e9 - 1 && $f <= 20e9 + 1} {
+            set total [expr {$total + 28 * $section * 1e12 / sqrt(1 - ($f / $cutoff) ** 2)}]
+            incr count
+        }
+    }
+    set expected [expr {$total / $count}]
+    expect {[near $mean $expected 1.5]} "tap 7 reads $mean ps, expected $expected ps"
+}
+
+# Full scale is 25 ohm / (17 + 7.1 + 2.8 ohm) less the deselected pair's bleed
+test hb_provisional_full_scale_gain {
+    set gain [lindex [dict get $hb_table 1,15] 0]
+    expect {[near $gain -0.90 0.02]} "full-scale gain reads $gain"
+    set line_gain [lindex [dict get $table 1,15] 0]
+    expect {[near $line_gain -1.79 0.02]} "the line's full-scale gain reads $line_gain"
+}
+
+# The set's slope rises with the delay scale, so the window ends are the scaled slopes
+test hb_window_takes_the_delay_scales {
+    set codes [codes_of {-5 -15 -7 12 -4 12 4 3}]
+    set figures [weights::assess $codes $hb_tables h]
+    set slopes [list [dict get $figures slope_0949] [dict get $figures slope] [dict get $figures slope_1049]]
+    expect {[dict get $figures slope_low] == [tcl::mathfunc::min {*}$slopes]} \
+        "slope_low reads [dict get $figures slope_low] against $slopes"
+    expect {[dict get $figures slope_high] == [tcl::mathfunc::max {*}$slopes]} \
+        "slope_high reads [dict get $figures slope_high] against $slopes"
+    expect {[dict get $figures slope_low] < [dict get $figures slope] - 2} "slope_low reads [dict get $figures slope_low]"
+    lassign [weights::measure [weights::response $codes $hb_table 1.049]] slope ripple
+    expect {[dict get $figures ripple] >= $ripple} "worst ripple [dict get $figures ripple] is below $ripple at scale 1.049"
+}
+
+test hb_range_h_lands_in_its_window {
+    lassign [weights::synthesize h $hb_tables] codes figures
+    expect {[dict get $figures slope_error_pct] <= 5.0} "slope reads [dict get $figures slope] ps"
+    expect {[dict get $figures slope_low] >= 85.0 && [dict get $figures slope_high] <= 115.0} \
+        "slopes read [dict get $figures slope_low] to [dict get $figures slope_high] ps"
+    expect {[dict get $figures ripple] < 10.0} "ripple reads [dict get $figures ripple] ps"
+    expect {[dict get $figures sum_ratio] <= 0.2} "sum ratio reads [dict get $figures sum_ratio]"
+}
+
+test hb_outputs_name_their_own_files {
+    set codes [codes_of {-5 -15 -7 12 -4 12 4 3}]
+    set other [codes_of {3 11 13 -15 0 -7 -3 -2}]
+    set figures [weights::assess $codes $hb_tables h]
+    foreach key {tau0 fitted_slope theta lsb_sensitivity} {
+        dict set figures $key 0.0
+    }
+    weights::write_outputs [dict create h [list $codes $figures] h2 [list $other $figures]] $scratch/out_hb
+    set expected [list benches/weights_range_h.spice benches/weights_range_h2.spice rtl/weight_defaults_hb.svh \
+        data/weights_hb.tsv]
+    expect {[weights::output_paths] eq $expected} "paths read [weights::output_paths]"
+    foreach path [weights::output_paths] {
+        set handle [open $scratch/out_hb/$path]
+        set first [gets $handle]
+        close $handle
+        expect {[string match "* Generated by scripts/weights.tcl from data/tap_gain_hb_typical.tsv, *" $first]} \
+            "$path begins \"$first\""
+    }
+    expect {[weights::read_weights $scratch/out_hb/data/weights_hb.tsv] eq [dict create h $codes h2 $other]} \
+        "weights_hb.tsv reads back otherwise"
+    set handle [open $scratch/out_hb/rtl/weight_defaults_hb.svh]
+    set text [read $handle]
+    close $handle
+    expect {[regexp {localparam logic \[39:0\] WEIGHT_HB_RANGE_H = 40'h([0-9A-F]{10});} $text -> word]} "no Range H word in\n$text"
+    expect {$word eq [weights::word $codes]} "Range H word reads $word"
+    expect {[regexp {localparam logic \[39:0\] WEIGHT_HB_RANGE_H2 = 40'h([0-9A-F]{10});} $text -> word]} "no Range H2 word in\n$text"
+    expect {$word eq [weights::word $other]} "Range H2 word reads $word"
+}
+
+test hb_provisional_tables_read_back_and_mark_the_outputs {
+    set result [run $weights_script --provisional --line ddl_hb --out $scratch/provisional_hb]
+    expect {[dict get $result status] == 0} "exit status [dict get $result status]: [dict get $result errors]"
+    set read [weights::read_tables $scratch/provisional_hb/data]
+    foreach code {0,0 0,7 1,15} {
+        set gain [lindex [dict get $read slow $code] 0]
+        expect {[near $gain [lindex [dict get $hb_table $code] 0] 1e-6]} "slow gain of $code reads $gain"
+    }
+    set model [weights::line_model fast]
+    expect {[near [lindex [dict get $model c_base] 0] 115e-15 1e-20]} "c_base reads [lindex [dict get $model c_base] 0]"
+    expect {[llength [dict get $model h_out_re]] == 361} "[llength [dict get $model h_out_re]] frequencies"
+    set codes [codes_of {-5 -15 -7 12 -4 12 4 3}]
+    set figures [weights::assess $codes $hb_tables h]
+    foreach key {tau0 fitted_slope theta lsb_sensitivity} {
+        dict set figures $key 0.0
+    }
+    weights::write_outputs [dict create h [list $codes $figures] h2 [list $codes $figures]] $scratch/provisional_hb
+    set handle [open $scratch/provisional_hb/rtl/weight_defaults_hb.svh]
+    set first [gets $handle]
+    close $handle
+    expect {[string match "*from provisional tables, not simulated. Do not commit." $first]} "defaults begin \"$first\""
+    weights::use_line ddl_hb
+    weights::set_line_models [dict create typical $hb_ideal slow $hb_ideal fast $hb_ideal]
+}
+
+test hb_provisional_tables_stay_out_of_data {
+    expect_failure [run $weights_script --provisional --line ddl_hb --out $root] {never go into data}
+}
+
+test hb_line_without_tables_fails {
+    expect_failure [run $weights_script --write --line ddl_hb --tables $scratch/none --out $scratch/none_out] \
+        {no tap gain table .*tap_gain_hb_typical.tsv}
+}
+
+test line_model_on_the_line_grid_fails_for_hb {
+    weights::use_line ddl
+    set path [write_line_model $scratch/line_grid/line_model_hb_typical.tsv]
+    weights::use_line ddl_hb
+    weights::set_line_models [dict create typical $hb_ideal slow $hb_ideal fast $hb_ideal]
+    expect {[catch {weights::read_line_model $path} message]} "table was accepted"
+    expect {[string match "*off the synthesis grid*" $message]} "message \"$message\""
+}
+
+# Write a line_model sweep in the wrdata form on the synthesis grid
+proc write_line_model_sweep {path} {
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts $handle "frequency h_in_re h_in_im h_out_re h_out_im h_tap_re h_tap_im c_tap_base_ff g_tap_base_ms c_tap_collector_ff\
+        g_tap_collector_ms c_odd_base_ff g_odd_base_ms c_odd_collector_ff g_odd_collector_ms"
+    foreach f [weights::frequencies] {
+        puts $handle [format "%.7e 0.5 0.0 2.4 0.0 1.0 0.0 100.0 0.1 110.0 0.0 130.0 -0.1 120.0 0.0" $f]
+    }
+    close $handle
+}
+
+test line_model_table_names_the_hb_reference {
+    set script [file join $root scripts line_model_table.tcl]
+    write_line_model_sweep $scratch/line_model_hb/typical/line_model.dat
+    set out $scratch/hb_model/line_model_hb_typical.tsv
+    set result [run $script --reference 15e9 $scratch/line_model_hb/typical $out]
+    expect {[dict get $result status] == 0} "exit status [dict get $result status]: [dict get $result errors]"
+    set handle [open $out]
+    set text [read $handle]
+    close $handle
+    expect {[string first "over its value at 15 GHz," $text] > 0} "header names no 15 GHz"
+    set model [weights::read_line_model $out]
+    expect {[llength [dict get $model c_base]] == 361} "[llength [dict get $model c_base]] frequencies"
+    expect {[near [lindex [dict get $model c_base] 0] 115e-15 1e-20]} "c_base reads [lindex [dict get $model c_base] 0]"
+    set result [run $script $scratch/line_model_hb/typical $scratch/hb_model/plain.tsv]
+    set handle [open $scratch/hb_model/plain.tsv]
+    set text [read $handle]
+    close $handle
+    expect {[string first "over its value at 3 GHz," $text] > 0} "header without --reference names no 3 GHz"
+    expect_failure [run $script --reference 15 GHz $scratch/line_model_hb/typical $out] {usage}
+    expect_failure [run $script --reference fifteen $scratch/line_model_hb/typical $out] {needs a frequency}
+}
+
 weights::use_line ddl
 weights::set_line_models [dict create typical $ideal slow $ideal fast $ideal]
 
