@@ -146,8 +146,8 @@ namespace eval weights {
             step 30e6
             fit_stride 4
             screen_stride 4
-            tap_table tap_gain_hb
-            model_table line_model_hb
+            tap_table hb_tap_gain
+            model_table hb_line_model
             weight_table weights_hb
             defaults weight_defaults_hb
             word WEIGHT_HB
