@@ -4,9 +4,11 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 PYTHON_EXE ?= python3
 
-CELLS := input_buffer tap_cell line_caps line_termination output_buffer bias_tree bias16
+CELLS := input_buffer tap_cell line_caps line_termination output_buffer bias_tree bias16 \
+	hb_input_buffer hb_tap_cell hb_line_caps hb_output_buffer
 NETLISTS := $(patsubst %,build/netlists/%.spice,$(CELLS))
 CONFIG := signoff/ddl.toml
+HB_CONFIG := signoff/ddl_hb.toml
 JOBS ?= 3
 CORNERS := typical slow fast
 GENERATED := build/generated
@@ -14,14 +16,18 @@ TAP_RUNS := build/signoff/tap_gain/spec/tap_gain
 LINE_MODEL_RUNS := build/signoff/tap_gain/spec/line_model
 TAP16_RUNS := build/signoff/tap_gain16/spec/tap_gain16
 LINE_MODEL16_RUNS := build/signoff/tap_gain16/spec/line_model16
+TAP_HB_RUNS := build/signoff/tap_gain_hb/spec/tap_gain_hb
+LINE_MODEL_HB_RUNS := build/signoff/tap_gain_hb/spec/line_model_hb
 GENERATED_FILES := $(patsubst %,data/tap_gain_%.tsv,$(CORNERS)) $(patsubst %,data/line_model_%.tsv,$(CORNERS)) data/weights.tsv \
 	benches/weights_range_a.spice benches/weights_range_b.spice rtl/weight_defaults.svh \
 	$(patsubst %,data/tap_gain16_%.tsv,$(CORNERS)) $(patsubst %,data/line_model16_%.tsv,$(CORNERS)) data/weights16.tsv \
-	benches/weights_range_a16.spice benches/weights_range_b16.spice rtl/weight_defaults16.svh
+	benches/weights_range_a16.spice benches/weights_range_b16.spice rtl/weight_defaults16.svh \
+	$(patsubst %,data/hb_tap_gain_%.tsv,$(CORNERS)) $(patsubst %,data/hb_line_model_%.tsv,$(CORNERS)) data/weights_hb.tsv \
+	benches/weights_range_h.spice benches/weights_range_h2.spice rtl/weight_defaults_hb.svh
 
-.PHONY: all netlists weights tap-table tap-table16 regenerate sim crossed test unit signoff layout layout-png clean \
+.PHONY: all netlists weights tap-table tap-table16 tap-table-hb weights-provisional-hb regenerate sim crossed test unit signoff layout layout-png clean \
 	plots plots-test plot-tools datasheet-table
-.PHONY: model-typical model-compression compression-band-transistors chirp ddl16-records plots16
+.PHONY: model-typical model-compression compression-band-transistors chirp ddl16-records plots16 hb-records
 
 all: netlists tap-table weights
 
@@ -71,18 +77,40 @@ tap-table16: netlists layout
 			|| exit 1; \
 	done
 
-# synthesized codes of Range A and B and of Range A16 and B16 from the built tables
-# The 16-tap sets come from the committed 16-tap tables unless TABLES16 names others, because CI has no CPU
-# time to rebuild those tables; make regenerate rebuilds them first.
+# the hb tap cell's gain at 15 GHz and the hb line model, at each corner
+tap-table-hb: netlists layout
+	signoff sim $(HB_CONFIG) tap_gain_hb line_model_hb --corner typical,slow,fast -j $(JOBS) --samples 0 \
+		--out build/signoff/tap_gain_hb
+	for corner in $(CORNERS); do \
+		tclsh scripts/tap_table.tcl $(TAP_HB_RUNS)/$$corner/run.log $(GENERATED)/data/hb_tap_gain_$$corner.tsv || exit 1; \
+		tclsh scripts/line_model_table.tcl --reference 15e9 $(LINE_MODEL_HB_RUNS)/$$corner \
+			$(GENERATED)/data/hb_line_model_$$corner.tsv || exit 1; \
+	done
+
+# synthesized codes of Range A and B, of Range A16 and B16 and of Range H and H2 from the built tables
+# The 16-tap and hb sets come from their committed tables unless TABLES16 or TABLES_HB name others, because
+# CI has no CPU time to rebuild those tables; make regenerate rebuilds them first. The three lines are
+# synthesized side by side.
 TABLES16 ?= data
+TABLES_HB ?= data
 
 weights:
-	tclsh scripts/weights.tcl --write --line ddl --tables $(GENERATED)/data --out $(GENERATED)
-	tclsh scripts/weights.tcl --write --line ddl16 --tables $(TABLES16) --out $(GENERATED)
+	tclsh scripts/weights.tcl --write --line ddl16 --tables $(TABLES16) --out $(GENERATED) & line16=$$!; \
+	tclsh scripts/weights.tcl --write --line ddl_hb --tables $(TABLES_HB) --out $(GENERATED) & line_hb=$$!; \
+	status=0; \
+	tclsh scripts/weights.tcl --write --line ddl --tables $(GENERATED)/data --out $(GENERATED) || status=1; \
+	wait $$line16 || status=1; \
+	wait $$line_hb || status=1; \
+	exit $$status
+
+# hb sets from provisional tables under build/provisional, never committed
+weights-provisional-hb:
+	tclsh scripts/weights.tcl --provisional --line ddl_hb
+	tclsh scripts/weights.tcl --write --line ddl_hb --tables build/provisional/data --out build/provisional
 
 # copy the built files over the committed ones, on purpose only
-regenerate: tap-table tap-table16
-	$(MAKE) weights TABLES16=$(GENERATED)/data
+regenerate: tap-table tap-table16 tap-table-hb
+	$(MAKE) weights TABLES16=$(GENERATED)/data TABLES_HB=$(GENERATED)/data
 	for file in $(GENERATED_FILES); do cp $(GENERATED)/$$file $$file || exit 1; done
 
 # whole line at typical, both ranges
@@ -138,12 +166,20 @@ unit: plot-tools
 	tclsh tests/weight_bank_pins.tcl
 
 # each drawn block alone, then the line on their extracted netlists; every configuration runs,
-# and the target fails if any did
+# and the target fails if any did. The hb line runs on HB_JOBS cores beside the drawn blocks, whose
+# checks are mostly single-threaded, and its log is printed when it ends.
+HB_JOBS ?= 6
+
 signoff: netlists layout
+	mkdir -p build/signoff
 	status=0; \
-	for config in $(patsubst %,signoff/%.toml,$(DRAWN)) $(CONFIG); do \
+	signoff run $(HB_CONFIG) -j $(HB_JOBS) > build/signoff/ddl_hb.log 2>&1 & high_band=$$!; \
+	for config in $(patsubst %,signoff/%.toml,$(DRAWN)); do \
 		signoff run $$config || status=1; \
 	done; \
+	wait $$high_band || status=1; \
+	cat build/signoff/ddl_hb.log; \
+	signoff run $(CONFIG) || status=1; \
 	exit $$status
 
 # weight bank testbench and reset test in Icarus, and the bank through the OpenROAD flow
@@ -154,6 +190,8 @@ logic:
 	tclsh scripts/logic_bench.tcl reset
 	tclsh scripts/logic_bench.tcl bench16
 	tclsh scripts/logic_bench.tcl reset16
+	tclsh scripts/logic_bench.tcl bench_hb
+	tclsh scripts/logic_bench.tcl reset_hb
 
 flow:
 	tclsh scripts/flow.tcl

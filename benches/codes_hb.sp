@@ -73,15 +73,14 @@ rload load 0 50
 + v(xdut.xcore.xint5.b) v(xdut.xcore.xint5.p) v(xdut.xcore.xint5.n) v(xdut.xcore.xint5.xtap.ep) v(xdut.xcore.xint5.xtap.en)
 + v(xdut.xcore.xint6.b) v(xdut.xcore.xint6.p) v(xdut.xcore.xint6.n) v(xdut.xcore.xint6.xtap.ep) v(xdut.xcore.xint6.xtap.en)
 + v(xdut.xcore.xint7.b) v(xdut.xcore.xint7.p) v(xdut.xcore.xint7.n) v(xdut.xcore.xint7.xtap.ep) v(xdut.xcore.xint7.xtap.en)
-+ v(xdut.xout.cn) v(xdut.xout.cp) v(xdut.xout.en) v(xdut.xout.ep) v(xdut.xout.c2n) v(xdut.xout.c2p)
-+ v(xdut.xout.e2n) v(xdut.xout.e2p) v(xdut.xout.fout)
++ v(xdut.xout.cn) v(xdut.xout.cp) v(xdut.xout.e1) v(xdut.xout.c2n) v(xdut.xout.c2p) v(xdut.xout.e2) v(xdut.xout.fout)
 
 .control
 set num_threads=1
 tran 50p 32n 0 50p
 let power = -(v(vcc)*i(vcc) + v(vdig)*i(vdig))*1000
 
-* largest Vce of every npn13G2 over the whole run, and smallest tap Vcb
+* largest Vce of every npn13G2 over the whole run, and smallest tap Vcb, edges included
 let vce_max = vecmax(v(vcc) - v(xdut.xin.emit))
 echo "largest Vce of the input follower: $&vce_max V"
 let vcb_min = 1e9
@@ -125,22 +124,22 @@ foreach tap 0 1 2 3 4 5 6 7
     let vcb_min = vcb
   end
 end
-let vce = vecmax(v(xdut.xout.cp) - v(xdut.xout.ep))
+let vce = vecmax(v(xdut.xout.cp) - v(xdut.xout.e1))
 echo "largest Vce of output pair q1: $&vce V"
 if vce gt vce_max
   let vce_max = vce
 end
-let vce = vecmax(v(xdut.xout.cn) - v(xdut.xout.en))
+let vce = vecmax(v(xdut.xout.cn) - v(xdut.xout.e1))
 echo "largest Vce of output pair q2: $&vce V"
 if vce gt vce_max
   let vce_max = vce
 end
-let vce = vecmax(v(xdut.xout.c2p) - v(xdut.xout.e2p))
+let vce = vecmax(v(xdut.xout.c2p) - v(xdut.xout.e2))
 echo "largest Vce of output second pair q4: $&vce V"
 if vce gt vce_max
   let vce_max = vce
 end
-let vce = vecmax(v(xdut.xout.c2n) - v(xdut.xout.e2n))
+let vce = vecmax(v(xdut.xout.c2n) - v(xdut.xout.e2))
 echo "largest Vce of output second pair q5: $&vce V"
 if vce gt vce_max
   let vce_max = vce
