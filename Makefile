@@ -155,6 +155,19 @@ ddl16-records: netlists layout
 	signoff sim $(CONFIG) burst16 stability16 --corner typical,slow,fast -j $(JOBS) --samples 0 \
 		--out $(RECORDS)/ddl16/transient
 
+# hb line runs that CI has no CPU time for: 20 mismatch samples of Range H at typical and of both ranges at
+# slow and fast, the codes bench at 2.1 V and both temperature ends and at slow, and the burst and ring-down
+# benches at slow and fast, into build/records/hb; the datasheet quotes their figures with the commit that
+# made them, failures too
+hb-records: netlists layout
+	signoff sim $(HB_CONFIG) line_h --corner typical -j $(JOBS) --samples 20 --out $(RECORDS)/hb/mismatch
+	signoff sim $(HB_CONFIG) line_h line_h2 --corner slow,fast -j $(JOBS) --samples 20 --out $(RECORDS)/hb/mismatch_ends
+	signoff sim $(HB_CONFIG) codes_hb --corner typical,slow,fast --at vdd=2.1 --at temp=-40,105 -j $(JOBS) --samples 0 \
+		--out $(RECORDS)/hb/vce
+	signoff sim $(HB_CONFIG) codes_hb --corner slow --at temp=-40,105 -j $(JOBS) --samples 0 --out $(RECORDS)/hb/vcb
+	signoff sim $(HB_CONFIG) burst_hb ring_down_h ring_down_h2 ring_down_full --corner slow,fast -j $(JOBS) \
+		--samples 0 --out $(RECORDS)/hb/transient
+
 # datasheet curves of the 16-tap line from the records above
 plots16: plot-tools
 	tclsh scripts/plots.tcl --runs $(RECORDS)/ddl16/corners --data build/plots16 --out doc/plots --ranges "a16 b16" \

@@ -36,14 +36,18 @@ cline_b4 b4 0 115f
 xlb5 b4 bend line_inductor_hb_half
 RBEND bend vbb1 48
 
-* output buffer fed at node 0 of both collector lines, behind their first half sections, with the
-* taps' DC and a differential test current; four sections of 115 fF toward the far ends, ended in 48 ohm
+* output buffer fed at node 0 of both collector lines, behind their first half sections, with a differential
+* test current; four sections of 115 fF toward the far ends, ended in 48 ohm
+* The taps draw half of their 12.5 mA a line out of node 0. The DC is drawn by sources of its own, so that the
+* test current keeps the sign of line_model.
 xlp0 inp p0 line_inductor_hb_half
 xln0 inn n0 line_inductor_hb_half
 cline_p0 p0 0 115f
 cline_n0 n0 0 115f
-IP0 0 p0 DC 6.24m AC 0.5
-IN0 0 n0 DC 6.24m AC 0.5 180
+IP0 0 p0 DC 0 AC 0.5
+IN0 0 n0 DC 0 AC 0.5 180
+IDCP0 p0 0 DC 6.24m
+IDCN0 n0 0 DC 6.24m
 xlp1 p0 p1 line_inductor_hb
 xln1 n0 n1 line_inductor_hb
 cline_p1 p1 0 115f
