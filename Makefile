@@ -160,13 +160,17 @@ ddl16-records: netlists layout
 # benches at slow and fast, into build/records/hb; the datasheet quotes their figures with the commit that
 # made them, failures too
 hb-records: netlists layout
-	signoff sim $(HB_CONFIG) line_h --corner typical -j $(JOBS) --samples 20 --out $(RECORDS)/hb/mismatch
-	signoff sim $(HB_CONFIG) line_h line_h2 --corner slow,fast -j $(JOBS) --samples 20 --out $(RECORDS)/hb/mismatch_ends
+	status=0; \
+	signoff sim $(HB_CONFIG) line_h --corner typical -j $(JOBS) --samples 20 --out $(RECORDS)/hb/mismatch || status=1; \
+	signoff sim $(HB_CONFIG) line_h line_h2 --corner slow,fast -j $(JOBS) --samples 20 --out $(RECORDS)/hb/mismatch_ends \
+		|| status=1; \
 	signoff sim $(HB_CONFIG) codes_hb --corner typical,slow,fast --at vdd=2.1 --at temp=-40,105 -j $(JOBS) --samples 0 \
-		--out $(RECORDS)/hb/vce
-	signoff sim $(HB_CONFIG) codes_hb --corner slow --at temp=-40,105 -j $(JOBS) --samples 0 --out $(RECORDS)/hb/vcb
-	signoff sim $(HB_CONFIG) burst_hb ring_down_h ring_down_h2 ring_down_full --corner slow,fast -j $(JOBS) \
-		--samples 0 --out $(RECORDS)/hb/transient
+		--out $(RECORDS)/hb/vce || status=1; \
+	signoff sim $(HB_CONFIG) codes_hb power_hb --corner slow --at temp=-40,105 -j $(JOBS) --samples 0 \
+		--out $(RECORDS)/hb/vcb || status=1; \
+	signoff sim $(HB_CONFIG) burst_hb ring_down_h ring_down_h2 ring_down_full --corner slow,fast -j $(JOBS) --samples 0 \
+		--out $(RECORDS)/hb/transient || status=1; \
+	exit $$status
 
 # datasheet curves of the 16-tap line from the records above
 plots16: plot-tools

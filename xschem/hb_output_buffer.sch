@@ -112,14 +112,14 @@ C {sg13g2_pr/cap_cmim.sym} 1500 1060 0 0 {name=CC3 model=cap_cmim w=25.8e-6 l=25
 C {lab_pin.sym} 1500 1030 0 1 {name=l53 lab=B3}
 C {lab_pin.sym} 1500 1090 0 1 {name=l54 lab=C2P}
 T {1.0 pF into the follower; bottom plate on C2P} 1460 1110 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2200 1060 0 0 {name=RU3 w=1e-6 l=11.345e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2200 1060 0 0 {name=RU3 w=1e-6 l=9.601e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2200 1030 0 1 {name=l55 lab=VCC}
 C {lab_pin.sym} 2200 1090 0 1 {name=l56 lab=B3}
-T {3 kohm: with RD3, B3 at 0.8 VCC, follower Vcb 0.42 V and Vce 1.35 V at 2.1 V} 2160 1110 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2900 1060 0 0 {name=RD3 w=1e-6 l=46.229e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {2.55 kohm: with RD3, B3 at 0.83 VCC, so that a code step that cuts the follower off (5.4 mA into 50 ohm) stays under 1.6 V of Vce at 2.1 V; follower Vcb 0.36 V at 2.1 V} 2160 1110 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2900 1060 0 0 {name=RD3 w=1e-6 l=47.97e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2900 1030 0 1 {name=l57 lab=B3}
 C {lab_pin.sym} 2900 1090 0 1 {name=l58 lab=VSS}
-T {12 kohm: 0.13 mA divider, 2.4 kohm across C2P} 2860 1110 0 0 0.2 0.2 {}
+T {12.45 kohm: 0.13 mA divider, 2.1 kohm across C2P} 2860 1110 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3600 1060 0 0 {name=RB3 w=12e-6 l=0.647e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3600 1030 0 1 {name=l59 lab=B3}
 C {lab_pin.sym} 3600 1090 0 1 {name=l60 lab=BQ3}
