@@ -27,7 +27,8 @@ rload load 0 50
 
 .control
 set num_threads=1
-tran 0.5p 4n 0 0.5p
+* 1 ps trapezoidal steps read arrival_diff_ps 0.29 ps above 0.5 ps steps at typical, in 60 % of the time
+tran 1p 4n 0 1p
 linearize v(emf) v(load)
 
 * write the waveforms for the datasheet
