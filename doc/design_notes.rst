@@ -1700,3 +1700,66 @@ Ripple at the slow corner
    choke, and 14.9 against 12.2 ps with it. The 8-tap line shows the same excess (17.3 ps at slow against
    11.9 ps). The cause is open. The committed Range A16 set reads 18.5 ps at slow against 11.1 ps in the model,
    and Range B16 14.2 ps at fast against 8.5 ps.
+
+Line for the band above 10 GHz
+------------------------------
+
+The hb line reuses ``bias_tree``, ``line_termination`` and the weight bank, and replaces the four other leaves.
+``bias_tree`` stays because each hb tap draws the line's 3.0 mA at full scale (3.21 mA with its bleeds), so each
+collector line carries the line's 12 mA and drops the same 0.30 V to its ends, which is the drop that the tree's VBB
+replica was sized for. ``line_termination`` stays because its 48 ohm ends reflect -30.3 dB or less from 10 to
+20 GHz (``line_termination_hb`` at typical, extracted). The weight bank is the same RTL with the hb sets as its
+reset parameters (``rtl/weight_bank_hb.sv``). The tap cell, the odd-node capacitors and both buffers are new,
+because the line's cells load a node with 450 fF and their buffers were sized for 1.5 to 4.5 GHz. Figures in this
+section are from ``signoff sim signoff/ddl_hb.toml`` runs on the schematic view with estimated wire loads.
+
+Ring-up near the sections' cut-off
+   The first hb line rang up after a 5 ps kick: the output energy from 1.25 to 1.5 ns stood 4.8 dB above that
+   from 0.25 to 0.5 ns for Range H2 and -2.7 dB for Range H, although mu to 60 GHz read 3.29 at the ports. The
+   late energy sat at 52 to 53 GHz, just under the 55 GHz cut-off of the 0.29 nH and 115 fF sections, and was
+   largest on the three lines at the middle taps, a mode that the taps keep up through their base-collector
+   capacitance. ``hb_line_caps`` now puts its base-line capacitor behind a 5 ohm rppd, as the line's odd node
+   does with its 0.5 ohm one. With it the ring-down reads -29.1, -31.0 and -18.1 dB at typical for Range H,
+   H2 and full scale, and -14.6 dB at worst over the three corners. Runs of the same deck with ideal resistors
+   read -34.3, -23.1, -13.8 and -7.3 dB for 5, 10, 15 and 20 ohm, and a 10 ohm resistor on all three odd-node
+   capacitors read +0.8 dB, so only the base line is damped. The capacitor was trimmed to 104 fF for the rppd's
+   own 7 fF.
+
+Output follower Vce at a code step
+   With the output follower's base at 0.8 VCC the codes bench read a largest Vce of 1.619 V at typical and
+   1.612 V at fast, both at 2.1 V and -40 C, against 1.37 V settled. The excess comes where all eight taps step
+   together and the pairs drive the follower off, which lets RFOUT fall by up to its 5.4 mA into 50 ohm. The
+   follower's base divider now sets 0.83 VCC (2.55 and 12.45 kohm), which reads 1.555 and 1.550 V there, and
+   leaves the follower 0.36 V of Vcb at 2.1 V. The output buffer's gain at 20 GHz at slow taken to 105 C stays
+   2.66.
+
+Tap Vcb at a code step
+   The codes bench reads a smallest tap Vcb of 0.281 V at slow and 105 C, under the 0.30 V of its row, where
+   the same codes settled read 0.306 V (``power_hb``). The dip comes at the code edges, where every tap's tail
+   moves at once. It stands in the pending list as unmet, with the settled figure beside it.
+
+Power bench
+   The codes bench steps all 32 codes in a 32 ns transient, as the line's does, and took about 300 s at typical
+   on the hb line. ``power_hb`` sweeps the same codes at DC and reads the supply power at each operating point
+   (112.38 mW at typical, against 113.39 mW in the transient, whose windows still hold the edges' tails) in
+   about 120 s, so CI judges the power row with it. The codes bench stays for Vce and tap Vcb, which include the
+   edges, and runs by ``make hb-records``. ngspice's KLU solver cut the sweep to 36 s but lost convergence at the
+   third code, so the benches keep the default solver.
+
+Synthesis of the hb sets
+   ``scripts/weights.tcl`` takes each line's band, sweep, sections and tables from its line description. For the
+   hb line the delay scales 0.949 and 1.049 count as corners of their own at typical, so each set is chosen by
+   its worst slope and ripple over the scales as well as the corners, and Range H's model slope spans 96.5 to
+   104.1 ps over them (a first fit on ideal sections spanned 88.0 to 108.1 ps). The sets are scored with a response floor of
+   -1 dB and their margins balanced within 3 ps, with eight descents. ``--provisional`` writes gain tables and
+   ideal line models under build/provisional for work before the cells exist, and refuses to write into data/.
+   The hb tables are named ``hb_tap_gain`` and ``hb_line_model`` so that the 8-tap line's generated-file
+   pattern ``tap_gain_*.tsv`` keeps to its own three tables.
+
+Line model bench of the hb line
+   ``line_model_hb`` first fed its 6.24 mA a line into node 0, as the 8-tap bench does. It now draws the current
+   out through sources of its own, as ``line_model16`` does. The hb codes did not change.
+
+Burst steps
+   At 1 ps trapezoidal steps the burst reads an arrival difference of 49.72 ps at typical against 49.43 ps at
+   0.5 ps steps, in 115 s against about 200 s, so the bench runs at 1 ps rather than 0.5 ps, to fit CI.

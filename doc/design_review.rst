@@ -10,8 +10,9 @@ typical), which added the cases D1 to D5. Building the weight bank into the line
 added E1 to E4, and the crossed corners added E5. A review of the signed-off line, aimed at its margins at the
 edges (convergence, breakdown, gain and linearity), added F1 to F6. A review of the line after its margins, before
 the rest of the core was drawn, added H1 to H4, and a review of the plan for the 16-tap line, before it was
-built, added G1 to G4. The table keeps each finding with its fix and the test or run that
-covers it. No limit of the specification was eased.
+built, added G1 to G4. A review of the plan for the line above 10 GHz, before it was built, added J1 to J4. The
+table keeps each finding with its fix and the test or run that covers it. No limit of the specification was
+eased.
 
 .. list-table::
    :header-rows: 1
@@ -325,4 +326,43 @@ covers it. No limit of the specification was eased.
      - The CI log's total time: commit 5b07407 took 28 minutes and 151.0 CPU-minutes on 8 cores with ``line_a16``
        and ``line_b16`` at typical and at slow and 105 C (about 0.7 and 1.6 minutes a run); commit 8c7faaf, with
        both lines at every corner and ``codes16`` at typical, took 30.5 minutes.
-
+   * - J1
+     - The hb sets read 88.0, 100.5 and 108.1 ps for Range H at the delay scales 0.949, 1 and 1.049 (the cap_cmim
+       corners), because the fold frequency 1/(2T) moves toward the band's top as the line slows. With one area
+       factor of sigma 10 % for each npn13G2 instance, Nx = 2 quad devices add 2.6 ps of Range H sigma at fast
+       and 3.7 ps at slow, so a 2-sigma part reads 82.7 ps (Range H, fast) or 115.4 ps (slow).
+     - Fails Range H and H2 at slow and fast
+     - Each quad device of ``hb_tap_cell`` is four separate Nx = 1 instances. The synthesis counts the delay scales
+       0.949 and 1.049 as corners and chooses each set by its worst slope over them and the three corners.
+     - ``make hb-records`` on commit d88040e (schematic): 20 mismatch samples of Range H read 98.3 to 103.0 ps at
+       typical (sigma 1.39), 102.6 to 109.8 ps at slow and 94.3 to 99.6 ps at fast, and Range H2 46.0 to 51.0 and
+       48.8 to 54.1 ps, within 85 to 115 and 40 to 60 ps. CI judges the variation rows of both ranges at every
+       corner.
+   * - J2
+     - The planned gain table multiplied to -3.7 dB at typical, and the line lost 4.9 dB from typical to slow
+       taken to 105 C, which would leave Range H near -8.5 dB there.
+     - Breaks S21 at slow and hot
+     - The hb taps keep the line's 3.0 mA tail, and the output buffer, sized on its own at slow taken to 105 C,
+       has two undegenerated pairs and gives 2.66 at 20 GHz there.
+     - Own row ``hb_output_gain_slow_hot`` (2.4 or more) and the rows ``s21_min_h_slow_hot`` and
+       ``s21_min_h2_slow_hot`` in CI: 0.78 and 1.73 dB at slow taken to 105 C, and 7.5 dB or more at the three
+       corners.
+   * - J3
+     - The bias tree's VBB replica is sized for collector lines that carry 12 mA. Taps of another current would
+       move every tap's Vcb and put the largest Vce near 1.60 V.
+     - Vce near its limit
+     - The hb taps draw the line's 3.0 mA (3.21 mA with the bleeds), so the tree is reused unchanged.
+     - ``codes_hb`` at 2.1 V and both temperature ends at the three corners (``make hb-records``, commit d88040e):
+       largest Vce 1.555 V, after the output follower's base moved to 0.83 VCC. At slow the settled tap Vcb is
+       0.321 and 0.306 V (``power_hb``), but the edges of the codes bench dip to 0.281 V at 105 C, which stands in
+       the pending list as unmet.
+   * - J4
+     - A 5 ps kick and modes near the 55 GHz cut-off need about 1 ps steps, so the line's 6 ns three-set
+       ring-down deck would take about 31 CPU-minutes at typical, and bursts over a 14 ns record 13 more.
+     - Budgets
+     - The hb ring-down is one deck for each code set with a 2 ns record (energy from 1.25 to 1.5 ns against 0.25
+       to 0.5 ns), the bursts use a 4 ns record at 1 ps steps, and the settled power comes from a DC sweep of the
+       codes. Each hb bench was timed at typical. CI runs the line benches, mu, the leaves and the power at every
+       corner they have, and the bursts and ring-downs at typical; ``make hb-records`` runs the rest.
+     - The CI log's total time and CPU time (see the README). Times of one run at typical: ``line_h`` 7 s of
+       ngspice, ``ring_down_h`` 50 s, ``burst_hb`` 115 s, ``power_hb`` 120 s, ``codes_hb`` about 300 s.
