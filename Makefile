@@ -182,21 +182,24 @@ unit: plot-tools
 	tclsh tests/plots.tcl
 	tclsh tests/weight_bank_pins.tcl
 
-# each drawn block alone, then the line on their extracted netlists; every configuration runs,
-# and the target fails if any did. The hb line runs on HB_JOBS cores beside the drawn blocks, whose
-# checks are mostly single-threaded, and its log is printed when it ends.
-HB_JOBS ?= 6
+# each drawn block alone and the line above 10 GHz, beside the line on the drawn blocks' extracted netlists;
+# every configuration runs, and the target fails if any did. The drawn blocks and the hb line run niced, one
+# after the other on HB_JOBS cores, so that they take the cores that the line's long transients leave idle,
+# and their log is printed when the line ends.
+HB_JOBS ?= 3
 
 signoff: netlists layout
 	mkdir -p build/signoff
 	status=0; \
-	signoff run $(HB_CONFIG) -j $(HB_JOBS) > build/signoff/ddl_hb.log 2>&1 & high_band=$$!; \
-	for config in $(patsubst %,signoff/%.toml,$(DRAWN)); do \
-		signoff run $$config || status=1; \
-	done; \
-	wait $$high_band || status=1; \
-	cat build/signoff/ddl_hb.log; \
+	( side=0; \
+	  for config in $(patsubst %,signoff/%.toml,$(DRAWN)); do \
+		nice -n 10 signoff run $$config || side=1; \
+	  done; \
+	  nice -n 10 signoff run $(HB_CONFIG) -j $(HB_JOBS) || side=1; \
+	  exit $$side ) > build/signoff/side.log 2>&1 & side=$$!; \
 	signoff run $(CONFIG) || status=1; \
+	wait $$side || status=1; \
+	cat build/signoff/side.log; \
 	exit $$status
 
 # weight bank testbench and reset test in Icarus, and the bank through the OpenROAD flow

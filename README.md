@@ -3,7 +3,8 @@
 nuthatch-taps is a programmable analog dispersive delay line on IHP SG13G2 for the radar and spectral front end of a
 sensor chip. It gives 400 ps of linear group-delay variation from 1.5 to 4.5 GHz (Range A), or half that slope
 (Range B), selected by the RANGE pin of its weight bank. A 16-tap line from the same cells, `ddl16`, gives 800 ps
-(Range A16) or 400 ps (Range B16).
+(Range A16) or 400 ps (Range B16), and `ddl_hb`, the same line on shorter sections, gives 100 ps (Range H) or
+50 ps (Range H2) from 10 to 20 GHz.
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), is the user guide: pins, operating conditions, programming
 the weights, the electrical characteristics over the corners and the curves of each view.
@@ -267,20 +268,94 @@ The routed bank has 941 cells on a core of 170 um by 170 um. Hold repair places 
 register loops, which is more than the resizer's default cap of 20 % of the instances, so
 `flow/weight_bank16/pre_cts.tcl` raises the cap to 40 %.
 
+## Line above 10 GHz
+
+`ddl_hb` (`spice/ddl_hb.spice`) is the same backward-wave line scaled to the band from 10 to 20 GHz, with the pins
+of `ddl`. RANGE selects Range H, 100 ps of linear group-delay variation from 10 to 20 GHz, or Range H2, 50 ps. Each
+tap interval (`spice/hb_tap_interval.spice`) holds two sections a line of L = 0.29 nH and C = 115 fF (5.75 ps,
+50 ohm, cut-off 55 GHz), so the taps are 23 ps apart and span 161 ps, and the fold frequency 1/(2T) = 21.7 GHz stays
+above the band. `ddl_hb_core` places eight hb tap intervals end to end, as `ddl16_core` places its sixteen. The hb
+inductors are lumped models with a Q of 15 at 15 GHz (1.82 ohm in series), in `spice/inductor.spice`. The line
+above 10 GHz is a first cut from schematic leaves with estimated wire loads. Its core is not drawn yet.
+
+```
+ RFIN --[hb_input_buffer]--||-- base line: 8 x (L/2, L, L/2), L = 0.29 nH ------------- [line_termination] -- VBB
+                                |tap 0 |tap 1 ... |tap 7          odd nodes: [hb_line_caps]
+ RFOUT --[hb_output_buffer]== collector lines P and N: 8 x (L/2, L, L/2) ============= [line_termination] -- VCC
+ IREF --[bias_tree]-- IB_TAP[7:0], IB_IN, IB_OUT, VBB, VBIN, VBO          taps: [hb_tap_cell]
+```
+
+| Block | In the hb line | Why |
+|---|---|---|
+| `hb_tap_cell` | new leaf | the tap cell's quad, DAC, bleeds and steering with its 3.0 mA tail, each quad device four Nx = 1 instances; 39 fF of devices on BASE, padded to 115 fF |
+| `hb_line_caps` | new leaf | 115 fF on each odd node, the base line's behind a 5 ohm rppd that damps a mode near the cut-off |
+| `hb_input_buffer` | new leaf | 6 mA emitter follower with a 20 ohm base stopper and a 34 ohm series match |
+| `hb_output_buffer` | new leaf | two undegenerated pairs and a follower with a 19 ohm series match, 22.9 mA; gain 2.66 at 20 GHz at slow and 105 C |
+| `bias_tree` | reused, drawn | each hb tap draws the line's 3.0 mA, so the collector lines drop the 0.30 V that its VBB replica expects |
+| `line_termination` | reused, drawn | reflects -23.4 dB or less from 10 to 20 GHz at every corner |
+| `weight_bank` | reused RTL | `rtl/weight_bank_hb.sv` sets the reset sets WEIGHT_HB_RANGE_H and WEIGHT_HB_RANGE_H2 of `rtl/weight_defaults_hb.svh` |
+
+The sets are synthesized by `scripts/weights.tcl --line ddl_hb` from the hb tap cell's gain at 15 GHz and the hb
+line model (`data/hb_tap_gain_CORNER.tsv`, `data/hb_line_model_CORNER.tsv`), and each is chosen by its worst slope
+over the three corners and the delay scales 0.949 to 1.049. The codes, tap 0 first, are 4 14 9 -13 8 -15 -2 -5 for
+Range H and -1 -8 -15 15 -3 8 3 2 for Range H2 (`data/weights_hb.tsv`). The line benches take their codes from the hb
+bank after reset (`benches/weight_bank_levels_hb.spice`), and `scripts/logic_bench.tcl bench_hb` and `reset_hb` run
+the bank's testbench and reset test with the hb sets.
+
+Every figure in the first table is from `signoff run signoff/ddl_hb.toml` in CI on commit CI_COMMIT (SIGNOFF PASS,
+39 of 39 rows), on the schematic view of the four hb leaves and the extracted `bias_tree` and `line_termination`.
+The rows are the project's own, from the plan of the band above 10 GHz. CI runs the bursts and the ring-downs at
+typical only, and `make hb-records` runs them at slow and fast with the rest of the hb rows; their figures, on commit
+d88040e, are in the second table and in `signoff/pending`.
+
+| Figure | Limit | Typical | Slow | Fast | Margin at the worst corner | Unit |
+|---|---|---|---|---|---|---|
+| Range H group-delay variation, 10 to 20 GHz | 85 to 115 | 101.6 | 106.6 | 97.1 | 8.4 (slow) | ps |
+| Range H2 group-delay variation | 40 to 60 | 50.7 | 49.1 | 51.7 | 8.3 (fast) | ps |
+| Range H group-delay ripple, rms | 10 max | 2.4 | 2.0 | 3.9 | 6.1 (fast) | ps |
+| Range H burst arrival difference, 17.5 minus 12.5 GHz | 40 min | 49.7 |  |  | 9.7 | ps |
+| Range H S21 minimum | -6 min | 9.16 | 7.51 | 7.96 | 13.51 (slow) | dB |
+| Range H2 S21 minimum | -6 min | 9.55 | 8.29 | 9.18 | 14.29 (slow) | dB |
+| Range H and H2 S21 minimum at slow taken to 105 C | -6 min |  | 0.81 and 1.76 |  | 6.81 | dB |
+| Range H S21 spread | 6 max | 1.93 | 2.89 | 2.63 | 3.11 (slow) | dB |
+| Range H2 S21 spread | 6 max | 1.07 | 1.77 | 0.87 | 4.23 (slow) | dB |
+| S11 maximum, Range H and H2 | -8 max | -18.1 | -16.9 | -18.4 | 8.9 (slow) | dB |
+| S22 maximum, Range H and H2 | -8 max | -14.4 | -16.4 | -12.9 | 4.9 (fast) | dB |
+| Supply power, worst of 32 codes, settled | 130 max | 112.5 |  |  | 17.5 | mW |
+| Smallest mu up to 60 GHz, three code sets | 1 min | 3.31 | 3.37 | 3.19 | 2.19 (fast) |  |
+| Ring-down, 1.25 to 1.5 ns after a 5 ps kick against 0.25 to 0.5 ns | -6 max | -14.9 to -30.1 |  |  | 8.9 | dB |
+| Code pins against the bank after reset, both ranges | 0 max | 0 | 0 | 0 | 0 |  |
+| Reflection of `line_termination`, 10 to 20 GHz | -8 max | -30.3 | -30.1 | -23.4 | 15.4 (fast) | dB |
+| `hb_output_buffer` gain at 20 GHz, alone, at slow taken to 105 C | 2.4 min |  | 2.66 |  | 0.26 |  |
+
+| Figure (`make hb-records`, commit d88040e, schematic) | Limit | Typical | Slow | Fast | Unit |
+|---|---|---|---|---|---|
+| Range H variation, 20 mismatch samples | 85 to 115 | 98.3 to 103.0 | 102.6 to 109.8 | 94.3 to 99.6 | ps |
+| Range H2 variation, 20 mismatch samples | 40 to 60 |  | 46.0 to 51.0 | 48.8 to 54.1 | ps |
+| Range H burst arrival difference | 40 min |  | 55.0 | 45.7 | ps |
+| Ring-down, worst of the three code sets | -6 max |  | -14.9 | -25.6 | dB |
+| Largest Vce at 2.1 V, -40 and 105 C, all codes, edges included | 1.6 max | 1.555 | 1.527 | 1.550 | V |
+| Smallest tap Vcb at slow, -40 and 105 C, all codes, edges included | 0.30 min |  | 0.281 (unmet) |  | V |
+| The same, settled (`power_hb`) | 0.30 min |  | 0.306 |  | V |
+
+The tap Vcb row is unmet at slow and 105 C: the codes bench steps all eight taps at once, and the taps' Vcb dips
+to 0.281 V at the edges, where the settled codes hold 0.306 V. The S22 row has the least margin at fast, and the
+gain at 20 GHz of the output buffer alone the least at slow and hot.
+
 ## Repository
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf cells: `input_buffer`, `tap_cell`, `line_caps`, `line_termination`, `output_buffer`, `bias_tree`, every one also drawn, and `bias16`, the current bias of the 16-tap line, not drawn yet |
+| `xschem/` | leaf cells: `input_buffer`, `tap_cell`, `line_caps`, `line_termination`, `output_buffer`, `bias_tree`, every one also drawn, `bias16`, the current bias of the 16-tap line, and `hb_input_buffer`, `hb_tap_cell`, `hb_line_caps` and `hb_output_buffer` of the line above 10 GHz, not drawn yet |
 | `layout/` | one Magic script for each drawn leaf, the procedures they share (`common.tcl`), the LEF abstracts (`lef.tcl`, `port_labels.py`), EXTBlock (`add_extblock.py`) and the layout pictures (`layout_png.py`) |
-| `spice/` | hand-written levels above them: `inductor.spice` (line inductors and the collector choke), `tap_interval.spice`, `ddl_core.spice`, `ddl.spice`, `ddl16_core.spice`, `ddl16.spice` |
+| `spice/` | hand-written levels above them: `inductor.spice` (line inductors, the hb line's and the collector choke), `tap_interval.spice`, `ddl_core.spice`, `ddl.spice`, `ddl16_core.spice`, `ddl16.spice`, `hb_tap_interval.spice`, `ddl_hb_core.spice`, `ddl_hb.spice` |
 | `benches/` | ngspice testbenches, one for each figure of the specification and one for each block |
 | `scripts/` | netlisting, weight synthesis (`weights.tcl`), group-delay measurement (`group_delay.tcl`), the tap gain and line model tables (`tap_table.tcl`, `line_model_table.tcl`), the VBB loop probe (`loop_probe.tcl`), crossed-corner runs (`crossed.tcl`), the model bench and records (`model.tcl`, `model_records.tcl`), the weight bank's benches and flow (`logic_bench.tcl`, `flow.tcl`), the datasheet curves and table (`plots.tcl`, `datasheet_table.tcl`) |
 | `data/` | generated tap gain and line model tables (one of each for each corner) and weight codes |
-| `rtl/` | the weight bank (`weight_bank.sv`), its 16-tap wrapper (`weight_bank16.sv`) and their generated reset codes |
+| `rtl/` | the weight bank (`weight_bank.sv`), its 16-tap and hb wrappers (`weight_bank16.sv`, `weight_bank_hb.sv`) and their generated reset codes |
 | `veriloga/` | Verilog-A model of `tap_cell`, `input_buffer` and `output_buffer` for OpenVAF |
 | `flow/` | OpenROAD flow settings and constraints of the 8-tap and 16-tap weight banks |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `signoff/` | sign-off configurations (`ddl.toml` with the locked limits, one for each drawn block, and `ddl_hb.toml` of the line above 10 GHz), the locked limits and the pending list |
 | `tests/` | tests of the scripts, their inputs, and the planted faults |
 | `doc/` | datasheet with its generated table and curves (`plots/`), design review and design notes |
 
@@ -298,7 +373,7 @@ SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everythin
 
 ```
 make sim     # the whole line at typical: group-delay variation, ripple and S-parameters of both ranges
-make test    # the script tests, then signoff run on each drawn block's configuration and on signoff/ddl.toml
+make test    # the script tests, then signoff run on each drawn block's configuration, signoff/ddl_hb.toml and signoff/ddl.toml
 ```
 
 Other targets are `make netlists` (schematic netlists into `build/netlists/`), `make layout` (the GDS of every
@@ -316,7 +391,10 @@ records run the Verilog-A model line at typical: `make model-compression` (input
 `make chirp` (a 20 ns chirp through both ranges) and `make compression-band-transistors` (the transistor line at
 three frequencies, about 15 minutes). For the 16-tap line, `make tap-table16` builds its tap gain and line model
 tables, which CI does not rebuild, `make ddl16-records` runs the 16-tap benches that CI does not run (about 240
-CPU-minutes), `make plots16` draws their curves and `make flow16` takes the 16-tap bank through the flow.
+CPU-minutes), `make plots16` draws their curves and `make flow16` takes the 16-tap bank through the flow. For
+the line above 10 GHz, `make tap-table-hb` builds its tap gain and line model tables, which CI does not rebuild,
+`make hb-records` runs its benches that CI does not run (about 90 CPU-minutes), and `make weights-provisional-hb`
+synthesizes sets from provisional tables under `build/provisional/`, which are never committed.
 `make crossed` runs the block benches and the line benches at seven crossings of process, supply,
 temperature and passives that CI does not run, as described under "Crossed corners" in the design notes.
 
