@@ -1763,3 +1763,11 @@ Line model bench of the hb line
 Burst steps
    At 1 ps trapezoidal steps the burst reads an arrival difference of 49.72 ps at typical against 49.43 ps at
    0.5 ps steps, in 115 s against about 200 s, so the bench runs at 1 ps rather than 0.5 ps, to fit CI.
+
+CI time with the hb configuration
+   The first CI run with the hb configuration (commit 9337c69) took 28.3 minutes, with the hb line run on 6
+   cores after the drawn blocks and before the line. Its ring-down rows also ran at slow and fast, because the
+   edit that was to keep them at typical matched their bench entries instead of their rows. ``make signoff``
+   now starts the line at once and runs the drawn blocks and then the hb line niced beside it on 3 cores, in
+   the cores that the line's long transients leave idle, and the ring-down rows run at typical. CI on commit
+   63cb39b took 25.5 minutes and 156.1 CPU-minutes.

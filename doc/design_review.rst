@@ -345,8 +345,8 @@ eased.
      - The hb taps keep the line's 3.0 mA tail, and the output buffer, sized on its own at slow taken to 105 C,
        has two undegenerated pairs and gives 2.66 at 20 GHz there.
      - Own row ``hb_output_gain_slow_hot`` (2.4 or more) and the rows ``s21_min_h_slow_hot`` and
-       ``s21_min_h2_slow_hot`` in CI: 0.78 and 1.73 dB at slow taken to 105 C, and 7.5 dB or more at the three
-       corners.
+       ``s21_min_h2_slow_hot`` in CI on commit 63cb39b: 0.81 and 1.76 dB at slow taken to 105 C, and 7.51 dB or
+       more at the three corners.
    * - J3
      - The bias tree's VBB replica is sized for collector lines that carry 12 mA. Taps of another current would
        move every tap's Vcb and put the largest Vce near 1.60 V.
@@ -364,5 +364,8 @@ eased.
        to 0.5 ns), the bursts use a 4 ns record at 1 ps steps, and the settled power comes from a DC sweep of the
        codes. Each hb bench was timed at typical. CI runs the line benches, mu, the leaves and the power at every
        corner they have, and the bursts and ring-downs at typical; ``make hb-records`` runs the rest.
-     - The CI log's total time and CPU time (see the README). Times of one run at typical: ``line_h`` 7 s of
+     - The CI log's total time: commit 63cb39b took 25.5 minutes and 156.1 CPU-minutes on 8 cores with the hb
+       configuration beside the line's, niced with the drawn blocks; commit 9337c69, with the hb line run before
+       the line and its ring-downs at every corner, took 28.3 minutes and 160.9 CPU-minutes. Times of one run at
+       typical: ``line_h`` 7 s of
        ngspice, ``ring_down_h`` 50 s, ``burst_hb`` 115 s, ``power_hb`` 120 s, ``codes_hb`` about 300 s.

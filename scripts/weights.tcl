@@ -39,9 +39,10 @@ namespace eval weights {
     # typical corner at every delay scale counts as a corner of its own in the window, the margins, the
     # ripple and the response. Each set is then screened at five points in place of three, so the hb line
     # screens on every fourth frequency and starts half as many descents, to keep its run time near the
-    # line's. It has no mismatch runs yet, so its spreads are zero. Its windows are a quarter and a sixth of
-    # the line's, so its margins are balanced within 3 ps, and its response floor is 1 dB higher than the
-    # line's because its S21 must reach about 0 dB at typical to hold -6 dB at slow and 105 C.
+    # line's. Its spreads are zero: its sets were chosen before its mismatch runs, whose 20 samples at slow
+    # and fast stay 5 ps or more inside the windows. Its windows are a quarter and a sixth of the line's, so
+    # its margins are balanced within 3 ps, and its response floor is 1 dB higher than the line's because its
+    # S21 must reach about 0 dB at typical to hold -6 dB at slow and 105 C.
     variable lines {
         ddl {
             taps 8
@@ -170,7 +171,7 @@ namespace eval weights {
         }
     }
 
-    # Lines taken when none is named, those whose simulated tables are committed
+    # Lines taken when none is named; the hb line has a weights bench of its own
     variable default_lines {ddl ddl16}
     variable line {}
     variable slope_tolerance 0.05

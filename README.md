@@ -302,7 +302,7 @@ Range H and -1 -8 -15 15 -3 8 3 2 for Range H2 (`data/weights_hb.tsv`). The line
 bank after reset (`benches/weight_bank_levels_hb.spice`), and `scripts/logic_bench.tcl bench_hb` and `reset_hb` run
 the bank's testbench and reset test with the hb sets.
 
-Every figure in the first table is from `signoff run signoff/ddl_hb.toml` in CI on commit CI_COMMIT (SIGNOFF PASS,
+Every figure in the first table is from `signoff run signoff/ddl_hb.toml` in CI on commit 63cb39b (SIGNOFF PASS,
 39 of 39 rows), on the schematic view of the four hb leaves and the extracted `bias_tree` and `line_termination`.
 The rows are the project's own, from the plan of the band above 10 GHz. CI runs the bursts and the ring-downs at
 typical only, and `make hb-records` runs them at slow and fast with the rest of the hb rows; their figures, on commit
@@ -323,7 +323,7 @@ d88040e, are in the second table and in `signoff/pending`.
 | S22 maximum, Range H and H2 | -8 max | -14.4 | -16.4 | -12.9 | 4.9 (fast) | dB |
 | Supply power, worst of 32 codes, settled | 130 max | 112.5 |  |  | 17.5 | mW |
 | Smallest mu up to 60 GHz, three code sets | 1 min | 3.31 | 3.37 | 3.19 | 2.19 (fast) |  |
-| Ring-down, 1.25 to 1.5 ns after a 5 ps kick against 0.25 to 0.5 ns | -6 max | -14.9 to -30.1 |  |  | 8.9 | dB |
+| Ring-down, 1.25 to 1.5 ns after a 5 ps kick against 0.25 to 0.5 ns, three code sets | -6 max | -18.7 to -32.0 |  |  | 12.7 | dB |
 | Code pins against the bank after reset, both ranges | 0 max | 0 | 0 | 0 | 0 |  |
 | Reflection of `line_termination`, 10 to 20 GHz | -8 max | -30.3 | -30.1 | -23.4 | 15.4 (fast) | dB |
 | `hb_output_buffer` gain at 20 GHz, alone, at slow taken to 105 C | 2.4 min |  | 2.66 |  | 0.26 |  |
@@ -338,7 +338,9 @@ d88040e, are in the second table and in `signoff/pending`.
 | Smallest tap Vcb at slow, -40 and 105 C, all codes, edges included | 0.30 min |  | 0.281 (unmet) |  | V |
 | The same, settled (`power_hb`) | 0.30 min |  | 0.306 |  | V |
 
-The tap Vcb row is unmet at slow and 105 C: the codes bench steps all eight taps at once, and the taps' Vcb dips
+CI on commit 63cb39b, in a fresh clone with an empty HOME, took 25.5 minutes and 156.1 CPU-minutes on 8 cores for
+every configuration, and read the 66 figures of `signoff/ddl.toml` (8-tap and 16-tap lines) exactly as the run
+on commit 5b07407 did. The tap Vcb row is unmet at slow and 105 C: the codes bench steps all eight taps at once, and the taps' Vcb dips
 to 0.281 V at the edges, where the settled codes hold 0.306 V. The S22 row has the least margin at fast, and the
 gain at 20 GHz of the output buffer alone the least at slow and hot.
 
@@ -402,6 +404,7 @@ A single bench can be run at one corner while you work on it:
 
 ```
 signoff sim signoff/ddl.toml line_a --corner typical
+signoff sim signoff/ddl_hb.toml line_h --corner typical
 ```
 
 ## Documents
