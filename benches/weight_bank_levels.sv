@@ -22,41 +22,17 @@ module weight_bank_levels;
     integer              file;
     integer              unknown_bits;
 
-    // 16 taps or the hb line in their wrappers, else the 8-tap bank
+    // 16 taps or the hb line in their wrappers, else the 8-tap bank, loads tied off
+    `define LEVELS_PORTS .CLK(clock), .RST_N(reset_n), .RANGE(range_level), .LOAD(1'b0), .LOAD_RANGE(1'b0), \
+        .WEIGHT('0), .SIGN(sign), .MAG(mag)
     if (TAPS == 16) begin : taps16
-        weight_bank16 bank (
-            .CLK        (clock),
-            .RST_N      (reset_n),
-            .RANGE      (range_level),
-            .LOAD       (1'b0),
-            .LOAD_RANGE (1'b0),
-            .WEIGHT     (80'd0),
-            .SIGN       (sign),
-            .MAG        (mag)
-        );
+        weight_bank16 bank (`LEVELS_PORTS);
     end else if (HIGH_BAND) begin : taps8_hb
-        weight_bank_hb bank (
-            .CLK        (clock),
-            .RST_N      (reset_n),
-            .RANGE      (range_level),
-            .LOAD       (1'b0),
-            .LOAD_RANGE (1'b0),
-            .WEIGHT     (40'd0),
-            .SIGN       (sign),
-            .MAG        (mag)
-        );
+        weight_bank_hb bank (`LEVELS_PORTS);
     end else begin : taps8
-        weight_bank bank (
-            .CLK        (clock),
-            .RST_N      (reset_n),
-            .RANGE      (range_level),
-            .LOAD       (1'b0),
-            .LOAD_RANGE (1'b0),
-            .WEIGHT     (40'd0),
-            .SIGN       (sign),
-            .MAG        (mag)
-        );
+        weight_bank bank (`LEVELS_PORTS);
     end
+    `undef LEVELS_PORTS
 
     // 50 MHz clock
     always #10 clock = ~clock;

@@ -24,42 +24,18 @@ module weight_bank_reset_tb #(parameter int TAPS = 8, parameter bit HIGH_BAND = 
     int checks = 0;
 
     // the 16-tap bank and the hb line's are their own tops, with their own reset sets
+    `define POWER_UP_PORTS(i) .CLK(clock[i]), .RST_N(reset_n[i]), .RANGE(range_level[i]), .LOAD(load[i]), \
+        .LOAD_RANGE(load_range[i]), .WEIGHT(weight[i]), .SIGN(sign[i]), .MAG(mag[i])
     for (genvar i = 0; i < POWER_UPS; i++) begin : power_up
         if (TAPS == 16) begin : bank16
-            weight_bank16 dut (
-                .CLK(clock[i]),
-                .RST_N(reset_n[i]),
-                .RANGE(range_level[i]),
-                .LOAD(load[i]),
-                .LOAD_RANGE(load_range[i]),
-                .WEIGHT(weight[i]),
-                .SIGN(sign[i]),
-                .MAG(mag[i])
-            );
+            weight_bank16 dut (`POWER_UP_PORTS(i));
         end else if (HIGH_BAND) begin : bank_hb
-            weight_bank_hb dut (
-                .CLK(clock[i]),
-                .RST_N(reset_n[i]),
-                .RANGE(range_level[i]),
-                .LOAD(load[i]),
-                .LOAD_RANGE(load_range[i]),
-                .WEIGHT(weight[i]),
-                .SIGN(sign[i]),
-                .MAG(mag[i])
-            );
+            weight_bank_hb dut (`POWER_UP_PORTS(i));
         end else begin : bank
-            weight_bank #(.TAPS(TAPS)) dut (
-                .CLK(clock[i]),
-                .RST_N(reset_n[i]),
-                .RANGE(range_level[i]),
-                .LOAD(load[i]),
-                .LOAD_RANGE(load_range[i]),
-                .WEIGHT(weight[i]),
-                .SIGN(sign[i]),
-                .MAG(mag[i])
-            );
+            weight_bank #(.TAPS(TAPS)) dut (`POWER_UP_PORTS(i));
         end
     end
+    `undef POWER_UP_PORTS
 
     function automatic int unknown_bits(input logic [PINS-1:0] pins);
         int count;

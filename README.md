@@ -342,7 +342,9 @@ CI on commit 63cb39b, in a fresh clone with an empty HOME, took 25.5 minutes and
 every configuration, and read the 66 figures of `signoff/ddl.toml` (8-tap and 16-tap lines) exactly as the run
 on commit 5b07407 did. The tap Vcb row is unmet at slow and 105 C: the codes bench steps all eight taps at once, and the taps' Vcb dips
 to 0.281 V at the edges, where the settled codes hold 0.306 V. The S22 row has the least margin at fast, and the
-gain at 20 GHz of the output buffer alone the least at slow and hot.
+gain at 20 GHz of the output buffer alone the least at slow and hot. A planted fault that ties the base-line
+capacitor of `hb_line_caps` past its damping rppd must fail the Range H2 ring-down row, and does (+3.5 dB at
+typical).
 
 ## Repository
 
