@@ -157,7 +157,7 @@ ddl16-records: netlists layout
 
 # hb line runs that CI has no CPU time for: 20 mismatch samples of Range H at typical and of both ranges at
 # slow and fast, the codes bench at 2.1 V and both temperature ends and at slow, and the burst and ring-down
-# benches at slow and fast, into build/records/hb; the datasheet quotes their figures with the commit that
+# benches at slow and fast, into build/records/hb; the README quotes their figures with the commit that
 # made them, failures too
 hb-records: netlists layout
 	status=0; \

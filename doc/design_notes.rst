@@ -1770,4 +1770,6 @@ CI time with the hb configuration
    edit that was to keep them at typical matched their bench entries instead of their rows. ``make signoff``
    now starts the line at once and runs the drawn blocks and then the hb line niced beside it on 3 cores, in
    the cores that the line's long transients leave idle, and the ring-down rows run at typical. CI on commit
-   63cb39b took 25.5 minutes and 156.1 CPU-minutes.
+   63cb39b took 25.5 minutes and 156.1 CPU-minutes, and on commit a975d1b, with the hb planted fault, 24.6
+   minutes and 149.8 CPU-minutes. There the side runs ended 9 s after the line, so a further hb bench in CI
+   would lengthen CI by its own time.

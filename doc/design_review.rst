@@ -345,7 +345,7 @@ eased.
      - The hb taps keep the line's 3.0 mA tail, and the output buffer, sized on its own at slow taken to 105 C,
        has two undegenerated pairs and gives 2.66 at 20 GHz there.
      - Own row ``hb_output_gain_slow_hot`` (2.4 or more) and the rows ``s21_min_h_slow_hot`` and
-       ``s21_min_h2_slow_hot`` in CI on commit 63cb39b: 0.81 and 1.76 dB at slow taken to 105 C, and 7.51 dB or
+       ``s21_min_h2_slow_hot`` in CI on commit a975d1b: 0.81 and 1.76 dB at slow taken to 105 C, and 7.51 dB or
        more at the three corners.
    * - J3
      - The bias tree's VBB replica is sized for collector lines that carry 12 mA. Taps of another current would
@@ -364,8 +364,9 @@ eased.
        to 0.5 ns), the bursts use a 4 ns record at 1 ps steps, and the settled power comes from a DC sweep of the
        codes. Each hb bench was timed at typical. CI runs the line benches, mu, the leaves and the power at every
        corner they have, and the bursts and ring-downs at typical; ``make hb-records`` runs the rest.
-     - The CI log's total time: commit 63cb39b took 25.5 minutes and 156.1 CPU-minutes on 8 cores with the hb
-       configuration beside the line's, niced with the drawn blocks; commit 9337c69, with the hb line run before
-       the line and its ring-downs at every corner, took 28.3 minutes and 160.9 CPU-minutes. Times of one run at
+     - The CI log's total time: commit a975d1b took 24.6 minutes and 149.8 CPU-minutes on 8 cores with the hb
+       configuration and its planted fault beside the line's, niced with the drawn blocks (63cb39b, without the
+       fault, 25.5 minutes and 156.1 CPU-minutes); commit 9337c69, with the hb line run before the line and its
+       ring-downs at every corner, took 28.3 minutes and 160.9 CPU-minutes. Times of one run at
        typical: ``line_h`` 7 s of
        ngspice, ``ring_down_h`` 50 s, ``burst_hb`` 115 s, ``power_hb`` 120 s, ``codes_hb`` about 300 s.

@@ -302,8 +302,8 @@ Range H and -1 -8 -15 15 -3 8 3 2 for Range H2 (`data/weights_hb.tsv`). The line
 bank after reset (`benches/weight_bank_levels_hb.spice`), and `scripts/logic_bench.tcl bench_hb` and `reset_hb` run
 the bank's testbench and reset test with the hb sets.
 
-Every figure in the first table is from `signoff run signoff/ddl_hb.toml` in CI on commit 63cb39b (SIGNOFF PASS,
-39 of 39 rows), on the schematic view of the four hb leaves and the extracted `bias_tree` and `line_termination`.
+Every figure in the first table is from `signoff run signoff/ddl_hb.toml` in CI on commit a975d1b (SIGNOFF PASS,
+39 of 39 rows and its planted fault), on the schematic view of the four hb leaves and the extracted `bias_tree` and `line_termination`.
 The rows are the project's own, from the plan of the band above 10 GHz. CI runs the bursts and the ring-downs at
 typical only, and `make hb-records` runs them at slow and fast with the rest of the hb rows; their figures, on commit
 d88040e, are in the second table and in `signoff/pending`.
@@ -338,7 +338,7 @@ d88040e, are in the second table and in `signoff/pending`.
 | Smallest tap Vcb at slow, -40 and 105 C, all codes, edges included | 0.30 min |  | 0.281 (unmet) |  | V |
 | The same, settled (`power_hb`) | 0.30 min |  | 0.306 |  | V |
 
-CI on commit 63cb39b, in a fresh clone with an empty HOME, took 25.5 minutes and 156.1 CPU-minutes on 8 cores for
+CI on commit a975d1b, in a fresh clone with an empty HOME, took 24.6 minutes and 149.8 CPU-minutes on 8 cores for
 every configuration, and read the 66 figures of `signoff/ddl.toml` (8-tap and 16-tap lines) exactly as the run
 on commit 5b07407 did. The tap Vcb row is unmet at slow and 105 C: the codes bench steps all eight taps at once, and the taps' Vcb dips
 to 0.281 V at the edges, where the settled codes hold 0.306 V. The S22 row has the least margin at fast, and the
