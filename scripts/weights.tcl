@@ -14,9 +14,10 @@ namespace eval weights {
 
     # Lines
     #
-    # Each line has its own sections, band and sweep. The section inductor is a lumped model (inductance
-    # and series resistance), and the node capacitances and the buffer responses come from the line_model
-    # bench on the extracted cells, one table for each corner. The sweep runs from first_step to last_step
+    # Each line has its own sections, band and sweep, which the 8-tap and 16-tap lines take from
+    # line_sections. The section inductor is a lumped model (inductance and series resistance), and the
+    # node capacitances and the buffer responses come from the line_model bench on the extracted cells, one
+    # table for each corner. The sweep runs from first_step to last_step
     # times step, is fitted on every fit_stride-th point and screened on every screen_stride-th, and the
     # variation is read over the band from band_low to band_high. The gain tables hold each tap code at
     # centre_freq. The capacitance, ideal_buffers and provisional_pair keys serve only the ideal line model
@@ -43,25 +44,27 @@ namespace eval weights {
     # and fast stay 5 ps or more inside the windows. Its windows are a quarter and a sixth of the line's, so
     # its margins are balanced within 3 ps, and its response floor is 1 dB higher than the line's because its
     # S21 must reach about 0 dB at typical to hold -6 dB at slow and 105 C.
+    variable line_sections {
+        tap_sections 2
+        inductance 1.1e-9
+        resistance 2.07
+        capacitance 450e-15
+        ideal_buffers {0.5 2.5}
+        provisional_pair {share 1.0 emitter 3.6 base 1.4}
+        band_low 1.5e9
+        band_high 4.5e9
+        centre_freq 3.0e9
+        first_step 130
+        last_step 480
+        step 10e6
+        fit_stride 4
+        screen_stride 2
+    }
     variable lines {
         ddl {
             taps 8
-            tap_sections 2
             echo_sections 16
             choke {}
-            inductance 1.1e-9
-            resistance 2.07
-            capacitance 450e-15
-            ideal_buffers {0.5 2.5}
-            provisional_pair {share 1.0 emitter 3.6 base 1.4}
-            band_low 1.5e9
-            band_high 4.5e9
-            centre_freq 3.0e9
-            first_step 130
-            last_step 480
-            step 10e6
-            fit_stride 4
-            screen_stride 2
             tap_table tap_gain
             model_table line_model
             weight_table weights
@@ -86,22 +89,8 @@ namespace eval weights {
         }
         ddl16 {
             taps 16
-            tap_sections 2
             echo_sections 32
             choke {after 7 inductance 20e-9 resistance 40.0}
-            inductance 1.1e-9
-            resistance 2.07
-            capacitance 450e-15
-            ideal_buffers {0.5 2.5}
-            provisional_pair {share 1.0 emitter 3.6 base 1.4}
-            band_low 1.5e9
-            band_high 4.5e9
-            centre_freq 3.0e9
-            first_step 130
-            last_step 480
-            step 10e6
-            fit_stride 4
-            screen_stride 2
             tap_table tap_gain16
             model_table line_model16
             weight_table weights16
@@ -170,6 +159,8 @@ namespace eval weights {
             }
         }
     }
+    dict set lines ddl [dict merge $line_sections [dict get $lines ddl]]
+    dict set lines ddl16 [dict merge $line_sections [dict get $lines ddl16]]
 
     # Lines taken when none is named; the hb line has a weights bench of its own
     variable default_lines {ddl ddl16}
