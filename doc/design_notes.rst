@@ -1772,4 +1772,5 @@ CI time with the hb configuration
    the cores that the line's long transients leave idle, and the ring-down rows run at typical. CI on commit
    63cb39b took 25.5 minutes and 156.1 CPU-minutes, and on commit a975d1b, with the hb planted fault, 24.6
    minutes and 149.8 CPU-minutes. There the side runs ended 9 s after the line, so a further hb bench in CI
-   would lengthen CI by its own time.
+   would lengthen CI by its own time. The same benches on commit 52f963f took 27.6 minutes and 166.7
+   CPU-minutes (the line's rows 1092 s against 989 s), so CI keeps about 2.5 minutes in hand, not 5.
