@@ -878,4 +878,62 @@ test loop_gain_below_0_db_reads_no_phase_margin {
     expect {[string match "*does not hold VBB*" [dict get $result output]]} "no reason printed"
 }
 
+puts "peak decay near cut-off"
+
+# Run the peak decay measurement on three tanks whose shunt resistances are given, with text mapped in the netlist
+proc run_peak_decay {name shunts {netlist_map {}}} {
+    global root cases scratch
+    set handle [open [file join $cases peak_decay_tanks.spice]]
+    set netlist [string map $netlist_map [read $handle]]
+    close $handle
+    set deck [file join $scratch $name.sp]
+    set handle [open $deck w]
+    puts $handle "peak decay test: $name"
+    puts $handle ".param rshunt_a=[lindex $shunts 0] rshunt_b=[lindex $shunts 1] rshunt_f=[lindex $shunts 2]"
+    puts $handle $netlist
+    puts $handle ".include [file join $root benches peak_decay.spice]"
+    puts $handle ".end"
+    close $handle
+    set status [catch {exec ngspice -b $deck 2>@1} output]
+    expect {$status == 0} "ngspice failed on $name: $output"
+    return $output
+}
+
+# Decay of a tank with a shunt resistance, 2C/G of group delay at resonance, in dB/ns
+proc tank_decay {rshunt} {
+    set conductance [expr {1.0 / $rshunt + 1.0 / 100e3 + 1.0 / (100e3 + 50.0)}]
+    return [expr {20.0 * log10(exp(1.0)) * $conductance / (2.0 * 118e-15) / 1e9}]
+}
+
+proc set_decays {output} {
+    lmap {- value} [regexp -all -line -inline {^code set \d: .* decay (\S+) dB/ns$} $output] {set value}
+}
+
+test tanks_read_their_decay_and_sign {
+    set shunts {2e3 -2e5 -3e3}
+    set output [run_peak_decay tanks $shunts]
+    set decays [set_decays $output]
+    expect {[llength $decays] == 3} "read [llength $decays] code sets"
+    foreach decay $decays rshunt $shunts {
+        set expected [tank_decay $rshunt]
+        expect {[near $decay $expected [expr {0.03 * abs($expected)}]]} "decay of the $rshunt ohm tank reads $decay, not $expected"
+    }
+    set worst [dict get [figures $output] decay_db_per_ns]
+    expect {[near $worst [tank_decay -3e3] 0.3]} "worst decay reads $worst"
+    expect {$worst < 0} "a tank in the right half plane reads $worst"
+}
+
+foreach order {first last} shunts {{4e3 2e3 2e3} {2e3 2e3 4e3}} {
+    test "slowest_decay_taken_from_the_$order\_set" {
+        set worst [dict get [figures [run_peak_decay order_$order $shunts]] decay_db_per_ns]
+        expect {[near $worst [tank_decay 4e3] 0.2]} "worst decay reads $worst, not [tank_decay 4e3]"
+    }
+}
+
+test missing_load_node_prints_no_figure {
+    set output [run_peak_decay missing_node {2e3 2e3 2e3} {f_load f_lost}]
+    expect {![dict exists [figures $output] decay_db_per_ns]} "printed a figure"
+    expect {[string match "*2 of 3 code sets measured*" $output]} "no count of the measured sets"
+}
+
 finish
