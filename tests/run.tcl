@@ -891,7 +891,12 @@ proc run_peak_decay {name shunts {netlist_map {}}} {
     puts $handle "peak decay test: $name"
     puts $handle ".param rshunt_a=[lindex $shunts 0] rshunt_b=[lindex $shunts 1] rshunt_f=[lindex $shunts 2]"
     puts $handle $netlist
+    puts $handle ".control"
+    foreach set {a b f} {
+        puts $handle "set probe_$set = ${set}_node"
+    }
     puts $handle ".include [file join $root benches peak_decay.spice]"
+    puts $handle ".endc"
     puts $handle ".end"
     close $handle
     set status [catch {exec ngspice -b $deck 2>@1} output]
@@ -901,7 +906,7 @@ proc run_peak_decay {name shunts {netlist_map {}}} {
 
 # Decay of a tank with a shunt resistance, 2C/G of group delay at resonance, in dB/ns
 proc tank_decay {rshunt} {
-    set conductance [expr {1.0 / $rshunt + 1.0 / 100e3 + 1.0 / (100e3 + 50.0)}]
+    set conductance [expr {1.0 / $rshunt + 1.0 / 100e3}]
     return [expr {20.0 * log10(exp(1.0)) * $conductance / (2.0 * 118e-15) / 1e9}]
 }
 
@@ -910,7 +915,7 @@ proc set_decays {output} {
 }
 
 test tanks_read_their_decay_and_sign {
-    set shunts {2e3 -2e5 -3e3}
+    set shunts {2e3 4e4 -3e3}
     set output [run_peak_decay tanks $shunts]
     set decays [set_decays $output]
     expect {[llength $decays] == 3} "read [llength $decays] code sets"
@@ -920,7 +925,14 @@ test tanks_read_their_decay_and_sign {
     }
     set worst [dict get [figures $output] decay_db_per_ns]
     expect {[near $worst [tank_decay -3e3] 0.3]} "worst decay reads $worst"
-    expect {$worst < 0} "a tank in the right half plane reads $worst"
+}
+
+# Poles 1 MHz from the axis on either side, half a step of the sweep
+test sharp_poles_keep_their_sign {
+    set output [run_peak_decay sharp {2e3 -8.7e4 -1.17e5}]
+    lassign [set_decays $output] - unstable stable
+    expect {$unstable < 0} "a pole in the right half plane reads $unstable"
+    expect {$stable > 0 && $stable < 1.5} "a stable pole 1 MHz from the axis reads $stable"
 }
 
 foreach order {first last} shunts {{4e3 2e3 2e3} {2e3 2e3 4e3}} {
@@ -930,8 +942,8 @@ foreach order {first last} shunts {{4e3 2e3 2e3} {2e3 2e3 4e3}} {
     }
 }
 
-test missing_load_node_prints_no_figure {
-    set output [run_peak_decay missing_node {2e3 2e3 2e3} {f_load f_lost}]
+test missing_probe_node_prints_no_figure {
+    set output [run_peak_decay missing_node {2e3 2e3 2e3} {"if_probe 0 f_node" "if_probe 0 f_lost"}]
     expect {![dict exists [figures $output] decay_db_per_ns]} "printed a figure"
     expect {[string match "*2 of 3 code sets measured*" $output]} "no count of the measured sets"
 }
