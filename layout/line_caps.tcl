@@ -4,13 +4,14 @@ source [file join [file dirname [info script]] common.tcl]
 open_cell line_caps
 
 # Capacitor sizes trimmed on the extracted cell for 450 fF at each port
-set size_base 13.64
+set size_base 16.2
 set size_collector 17.18
 
-# Damping resistor: eight 50 um rppd stripes, B on each lower head, BC on each upper head
+# Damping resistor: 50 um rppd stripes in parallel, B on each lower head, BC on each upper head
+set stripes 2
 set x_res 6.0
 set pitch 2.4
-for {set i 0} {$i < 8} {incr i} {
+for {set i 0} {$i < $stripes} {incr i} {
     set y [expr {2.0 + $i * $pitch}]
     box values [r $x_res] [r $y] [r $x_res] [r $y]
     magic::gencell sg13g2::rppd RD\[$i\] w 50 l 0.5 bar 0 guard 0
@@ -20,11 +21,11 @@ for {set i 0} {$i < 8} {incr i} {
         via via2 $x [expr {$y + 1.17}]
     }
 }
-set res_top [expr {2.0 + 7 * $pitch + 1.36}]
+set res_top [expr {2.0 + ($stripes - 1) * $pitch + 1.36}]
 
 # Head straps: BC on the west, B on the east
 rect metal3 6.75 3.17 9.75 [expr {$res_top + 1.5}]
-rect metal3 [expr {$x_res + 50 - 9.75}] 1.0 [expr {$x_res + 50 - 6.75}] [expr {2.0 + 7 * $pitch + 0.6}]
+rect metal3 [expr {$x_res + 50 - 9.75}] 1.0 [expr {$x_res + 50 - 6.75}] [expr {2.0 + ($stripes - 1) * $pitch + 0.6}]
 
 # B to the west edge in metal4 below the stripes
 set x_b [expr {$x_res + 50 - 8.25}]
