@@ -208,11 +208,11 @@ RANGE level are on the pins while RST_N is still low, and a change of RANGE reac
      - Signed codes, tap 0 to 7
      - Reset word
    * - Range A
-     - 1 2 6 4 -3 -15 11 -6
-     - 40'hB2FF321841
+     - 1 2 6 4 -2 -15 10 -6
+     - 40'hB2BF221841
    * - Range B
-     - 1 3 6 5 -15 4 -2 0
-     - 40'h0489F29861
+     - 0 1 3 6 3 -15 4 -1
+     - 40'h893E330C20
 
 For example, tap 5 of Range A is -15, so WEIGHT[29:25] is 5'b11111. The sets were fitted by complex least squares
 to linear-chirp targets of 400 and 200 ps with sum(w) held near zero, on a model of the drawn line taken from the
@@ -256,15 +256,19 @@ co-simulates the bank with ngspice's d_cosim through reset and its first clock e
 Power is the largest of the 32 codes at typical. The Vce figure is the largest of every npn13G2 over all codes at
 2.1 V at both temperature ends of each corner. The ring-down row is the output energy in the sixth ns after a
 20 ps input kick against the second ns, and the rows for Range A and Range B S21 at slow taken to 105 C hold the
-crossing where the gain of the line is lowest. All three are the project's own rows. The mismatch rows run 20
-fixed-seed samples, at typical for Range A and at slow and fast for both ranges.
+crossing where the gain of the line is lowest. The cut-off mode row drives an AC current into node 8 of the base
+line and reads the decay of its strongest response from 13.5 to 15.5 GHz from the group delay at the peak, for
+Range A, Range B and every tap at +15, at the fast corner taken to -40 C, where the taps' Miller conductance on the
+base line is largest. A mode that grows reads below 0. All four are the project's own rows. The mismatch rows run
+20 fixed-seed samples, at typical for Range A and at slow and fast for both ranges, and the cut-off mode row runs
+10.
 
 Characteristic curves
 ---------------------
 
 ``make plots`` draws the curves with ``scripts/plots.tcl`` and gnuplot from the sweeps that the benches write into a
 run folder (``RUNS``, by default the folder of ``signoff run signoff/ddl.toml``). The curves below come from the
-run of the table above, the sign-off run that CI made on commit 5b07407, drawn by ``make plots``. Every curve of
+run of the table above, the sign-off run that CI made on commit ea2dc2d, drawn by ``make plots``. Every curve of
 the line is on the extracted core, and the model curves are marked model.
 
 Group delay
@@ -339,7 +343,7 @@ Only the lumped line inductors stay outside the drawn core. Each block is judged
 signoff/CELL.toml`` with the kit's KLayout DRC deck, LVS, extraction, the LEF abstract and its own row on the
 extracted netlist, and every figure of the line is simulated on the six extracted netlists together. The table
 gives each block's area, its extracted wiring capacitance and its own row, from the sign-off runs that CI made on
-commit fba2720 in a fresh clone, which CI on commit 5b07407 gave again.
+commit ea2dc2d in a fresh clone.
 
 .. list-table::
    :header-rows: 1
@@ -355,9 +359,9 @@ commit fba2720 in a fresh clone, which CI on commit 5b07407 gave again.
      - BASE, OUTP, OUTN within 0.05 % of 450 fF at 3 GHz (typical)
      - 3 %
    * - line_caps
-     - 2697
-     - 218
-     - B, P, N within 0.21 % of 450 fF at 3 GHz (typical)
+     - 1928
+     - 69
+     - B, P, N within 0.05 % of 450 fF at 3 GHz (typical)
      - 3 %
    * - line_termination
      - 43548
@@ -409,7 +413,7 @@ that the line carries few extracted devices while the mirror ratios hold.
 
 The bias tree's mirror outputs are interdigitated with dummies at the row ends, and its replica, VBIN and VBO
 resistors are chains of one rppd segment. The three termination rppd are equal and stacked, and ``line_caps``
-holds one odd node of all three lines, with the base-line capacitor behind its 0.5 ohm damping rppd.
+holds one odd node of all three lines, with the base-line capacitor behind its 2 ohm damping rppd.
 
 Two planted layout faults, a pair of DAC units drawn on the wrong bit of the tap cell and the first output pair's
 collectors crossed, are refused by LVS in every sign-off run.
@@ -427,10 +431,9 @@ modules with ``openvaf``, and compares the Range A line built from them with the
 the line terminations stay transistor cells in the model line. The agreement row asks for the two group-delay
 variations within 8 % of each other at every corner, and the model line must hold Range A itself (340 to 460 ps).
 
-You can use the model for runs that are too long for the transistors. Three records were run again at typical on
-the drawn core: ``make model-compression`` (model view, commit fc23785), ``make chirp`` (model view, commit
-fba2720) and ``make compression-band-transistors`` (extracted core, commit fba2720). Commit fba2720 has the circuit
-of fc23785. The model agrees with the transistor line within 3.9, 4.8 and 3.4 % at typical, slow and fast in the CI
+You can use the model for runs that are too long for the transistors. Three records were run at typical on the
+drawn core of commit ea2dc2d: ``make model-compression`` (model view), ``make chirp`` (model view) and ``make
+compression-band-transistors`` (extracted core). The model agrees with the transistor line within 3.9, 4.8 and 3.6 % at typical, slow and fast in the CI
 run of the table above, further apart than before the core was drawn (1.7 to 2.1 %), because the model's buffers
 are fitted at 3 GHz and do not follow the drawn buffers' responses across the band.
 
@@ -446,30 +449,30 @@ are fitted at 3 GHz and do not follow the drawn buffers' responses across the ba
      - 4.0
      - 4.5
    * - Model (dBm)
-     - -10.98
-     - -10.98
-     - -10.90
-     - -10.74
-     - -10.47
-     - -9.94
-     - -9.91
-   * - Transistors, extracted core (dBm)
+     - -10.99
+     - -10.81
+     - -10.60
      - -10.33
-     -
-     -
      - -10.01
+     - -9.46
+     - -9.51
+   * - Transistors, extracted core (dBm)
+     - -10.35
      -
      -
-     - -8.97
+     - -9.51
+     -
+     -
+     - -8.58
 
-The model reads 0.7 to 0.9 dB below the transistors, and both meet the stretch row's -12 dBm across the band. The
-3 GHz compression of the table above (-10.10, -10.64 and -8.97 dBm at typical, slow and
+The model reads 0.6 to 0.9 dB below the transistors, and both meet the stretch row's -12 dBm across the band. The
+3 GHz compression of the table above (-9.55, -10.01 and -8.72 dBm at typical, slow and
 fast) meets the stretch row's -12 dBm at every corner.
 
 A 20 ns linear chirp from 1.5 to 4.5 GHz at -25 dBm available power through each range shows the delay that a
 radar front end sees. Counted from the output's zero crossings and fitted from 1.7 to 4.3 GHz, Range A varies by
-409.0 ps from the chirp against 403.3 ps from the same model line's group delay, with 2.8 ps rms between the two
-curves, and Range B by 194.3 ps against 192.3 ps, with 4.6 ps rms (``make chirp`` on commit fba2720, model view,
+411.8 ps from the chirp against 410.1 ps from the same model line's group delay, with 2.4 ps rms between the two
+curves, and Range B by 197.7 ps against 190.5 ps, with 7.8 ps rms (``make chirp`` on commit ea2dc2d, model view,
 codes from the weight bank after reset). The chirp was not run on the transistors.
 
 16-tap line
@@ -515,23 +518,23 @@ TAPS = 16: WEIGHT[79:0], tap k on WEIGHT[5k+4:5k] with its sign on bit 5k+4, and
      - Signed codes, tap 0 to 15
      - Reset word
    * - Range A16
-     - -3 -8 -15 -10 0 4 -15 15 2 0 14 -1 11 1 4 1
-     - 80'h0902B8B8027FC80D7F13
+     - 0 -3 -9 -15 -7 6 6 -14 14 4 -3 15 -5 11 -2 4
+     - 80'h249757CC8EF18D7FE660
    * - Range B16
-     - -1 -7 -15 -15 14 -8 0 9 -2 9 1 8 2 5 1 1
-     - 80'h084A2405324830EFFEF1
+     - 1 4 10 14 -5 -15 15 -15 4 -5 -1 -4 0 -3 0 -1
+     - 80'h88260A46A4FBFF572881
 
 The sets were synthesized as the 8-tap sets were, on a model of the 16-tap line with its chokes at the three
 corners, and chosen for their smallest in-band response as well as their slope and ripple. The bank goes through
-the kit's OpenROAD flow at 50 MHz (``make flow16``, recorded in ``data/flow_weight_bank16.tsv``): on commit e5ed0f4 it routed with no violation in 941 cells, with setup
-slacks of 9.29 and 10.75 ns and hold slacks of 0.79 and 0.22 ns at the slow and fast Liberty corners.
+the kit's OpenROAD flow at 50 MHz (``make flow16``, recorded in ``data/flow_weight_bank16.tsv``): on commit fc69219 it routed with no violation in 953 cells, with setup
+slacks of 8.96 and 10.61 ns and hold slacks of 0.79 and 0.22 ns at the slow and fast Liberty corners.
 
 Electrical characteristics of the 16-tap line
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 CI judges the rows of Range A16 and Range B16 at typical and S21 at slow taken to 105 C, because it has no
 time left for the rest within 30 minutes on 8 cores. The table gives the records of ``make ddl16-records`` on
-commit e5ed0f4, which ran every row below at the corners shown; the View is the extracted core with ``bias16``
+commit ea2dc2d, which ran every row below at the corners shown; the View is the extracted core with ``bias16``
 as schematic. Slow and fast are the corners of the 8-tap line.
 
 .. list-table::
@@ -547,80 +550,80 @@ as schematic. Slow and fast are the corners of the 8-tap line.
      - Unit
    * - Range A16 group-delay variation, 1.5 to 4.5 GHz
      - 680 to 920
-     - 794.6
-     - 864.5
-     - 731.5
-     - 51.5 (fast)
+     - 810.0
+     - 868.7
+     - 730.0
+     - 50.0 (fast)
      - ps
    * - Range B16 group-delay variation, 1.5 to 4.5 GHz
      - 340 to 460
-     - 398.6
-     - 431.1
-     - 359.6
-     - 19.6 (fast)
+     - 400.2
+     - 431.7
+     - 368.9
+     - 28.3 (slow)
      - ps
    * - Range A16 group-delay ripple, rms
      - 20 max
-     - 10.3
-     - 18.5
-     - 9.9
-     - 1.5 (slow)
+     - 14.0
+     - 14.8
+     - 16.7
+     - 3.3 (fast)
      - ps
    * - Range B16 group-delay ripple, rms
      - 15 max
-     - 12.2
-     - 13.5
-     - 14.2
-     - 0.8 (fast)
+     - 11.3
+     - 12.4
+     - 12.6
+     - 2.4 (fast)
      - ps
    * - Range A16 burst arrival difference, 4.0 minus 2.0 GHz
      - 420 min
-     - 523.5
-     - 569.1
-     - 484.9
-     - 64.9 (fast)
+     - 532.2
+     - 575.6
+     - 476.1
+     - 56.1 (fast)
      - ps
    * - Range A16 S21 minimum
      - -6 min
-     - 0.17
-     - 1.68
-     - -1.92
-     - 4.08 (fast)
+     - 1.09
+     - 0.96
+     - -0.80
+     - 5.20 (fast)
      - dB
    * - Range B16 S21 minimum
      - -6 min
-     - 2.42
-     - 3.81
-     - 0.35
-     - 6.35 (fast)
+     - 2.32
+     - 2.80
+     - 0.32
+     - 6.32 (fast)
      - dB
    * - Range A16 S21 minimum at slow taken to 105 C
      - -6 min
      - 
-     - -4.55
+     - -5.84
      - 
-     - 1.45
+     - 0.16
      - dB
    * - Range B16 S21 minimum at slow taken to 105 C
      - -6 min
      - 
-     - -2.54
+     - -3.85
      - 
-     - 3.46
+     - 2.15
      - dB
    * - Range A16 S21 spread
      - 6 max
-     - 2.02
-     - 1.42
-     - 2.55
-     - 3.45 (fast)
+     - 1.48
+     - 2.80
+     - 1.60
+     - 3.20 (slow)
      - dB
    * - Range B16 S21 spread
      - 6 max
-     - 1.20
-     - 0.88
-     - 1.36
-     - 4.64 (fast)
+     - 1.15
+     - 1.65
+     - 1.50
+     - 4.35 (slow)
      - dB
    * - S11 maximum, Range A16 and B16
      - -8 max
@@ -638,17 +641,17 @@ as schematic. Slow and fast are the corners of the 8-tap line.
      - dB
    * - Supply power, worst of 32 codes
      - 130 max
-     - 123.9
+     - 123.8
      - 
      - 
-     - 6.1
+     - 6.2
      - mW
    * - Largest Vce at 2.1 V, -40 and 105 C, all codes
      - 1.6 max
-     - 1.490
-     - 1.533
-     - 1.446
-     - 0.067 (slow)
+     - 1.491
+     - 1.532
+     - 1.448
+     - 0.068 (slow)
      - V
    * - Smallest tap Vcb at slow, -40 and 105 C, all codes
      - 0.30 min
@@ -667,23 +670,23 @@ as schematic. Slow and fast are the corners of the 8-tap line.
    * - Ring-down, eighth ns after a kick against the second
      - -6 max
      - -22.9
-     - -31.4
-     - -21.8
-     - 15.8 (fast)
+     - -30.9
+     - -21.9
+     - 15.9 (fast)
      - dB
    * - Range A16 variation, 20 mismatch samples at typical
      - 680 to 920
-     - 784.9 to 802.1
+     - 800.7 to 817.8
      - 
      - 
-     - 104.9
+     - 120.7
      - ps
    * - Range A16 ripple, 20 mismatch samples at typical
      - 20 max
-     - 8.8 to 15.3
+     - 7.2 to 19.1
      - 
      - 
-     - 4.7
+     - 0.9
      - ps
    * - Code pins against the bank after reset, both ranges
      - 0 max
@@ -693,7 +696,7 @@ as schematic. Slow and fast are the corners of the 8-tap line.
      - 0
      - 
 
-``codes16`` ran on commit ad397cf, whose circuit is the one above. Power is the largest of the 32 codes at typical,
+Power is the largest of the 32 codes at typical,
 and the Vce and tap Vcb figures are over all codes, at 2.1 V at both temperature ends for Vce and at slow at both
 temperature ends for Vcb. The ring-down of ``stability16`` compares the eighth ns after a 20 ps kick with the
 second, because the lines of 32 sections take two round trips to reach the eighth ns.
@@ -701,7 +704,7 @@ second, because the lines of 32 sections take two round trips to reach the eight
 Curves of the 16-tap line
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make plots16`` draws these curves from the records of ``make ddl16-records`` on commit e5ed0f4 (extracted
+``make plots16`` draws these curves from the records of ``make ddl16-records`` on commit ea2dc2d (extracted
 core, ``bias16`` schematic).
 
 .. image:: plots/group_delay_a16.png
@@ -725,13 +728,13 @@ Known limits
 ------------
 
 Accuracy of the synthesis model
-   The weight synthesis reads both committed sets within 1.5 % of the drawn line at typical, but other Range B
-   sets read up to 2.8 % off at typical and 4.6 % at slow, so a set that you synthesize for your own target should
+   The weight synthesis reads the committed Range A set within 0.5 % and the Range B set within 2.2 % of the drawn
+   line at typical, and other Range B sets read up to 2.8 % off at typical and 4.6 % at slow, so a set that you synthesize for your own target should
    be checked on the transistor line at the three corners.
 
 Large signals in the model
    The model's compression follows a tanh fitted to each block's 1 dB point at 3 GHz, so it reads the input
-   compression 0.7 to 0.9 dB low across the band (``make compression-band-transistors`` on commit fba2720). The model's buffers draw no
+   compression 0.6 to 0.9 dB low across the band (``make compression-band-transistors`` on commit ea2dc2d). The model's buffers draw no
    supply current, so the model line gives no power figure, and the model has no common-mode path on the collector
    lines.
 

@@ -581,8 +581,9 @@ Buffers loaded by a resistor
    sets tried on the drawn core the model then read Range A within 0.1 to 1.7 % of the line at every corner, and
    Range B within 1.4 to 2.8 % at typical but up to 4.6 % low at slow for some sets. A tap's BASE gains 7.6 fF at
    full scale, which the model holds at code 0, but that moves the sets by only 1 to 2 ps, and the rest of Range
-   B's set-dependent error was not found. The final sets read as follows (model, then the line in the CI run of
-   commit fba2720, and the difference against the line).
+   B's set-dependent error was not found. The sets synthesized for the 2 ohm base-line damping (see Base-line
+   mode at the fast corner taken to -40 C) read as follows (model, then the line in the CI run of commit ea2dc2d,
+   and the difference against the model).
 
    .. list-table::
       :header-rows: 1
@@ -591,14 +592,14 @@ Buffers loaded by a resistor
         - Typical
         - Slow
         - Fast
-      * - Range A, 1 2 6 4 -3 -15 11 -6
-        - 404.2 and 403.6 ps (-0.1 %)
-        - 422.3 and 423.7 ps (0.3 %)
-        - 375.0 and 372.2 ps (-0.8 %)
-      * - Range B, 1 3 6 5 -15 4 -2 0
-        - 197.4 and 200.1 ps (1.3 %)
-        - 203.6 and 211.1 ps (3.6 %)
-        - 189.0 and 186.2 ps (-1.5 %)
+      * - Range A, 1 2 6 4 -2 -15 10 -6
+        - 406.9 and 405.1 ps (-0.4 %)
+        - 424.9 and 424.6 ps (-0.1 %)
+        - 375.0 and 371.9 ps (-0.8 %)
+      * - Range B, 0 1 3 6 3 -15 4 -1
+        - 197.7 and 193.6 ps (-2.1 %)
+        - 204.3 and 203.5 ps (-0.4 %)
+        - 189.7 and 187.4 ps (-1.2 %)
 
 Centres from the typical corner alone
    The synthesis centred each range's typical slope and checked only that the corners stayed inside the window,
@@ -1276,7 +1277,77 @@ Ring-down with fast passives and slow transistors
    ``s21_min_a_slow_hot``, which falls from 0.20 to 0.12 dB. After the change the ``make crossed`` run of
    ``stability`` reads -15.0 to -24.3 dB at the seven crossings, with mu unchanged. The locked typical and slow
    corners read -24.8 and -19.1 dB (-14.4 and -19.7 dB before) in ``signoff sim signoff/ddl.toml stability
-   --corner typical,slow --samples 0``, with mu at 5.98 and 6.07.
+   --corner typical,slow --samples 0``, with mu at 5.98 and 6.07. The rppd is now 2 ohm (see Base-line mode at
+   the fast corner taken to -40 C).
+
+Base-line mode at the fast corner taken to -40 C
+   With every tap at +15 at ff, 2.1 V and -40 C with bcs passives and bipolars, the base line's mode near
+   cut-off (see Ring-down with fast passives and slow transistors) sat about 40 ns from the imaginary axis, and
+   mismatch pushed it into the right half plane. Neither ``stability`` figure saw it. Terminal mu stays near 6,
+   because the mode lies inside the lines, and a pole tens of nanoseconds from the axis hardly changes the
+   energy of the sixth ns against the second. The npn13G2 gm, and with it the taps' Miller conductance, is
+   highest at fast and -40 C, and the taps sit two sections apart, so at cut-off every tap adds in phase. The
+   0.5 ohm rppd behind each odd base-line capacitor was the only loss put on the base line there.
+
+   The ``cutoff_mode`` bench drives an AC current into node 8 of the base line, in the middle, for the Range A,
+   Range B and full-scale sets at once, with the ports terminated. It reads the group delay of that node's
+   impedance at its peak from 13.5 to 15.5 GHz, which is 1/sigma for a pole at sigma from the axis and negative
+   for a pole in the right half plane, and prints the slowest set as a decay rate. The row
+   ``cutoff_mode_decay`` asks 1.5 dB/ns, the 6 dB in 4 ns of the ``ring_down`` row, over 10 fixed-seed samples
+   at the fast corner taken to -40 C. A first version read S21 at the ports instead. It caught the fault, but a
+   copy of the circuit with a 1 ohm rppd read 14 to 17 dB/ns there against about 4.5 dB/ns at node 8, because a
+   damped mode hides behind the line's own response near cut-off, so the node is probed.
+
+   The 0.5 ohm line read -0.39 to 0.68 dB/ns over the 10 samples, and samples 5 and 6 with full-scale codes read
+   -37.6 and -22.3 ns of group delay at 14.55 GHz. The damping grows with the rppd, and so does the in-band loss,
+   which lands on the S21 rows at slow and 105 C. The attempts below were drawn, trimmed to 450 fF at B
+   (``signoff sim signoff/line_caps.toml line_caps --corner typical``) and run with the codes of the 0.5 ohm line.
+   The decay is from ``signoff sim signoff/ddl.toml cutoff_mode --corner fast --at temp=-40 --samples 10``, except
+   for the 1 ohm cell, which was run only at nominal by a copy of the bench with 1 MHz steps. S21 is from
+   ``signoff sim signoff/ddl.toml line_a line_b --corner slow --at temp=105 --samples 0`` and the same of
+   ``line_a16``, all extracted, except for the 0.5 ohm line, whose S21 is from the CI run of commit 5b07407.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Damping rppd
+        - Base cap side (um)
+        - Decay at node 8 (dB/ns)
+        - Range A and B S21 at slow, 105 C (dB)
+        - Range A16 S21 at slow, 105 C (dB)
+        - Result
+      * - 0.5 ohm (eight stripes of w = 50 um, l = 0.5 um)
+        - 13.64
+        - -0.39 to 0.68
+        - -3.80 and -3.34
+        - -4.55
+        - misses ``cutoff_mode_decay``
+      * - 1 ohm (four stripes)
+        - 15.385
+        - 4.2 to 4.8 at nominal
+        - -3.94 and -3.46
+        - -4.79
+        - damped, 3 times the rate asked
+      * - 1.33 ohm (three stripes)
+        - 15.8
+        - 5.99 to 7.48
+        - not run
+        - not run
+        - damped, 4 times the rate asked
+      * - 2 ohm (two stripes)
+        - 16.2
+        - 14.11 to 15.42
+        - -4.19 and -3.66
+        - -5.21
+        - kept
+
+   The 2 ohm cell leaves the mode with a Q of about 26 at node 8 and spreads the 10 samples over only 1.3 dB/ns,
+   at about 0.4 dB of S21 at slow and 105 C with the same codes. The line model tables follow the cell, so the
+   synthesis was run again (``make regenerate``) and chose new Range A, Range B, A16 and B16 sets, which cost more
+   S21 at that crossing than the cell did. In the CI run of commit ea2dc2d Range A reads -4.39 dB and Range B
+   -5.53 dB at slow and 105 C, 3.2 and 3.8 dB below the model's smallest response over the three corners (see
+   Centres from the typical corner alone), and Range A16 reads -5.84 dB. Every row still holds, and the cut-off
+   mode row reads 14.49 to 16.09 dB/ns.
 
 Slow settling after a carry at VDIG = 1.08 V
    With ss MOS and VDIG at 1.08 V the ``codes`` power dips in the windows after the MAG 7 to 8 carries (101.6 to

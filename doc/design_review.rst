@@ -179,8 +179,9 @@ eased.
        under its cut-off, with a Q of about 150, because the taps' Miller conductance cancelled most of the inductor
        loss and no resistor damped the base line. The ring-down read -5.2 dB against the project's -6 dB row.
      - Ring-down row missed at a crossing
-     - Each odd cap of the base line sits behind a 0.5 ohm rppd, and the cap is trimmed for the resistor's own
-       capacitance. A 2 ohm and a 1 ohm rppd damped more but took Range A S21 at slow and 105 C below -6 dB.
+     - Each odd cap of the base line sits behind a series rppd, 0.5 ohm then and 2 ohm since K1, and the cap is
+       trimmed for the resistor's own capacitance. On the line of that time a 2 ohm and a 1 ohm rppd took Range A
+       S21 at slow and 105 C below -6 dB.
      - ``stability`` at every corner (row ``ring_down``) and ``make crossed``. The crossing reads -15.0 dB and the
        fast corner -17.5 dB. Row ``s21_min_a_slow_hot`` keeps 0.12 dB.
    * - F1
@@ -370,3 +371,9 @@ eased.
        ring-downs at every corner, took 28.3 minutes and 160.9 CPU-minutes. Times of one run at
        typical: ``line_h`` 7 s of
        ngspice, ``ring_down_h`` 50 s, ``burst_hb`` 115 s, ``power_hb`` 120 s, ``codes_hb`` about 300 s.
+   * - K1
+     - With every tap at +15 at fast and -40 C, mismatch put the base line's mode at 14.6 GHz in the right half
+       plane.
+     - Oscillation
+     - A 2 ohm rppd behind each odd base-line capacitor.
+     - Row ``cutoff_mode_decay``, 10 samples.

@@ -36,10 +36,9 @@ of all six leaf cells.
 ## Results
 
 Every figure in the tables below is from the sign-off run `signoff run signoff/ddl.toml` that CI made on commit
-5b07407 in a fresh clone, which ended in SIGNOFF PASS (64 of 64 specification items with the 16-tap rows, 4 of 4
-planted faults), as did the six block configurations. CI took 28 minutes and 151.0 CPU-minutes on 8 cores. The
-8-tap figures are those of the earlier CI run on commit fba2720 to their last digit, except the mismatch ranges,
-which are new draws (see below). Every line bench
+ea2dc2d in a fresh clone, which ended in SIGNOFF PASS (65 of 65 specification items with the 16-tap rows, 4 of 4
+planted faults), as did the six block configurations and the line above 10 GHz. CI took 27 minutes and
+155.2 CPU-minutes on 8 cores. Every line bench
 places the extracted netlists of all six drawn leaf cells (Magic, capacitance only) between the lumped line
 inductors, so the View column says "extracted core". The line benches take their codes from the weight bank after
 reset. The model rows come from the Verilog-A model line, whose parameters the model bench takes from the extracted
@@ -49,59 +48,64 @@ the limit at the worst corner. All figures are untrimmed.
 
 | Figure | Limit | View | Typical | Slow | Fast | Margin at the worst corner | Unit |
 |---|---|---|---|---|---|---|---|
-| Range A group-delay variation, 1.5 to 4.5 GHz | 340 to 460 | extracted core | 403.6 | 423.7 | 372.2 | 32.2 (fast) | ps |
-| Range B group-delay variation, 1.5 to 4.5 GHz | 160 to 240 | extracted core | 200.1 | 211.1 | 186.2 | 26.2 (fast) | ps |
-| Range A burst arrival difference, 4.0 minus 2.0 GHz | 210 min | extracted core | 270.7 | 288.7 | 249.5 | 39.5 (fast) | ps |
-| Range A group-delay ripple, rms | 40 max | extracted core | 9.5 | 17.3 | 9.7 | 22.7 (slow) | ps |
-| Range A S21 minimum | -6 min | extracted core | 1.59 | 2.27 | 0.11 | 6.11 (fast) | dB |
-| Range A S21 spread | 6 max | extracted core | 1.14 | 1.34 | 1.03 | 4.66 (slow) | dB |
+| Range A group-delay variation, 1.5 to 4.5 GHz | 340 to 460 | extracted core | 405.1 | 424.6 | 371.9 | 31.9 (fast) | ps |
+| Range B group-delay variation, 1.5 to 4.5 GHz | 160 to 240 | extracted core | 193.6 | 203.5 | 187.4 | 27.4 (fast) | ps |
+| Range A burst arrival difference, 4.0 minus 2.0 GHz | 210 min | extracted core | 275.5 | 293.4 | 251.9 | 41.9 (fast) | ps |
+| Range A group-delay ripple, rms | 40 max | extracted core | 12.0 | 20.8 | 12.1 | 19.2 (slow) | ps |
+| Range A S21 minimum | -6 min | extracted core | 1.03 | 1.66 | -0.37 | 5.63 (fast) | dB |
+| Range A S21 spread | 6 max | extracted core | 1.10 | 1.41 | 0.83 | 4.59 (slow) | dB |
 | S11 maximum, Range A | -8 max | extracted core | -27.0 | -24.4 | -23.7 | 15.7 (fast) | dB |
 | S11 maximum, Range B | -8 max | extracted core | -27.0 | -24.4 | -23.7 | 15.7 (fast) | dB |
 | S22 maximum, Range A | -8 max | extracted core | -39.5 | -25.5 | -26.1 | 17.5 (slow) | dB |
-| S22 maximum, Range B | -8 max | extracted core | -39.3 | -25.4 | -26.1 | 17.4 (slow) | dB |
+| S22 maximum, Range B | -8 max | extracted core | -39.5 | -25.4 | -26.1 | 17.4 (slow) | dB |
 | Supply power, worst of 32 codes | 130 max | extracted core | 108.9 |  |  | 21.1 | mW |
-| Largest Vce at 2.1 V, -40 and 105 C, all codes | 1.6 max | extracted core | 1.416 | 1.434 | 1.397 | 0.166 (slow) | V |
+| Largest Vce at 2.1 V, -40 and 105 C, all codes | 1.6 max | extracted core | 1.416 | 1.434 | 1.398 | 0.166 (slow) | V |
 | Smallest mu up to 20 GHz | 1 min | extracted core | 6.02 | 6.12 | 5.64 | 4.64 (fast) |  |
-| Model against transistors, Range A variation | 8 max | model | 3.86 | 4.85 | 3.35 | 3.15 (slow) | % |
-| Model line, Range A variation (project row) | 340 to 460 | model | 388.0 | 403.2 | 359.7 | 19.7 (fast) | ps |
+| Model against transistors, Range A variation | 8 max | model | 3.92 | 4.82 | 3.58 | 3.18 (slow) | % |
+| Model line, Range A variation (project row) | 340 to 460 | model | 389.3 | 404.1 | 358.6 | 18.6 (fast) | ps |
 | Weight bank testbench, failed checks | 0 max | RTL | 0 |  |  | 0 |  |
 | Weight bank outputs unknown after reset | 0 max | RTL | 0 |  |  | 0 |  |
 | Weight bank routing violations | 0 max | routed | 0 |  |  | 0 |  |
-| Weight bank setup slack at 50 MHz, 5 % derate | 0 min | routed |  | 9.50 | 10.83 | 9.50 (slow) | ns |
+| Weight bank setup slack at 50 MHz, 5 % derate | 0 min | routed |  | 9.91 | 11.01 | 9.91 (slow) | ns |
 | Weight bank hold slack, 5 % derate | 0 min | routed |  | 0.80 | 0.22 | 0.22 (fast) | ns |
-| Ring-down 4 ns after a 20 ps kick (project row) | -6 max | extracted core | -24.7 | -22.6 | -19.7 | 13.7 (fast) | dB |
-| Range A S21 minimum at slow taken to 105 C (project row) | -6 min | extracted core |  | -3.80 |  | 2.20 | dB |
-| Range B S21 minimum at slow taken to 105 C (project row) | -6 min | extracted core |  | -3.34 |  | 2.66 | dB |
+| Ring-down 4 ns after a 20 ps kick (project row) | -6 max | extracted core | -25.7 | -22.5 | -21.6 | 15.6 (fast) | dB |
+| Cut-off mode decay at fast taken to -40 C, 10 mismatch samples (project row) | 1.5 min | extracted core |  |  | 14.49 to 16.09 (sigma 0.48) | 12.99 | dB/ns |
+| Range A S21 minimum at slow taken to 105 C (project row) | -6 min | extracted core |  | -4.39 |  | 1.61 | dB |
+| Range B S21 minimum at slow taken to 105 C (project row) | -6 min | extracted core |  | -5.53 |  | 0.47 | dB |
 | VBB overshoot after a 20 uA load step, tree alone and with the line's 63 pF (project rows) | 10 max | extracted core | 0.00 and 0.00 | 0.00 and 0.00 | 0.00 and 0.56 | 9.44 | % |
 | Code pins off the weight bank's levels, Range A, Range B and burst (project rows) | 0 max | extracted core | 0 | 0 | 0 | 0 |  |
-| Input 1 dB compression at 3 GHz (stretch) | -12 min | extracted core | -10.10 | -10.64 | -8.97 | 1.36 (slow) | dBm |
-| Range A ripple, rms (stretch) | 25 max | extracted core | 9.5 | 17.3 | 9.7 | 7.7 (slow) | ps |
+| Input 1 dB compression at 3 GHz (stretch) | -12 min | extracted core | -9.55 | -10.01 | -8.72 | 1.99 (slow) | dBm |
+| Range A ripple, rms (stretch) | 25 max | extracted core | 12.0 | 20.8 | 12.1 | 4.2 (slow) | ps |
 
 The supply power is the largest over the 32 codes at typical. The Vce figure is the largest of every npn13G2 over all
 codes at 2.1 V at both temperature ends of each corner. The ring-down is the output energy in the sixth ns after a
 20 ps kick against the second ns. The project's rows `s21_min_a_slow_hot` and `s21_min_b_slow_hot` hold both ranges'
-S21 at the slow corner taken to 105 C, the crossing where the gain is lowest. VBB is held by a feedback loop in the
-bias tree, and its two overshoot rows show that loop's stability, with its phase and gain margins held by the bias
-tree's own configuration. The weight bank's slacks are read from the routed design one Liberty corner at a time, so
-they sit in the slow and fast columns although the row runs once.
+S21 at the slow corner taken to 105 C, the crossing where the gain is lowest. The row `cutoff_mode_decay` drives an
+AC current into node 8 of the base line and reads how fast its strongest response from 13.5 to 15.5 GHz decays, from
+the group delay at the peak, for Range A, Range B and every tap at +15 over 10 mismatch samples at the fast corner
+taken to -40 C, where the taps' Miller conductance is largest. A mode that grows reads below 0. VBB is held by a
+feedback loop in the bias tree, and its two overshoot rows show that loop's stability, with its phase and gain
+margins held by the bias tree's own configuration. The weight bank's slacks are read from the routed design one
+Liberty corner at a time, so they sit in the slow and fast columns although the row runs once.
 
 Mismatch is run with 20 fixed seeds in every sign-off run, at typical for Range A and at the slow and fast corners
 for both ranges, where the delay sits at the ends of its windows. Every sample converges and holds. The ranges below
-are from the same CI run. Placing the core as tap intervals renumbered its instances, so the same seeds now draw
-other samples than on commit fba2720, where Range A kept 24.2 and 23.8 ps and Range B 21.0 and 18.2 ps.
+are from the same CI run. Under mismatch the Range A ripple at slow reaches 27.2 ps, above the 25 ps of the stretch
+row, which is judged at the nominal corners only.
 
 | Figure | Limit | View | Typical | Slow | Fast | Unit |
 |---|---|---|---|---|---|---|
-| Range A group-delay variation | 340 to 460 | extracted core | 393.4 to 409.6 (sigma 4.0) | 414.3 to 430.5 (sigma 4.0) | 361.6 to 378.7 (sigma 4.6) | ps |
-| Range B group-delay variation | 160 to 240 | extracted core |  | 200.9 to 223.5 (sigma 6.8) | 179.3 to 194.6 (sigma 4.2) | ps |
-| Range A group-delay ripple, rms | 40 max | extracted core | 7.4 to 12.3 | 14.4 to 21.2 | 9.0 to 10.8 | ps |
-| Margin to the window, Range A | | | | 29.5 | 21.6 | ps |
-| Margin to the window, Range B | | | | 16.5 | 19.3 | ps |
+| Range A group-delay variation | 340 to 460 | extracted core | 397.7 to 409.4 (sigma 2.9) | 416.3 to 432.4 (sigma 3.7) | 364.1 to 376.0 (sigma 3.0) | ps |
+| Range B group-delay variation | 160 to 240 | extracted core |  | 197.5 to 212.4 (sigma 4.2) | 181.1 to 191.2 (sigma 3.0) | ps |
+| Range A group-delay ripple, rms | 40 max | extracted core | 9.1 to 16.1 | 16.6 to 27.2 | 10.8 to 13.3 | ps |
+| Margin to the window, Range A | | | | 27.6 | 24.1 | ps |
+| Margin to the window, Range B | | | | 27.6 | 21.1 | ps |
 
-The synthesized codes are Range A 1 2 6 4 -3 -15 11 -6 and Range B 1 3 6 5 -15 4 -2 0 for taps 0 to 7. The synthesis models
-the drawn line from the extracted cells at each corner and chooses each set for equal margins at the two ends of
-its window, less the spread that mismatch showed there. For these sets the model reads both ranges within 1.5 % of
-the line at typical (see "Synthesis model of the drawn line" in `doc/design_notes.rst`).
+The synthesized codes are Range A 1 2 6 4 -2 -15 10 -6 and Range B 0 1 3 6 3 -15 4 -1 for taps 0 to 7. The synthesis
+models the drawn line from the extracted cells at each corner and chooses each set for equal margins at the two ends
+of its window, less the spread that mismatch showed there. For these sets the model reads Range A within 0.5 % and
+Range B within 2.2 % of the line at typical (see "Synthesis model of the drawn line" in `doc/design_notes.rst`).
+Range B S21 at slow taken to 105 C has the least margin of the 8-tap rows, 0.47 dB.
 
 The blocks were also run at seven crossings of process, supply, temperature and passives that CI does not run
 (`make crossed`, described under "Crossed corners" in `doc/design_notes.rst`). On commit 30634b8, before the rest of
@@ -116,13 +120,12 @@ Every leaf is drawn by a Magic script of its own under `layout/`, from the kit's
 from the GDS with `layout/layout_png.py`). Each block is judged alone by `signoff run signoff/CELL.toml`, with
 DRC in the kit's KLayout deck, LVS, extraction, the LEF abstract and its own locked row on the extracted netlist,
 and every line bench places the extracted netlists of all six. Only the lumped line inductors stay outside the
-drawn core. The figures below are from the sign-off runs that CI made on commit fba2720 in a fresh clone, and CI on
-commit 5b07407 gave the same block figures.
+drawn core. The figures below are from the sign-off runs that CI made on commit ea2dc2d in a fresh clone.
 
 | Block | Area (um2) | Extracted wiring (fF) | Locked row, typical / slow / fast | Limit |
 |---|---|---|---|---|
 | `tap_cell` | 30536 | 1709 | BASE, OUTP, OUTN within 0.05 % of 450 fF at 3 GHz (typical) | 3 % |
-| `line_caps` | 2697 | 218 | B, P, N within 0.21 % of 450 fF at 3 GHz (typical) | 3 % |
+| `line_caps` | 1928 | 69 | B, P, N within 0.05 % of 450 fF at 3 GHz (typical) | 3 % |
 | `line_termination` | 43548 | 237 | reflection of each line end -25.8 / -26.5 / -21.6 dB | -8 dB |
 | `input_buffer` | 67495 | 725 | S11 at RFIN -27.1 / -24.4 / -23.7 dB | -8 dB |
 | `output_buffer` | 60496 | 1819 | S22 at RFOUT -39.4 / -25.6 / -26.1 dB | -8 dB |
@@ -158,7 +161,7 @@ The bias tree's PMOS and NMOS mirror outputs are interdigitated in two rows with
 pair is drawn about one centre, and its replica, VBIN and VBO resistors are chains of one rppd segment. The tap
 currents and VBB leave on the north edge toward the taps. The three termination rppd are equal and stacked, with
 their line ends on the west edge toward the last half inductors, and `line_caps` holds one odd node of all three
-lines (the base-line capacitor behind its 0.5 ohm damping rppd) with B on the west edge and P and N on the north.
+lines (the base-line capacitor behind its 2 ohm damping rppd) with B on the west edge and P and N on the north.
 
 ## Pins
 
@@ -200,36 +203,35 @@ keeps the supply power within 130 mW. The bias tree still sets VBB, VBIN and VBO
 CI runs `line_a16` and `line_b16` at typical and at slow taken to 105 C, and the 16-tap bank's Icarus benches,
 because it has no time left for more within 30 minutes on 8 cores. `make ddl16-records` runs every other 16-tap
 row, and `make plots16` draws the datasheet's 16-tap curves from those records. The figures below are from `make ddl16-records` on commit
-e5ed0f4 (`codes16` on commit ad397cf, whose circuit is the same); the View is the extracted core with `bias16` as
-schematic. Their rows are listed in `signoff/pending` as judged outside CI.
+ea2dc2d; the View is the extracted core with `bias16` as schematic. Their rows are listed in `signoff/pending` as judged outside CI.
 
 | Figure | Limit | Typical | Slow | Fast | Margin at the worst corner | Unit |
 |---|---|---|---|---|---|---|
-| Range A16 group-delay variation, 1.5 to 4.5 GHz | 680 to 920 | 794.6 | 864.5 | 731.5 | 51.5 (fast) | ps |
-| Range B16 group-delay variation, 1.5 to 4.5 GHz | 340 to 460 | 398.6 | 431.1 | 359.6 | 19.6 (fast) | ps |
-| Range A16 group-delay ripple, rms | 20 max | 10.3 | 18.5 | 9.9 | 1.5 (slow) | ps |
-| Range B16 group-delay ripple, rms | 15 max | 12.2 | 13.5 | 14.2 | 0.8 (fast) | ps |
-| Range A16 burst arrival difference, 4.0 minus 2.0 GHz | 420 min | 523.5 | 569.1 | 484.9 | 64.9 (fast) | ps |
-| Range A16 S21 minimum | -6 min | 0.17 | 1.68 | -1.92 | 4.08 (fast) | dB |
-| Range B16 S21 minimum | -6 min | 2.42 | 3.81 | 0.35 | 6.35 (fast) | dB |
-| Range A16 S21 minimum at slow taken to 105 C | -6 min |  | -4.55 |  | 1.45 | dB |
-| Range B16 S21 minimum at slow taken to 105 C | -6 min |  | -2.54 |  | 3.46 | dB |
-| Range A16 S21 spread | 6 max | 2.02 | 1.42 | 2.55 | 3.45 (fast) | dB |
-| Range B16 S21 spread | 6 max | 1.20 | 0.88 | 1.36 | 4.64 (fast) | dB |
+| Range A16 group-delay variation, 1.5 to 4.5 GHz | 680 to 920 | 810.0 | 868.7 | 730.0 | 50.0 (fast) | ps |
+| Range B16 group-delay variation, 1.5 to 4.5 GHz | 340 to 460 | 400.2 | 431.7 | 368.9 | 28.3 (slow) | ps |
+| Range A16 group-delay ripple, rms | 20 max | 14.0 | 14.8 | 16.7 | 3.3 (fast) | ps |
+| Range B16 group-delay ripple, rms | 15 max | 11.3 | 12.4 | 12.6 | 2.4 (fast) | ps |
+| Range A16 burst arrival difference, 4.0 minus 2.0 GHz | 420 min | 532.2 | 575.6 | 476.1 | 56.1 (fast) | ps |
+| Range A16 S21 minimum | -6 min | 1.09 | 0.96 | -0.80 | 5.20 (fast) | dB |
+| Range B16 S21 minimum | -6 min | 2.32 | 2.80 | 0.32 | 6.32 (fast) | dB |
+| Range A16 S21 minimum at slow taken to 105 C | -6 min | | -5.84 | | 0.16 | dB |
+| Range B16 S21 minimum at slow taken to 105 C | -6 min | | -3.85 | | 2.15 | dB |
+| Range A16 S21 spread | 6 max | 1.48 | 2.80 | 1.60 | 3.20 (slow) | dB |
+| Range B16 S21 spread | 6 max | 1.15 | 1.65 | 1.50 | 4.35 (slow) | dB |
 | S11 maximum, Range A16 and B16 | -8 max | -27.0 | -24.2 | -23.7 | 15.7 (fast) | dB |
 | S22 maximum, Range A16 and B16 | -8 max | -37.7 | -25.8 | -25.5 | 17.5 (fast) | dB |
-| Supply power, worst of 32 codes | 130 max | 123.9 |  |  | 6.1 | mW |
-| Largest Vce at 2.1 V, -40 and 105 C, all codes | 1.6 max | 1.490 | 1.533 | 1.446 | 0.067 (slow) | V |
-| Smallest tap Vcb at slow, -40 and 105 C, all codes | 0.30 min |  | 0.339 |  | 0.039 | V |
+| Supply power, worst of 32 codes | 130 max | 123.8 | | | 6.2 | mW |
+| Largest Vce at 2.1 V, -40 and 105 C, all codes | 1.6 max | 1.491 | 1.532 | 1.448 | 0.068 (slow) | V |
+| Smallest tap Vcb at slow, -40 and 105 C, all codes | 0.30 min | | 0.339 | | 0.039 | V |
 | Smallest mu up to 20 GHz | 1 min | 6.00 | 6.13 | 5.59 | 4.59 (fast) |  |
-| Ring-down, eighth ns after a kick against the second | -6 max | -22.9 | -31.4 | -21.8 | 15.8 (fast) | dB |
-| Range A16 variation, 20 mismatch samples at typical | 680 to 920 | 784.9 to 802.1 |  |  | 104.9 | ps |
-| Range A16 ripple, 20 mismatch samples at typical | 20 max | 8.8 to 15.3 |  |  | 4.7 | ps |
+| Ring-down, eighth ns after a kick against the second | -6 max | -22.9 | -30.9 | -21.9 | 15.9 (fast) | dB |
+| Range A16 variation, 20 mismatch samples at typical | 680 to 920 | 800.7 to 817.8 | | | 120.7 | ps |
+| Range A16 ripple, 20 mismatch samples at typical | 20 max | 7.2 to 19.1 | | | 0.9 | ps |
 | Code pins against the bank after reset, both ranges | 0 max | 0 | 0 | 0 | 0 |  |
 
-The ripple rows have the least margin: Range A16 reads 18.5 ps at slow and Range B16 14.2 ps at fast, against 20
-and 15 ps. The line reads 5 to 7 ps more ripple than the synthesis model at those corners, as the 8-tap line does at
-slow, and the design notes give what is known of it.
+Range A16 S21 at slow taken to 105 C has the least margin, 0.16 dB, and CI holds it in every sign-off run. The
+ripple rows come next: Range A16 reads up to 19.1 ps under mismatch at typical and 16.7 ps at fast, and Range B16
+12.6 ps at fast, against 20 and 15 ps.
 
 ### Weight bank of the 16-tap line
 
@@ -255,16 +257,16 @@ includes `benches/weight_bank_levels16.spice` and `benches/weight_bank_codes.spi
 `code_pin_errors` and the sixteen decoded codes.
 
 CI does not run the 16-tap flow. The figures of its last run, with the commit that it ran on, are written to
-`data/flow_weight_bank16.tsv`, which you commit after each run. The run on commit e5ed0f4, with the committed reset
-sets, read the following.
+`data/flow_weight_bank16.tsv`, which you commit after each run. The run on commit fc69219, with the committed reset
+sets (only documents were modified in the tree), read the following.
 
 | Figure | Limit | Slow | Fast | Unit |
 |---|---|---|---|---|
 | Routing violations | 0 max | 0 | | |
-| Setup slack at 50 MHz, 5 % derate | 0 min | 9.29 | 10.75 | ns |
+| Setup slack at 50 MHz, 5 % derate | 0 min | 8.96 | 10.61 | ns |
 | Hold slack, 5 % derate | 0 min | 0.79 | 0.22 | ns |
 
-The routed bank has 941 cells on a core of 170 um by 170 um. Hold repair places a delay cell on each of its 160
+The routed bank has 953 cells on a core of 170 um by 170 um. Hold repair places a delay cell on each of its 160
 register loops, which is more than the resizer's default cap of 20 % of the instances, so
 `flow/weight_bank16/pre_cts.tcl` raises the cap to 40 %.
 
@@ -338,9 +340,8 @@ d88040e, are in the second table and in `signoff/pending`.
 | Smallest tap Vcb at slow, -40 and 105 C, all codes, edges included | 0.30 min |  | 0.281 (unmet) |  | V |
 | The same, settled (`power_hb`) | 0.30 min |  | 0.306 |  | V |
 
-CI on commit a975d1b, in a fresh clone with an empty HOME, took 24.6 minutes and 149.8 CPU-minutes on 8 cores for
-every configuration, and read the 66 figures of `signoff/ddl.toml` (8-tap and 16-tap lines) exactly as the run
-on commit 5b07407 did. The tap Vcb row is unmet at slow and 105 C: the codes bench steps all eight taps at once, and the taps' Vcb dips
+The hb figures above are from CI on commit a975d1b, and CI on commit ea2dc2d read every one of them again. The tap
+Vcb row is unmet at slow and 105 C: the codes bench steps all eight taps at once, and the taps' Vcb dips
 to 0.281 V at the edges, where the settled codes hold 0.306 V. The S22 row has the least margin at fast, and the
 gain at 20 GHz of the output buffer alone the least at slow and hot. A planted fault that ties the base-line
 capacitor of `hb_line_caps` past its damping rppd must fail the Range H2 ring-down row, and does (+3.5 dB at
