@@ -155,6 +155,11 @@ Operating conditions
      - 50
      -
      - ohm
+   * - Input power at RFIN, available
+     -
+     -
+     - -12
+     - dBm
 
 The characteristics are given at three corners of process, supply and temperature. The slow and fast corners also
 move the kit's rppd, cap_cmim and npn13G2 statistics to their worst-case (wcs) and best-case (bcs) ends.
@@ -254,13 +259,15 @@ co-simulates the bank with ngspice's d_cosim through reset and its first clock e
 .. include:: characteristics.rst
 
 Power is the largest of the 32 codes at typical. The Vce figure is the largest of every npn13G2 over all codes at
-2.1 V at both temperature ends of each corner. The ring-down row is the output energy in the sixth ns after a
-20 ps input kick against the second ns, and the rows for Range A and Range B S21 at slow taken to 105 C hold the
-crossing where the gain of the line is lowest. The cut-off mode row drives an AC current into node 8 of the base
-line and reads the decay of its strongest response from 13.5 to 15.5 GHz from the group delay at the peak, for
-Range A, Range B and every tap at +15, at the fast corner taken to -40 C, where the taps' Miller conductance on the
-base line is largest. A mode that grows reads below 0. All four are the project's own rows. The mismatch rows run
-20 fixed-seed samples, at typical for Range A and at slow and fast for both ranges, and the cut-off mode row runs
+2.1 V at both temperature ends of each corner. It is read at the bias point. At the slow corner taken to 2.1 V,
+an input at the line's own 1 dB compression point takes the output follower's peak Vce above 1.6 V, so keep the
+input at or below -12 dBm. The ring-down row is the output energy in the sixth ns after a 20 ps input kick
+against the second ns, and the rows for Range A and Range B S21 at slow taken to 105 C hold the crossing where
+the gain of the line is lowest. The cut-off mode row drives an AC current into node 8 of the base line and reads
+the decay of its strongest response from 13.5 to 15.5 GHz from the group delay at the peak, for Range A, Range B
+and every tap at +15, at the fast corner taken to -40 C, where the taps' Miller conductance on the base line is
+largest. A mode that grows reads below 0. All four are the project's own rows. The mismatch rows run 20
+fixed-seed samples, at typical for Range A and at slow and fast for both ranges, and the cut-off mode row runs
 10.
 
 Characteristic curves

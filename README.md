@@ -77,16 +77,17 @@ the limit at the worst corner. All figures are untrimmed.
 | Input 1 dB compression at 3 GHz (stretch) | -12 min | extracted core | -9.55 | -10.01 | -8.72 | 1.99 (slow) | dBm |
 | Range A ripple, rms (stretch) | 25 max | extracted core | 12.0 | 20.8 | 12.1 | 4.2 (slow) | ps |
 
-The supply power is the largest over the 32 codes at typical. The Vce figure is the largest of every npn13G2 over all
-codes at 2.1 V at both temperature ends of each corner. The ring-down is the output energy in the sixth ns after a
-20 ps kick against the second ns. The project's rows `s21_min_a_slow_hot` and `s21_min_b_slow_hot` hold both ranges'
-S21 at the slow corner taken to 105 C, the crossing where the gain is lowest. The row `cutoff_mode_decay` drives an
-AC current into node 8 of the base line and reads how fast its strongest response from 13.5 to 15.5 GHz decays, from
-the group delay at the peak, for Range A, Range B and every tap at +15 over 10 mismatch samples at the fast corner
-taken to -40 C, where the taps' Miller conductance is largest. A mode that grows reads below 0. VBB is held by a
-feedback loop in the bias tree, and its two overshoot rows show that loop's stability, with its phase and gain
-margins held by the bias tree's own configuration. The weight bank's slacks are read from the routed design one
-Liberty corner at a time, so they sit in the slow and fast columns although the row runs once.
+The supply power is the largest over the 32 codes at typical. The Vce figure is the largest of every npn13G2 over
+all codes at 2.1 V at both temperature ends of each corner. It is read at the bias point. The ring-down is the
+output energy in the sixth ns after a 20 ps kick against the second ns. The project's rows `s21_min_a_slow_hot` and
+`s21_min_b_slow_hot` hold both ranges' S21 at the slow corner taken to 105 C, the crossing where the gain is lowest.
+The row `cutoff_mode_decay` drives an AC current into node 8 of the base line and reads how fast its strongest
+response from 13.5 to 15.5 GHz decays, from the group delay at the peak, for Range A, Range B and every tap at +15
+over 10 mismatch samples at the fast corner taken to -40 C, where the taps' Miller conductance is largest. A mode
+that grows reads below 0. VBB is held by a feedback loop in the bias tree, and its two overshoot rows show that
+loop's stability, with its phase and gain margins held by the bias tree's own configuration. The weight bank's
+slacks are read from the routed design one Liberty corner at a time, so they sit in the slow and fast columns
+although the row runs once.
 
 Mismatch is run with 20 fixed seeds in every sign-off run, at typical for Range A and at the slow and fast corners
 for both ranges, where the delay sits at the ends of its windows. Every sample converges and holds. The ranges below
