@@ -21,11 +21,12 @@ for {set i 0} {$i < $stripes} {incr i} {
         via via2 $x [expr {$y + 1.17}]
     }
 }
-set res_top [expr {2.0 + ($stripes - 1) * $pitch + 1.36}]
+set res_row [expr {2.0 + ($stripes - 1) * $pitch}]
+set res_top [expr {$res_row + 1.36}]
 
 # Head straps: BC on the west, B on the east
 rect metal3 6.75 3.17 9.75 [expr {$res_top + 1.5}]
-rect metal3 [expr {$x_res + 50 - 9.75}] 1.0 [expr {$x_res + 50 - 6.75}] [expr {2.0 + ($stripes - 1) * $pitch + 0.6}]
+rect metal3 [expr {$x_res + 50 - 9.75}] 1.0 [expr {$x_res + 50 - 6.75}] [expr {$res_row + 0.6}]
 
 # B to the west edge in metal4 below the stripes
 set x_b [expr {$x_res + 50 - 8.25}]
