@@ -12,17 +12,9 @@ ac lin 1001 13.5e9 15.5e9
 let decay_worst = 1e9
 let measured = 0
 let set = 0
-while set < 3
+foreach probe $probe_a $probe_b $probe_f
   unlet impedance impedance_ohm delay_ns at_peak peak_ohm peak_ghz peak_delay_ns decay
-  if set = 0
-    let impedance = v($probe_a)/1m
-  end
-  if set = 1
-    let impedance = v($probe_b)/1m
-  end
-  if set = 2
-    let impedance = v($probe_f)/1m
-  end
+  let impedance = v($probe)/1m
   let impedance_ohm = mag(impedance)
   let delay_ns = -deriv(cph(impedance))/(2*pi)*1e9
   let at_peak = impedance_ohm ge vecmax(impedance_ohm)
