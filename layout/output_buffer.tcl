@@ -142,11 +142,13 @@ foreach y [list $y1 $y2] flip {0 1} sd_channel {SD3 SD4} units {21 20} {
     }
 }
 
-# Tie the substrate along both lines
+# Tie the substrate along both lines and between them, in the 3.1 um left between the two rows' gate landings:
+# each finger is 20 um long, so the outer ties alone leave its inner end 20.8 um from a tie (LU.b: 20 um at most)
 set tie_west [expr {$x_mirror - 18 * $pitch - 4.0}]
 set tie_east [expr {$x_follower + 20 * $pitch + 3.0}]
 tie psc $tie_west $tie_east [expr {$y1 - $tie_gap}] SD1 VSS
 tie psc $tie_west $tie_east [expr {$y2 + $tie_gap}] SD2 VSS
+tie psc $tie_west $tie_east [expr {($y1 + $y2) / 2.0}] G VSS
 
 # Draw the npn arrays in four rows of one device each, P N N P from the top, so both sides share a centroid
 set yc3 82.5
@@ -191,7 +193,9 @@ foreach array $arrays {
         lappend tracks(E$row) $emitter
         foreach xc $columns {
             npn $name\[[expr {[incr count($name)] - 1}]\] $xc $yc $flip
-            set y_collector [expr {$yc + 1.13 * $side}]
+            # The via bar sits 0.03 um beyond the cell's collector strip, so that its 1.2 um metal2 keeps 0.245 um
+            # from the 1.85 um emitter pad (Mn.e: 0.24 um beside a line wider than 0.39 um over more than 1 um)
+            set y_collector [expr {$yc + 1.16 * $side}]
             rect via1 [expr {$xc - 0.6}] [expr {$y_collector - 0.145}] [expr {$xc + 0.6}] [expr {$y_collector + 0.145}]
             strap [lindex $collector_channels $row] $collector $xc $y_collector 1.2
             drop [lindex $base_channels $row] $base [expr {$xc - 0.5 * $side}] [expr {$yc - 1.14 * $side}]
