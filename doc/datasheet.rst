@@ -216,8 +216,8 @@ RANGE level are on the pins while RST_N is still low, and a change of RANGE reac
      - 1 2 6 4 -2 -15 10 -6
      - 40'hB2BF221841
    * - Range B
-     - 0 1 3 6 3 -15 4 -1
-     - 40'h893E330C20
+     - 0 1 3 6 5 -15 4 -2
+     - 40'h913E530C20
 
 For example, tap 5 of Range A is -15, so WEIGHT[29:25] is 5'b11111. The sets were fitted by complex least squares
 to linear-chirp targets of 400 and 200 ps with sum(w) held near zero, on a model of the drawn line taken from the

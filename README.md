@@ -102,7 +102,7 @@ row, which is judged at the nominal corners only.
 | Margin to the window, Range A | | | | 27.6 | 24.1 | ps |
 | Margin to the window, Range B | | | | 27.6 | 21.1 | ps |
 
-The synthesized codes are Range A 1 2 6 4 -2 -15 10 -6 and Range B 0 1 3 6 3 -15 4 -1 for taps 0 to 7. The synthesis
+The synthesized codes are Range A 1 2 6 4 -2 -15 10 -6 and Range B 0 1 3 6 5 -15 4 -2 for taps 0 to 7. The synthesis
 models the drawn line from the extracted cells at each corner and chooses each set for equal margins at the two ends
 of its window, less the spread that mismatch showed there. For these sets the model reads Range A within 0.5 % and
 Range B within 2.2 % of the line at typical (see "Synthesis model of the drawn line" in `doc/design_notes.rst`).
