@@ -982,6 +982,22 @@ Output buffer sinks in long fingers
    tail to VSS gives both gains back within 0.03 dB and S22 -37.59 dB. The bench at typical now runs in 7 s
    against 31 s.
 
+Collector straps beside the emitter pads
+   The kit cell's npn13G2 carries a 1.85 um Metal2 emitter pad, so the 1.2 um (output buffer) and 1.6 um (input
+   buffer) collector straps beside it must keep 0.24 um under Mn.e, not the 0.21 um of Mn.b. Their via bars sat
+   on the cell's collector strip, 0.215 um from the pad. They now sit 0.03 um beyond it, 0.245 um from the pad.
+
+Substrate ties between the sink rows
+   LU.b allows 20 um from any part of N+ Activ outside NWell to a substrate tie. With ties only along the outer
+   edges of the output buffer's two sink rows, the inner end of each 20 um finger lay 20.8 um from a tie. A
+   third tie strip now runs between the rows, in the 3.1 um between their gate landings.
+
+   The kit's KLayout deck, as signoff runs it, reports neither rule at these places. Its Mn.e separates each line
+   from the wide parts of the same layer, and it found none of the 40 straps at 0.215 um. Its LU.b passes a whole
+   active area once any part of it lies within 20 um of a tie. A space check of each metal at 0.24 um over runs
+   longer than 1 um and a 20 um grow of the ties, both run with the klayout module outside CI, found the 40 and
+   the 114 places and read none on the new GDS. CI runs no check of its own for either rule.
+
 Crossed corners
 ---------------
 

@@ -377,3 +377,13 @@ eased.
      - Oscillation
      - A 2 ohm rppd behind each odd base-line capacitor.
      - Row ``cutoff_mode_decay``, 10 samples.
+   * - L1
+     - The input and output buffers' collector straps stood 0.215 um from the npn13G2 emitter pads over 1.2 and
+       1.6 um (Mn.e, 0.24 um; 8 and 32 places), and the inner ends of the output buffer's sink fingers lay
+       20.8 um from a substrate tie (LU.b, 20 um; 114 active areas). The kit's KLayout deck, as signoff runs it,
+       reports neither.
+     - Layout rules
+     - Collector via bars 0.03 um further out, 0.245 um from the pads, and a third tie strip between the sink
+       rows.
+     - No check in CI. A space check of each metal at 0.24 um over runs longer than 1 um and a 20 um grow of the
+       ties, run with the klayout module outside CI on commit fbb87c6, read none in any of the six blocks.
