@@ -275,7 +275,7 @@ Characteristic curves
 
 ``make plots`` draws the curves with ``scripts/plots.tcl`` and gnuplot from the sweeps that the benches write into a
 run folder (``RUNS``, by default the folder of ``signoff run signoff/ddl.toml``). The curves below come from the
-run of the table above, the sign-off run that CI made on commit ea2dc2d, drawn by ``make plots``. Every curve of
+run of the table above, the sign-off run that CI made on commit 2338ef4, drawn by ``make plots``. Every curve of
 the line is on the extracted core, and the model curves are marked model.
 
 Group delay
@@ -350,7 +350,7 @@ Only the lumped line inductors stay outside the drawn core. Each block is judged
 signoff/CELL.toml`` with the kit's KLayout DRC deck, LVS, extraction, the LEF abstract and its own row on the
 extracted netlist, and every figure of the line is simulated on the six extracted netlists together. The table
 gives each block's area, its extracted wiring capacitance and its own row, from the sign-off runs that CI made on
-commit ea2dc2d in a fresh clone.
+commit 2338ef4 in a fresh clone.
 
 .. list-table::
    :header-rows: 1
@@ -382,7 +382,7 @@ commit ea2dc2d in a fresh clone.
      - -8 dB
    * - output_buffer
      - 60496
-     - 1819
+     - 1821
      - S22 at RFOUT -39.4 / -25.6 / -26.1 dB
      - -8 dB
    * - bias_tree

@@ -601,6 +601,11 @@ Buffers loaded by a resistor
         - 204.3 and 203.5 ps (-0.4 %)
         - 189.7 and 187.4 ps (-1.2 %)
 
+   The tables of the buffers as redrawn for Mn.e and LU.b (see Collector straps beside the emitter pads) moved
+   h_out by up to 0.14 %, and the synthesis then picks 0 1 3 6 5 -15 4 -2 for Range B. It reads 200.2 and
+   196.0 ps (-2.1 %) at typical, 207.3 and 203.3 ps (-2.0 %) at slow and 190.9 and 192.7 ps (+0.9 %) at fast
+   (model, then the line in the CI run of commit 2338ef4). Range A keeps its set and reads as in the table.
+
 Centres from the typical corner alone
    The synthesis centred each range's typical slope and checked only that the corners stayed inside the window,
    but sets differ in how far their corners spread. Each set is now scored by the worst of the smaller of its two

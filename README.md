@@ -36,9 +36,9 @@ of all six leaf cells.
 ## Results
 
 Every figure in the tables below is from the sign-off run `signoff run signoff/ddl.toml` that CI made on commit
-ea2dc2d in a fresh clone, which ended in SIGNOFF PASS (65 of 65 specification items with the 16-tap rows, 4 of 4
+2338ef4 in a fresh clone, which ended in SIGNOFF PASS (65 of 65 specification items with the 16-tap rows, 4 of 4
 planted faults), as did the six block configurations and the line above 10 GHz. CI took 27 minutes and
-155.2 CPU-minutes on 8 cores. Every line bench
+162.1 CPU-minutes on 8 cores. Every line bench
 places the extracted netlists of all six drawn leaf cells (Magic, capacitance only) between the lumped line
 inductors, so the View column says "extracted core". The line benches take their codes from the weight bank after
 reset. The model rows come from the Verilog-A model line, whose parameters the model bench takes from the extracted
@@ -49,11 +49,11 @@ the limit at the worst corner. All figures are untrimmed.
 | Figure | Limit | View | Typical | Slow | Fast | Margin at the worst corner | Unit |
 |---|---|---|---|---|---|---|---|
 | Range A group-delay variation, 1.5 to 4.5 GHz | 340 to 460 | extracted core | 405.1 | 424.6 | 371.9 | 31.9 (fast) | ps |
-| Range B group-delay variation, 1.5 to 4.5 GHz | 160 to 240 | extracted core | 193.6 | 203.5 | 187.4 | 27.4 (fast) | ps |
+| Range B group-delay variation, 1.5 to 4.5 GHz | 160 to 240 | extracted core | 196.0 | 203.3 | 192.7 | 32.7 (fast) | ps |
 | Range A burst arrival difference, 4.0 minus 2.0 GHz | 210 min | extracted core | 275.5 | 293.4 | 251.9 | 41.9 (fast) | ps |
 | Range A group-delay ripple, rms | 40 max | extracted core | 12.0 | 20.8 | 12.1 | 19.2 (slow) | ps |
 | Range A S21 minimum | -6 min | extracted core | 1.03 | 1.66 | -0.37 | 5.63 (fast) | dB |
-| Range A S21 spread | 6 max | extracted core | 1.10 | 1.41 | 0.83 | 4.59 (slow) | dB |
+| Range A S21 spread | 6 max | extracted core | 1.09 | 1.41 | 0.82 | 4.59 (slow) | dB |
 | S11 maximum, Range A | -8 max | extracted core | -27.0 | -24.4 | -23.7 | 15.7 (fast) | dB |
 | S11 maximum, Range B | -8 max | extracted core | -27.0 | -24.4 | -23.7 | 15.7 (fast) | dB |
 | S22 maximum, Range A | -8 max | extracted core | -39.5 | -25.5 | -26.1 | 17.5 (slow) | dB |
@@ -61,17 +61,17 @@ the limit at the worst corner. All figures are untrimmed.
 | Supply power, worst of 32 codes | 130 max | extracted core | 108.9 |  |  | 21.1 | mW |
 | Largest Vce at 2.1 V, -40 and 105 C, all codes | 1.6 max | extracted core | 1.416 | 1.434 | 1.398 | 0.166 (slow) | V |
 | Smallest mu up to 20 GHz | 1 min | extracted core | 6.02 | 6.12 | 5.64 | 4.64 (fast) |  |
-| Model against transistors, Range A variation | 8 max | model | 3.92 | 4.82 | 3.58 | 3.18 (slow) | % |
+| Model against transistors, Range A variation | 8 max | model | 3.91 | 4.81 | 3.57 | 3.19 (slow) | % |
 | Model line, Range A variation (project row) | 340 to 460 | model | 389.3 | 404.1 | 358.6 | 18.6 (fast) | ps |
 | Weight bank testbench, failed checks | 0 max | RTL | 0 |  |  | 0 |  |
 | Weight bank outputs unknown after reset | 0 max | RTL | 0 |  |  | 0 |  |
 | Weight bank routing violations | 0 max | routed | 0 |  |  | 0 |  |
-| Weight bank setup slack at 50 MHz, 5 % derate | 0 min | routed |  | 9.91 | 11.01 | 9.91 (slow) | ns |
-| Weight bank hold slack, 5 % derate | 0 min | routed |  | 0.80 | 0.22 | 0.22 (fast) | ns |
-| Ring-down 4 ns after a 20 ps kick (project row) | -6 max | extracted core | -25.7 | -22.5 | -21.6 | 15.6 (fast) | dB |
+| Weight bank setup slack at 50 MHz, 5 % derate | 0 min | routed |  | 9.83 | 10.98 | 9.83 (slow) | ns |
+| Weight bank hold slack, 5 % derate | 0 min | routed |  | 0.79 | 0.22 | 0.22 (fast) | ns |
+| Ring-down 4 ns after a 20 ps kick (project row) | -6 max | extracted core | -25.8 | -22.5 | -21.6 | 15.6 (fast) | dB |
 | Cut-off mode decay at fast taken to -40 C, 10 mismatch samples (project row) | 1.5 min | extracted core |  |  | 14.49 to 16.09 (sigma 0.48) | 12.99 | dB/ns |
-| Range A S21 minimum at slow taken to 105 C (project row) | -6 min | extracted core |  | -4.39 |  | 1.61 | dB |
-| Range B S21 minimum at slow taken to 105 C (project row) | -6 min | extracted core |  | -5.53 |  | 0.47 | dB |
+| Range A S21 minimum at slow taken to 105 C (project row) | -6 min | extracted core |  | -4.38 |  | 1.62 | dB |
+| Range B S21 minimum at slow taken to 105 C (project row) | -6 min | extracted core |  | -4.51 |  | 1.49 | dB |
 | VBB overshoot after a 20 uA load step, tree alone and with the line's 63 pF (project rows) | 10 max | extracted core | 0.00 and 0.00 | 0.00 and 0.00 | 0.00 and 0.56 | 9.44 | % |
 | Code pins off the weight bank's levels, Range A, Range B and burst (project rows) | 0 max | extracted core | 0 | 0 | 0 | 0 |  |
 | Input 1 dB compression at 3 GHz (stretch) | -12 min | extracted core | -9.55 | -10.01 | -8.72 | 1.99 (slow) | dBm |
@@ -97,16 +97,16 @@ row, which is judged at the nominal corners only.
 | Figure | Limit | View | Typical | Slow | Fast | Unit |
 |---|---|---|---|---|---|---|
 | Range A group-delay variation | 340 to 460 | extracted core | 397.7 to 409.4 (sigma 2.9) | 416.3 to 432.4 (sigma 3.7) | 364.1 to 376.0 (sigma 3.0) | ps |
-| Range B group-delay variation | 160 to 240 | extracted core |  | 197.5 to 212.4 (sigma 4.2) | 181.1 to 191.2 (sigma 3.0) | ps |
+| Range B group-delay variation | 160 to 240 | extracted core |  | 197.7 to 211.4 (sigma 3.9) | 186.9 to 196.1 (sigma 3.0) | ps |
 | Range A group-delay ripple, rms | 40 max | extracted core | 9.1 to 16.1 | 16.6 to 27.2 | 10.8 to 13.3 | ps |
 | Margin to the window, Range A | | | | 27.6 | 24.1 | ps |
-| Margin to the window, Range B | | | | 27.6 | 21.1 | ps |
+| Margin to the window, Range B | | | | 28.6 | 26.9 | ps |
 
 The synthesized codes are Range A 1 2 6 4 -2 -15 10 -6 and Range B 0 1 3 6 5 -15 4 -2 for taps 0 to 7. The synthesis
 models the drawn line from the extracted cells at each corner and chooses each set for equal margins at the two ends
 of its window, less the spread that mismatch showed there. For these sets the model reads Range A within 0.5 % and
 Range B within 2.2 % of the line at typical (see "Synthesis model of the drawn line" in `doc/design_notes.rst`).
-Range B S21 at slow taken to 105 C has the least margin of the 8-tap rows, 0.47 dB.
+Of the 8-tap S21 rows, Range B at slow taken to 105 C has the least margin, 1.49 dB.
 
 The blocks were also run at seven crossings of process, supply, temperature and passives that CI does not run
 (`make crossed`, described under "Crossed corners" in `doc/design_notes.rst`). On commit 30634b8, before the rest of
@@ -121,7 +121,7 @@ Every leaf is drawn by a Magic script of its own under `layout/`, from the kit's
 from the GDS with `layout/layout_png.py`). Each block is judged alone by `signoff run signoff/CELL.toml`, with
 DRC in the kit's KLayout deck, LVS, extraction, the LEF abstract and its own locked row on the extracted netlist,
 and every line bench places the extracted netlists of all six. Only the lumped line inductors stay outside the
-drawn core. The figures below are from the sign-off runs that CI made on commit ea2dc2d in a fresh clone.
+drawn core. The figures below are from the sign-off runs that CI made on commit 2338ef4 in a fresh clone.
 
 | Block | Area (um2) | Extracted wiring (fF) | Locked row, typical / slow / fast | Limit |
 |---|---|---|---|---|
@@ -129,7 +129,7 @@ drawn core. The figures below are from the sign-off runs that CI made on commit 
 | `line_caps` | 1928 | 69 | B, P, N within 0.05 % of 450 fF at 3 GHz (typical) | 3 % |
 | `line_termination` | 43548 | 237 | reflection of each line end -25.8 / -26.5 / -21.6 dB | -8 dB |
 | `input_buffer` | 67495 | 725 | S11 at RFIN -27.1 / -24.4 / -23.7 dB | -8 dB |
-| `output_buffer` | 60496 | 1819 | S22 at RFOUT -39.4 / -25.6 / -26.1 dB | -8 dB |
+| `output_buffer` | 60496 | 1821 | S22 at RFOUT -39.4 / -25.6 / -26.1 dB | -8 dB |
 | `bias_tree` | 40233 | 565 | VBB overshoot after a load step with the line's decoupling 0 / 0 / 0.56 % | 10 % |
 
 The bias tree's VBB loop also holds the project's rows of phase margin (63.2 degrees or more at every corner,
@@ -341,7 +341,7 @@ d88040e, are in the second table and in `signoff/pending`.
 | Smallest tap Vcb at slow, -40 and 105 C, all codes, edges included | 0.30 min |  | 0.281 (unmet) |  | V |
 | The same, settled (`power_hb`) | 0.30 min |  | 0.306 |  | V |
 
-The hb figures above are from CI on commit a975d1b, and CI on commit ea2dc2d read every one of them again. The tap
+The hb figures above are from CI on commit a975d1b, and CI on commit 2338ef4 read every one of them again. The tap
 Vcb row is unmet at slow and 105 C: the codes bench steps all eight taps at once, and the taps' Vcb dips
 to 0.281 V at the edges, where the settled codes hold 0.306 V. The S22 row has the least margin at fast, and the
 gain at 20 GHz of the output buffer alone the least at slow and hot. A planted fault that ties the base-line
