@@ -439,7 +439,7 @@ the line terminations stay transistor cells in the model line. The agreement row
 variations within 8 % of each other at every corner, and the model line must hold Range A itself (340 to 460 ps).
 
 You can use the model for runs that are too long for the transistors. Three records were run at typical on the
-drawn core of commit ea2dc2d: ``make model-compression`` (model view), ``make chirp`` (model view) and ``make
+drawn core of commit 938ba1b: ``make model-compression`` (model view), ``make chirp`` (model view) and ``make
 compression-band-transistors`` (extracted core). The model agrees with the transistor line within 3.9, 4.8 and 3.6 % at typical, slow and fast in the CI
 run of the table above, further apart than before the core was drawn (1.7 to 2.1 %), because the model's buffers
 are fitted at 3 GHz and do not follow the drawn buffers' responses across the band.
@@ -470,7 +470,7 @@ are fitted at 3 GHz and do not follow the drawn buffers' responses across the ba
      - -9.51
      -
      -
-     - -8.58
+     - -8.57
 
 The model reads 0.6 to 0.9 dB below the transistors, and both meet the stretch row's -12 dBm across the band. The
 3 GHz compression of the table above (-9.55, -10.01 and -8.72 dBm at typical, slow and
@@ -478,8 +478,8 @@ fast) meets the stretch row's -12 dBm at every corner.
 
 A 20 ns linear chirp from 1.5 to 4.5 GHz at -25 dBm available power through each range shows the delay that a
 radar front end sees. Counted from the output's zero crossings and fitted from 1.7 to 4.3 GHz, Range A varies by
-411.8 ps from the chirp against 410.1 ps from the same model line's group delay, with 2.4 ps rms between the two
-curves, and Range B by 197.7 ps against 190.5 ps, with 7.8 ps rms (``make chirp`` on commit ea2dc2d, model view,
+411.9 ps from the chirp against 410.1 ps from the same model line's group delay, with 2.4 ps rms between the two
+curves, and Range B by 196.6 ps against 193.7 ps, with 4.9 ps rms (``make chirp`` on commit 938ba1b, model view,
 codes from the weight bank after reset). The chirp was not run on the transistors.
 
 16-tap line
@@ -541,7 +541,7 @@ Electrical characteristics of the 16-tap line
 
 CI judges the rows of Range A16 and Range B16 at typical and S21 at slow taken to 105 C, because it has no
 time left for the rest within 30 minutes on 8 cores. The table gives the records of ``make ddl16-records`` on
-commit ea2dc2d, which ran every row below at the corners shown; the View is the extracted core with ``bias16``
+commit 938ba1b, which ran every row below at the corners shown; the View is the extracted core with ``bias16``
 as schematic. Slow and fast are the corners of the 8-tap line.
 
 .. list-table::
@@ -601,8 +601,8 @@ as schematic. Slow and fast are the corners of the 8-tap line.
      - -6 min
      - 2.32
      - 2.80
-     - 0.32
-     - 6.32 (fast)
+     - 0.33
+     - 6.33 (fast)
      - dB
    * - Range A16 S21 minimum at slow taken to 105 C
      - -6 min
@@ -629,7 +629,7 @@ as schematic. Slow and fast are the corners of the 8-tap line.
      - 6 max
      - 1.15
      - 1.65
-     - 1.50
+     - 1.51
      - 4.35 (slow)
      - dB
    * - S11 maximum, Range A16 and B16
@@ -711,7 +711,7 @@ second, because the lines of 32 sections take two round trips to reach the eight
 Curves of the 16-tap line
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make plots16`` draws these curves from the records of ``make ddl16-records`` on commit ea2dc2d (extracted
+``make plots16`` draws these curves from the records of ``make ddl16-records`` on commit 938ba1b (extracted
 core, ``bias16`` schematic).
 
 .. image:: plots/group_delay_a16.png
@@ -741,7 +741,7 @@ Accuracy of the synthesis model
 
 Large signals in the model
    The model's compression follows a tanh fitted to each block's 1 dB point at 3 GHz, so it reads the input
-   compression 0.6 to 0.9 dB low across the band (``make compression-band-transistors`` on commit ea2dc2d). The model's buffers draw no
+   compression 0.6 to 0.9 dB low across the band (``make compression-band-transistors`` on commit 938ba1b). The model's buffers draw no
    supply current, so the model line gives no power figure, and the model has no common-mode path on the collector
    lines.
 
@@ -751,9 +751,9 @@ Large signals in the model
    any change to the line. ``bias16`` is simulated from its schematic with estimated wire loads and is not drawn.
 
 Ripple of the 16-tap line
-   Range A16 reads 18.5 ps of ripple at slow and Range B16 14.2 ps at fast, within 1.5 and 0.8 ps of their rows,
-   and the synthesis model reads 5 to 7 ps less. A set that you synthesize for the 16-tap line should be checked
-   on the transistor line at the three corners.
+   Range A16 reads up to 19.1 ps of ripple under mismatch at typical and 16.7 ps at fast, and Range B16 12.6 ps at
+   fast, within 0.9, 3.3 and 2.4 ps of their rows, where the synthesis model reads 10.2 and 8.6 ps. A set that you
+   synthesize for the 16-tap line should be checked on the transistor line at the three corners.
 
 Collector chokes
    ``line_choke`` is a lumped inductor with series resistance and no capacitance or corner spread. The 16-tap

@@ -204,7 +204,7 @@ keeps the supply power within 130 mW. The bias tree still sets VBB, VBIN and VBO
 CI runs `line_a16` and `line_b16` at typical and at slow taken to 105 C, and the 16-tap bank's Icarus benches,
 because it has no time left for more within 30 minutes on 8 cores. `make ddl16-records` runs every other 16-tap
 row, and `make plots16` draws the datasheet's 16-tap curves from those records. The figures below are from `make ddl16-records` on commit
-ea2dc2d; the View is the extracted core with `bias16` as schematic. Their rows are listed in `signoff/pending` as judged outside CI.
+938ba1b; the View is the extracted core with `bias16` as schematic. Their rows are listed in `signoff/pending` as judged outside CI.
 
 | Figure | Limit | Typical | Slow | Fast | Margin at the worst corner | Unit |
 |---|---|---|---|---|---|---|
@@ -214,11 +214,11 @@ ea2dc2d; the View is the extracted core with `bias16` as schematic. Their rows a
 | Range B16 group-delay ripple, rms | 15 max | 11.3 | 12.4 | 12.6 | 2.4 (fast) | ps |
 | Range A16 burst arrival difference, 4.0 minus 2.0 GHz | 420 min | 532.2 | 575.6 | 476.1 | 56.1 (fast) | ps |
 | Range A16 S21 minimum | -6 min | 1.09 | 0.96 | -0.80 | 5.20 (fast) | dB |
-| Range B16 S21 minimum | -6 min | 2.32 | 2.80 | 0.32 | 6.32 (fast) | dB |
+| Range B16 S21 minimum | -6 min | 2.32 | 2.80 | 0.33 | 6.33 (fast) | dB |
 | Range A16 S21 minimum at slow taken to 105 C | -6 min | | -5.84 | | 0.16 | dB |
 | Range B16 S21 minimum at slow taken to 105 C | -6 min | | -3.85 | | 2.15 | dB |
 | Range A16 S21 spread | 6 max | 1.48 | 2.80 | 1.60 | 3.20 (slow) | dB |
-| Range B16 S21 spread | 6 max | 1.15 | 1.65 | 1.50 | 4.35 (slow) | dB |
+| Range B16 S21 spread | 6 max | 1.15 | 1.65 | 1.51 | 4.35 (slow) | dB |
 | S11 maximum, Range A16 and B16 | -8 max | -27.0 | -24.2 | -23.7 | 15.7 (fast) | dB |
 | S22 maximum, Range A16 and B16 | -8 max | -37.7 | -25.8 | -25.5 | 17.5 (fast) | dB |
 | Supply power, worst of 32 codes | 130 max | 123.8 | | | 6.2 | mW |
