@@ -143,7 +143,7 @@ foreach y [list $y1 $y2] flip {0 1} sd_channel {SD3 SD4} units {21 20} {
 }
 
 # Tie the substrate along both lines and between them, in the 3.1 um left between the two rows' gate landings:
-# each finger is 20 um long, so the outer ties alone leave its inner end 20.8 um from a tie (LU.b: 20 um at most)
+# each finger is 20 um long, and its inner end lies 20.8 um from the outer ties (LU.b: 20 um at most)
 set tie_west [expr {$x_mirror - 18 * $pitch - 4.0}]
 set tie_east [expr {$x_follower + 20 * $pitch + 3.0}]
 tie psc $tie_west $tie_east [expr {$y1 - $tie_gap}] SD1 VSS
