@@ -25,6 +25,11 @@ proc write_cell {name} {
     quit -noprompt
 }
 
+# Centre of the 0.29 um collector via bar above (or below, flipped) an npn13G2's emitter: its Metal2 keeps 0.245 um
+# from the cell's 1.85 um emitter pad, whose edge is 0.77 um from the emitter (Mn.e: 0.24 um beside a line wider
+# than 0.39 um over more than 1 um)
+set npn_collector_bar 1.16
+
 proc r {value} {
     return [expr {round($value * 200.0) / 200.0}]
 }

@@ -155,11 +155,10 @@ for {set unit 0} {$unit < 8} {incr unit} {
     getcell npn13G2
     identify Q1_$unit
     select clear
-    # Take the collector up to the VCC track on a via bar and a 1.6 um strap. The bar sits 0.03 um beyond the
-    # cell's collector strip, so that its metal2 keeps 0.245 um from the 1.85 um emitter pad (Mn.e: 0.24 um
-    # beside a line wider than 0.39 um over more than 1 um)
-    rect via1 [expr {$xc - 0.8}] [expr {$yq + 1.015}] [expr {$xc + 0.8}] [expr {$yq + 1.305}]
-    rect metal2 [expr {$xc - 0.8}] [expr {$yq + 1.015}] [expr {$xc + 0.8}] $track(QC,VCC)
+    # Take the collector up to the VCC track on a via bar and a 1.6 um strap
+    set y_collector [expr {$yq + $npn_collector_bar}]
+    rect via1 [expr {$xc - 0.8}] [expr {$y_collector - 0.145}] [expr {$xc + 0.8}] [expr {$y_collector + 0.145}]
+    rect metal2 [expr {$xc - 0.8}] [expr {$y_collector - 0.145}] [expr {$xc + 0.8}] $track(QC,VCC)
     rect via2 [expr {$xc - 0.8}] [expr {$track(QC,VCC) - 1.0}] [expr {$xc + 0.8}] [expr {$track(QC,VCC) + 1.0}]
     extent QC,VCC $xc
     # Drop the emitter through a via2 array on the cell's own metal2 pad

@@ -193,9 +193,7 @@ foreach array $arrays {
         lappend tracks(E$row) $emitter
         foreach xc $columns {
             npn $name\[[expr {[incr count($name)] - 1}]\] $xc $yc $flip
-            # The via bar sits 0.03 um beyond the cell's collector strip, so that its 1.2 um metal2 keeps 0.245 um
-            # from the 1.85 um emitter pad (Mn.e: 0.24 um beside a line wider than 0.39 um over more than 1 um)
-            set y_collector [expr {$yc + 1.16 * $side}]
+            set y_collector [expr {$yc + $npn_collector_bar * $side}]
             rect via1 [expr {$xc - 0.6}] [expr {$y_collector - 0.145}] [expr {$xc + 0.6}] [expr {$y_collector + 0.145}]
             strap [lindex $collector_channels $row] $collector $xc $y_collector 1.2
             drop [lindex $base_channels $row] $base [expr {$xc - 0.5 * $side}] [expr {$yc - 1.14 * $side}]
